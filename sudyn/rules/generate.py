@@ -14,6 +14,7 @@ LAYERS = "rule_decks/layers_def.drc"
 MAXIMAL = "rule_decks/sg13g2_maximal.drc"
 
 OUTPUT = re.compile(r"""\.output\(\s*(["'])((?:\\.|(?!\1).)*)\1\s*,\s*(["'])((?:\\.|(?!\3).)*)\3""", re.S)
+TEXT_VALUE = re.compile(r"=\s*(\d+(?:\.\d+)?)\s*$")
 JSON_KEY = re.compile(r'"([^"\\]+)"\s*:')
 LAYER_LIKE = re.compile(r"^\s*\w+\s*=\s*(get_polygons|labels)\b")
 LAYER_LINE = re.compile(r"^\s*(\w+)\s*=\s*(?:get_polygons|labels)\(\s*(\d+)\s*,\s*(\d+)\s*\)\s*(#.*)?$")
@@ -134,6 +135,12 @@ def build(deck):
         if name in rules:
             raise DeckError(f"{VALUES}:{lines[key]}: {key} maps to {name} a second time")
         rules[name] = {"value": value, "value_at": f"{VALUES}:{lines[key]}", **texts.get(name, {})}
+
+    # The maximal deck writes some values only in its rule text (M2.c1 ends in "= 0.05").
+    for name, entry in texts.items():
+        match = TEXT_VALUE.search(entry["text"])
+        if name not in rules and match:
+            rules[name] = {"value": float(match.group(1)), "value_at": entry["text_at"], **entry}
 
     return {
         "generated_by": f"sudyn/rules/generate.py from the {KIT} KLayout DRC deck, do not edit",
