@@ -1,0 +1,16 @@
+// Footless domino OR8: Y follows CLK & (A0 | ... | A7), inputs low while CLK is low.
+`celldefine
+module sudyn_sfld_or8_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input CLK, A0, A1, A2, A3, A4, A5, A6, A7;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
+endmodule
+`endcelldefine

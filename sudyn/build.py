@@ -1,0 +1,418 @@
+import itertools
+from dataclasses import dataclass, field
+
+from .netlist import read_cell
+from .place import (Column, PlacementError, Row, Spacing, candidates, euler_chains, fingers_of, lay_row)
+from .route import Overflow, Terminal, Wiring, route_channel
+from .rules import rule
+from .template import Template, nm, up
+
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple           # x0, y0, x1, y1 in nm
+    net: str = ""
+
+
+@dataclass
+class Layout:
+    name: str
+    width: int
+    height: int
+    template: Template
+    ports: list
+    directions: dict
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)    # (net, x, y)
+    report: dict = field(default_factory=dict)
+
+    def add(self, layer, x0, y0, x1, y1, net=""):
+        self.shapes.append(Shape(layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)), net))
+
+
+def shifted(row, offset):
+    if not offset:
+        return row
+    moved = Row(row.kind, row.half, row.chains, offset)
+    moved.columns = [Column(c.x + offset, c.net, c.kind, c.w, c.l, c.device) for c in row.columns]
+    moved.actives = [(x0 + offset, x1 + offset, w) for x0, x1, w in row.actives]
+    return moved
+
+
+class Builder:
+    def __init__(self, subckt, ports, directions, height="double", limit=1000):
+        self.cell = subckt
+        self.ports = ports
+        self.directions = directions
+        self.template = Template(height)
+        self.template.check()
+        self.spacing = Spacing(self.template)
+        self.wiring = Wiring(self.template)
+        self.limit = limit
+        missing = set(subckt.ports) ^ set(ports)
+        if missing:
+            raise PlacementError(f"{subckt.name}: ports differ between netlist and port order: {sorted(missing)}")
+        for device in subckt.devices:
+            if device.gate in SUPPLIES:
+                raise PlacementError(f"{subckt.name}: {device.name} has its gate on {device.gate}, which is not supported")
+            wanted = "VSS" if device.kind == "nmos" else "VDD"
+            if device.bulk != wanted:
+                raise PlacementError(f"{subckt.name}: {device.name} bulk must be {wanted}, not {device.bulk}")
+
+    # SEARCH
+
+    def caps(self):
+        template = self.template
+        widths = {"nmos": set(), "pmos": set()}
+        for device in self.cell.devices:
+            widths[device.kind].add(nm(device.w) // device.ng)
+        n_caps = [template.wn_max] + sorted((w for w in widths["nmos"] if w < template.wn_max), reverse=True)
+        p_caps = [template.wp_max] + sorted((w for w in widths["pmos"] if w < template.wp_max), reverse=True)
+        pairs = [(n, p) for n in n_caps for p in p_caps]
+        return sorted(set(pairs), key=lambda pair: (n_caps.index(pair[0]) + p_caps.index(pair[1]), -pair[0] - pair[1]))
+
+    def build(self):
+        failures = []
+        for cap_n, cap_p in self.caps():
+            try:
+                chains = {}
+                for kind, cap in (("nmos", cap_n), ("pmos", cap_p)):
+                    fingers = [f for d in self.cell.devices if d.kind == kind for f in fingers_of(d, cap)]
+                    chains[kind] = []
+                    for width in sorted({f.w for f in fingers}, reverse=True):
+                        chains[kind] += euler_chains([f for f in fingers if f.w == width])
+            except PlacementError as error:
+                failures.append(str(error))
+                continue
+            best = self.search(chains, failures)
+            if best is not None:
+                best["caps"] = (cap_n, cap_p)
+                return self.draw(best)
+        detail = "; ".join(sorted(set(failures))[-6:])
+        raise PlacementError(f"{self.cell.name}: no placement routes after {self.limit} tries a folding: {detail}")
+
+    def search(self, chains, failures):
+        template = self.template
+        first = template.keepout["activ"] + self.spacing.contact // 2 + self.spacing.enclosure
+        step = 2 * self.spacing.sd_to_gate(nm(rule("Gat.a")))
+        pool = []
+        for choice in candidates(chains["nmos"], chains["pmos"], template.height, self.limit * 4):
+            base = []
+            for half, (n_chains, p_chains) in enumerate(choice):
+                pair = [Row("nmos", half, list(n_chains)), Row("pmos", half, list(p_chains))]
+                for row in pair:
+                    lay_row(row, self.spacing, first)
+                base.append(pair)
+            for offsets in self.offsets(base, step):
+                rows = []
+                for pair, (n_offset, p_offset) in zip(base, offsets):
+                    for row, offset in zip(pair, (n_offset, p_offset)):
+                        rows.append(shifted(row, offset))
+                width = up(max(r.right for r in rows) + template.keepout["activ"], template.site)
+                pool.append((width, len(pool), rows))
+        pool.sort(key=lambda item: item[:2])
+        best = None
+        tried = 0
+        for width, _, rows in pool[:self.limit]:
+            if best is not None and width > best["width"]:
+                break
+            tried += 1
+            try:
+                result = self.try_placement(rows)
+            except Overflow as error:
+                failures.append(str(error))
+                continue
+            if best is None or result["score"] < best["score"]:
+                best = result
+        if best is not None:
+            best["tried"] = tried
+        return best
+
+    def offsets(self, base, step, most=6):
+        per_half = []
+        for n_row, p_row in base:
+            spread = abs(n_row.right - p_row.right) // step
+            shifts = range(min(spread, most) + 1)
+            if n_row.right >= p_row.right:
+                per_half.append([(0, k * step) for k in shifts])
+            else:
+                per_half.append([(k * step, 0) for k in shifts])
+        return itertools.product(*per_half)
+
+    def try_placement(self, rows):
+        template = self.template
+        halves = sorted({r.half for r in rows})
+
+        channels = {}
+        for half in halves:
+            n_row = next(r for r in rows if r.half == half and r.kind == "nmos")
+            p_row = next(r for r in rows if r.half == half and r.kind == "pmos")
+            terminals = []
+            for row, side in ((n_row, "n"), (p_row, "p")):
+                for column in row.columns:
+                    if column.kind == "gate":
+                        terminals.append(Terminal(column.net, column.x, side, "poly"))
+                    elif column.net != row.rail:
+                        if column.net in SUPPLIES:
+                            raise Overflow(half, [(column.net, column.x, column.x)])
+                        terminals.append(Terminal(column.net, column.x, side, "metal2"))
+            channels[half] = {"n": n_row, "p": p_row, "terminals": terminals}
+
+        crossings = self.crossings(channels) if len(halves) == 2 else {}
+        for half, channel in channels.items():
+            for net, x in crossings.items():
+                channel["terminals"].append(Terminal(net, x, "p", "metal2"))
+
+        pins = self.pin_channels(channels)
+        width_right = max(r.right for r in rows) + template.keepout["activ"]
+        used = 0
+        for half, channel in channels.items():
+            tracks = template.tracks(channel["n"].width, channel["p"].width)
+            route = route_channel(half, channel["terminals"], pins[half], tracks, self.wiring, template)
+            for segment in route.segments:
+                if segment.x0 < template.keepout["metal1"]:
+                    raise Overflow(half, [(segment.net, segment.x0, segment.x1)])
+                width_right = max(width_right, segment.x1 + template.keepout["metal1"])
+            channel["route"], channel["tracks"] = route, tracks
+            used += route.used
+        for x in crossings.values():
+            width_right = max(width_right, x + self.wiring.pad["metal2"] // 2 + template.keepout["metal2"])
+        width = up(width_right, template.site)
+        return {"score": (width, used), "rows": rows, "channels": channels, "crossings": crossings, "width": width}
+
+    def crossings(self, channels):
+        nets_by_channel = [{} for _ in channels]
+        blockers = []
+        own = {}
+        for index, channel in enumerate(channels.values()):
+            for t in channel["terminals"]:
+                nets_by_channel[index].setdefault(t.net, []).append(t.x)
+                if t.layer == "metal2":
+                    own.setdefault(t.net, set()).add(t.x)
+                if t.side == "p" and t.layer == "metal2":
+                    blockers.append((t.x, t.net))
+        wanted = sorted(set.intersection(*(set(n) for n in nets_by_channel)))
+        if not wanted:
+            return {}
+        xs = sorted({x for nets in nets_by_channel for group in nets.values() for x in group})
+        # Crossings stay on the contact grid of the rows, so that they meet the vias of
+        # their own net either exactly or a whole column away.
+        step = 2 * self.spacing.sd_to_gate(nm(rule("Gat.a")))
+        first = self.template.keepout["activ"] + self.spacing.contact // 2 + self.spacing.enclosure
+        keep = self.template.keepout["metal2"] + self.wiring.pad["metal2"] // 2
+        pool = sorted({x for x in range(first, xs[-1] + 2 * step, step)} | set(xs))
+        pool = [x for x in pool if x >= keep]
+        clearance = self.wiring.pad["metal2"] + self.wiring.space["metal2"]
+        chosen = {}
+        for net in wanted:
+            spans = [(min(n[net]), max(n[net])) for n in nets_by_channel]
+            centre = sum(lo + hi for lo, hi in spans) // (2 * len(spans))
+            best, best_cost = None, None
+            for x in pool:
+                cost = (sum(max(0, lo - x, x - hi) for lo, hi in spans), abs(x - centre))
+                if best_cost is not None and cost >= best_cost:
+                    continue
+                if any(abs(bx - x) < clearance and (bnet != net or bx != x) for bx, bnet in blockers):
+                    continue
+                if any(abs(ox - x) < clearance and ox != x for ox in own[net]):
+                    continue
+                if any(abs(other - x) < clearance for other in chosen.values()):
+                    continue
+                best, best_cost = x, cost
+            if best is None:
+                raise Overflow("crossing", [(net, 0, 0)])
+            chosen[net] = best
+        return chosen
+
+    def pin_channels(self, channels):
+        pins = {half: set() for half in channels}
+        for net in self.ports:
+            if net in SUPPLIES:
+                continue
+            homes = [h for h, c in channels.items() if any(t.net == net for t in c["terminals"])]
+            if not homes:
+                raise PlacementError(f"{self.cell.name}: port {net} reaches no channel")
+            pins[homes[0]].add(net)
+        return pins
+
+    # GEOMETRY
+
+    def draw(self, placement):
+        template = self.template
+        width, height = placement["width"], template.cell_height
+        layout = Layout(self.cell.name, width, height, template, list(self.ports), dict(self.directions))
+        layout.report = {"tried": placement["tried"], "width_um": width / 1000,
+                         "tracks_used": placement["score"][1], "caps_um": [c / 1000 for c in placement["caps"]]}
+        self.draw_frame(layout)
+        for row in placement["rows"]:
+            self.draw_row(layout, row, placement)
+        for half, channel in placement["channels"].items():
+            self.draw_channel(layout, half, channel, placement)
+        self.draw_crossings(layout, placement)
+        return layout
+
+    def to_global(self, half, y):
+        return y if half == 0 else self.template.cell_height - y
+
+    def draw_frame(self, layout):
+        t = self.template
+        w, h = layout.width, layout.height
+        rails = [(0, "VSS"), (t.row, "VDD")] + ([(2 * t.row, "VSS")] if t.height == "double" else [])
+        contact = nm(rule("Cnt.a"))
+        for y, net in rails:
+            layout.add("metal1_drw", 0, y - t.rail // 2, w, y + t.rail // 2, net)
+            layout.add("metal1_pin", 0, y - t.rail // 2, w, y + t.rail // 2, net)
+            layout.labels.append((net, w // 2, y))
+            layout.add("activ_drw", 0, y - t.tap // 2, w, y + t.tap // 2)
+            x = t.pitch_x // 2
+            while x + contact // 2 + nm(rule("Cnt.c")) <= w:
+                layout.add("cont_drw", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)
+                x += t.pitch_x
+            if net == "VSS":
+                over = t.tap_psd - t.tap // 2
+                layout.add("psd_drw", -over, y - t.tap_psd, w + over, y + t.tap_psd)
+        if t.height == "double":
+            layout.add("nwell_drw", -nm(rule("NW.e")), t.nwell, w + nm(rule("NW.e")), 2 * t.row - t.nwell)
+            layout.add("psd_drw", 0, t.psd_bottom, w, t.psd_top)
+            layout.add("psd_drw", 0, 2 * t.row - t.psd_top, w, 2 * t.row - t.psd_bottom)
+        else:
+            layout.add("nwell_drw", -nm(rule("NW.e")), t.nwell, w + nm(rule("NW.e")), t.nwell_top_single)
+            layout.add("psd_drw", 0, t.psd_bottom, w, t.psd_top)
+        layout.add("prboundary", 0, 0, w, h)
+
+    def row_span(self, row, w):
+        t = self.template
+        if row.kind == "nmos":
+            return t.n_bottom, t.n_bottom + w
+        return t.p_top - w, t.p_top
+
+    def stripe_end(self, row, w):
+        """Channel-side end of a diffusion stripe, local frame."""
+        low, high = self.row_span(row, w)
+        over = self.template.stripe_overhang
+        return high + over if row.kind == "nmos" else low - over
+
+    def via_y(self, row, w):
+        end = self.stripe_end(row, w)
+        inset = nm(rule("V1.c1")) + nm(rule("V1.a")) // 2
+        return end - inset if row.kind == "nmos" else end + inset
+
+    def draw_row(self, layout, row, placement):
+        t = self.template
+        g = lambda y: self.to_global(row.half, y)
+        contact, space, enclosure = nm(rule("Cnt.a")), nm(rule("Cnt.b")), nm(rule("Cnt.c"))
+        for x0, x1, w in row.actives:
+            low, high = self.row_span(row, w)
+            layout.add("activ_drw", x0, g(low), x1, g(high))
+        rail_y = 0 if row.kind == "nmos" else t.row
+        rail_edge = t.rail // 2 if row.kind == "nmos" else t.row - t.rail // 2
+        for column in row.columns:
+            low, high = self.row_span(row, column.w)
+            if column.kind == "gate":
+                cap = nm(rule("Gat.c"))
+                y0, y1 = (low - cap, high) if row.kind == "nmos" else (low, high + cap)
+                layout.add("gatpoly_drw", column.x - column.l // 2, g(y0), column.x + column.l // 2, g(y1), column.net)
+                continue
+            count = max(1, (column.w - 2 * enclosure + space) // (contact + space))
+            stack = count * contact + (count - 1) * space
+            start = low + ((column.w - stack) // 10) * 5
+            for i in range(count):
+                y = start + i * (contact + space)
+                layout.add("cont_drw", column.x - contact // 2, g(y), column.x + contact // 2, g(y + contact))
+            top, bottom = start + stack + nm(rule("M1.c1")), start - nm(rule("M1.c1"))
+            end = self.stripe_end(row, column.w)
+            if column.net == row.rail:
+                y0, y1 = (rail_y, top) if row.kind == "nmos" else (bottom, rail_y)
+                layout.add("metal1_drw", column.x - contact // 2, g(y0), column.x + contact // 2, g(y1), column.net)
+                continue
+            gap = t.stripe_rail_gap
+            y0, y1 = (rail_edge + gap, max(end, top)) if row.kind == "nmos" else (min(end, bottom), rail_edge - gap)
+            length = y1 - y0
+            area = nm(rule("M1.d")) * 1000
+            width = max(t.trunk, up(-(-area // length), 10))
+            layout.add("metal1_drw", column.x - width // 2, g(y0), column.x + width // 2, g(y1), column.net)
+
+    def draw_channel(self, layout, half, channel, placement):
+        t = self.template
+        g = lambda y: self.to_global(half, y)
+        wiring = self.wiring
+        contact, via = nm(rule("Cnt.a")), nm(rule("V1.a"))
+        rows = {"n": channel["n"], "p": channel["p"]}
+        tracks = channel["tracks"]
+        crossings = placement["crossings"]
+        for segment in channel["route"].segments:
+            y = tracks[segment.track]
+            layout.add("metal1_drw", segment.x0, g(y - t.trunk // 2), segment.x1, g(y + t.trunk // 2), segment.net)
+            if segment.pin:
+                layout.add("metal1_pin", segment.x0, g(y - t.trunk // 2), segment.x1, g(y + t.trunk // 2), segment.net)
+                middle = round(((segment.x0 + segment.x1) // 2) / t.pitch_x) * t.pitch_x
+                layout.labels.append((segment.net, middle, g(y)))
+            for terminal in segment.terminals:
+                row = rows[terminal.side]
+                column_w = self.column_width(row, terminal.x)
+                if terminal.layer == "poly":
+                    low, high = self.row_span(row, column_w)
+                    l = self.column_length(row, terminal.x)
+                    pad = max(t.poly_pad, l)
+                    if terminal.side == "n":
+                        y0, y1 = high, y + t.poly_pad // 2
+                    else:
+                        y0, y1 = y - t.poly_pad // 2, low
+                    layout.add("gatpoly_drw", terminal.x - l // 2, g(y0), terminal.x + l // 2, g(y1), terminal.net)
+                    layout.add("gatpoly_drw", terminal.x - pad // 2, g(y - t.poly_pad // 2),
+                               terminal.x + pad // 2, g(y + t.poly_pad // 2), terminal.net)
+                    layout.add("cont_drw", terminal.x - contact // 2, g(y - contact // 2),
+                               terminal.x + contact // 2, g(y + contact // 2))
+                    continue
+                self.via(layout, terminal.x, g(y), terminal.net)
+                column_w = self.stripe_width(row, terminal.x, terminal.net)
+                if column_w is None:
+                    continue
+                y_via = self.via_y(row, column_w)
+                self.via(layout, terminal.x, g(y_via), terminal.net)
+                self.metal2(layout, terminal.x, g(y_via), g(y), terminal.net, toward=g(y_via) - g(y))
+
+    def column_width(self, row, x):
+        return next((c.w for c in row.columns if c.x == x), None)
+
+    def stripe_width(self, row, x, net):
+        return next((c.w for c in row.columns if c.x == x and c.kind == "sd" and c.net == net), None)
+
+    def column_length(self, row, x):
+        return next(c.l for c in row.columns if c.x == x and c.kind == "gate")
+
+    def via(self, layout, x, y, net):
+        via = nm(rule("V1.a"))
+        layout.add("via1_drw", x - via // 2, y - via // 2, x + via // 2, y + via // 2, net)
+
+    def metal2(self, layout, x, ya, yb, net, toward=0):
+        wiring = self.wiring
+        half_w = wiring.pad["metal2"] // 2
+        reach = wiring.pad_height["metal2"] // 2
+        y0, y1 = min(ya, yb) - reach, max(ya, yb) + reach
+        least = up(-(-nm(rule("Mn.d")) * 1000 // (2 * half_w)), 10)
+        short = least - (y1 - y0)
+        if short > 0:
+            if toward > 0:
+                y1 += short
+            else:
+                y0 -= short
+        layout.add("metal2_drw", x - half_w, y0, x + half_w, y1, net)
+
+    def draw_crossings(self, layout, placement):
+        channels = placement["channels"]
+        for net, x in placement["crossings"].items():
+            ys = []
+            for half, channel in channels.items():
+                segment = next(s for s in channel["route"].segments
+                               if s.net == net and any(t.x == x and t.side == "p" and t.layer == "metal2" for t in s.terminals))
+                ys.append(self.to_global(half, channel["tracks"][segment.track]))
+            self.metal2(layout, x, min(ys), max(ys), net)
+
+
+def build_cell(netlist, ports, directions, name=None, height="double", limit=4000):
+    subckt = read_cell(netlist, name)
+    return Builder(subckt, ports, directions, height, limit).build()

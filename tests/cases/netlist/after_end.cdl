@@ -1,0 +1,6 @@
+.SUBCKT inv A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS
+.END
+.SUBCKT buf A Y VDD VSS
+.ENDS

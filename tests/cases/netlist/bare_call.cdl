@@ -1,0 +1,3 @@
+.SUBCKT buf A
+X1
+.ENDS

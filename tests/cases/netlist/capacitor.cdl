@@ -1,0 +1,3 @@
+.SUBCKT bad A B
+C1 A B 1f
+.ENDS

@@ -1,0 +1,4 @@
+.SUBCKT inv A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP0 Y A vdd VDD sg13_lv_pmos w=1u l=0.13u
+.ENDS

@@ -1,0 +1,8 @@
+.SUBCKT diode A VSS
+DD1 VSS A dantenna m=1 w=780n l=780n
+.ENDS
+
+.SUBCKT inv A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ENDS

@@ -1,0 +1,4 @@
+.SUBCKT inv A Y VDD VSS
+.GLOBAL VDD
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS

@@ -1,0 +1,3 @@
+.SUBCKT bad Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos l=0.13u
+.ENDS

@@ -1,0 +1,5 @@
+* a device ahead of any subcircuit
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.SUBCKT inv A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS

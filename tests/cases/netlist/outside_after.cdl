@@ -1,0 +1,4 @@
+.SUBCKT inv A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS
+X1 A Y VDD VSS inv

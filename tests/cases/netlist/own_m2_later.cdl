@@ -1,0 +1,10 @@
+* the instance comes before the definition
+.SUBCKT buf A Y VDD VSS
+X1 A n VDD VSS inv m=2
+X2 n Y VDD VSS inv
+.ENDS
+
+.SUBCKT inv A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ENDS
