@@ -1,6 +1,7 @@
 import itertools
 from dataclasses import dataclass, field
 
+from .layout import primitives
 from .netlist import read_cell
 from .place import (Column, PlacementError, Row, Spacing, candidates, euler_chains, fingers_of, lay_row)
 from .route import Overflow, Terminal, Wiring, route_channel
@@ -261,26 +262,17 @@ class Builder:
         t = self.template
         w, h = layout.width, layout.height
         rails = [(0, "VSS"), (t.row, "VDD")] + ([(2 * t.row, "VSS")] if t.height == "double" else [])
-        contact = nm(rule("Cnt.a"))
         for y, net in rails:
             layout.add("metal1_drw", 0, y - t.rail // 2, w, y + t.rail // 2, net)
             layout.add("metal1_pin", 0, y - t.rail // 2, w, y + t.rail // 2, net)
             layout.labels.append((net, w // 2, y))
-            layout.add("activ_drw", 0, y - t.tap // 2, w, y + t.tap // 2)
-            x = t.pitch_x // 2
-            while x + contact // 2 + nm(rule("Cnt.c")) <= w:
-                layout.add("cont_drw", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)
-                x += t.pitch_x
-            if net == "VSS":
-                over = t.tap_psd - t.tap // 2
-                layout.add("psd_drw", -over, y - t.tap_psd, w + over, y + t.tap_psd)
+            primitives.rail_tie(layout, y, w, net, t.pitch_x)
+        well = nm(rule("NW.e"))
+        top = 2 * t.row - t.nwell if t.height == "double" else t.nwell_top_single
+        layout.add("nwell_drw", -well, t.nwell, w + well, top)
+        layout.add("psd_drw", 0, t.psd_bottom, w, t.psd_top)
         if t.height == "double":
-            layout.add("nwell_drw", -nm(rule("NW.e")), t.nwell, w + nm(rule("NW.e")), 2 * t.row - t.nwell)
-            layout.add("psd_drw", 0, t.psd_bottom, w, t.psd_top)
             layout.add("psd_drw", 0, 2 * t.row - t.psd_top, w, 2 * t.row - t.psd_bottom)
-        else:
-            layout.add("nwell_drw", -nm(rule("NW.e")), t.nwell, w + nm(rule("NW.e")), t.nwell_top_single)
-            layout.add("psd_drw", 0, t.psd_bottom, w, t.psd_top)
         layout.add("prboundary", 0, 0, w, h)
 
     def row_span(self, row, w):
@@ -303,43 +295,38 @@ class Builder:
     def draw_row(self, layout, row, placement):
         t = self.template
         g = lambda y: self.to_global(row.half, y)
-        contact, space, enclosure = nm(rule("Cnt.a")), nm(rule("Cnt.b")), nm(rule("Cnt.c"))
         for x0, x1, w in row.actives:
             low, high = self.row_span(row, w)
-            layout.add("activ_drw", x0, g(low), x1, g(high))
+            primitives.diffusion(layout, x0, g(low), x1, g(high))
         rail_y = 0 if row.kind == "nmos" else t.row
         rail_edge = t.rail // 2 if row.kind == "nmos" else t.row - t.rail // 2
+        cap = nm(rule("M1.c1"))
         for column in row.columns:
             low, high = self.row_span(row, column.w)
             if column.kind == "gate":
-                cap = nm(rule("Gat.c"))
-                y0, y1 = (low - cap, high) if row.kind == "nmos" else (low, high + cap)
-                layout.add("gatpoly_drw", column.x - column.l // 2, g(y0), column.x + column.l // 2, g(y1), column.net)
+                end = nm(rule("Gat.c"))
+                y0, y1 = (low - end, high) if row.kind == "nmos" else (low, high + end)
+                primitives.gate(layout, column.x, column.l, g(y0), g(y1), column.net)
                 continue
-            count = max(1, (column.w - 2 * enclosure + space) // (contact + space))
-            stack = count * contact + (count - 1) * space
-            start = low + ((column.w - stack) // 10) * 5
-            for i in range(count):
-                y = start + i * (contact + space)
-                layout.add("cont_drw", column.x - contact // 2, g(y), column.x + contact // 2, g(y + contact))
-            top, bottom = start + stack + nm(rule("M1.c1")), start - nm(rule("M1.c1"))
-            end = self.stripe_end(row, column.w)
+            if row.half:
+                bottom, top = (t.cell_height - y for y in primitives.contact_column(layout, column.x, g(high), g(low)))
+                bottom, top = min(bottom, top), max(bottom, top)
+            else:
+                bottom, top = primitives.contact_column(layout, column.x, low, high)
             if column.net == row.rail:
-                y0, y1 = (rail_y, top) if row.kind == "nmos" else (bottom, rail_y)
-                layout.add("metal1_drw", column.x - contact // 2, g(y0), column.x + contact // 2, g(y1), column.net)
+                y0, y1 = (rail_y, top + cap) if row.kind == "nmos" else (bottom - cap, rail_y)
+                primitives.stripe(layout, column.x, g(y0), g(y1), column.net)
                 continue
+            # Stripes of signal nets reach toward the rail up to M1.b, which leaves room for the via
+            end = self.stripe_end(row, column.w)
             gap = t.stripe_rail_gap
-            y0, y1 = (rail_edge + gap, max(end, top)) if row.kind == "nmos" else (min(end, bottom), rail_edge - gap)
-            length = y1 - y0
-            area = nm(rule("M1.d")) * 1000
-            width = max(t.trunk, up(-(-area // length), 10))
-            layout.add("metal1_drw", column.x - width // 2, g(y0), column.x + width // 2, g(y1), column.net)
+            y0, y1 = (rail_edge + gap, max(end, top + cap)) if row.kind == "nmos" else (min(end, bottom - cap), rail_edge - gap)
+            primitives.stripe(layout, column.x, g(y0), g(y1), column.net, t.trunk)
 
     def draw_channel(self, layout, half, channel, placement):
         t = self.template
         g = lambda y: self.to_global(half, y)
         wiring = self.wiring
-        contact, via = nm(rule("Cnt.a")), nm(rule("V1.a"))
         rows = {"n": channel["n"], "p": channel["p"]}
         tracks = channel["tracks"]
         crossings = placement["crossings"]
@@ -356,24 +343,20 @@ class Builder:
                 if terminal.layer == "poly":
                     low, high = self.row_span(row, column_w)
                     l = self.column_length(row, terminal.x)
-                    pad = max(t.poly_pad, l)
                     if terminal.side == "n":
                         y0, y1 = high, y + t.poly_pad // 2
                     else:
                         y0, y1 = y - t.poly_pad // 2, low
-                    layout.add("gatpoly_drw", terminal.x - l // 2, g(y0), terminal.x + l // 2, g(y1), terminal.net)
-                    layout.add("gatpoly_drw", terminal.x - pad // 2, g(y - t.poly_pad // 2),
-                               terminal.x + pad // 2, g(y + t.poly_pad // 2), terminal.net)
-                    layout.add("cont_drw", terminal.x - contact // 2, g(y - contact // 2),
-                               terminal.x + contact // 2, g(y + contact // 2))
+                    primitives.gate(layout, terminal.x, l, min(g(y0), g(y1)), max(g(y0), g(y1)), terminal.net)
+                    primitives.poly_contact(layout, terminal.x, g(y), l, terminal.net)
                     continue
-                self.via(layout, terminal.x, g(y), terminal.net)
+                primitives.via1(layout, terminal.x, g(y), terminal.net)
                 column_w = self.stripe_width(row, terminal.x, terminal.net)
                 if column_w is None:
                     continue
                 y_via = self.via_y(row, column_w)
-                self.via(layout, terminal.x, g(y_via), terminal.net)
-                self.metal2(layout, terminal.x, g(y_via), g(y), terminal.net, toward=g(y_via) - g(y))
+                primitives.via1(layout, terminal.x, g(y_via), terminal.net)
+                primitives.metal2(layout, terminal.x, g(y_via), g(y), terminal.net, toward=g(y_via) - g(y))
 
     def column_width(self, row, x):
         return next((c.w for c in row.columns if c.x == x), None)
@@ -384,24 +367,6 @@ class Builder:
     def column_length(self, row, x):
         return next(c.l for c in row.columns if c.x == x and c.kind == "gate")
 
-    def via(self, layout, x, y, net):
-        via = nm(rule("V1.a"))
-        layout.add("via1_drw", x - via // 2, y - via // 2, x + via // 2, y + via // 2, net)
-
-    def metal2(self, layout, x, ya, yb, net, toward=0):
-        wiring = self.wiring
-        half_w = wiring.pad["metal2"] // 2
-        reach = wiring.pad_height["metal2"] // 2
-        y0, y1 = min(ya, yb) - reach, max(ya, yb) + reach
-        least = up(-(-nm(rule("Mn.d")) * 1000 // (2 * half_w)), 10)
-        short = least - (y1 - y0)
-        if short > 0:
-            if toward > 0:
-                y1 += short
-            else:
-                y0 -= short
-        layout.add("metal2_drw", x - half_w, y0, x + half_w, y1, net)
-
     def draw_crossings(self, layout, placement):
         channels = placement["channels"]
         for net, x in placement["crossings"].items():
@@ -410,7 +375,7 @@ class Builder:
                 segment = next(s for s in channel["route"].segments
                                if s.net == net and any(t.x == x and t.side == "p" and t.layer == "metal2" for t in s.terminals))
                 ys.append(self.to_global(half, channel["tracks"][segment.track]))
-            self.metal2(layout, x, min(ys), max(ys), net)
+            primitives.metal2(layout, x, min(ys), max(ys), net)
 
 
 def build_cell(netlist, ports, directions, name=None, height="double", limit=4000):

@@ -1,0 +1,130 @@
+from ..rules import rule
+from ..template import nm, up
+
+
+def r(name):
+    return nm(rule(name))
+
+
+# CONTACTS AND VIAS
+
+def contact(layout, x, y):
+    half = r("Cnt.a") // 2
+    layout.add("cont_drw", x - half, y - half, x + half, y + half)
+
+
+def contact_count(length):
+    """Contacts that fit in a diffusion of this length, enclosure included."""
+    size, space, over = r("Cnt.a"), r("Cnt.b"), r("Cnt.c")
+    return max(0, (length - 2 * over + space) // (size + space))
+
+
+def contact_column(layout, x, y0, y1):
+    """Contacts centred in a diffusion column from y0 to y1; returns the stack's extent."""
+    size, space = r("Cnt.a"), r("Cnt.b")
+    count = max(1, contact_count(y1 - y0))
+    stack = count * size + (count - 1) * space
+    start = y0 + ((y1 - y0 - stack) // 10) * 5
+    for i in range(count):
+        y = start + i * (size + space)
+        layout.add("cont_drw", x - size // 2, y, x + size // 2, y + size)
+    return start, start + stack
+
+
+def contact_array(layout, x0, y0, x1, y1):
+    """The kit's contact array: as many contacts as fit with Cnt.c all round, centred."""
+    size, space, over = r("Cnt.a"), r("Cnt.b"), r("Cnt.c")
+    if contact_count(x1 - x0) >= rule("Cnt.b1_nr") and contact_count(y1 - y0) >= rule("Cnt.b1_nr"):
+        space = r("Cnt.b1")
+    columns = max(1, (x1 - x0 - 2 * over + space) // (size + space))
+    rows = max(1, (y1 - y0 - 2 * over + space) // (size + space))
+    width, height = columns * (size + space) - space, rows * (size + space) - space
+    left = x0 + ((x1 - x0 - width) // 10) * 5
+    bottom = y0 + ((y1 - y0 - height) // 10) * 5
+    for j in range(rows):
+        for i in range(columns):
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            layout.add("cont_drw", x, y, x + size, y + size)
+    return left, bottom, left + width, bottom + height
+
+
+def via1(layout, x, y, net):
+    half = r("V1.a") // 2
+    layout.add("via1_drw", x - half, y - half, x + half, y + half, net)
+
+
+# MOS DEVICES
+
+def diffusion(layout, x0, y0, x1, y1):
+    layout.add("activ_drw", x0, y0, x1, y1)
+
+
+def gate(layout, x, l, y0, y1, net):
+    layout.add("gatpoly_drw", x - l // 2, y0, x + l // 2, y1, net)
+
+
+def poly_contact(layout, x, y, l, net):
+    """Poly pad with one contact, wide enough for Cnt.d on every side."""
+    pad = r("Cnt.a") + 2 * r("Cnt.d")
+    layout.add("gatpoly_drw", x - max(pad, l) // 2, y - pad // 2, x + max(pad, l) // 2, y + pad // 2, net)
+    contact(layout, x, y)
+
+
+def stripe(layout, x, y0, y1, net, width=None):
+    """Metal1 over a contact column, widened where its length alone misses M1.d."""
+    width = width or r("Cnt.a")
+    area = r("M1.d") * 1000
+    width = max(width, up(-(-area // max(1, abs(y1 - y0))), 10))
+    layout.add("metal1_drw", x - width // 2, y0, x + width // 2, y1, net)
+
+
+def metal2(layout, x, ya, yb, net, toward=0):
+    """Metal2 between two Via1 centres, lengthened past one end to reach Mn.d."""
+    width = max(r("Mn.a"), r("V1.a") + 2 * r("Mn.c"))
+    reach = r("V1.a") // 2 + r("M2.c1")
+    y0, y1 = min(ya, yb) - reach, max(ya, yb) + reach
+    least = up(-(-r("Mn.d") * 1000 // width), 10)
+    short = least - (y1 - y0)
+    if short > 0:
+        if toward > 0:
+            y1 += short
+        else:
+            y0 -= short
+    layout.add("metal2_drw", x - width // 2, y0, x + width // 2, y1, net)
+
+
+# WELL AND SUBSTRATE TIES
+
+def rail_tie(layout, y, width, net, pitch):
+    """The rail tie of the kit's cells: a plain Activ strip with one contact a track."""
+    tap = r("Cnt.a") + 2 * r("Cnt.c")
+    layout.add("activ_drw", 0, y - tap // 2, width, y + tap // 2)
+    x = pitch // 2
+    while x + r("Cnt.a") // 2 + r("Cnt.c") <= width:
+        contact(layout, x, y)
+        x += pitch
+    if net == "VSS":
+        psd = max(tap // 2 + r("pSD.c1"), r("Cnt.a") // 2 + r("Cnt.g2"))
+        over = psd - tap // 2
+        layout.add("psd_drw", -over, y - psd, width + over, y + psd)
+
+
+def ntap1(layout, x, y, w, l, net):
+    """The kit's ntap1 device, for use outside rows: it draws nBuLay under its NWell."""
+    diffusion(layout, x, y, x + w, y + l)
+    x0, y0, x1, y1 = contact_array(layout, x, y, x + w, y + l)
+    cap = r("M1.c1")
+    layout.add("metal1_drw", x0, y0 - cap, x1, y1 + cap, net)
+    over = r("NW.e")
+    layout.add("nwell_drw", x - over, y - over, x + w + over, y + l + over)
+    layout.add("nbulay_drw", x - over, y - over, x + w + over, y + l + over)
+
+
+def ptap1(layout, x, y, w, l, net):
+    """The kit's ptap1 device, for use outside rows."""
+    diffusion(layout, x, y, x + w, y + l)
+    x0, y0, x1, y1 = contact_array(layout, x, y, x + w, y + l)
+    cap = r("M1.c1")
+    layout.add("metal1_drw", x0, y0 - cap, x1, y1 + cap, net)
+    over = r("pSD.c1")
+    layout.add("psd_drw", x - over, y - over, x + w + over, y + l + over)
