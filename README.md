@@ -1,0 +1,38 @@
+# sudyn
+
+sudyn is a layout generator and a cell library of wide dynamic gates for the IHP SG13G2 process (1.2 V core devices, sg13_lv_nmos and sg13_lv_pmos). A cell is written by hand as a CDL netlist in `cells/`, with a Verilog model that states its port order. The generator places the devices in Euler-path diffusion chains on a double-height (7.56 um) or single-height (3.78 um) template, routes the channels between the N and P rows on Metal1 and Metal2, and writes GDS and a LEF abstract.
+
+## Setting up and building
+
+A fresh machine needs the tools of the chip image (KLayout, Magic, Netgen, ngspice, Icarus Verilog, OpenROAD) and the IHP SG13G2 kit under `PDK_ROOT`. Two commands do the rest:
+
+    make library      # installs the Python dependencies and builds every cell into build/
+    make check        # unit tests, then signoff of the central cells
+
+The Python dependencies (gdstk, numpy, scipy, networkx, liberty-parser and pytest) are all served by PyPI and are installed by the first `make` target that needs them.
+
+## Sign-off
+
+The project is judged by `signoff`, which the project needs on the path. `signoff run signoff/central.toml` runs the kit's DRC and LVS, extraction, the LEF, abutment, originality and logic checks, and the planted faults of `signoff/central.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is built and lists the rest in `signoff/pending`, one row each with its reason.
+
+The locked specification is copied into `signoff/` with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and `signoff lock` compares the copies.
+
+## Generator
+
+    python3 -m sudyn.cli build cells/NAME.cdl [--cell NAME] [--height single|double] [--out DIR]
+
+writes `DIR/gds/NAME.gds`, `DIR/lef/NAME.lef`, `DIR/lef/sudyn_dh.lef` and a short report in `DIR/reports/`. The port order comes from the module in `cells/NAME.v` (with `USE_POWER_PINS`). The template, its rules and the channel capacity are fixed in `doc/template.rst`. The design rules come from `sudyn/rules/table.json`, which `python3 -m sudyn.rules.generate` writes from the kit's KLayout deck.
+
+## Cells
+
+| cell | height | function | area (um2) |
+|---|---|---|---|
+| sudyn_sfld_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless | 25.40 |
+
+The area is the figure `sudyn_sfld_or8_1.area_um2` of `signoff run signoff/central.toml`. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2.
+
+Footless cells require every input to be low whenever CLK is low, and every domino input to be low or rise once during evaluation.
