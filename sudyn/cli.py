@@ -15,7 +15,10 @@ def build(args):
     subckt = read_cell(netlist, args.cell)
     verilog = Path(args.verilog) if args.verilog else netlist.with_suffix(".v")
     module, ports, directions = read_ports(verilog, subckt.name)
-    layout = Builder(subckt, ports, directions, args.height, args.limit).build()
+    try:
+        layout = Builder(subckt, ports, directions, args.height, args.limit).build()
+    except PlacementError as error:
+        raise PlacementError(f"{netlist}: {error}") from None
     out = Path(args.out)
     write_gds(layout, out / "gds" / f"{layout.name}.gds")
     write_lef(layout, out / "lef" / f"{layout.name}.lef")

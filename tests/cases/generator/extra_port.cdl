@@ -1,0 +1,4 @@
+.SUBCKT extra_port Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ENDS

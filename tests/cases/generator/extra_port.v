@@ -1,0 +1,7 @@
+module extra_port (Y, A, B, VDD, VSS);
+  output Y;
+  input A, B;
+  inout VDD, VSS;
+
+  assign Y = !(A & B);
+endmodule
