@@ -1,0 +1,204 @@
+Cell template
+=============
+
+A sudyn cell is two 3.78 um rows that share one VDD rail in the middle. The
+VSS rails run along the outer edges, so each half is an ordinary kit row and
+the upper half is the lower half mirrored about VDD. Each half holds an N row
+beside its VSS rail and a P row beside VDD, with a routing channel of
+horizontal Metal1 tracks between the two. Gates come into the channel in
+GatPoly, source and drain stripes come in through Via1 and a short Metal2
+drop, and a net used in both halves crosses the VDD rail in Metal2. A
+single-height cell is the lower half on its own.
+
+All lengths are in um. Vertical positions are given in the frame of the lower
+half, with VSS at y = 0 and VDD at y = 3.78, and the upper half takes y to
+7.56 - y. Rule names are those of the SG13G2 Layout Rules (section 5), as
+read from the kit's KLayout DRC deck into the rule table. The attribute
+column names the value in ``sudyn.template.Template`` that the generator
+uses, and the template test compares every such row with the code.
+
+Frame
+-----
+
+We define the site ``sudyn_dh``, 0.48 by 7.56 with SYMMETRY X. Its rows
+must lie only on pairs of CoreSite rows whose shared rail is VDD. The frame is
+symmetric about its middle, so a flipped cell keeps every rail in place. A
+single-height cell uses CoreSite and is placed like any sg13g2_stdcell cell.
+
+The rails are the kit's Metal1 rails, 0.44 wide and centred on the cell
+edges. The middle rail carries no via inside the cell, because the cell's own
+Metal2 crosses it. The block's power grid must therefore not place Via1 on
+the VDD rail over a double-height cell.
+
+=====================  ===============  ===========  ===========  ===================================
+Quantity               Attribute        Double (um)  Single (um)  Source
+=====================  ===============  ===========  ===========  ===================================
+Site width             ``site``         0.480        0.480        CoreSite width
+Row height             ``row``          3.780        3.780        CoreSite height
+Cell height            ``cell_height``  7.560        3.780        two rows, or one
+Rail width             ``rail``         0.440        0.440        sg13g2_stdcell VDD and VSS rails
+Lower VSS rail centre                   0.000        0.000        lower cell edge
+VDD rail centre                         3.780        3.780        middle, or upper edge when single
+Upper VSS rail centre                   7.560                     upper cell edge
+=====================  ===============  ===========  ===========  ===================================
+
+Taps
+----
+
+An Activ strip under every rail ties the wells. It runs the full cell width
+and has one contact centred in every site, which keeps the contacts of
+abutted cells on one pitch. Under VSS the strip is P+ inside pSD. Under VDD
+it is N+ inside the NWell.
+
+The taps draw no nBuLay and no Substrate marker. The kit's ntap1 draws
+nBuLay with the outline of its NWell, and around a 0.30 tap strip that
+outline is only 0.78 tall, which breaks NBL.a (1.00). The Substrate layer is
+a device marker in the kit's LVS. Drawn with a sub! label it turns the tap
+into a ptap1 device, which the cell netlist does not contain. The
+sg13g2_stdcell cells draw neither layer.
+
+======================  ===========  ==========  ===============  ======================================
+Quantity                Attribute    Value (um)  Rule             Formula
+======================  ===========  ==========  ===============  ======================================
+Tap strip height        ``tap``      0.300       Cnt.a, Cnt.c     Cnt.a + 2 Cnt.c
+Contact size                         0.160       Cnt.a            Cnt.a
+Contact pitch                        0.480       site width       one contact centred in each site
+VSS tap pSD half width  ``tap_psd``  0.180       pSD.c1           max(tap/2 + pSD.c1, Cnt.a/2 + Cnt.g2)
+======================  ===========  ==========  ===============  ======================================
+
+The pSD edge of the VSS tap lies at y = tap_psd on either side of the rail
+centre. The Cnt.g2 term gives only 0.17.
+
+Device rows
+-----------
+
+The N diffusion starts at n_bottom and grows up, and the P diffusion ends at
+p_top and grows down, so every finger of a row shares the edge next to its
+rail. The NWell lower edge is 1.75, the edge that every sg13g2_stdcell cell
+has at its sides, so a kit cell beside ours continues a straight well edge.
+The NWell reaches 5.81 in a double-height cell (the mirror of 1.75) and
+nwell_top_single in a single-height one. The pSD band of the P row runs from
+the NWell edge up to the VDD tap.
+
+======================  ======================  ==========  ============  ==================================================================
+Quantity                Attribute               Value (um)  Binding rule  Formula
+======================  ======================  ==========  ============  ==================================================================
+N diffusion lower edge  ``n_bottom``            0.480       pSD.j         max(tap_psd + pSD.j, tap/2 + Gat.d + Gat.c, tap/2 + Act.b)
+VDD tap lower edge      ``vdd_tap_bottom``      3.630       Cnt.a, Cnt.c  row - tap/2
+pSD band upper edge     ``psd_top``             3.600       pSD.d1        vdd_tap_bottom - pSD.d1
+P diffusion upper edge  ``p_top``               3.300       pSD.i         min(psd_top - pSD.i, vdd_tap_bottom - Gat.d - Gat.c, vdd_tap_bottom - Act.b)
+NWell lower edge        ``nwell``               1.750       kit row       sg13g2_stdcell NWell edge
+pSD band lower edge     ``psd_bottom``          1.750       kit row       nwell
+NWell upper, double                             5.810       kit row       cell_height - nwell
+NWell upper, single     ``nwell_top_single``    4.170       NW.e          row + tap/2 + NW.e
+Widest N finger         ``wn_max``              0.960       NW.d          min(nwell - NW.d, psd_bottom - pSD.j) - n_bottom
+Widest P finger         ``wp_max``              1.240       NW.c          p_top - max(nwell + NW.c, psd_bottom + pSD.i)
+======================  ======================  ==========  ============  ==================================================================
+
+The terms that do not bind leave some slack. Below the N row, the gate end
+cap against the tap (Gat.c + Gat.d) would allow 0.40 and the Activ space
+would allow 0.36. Above the P row, the end cap would allow 3.38 and the
+Activ space 3.42. The N finger limit from pSD.j is 1.45 against 1.44 from
+NW.d, and the P finger limit from pSD.i is 2.05 against 2.06 from NW.c.
+
+Wires
+-----
+
+Every source and drain stripe is a Metal1 line over its contacts. A stripe on
+a rail net runs into its rail. Any other stripe stops short of the rail at
+exactly M1.b, on purpose, so that M1.b binds in every cell and a wrong M1.b
+in the rule table fails DRC. Channel wires (trunks) are horizontal Metal1 on
+the tracks, wide enough for Via1 with its enclosure. Each gate ends in a
+GatPoly pad with one contact on its track.
+
+The track margin keeps a trunk, a poly pad and a poly contact clear of the
+diffusion of both rows, and it is the largest of three terms. With these
+rules the trunk term binds.
+
+=====================  =====================  ==========  ============  =========================================
+Quantity               Attribute              Value (um)  Rule          Formula
+=====================  =====================  ==========  ============  =========================================
+Stripe to rail gap     ``stripe_rail_gap``    0.180       M1.b          M1.b
+Trunk width            ``trunk``              0.210       V1.a, V1.c    max(M1.a, V1.a + 2 V1.c, Cnt.a)
+Poly pad               ``poly_pad``           0.300       Cnt.a, Cnt.d  Cnt.a + 2 Cnt.d
+Stripe overhang        ``stripe_overhang``    -0.020      M1.c1, Cnt.c  M1.c1 - Cnt.c
+Track margin           ``track_margin``       0.265       M1.b          max of the three terms below
+Margin, poly contact                          0.220       Cnt.e         Cnt.e + Cnt.a/2
+Margin, poly pad                              0.220       Gat.d         Gat.d + poly_pad/2
+Margin, trunk                                 0.265       M1.b          stripe_overhang + M1.b + trunk/2
+Track pitch            ``pitch_y``            0.420       block tracks  horizontal track pitch of the block
+=====================  =====================  ==========  ============  =========================================
+
+The overhang is negative because the end contact of a stripe sits Cnt.c inside
+the diffusion and Metal1 needs only M1.c1 beyond it. The stripe therefore
+ends 0.02 inside the diffusion edge.
+
+Channel capacity
+----------------
+
+The channel of a half holds the tracks at multiples of 0.42 (measured from
+the VSS rail) that lie in the interval ::
+
+    [n_bottom + wn + track_margin, p_top - wp - track_margin]
+
+where wn and wp are the widest fingers of the half's N and P rows. The row
+height is nine track pitches and the cell height eighteen, so the tracks of
+the upper half and of a flipped cell stay on the block's grid.
+
+=========  =========  ======  =========================
+wn (um)    wp (um)    Tracks  Track y (um)
+=========  =========  ======  =========================
+0.500      0.500      4       1.260 1.680 2.100 2.520
+0.500      1.000      2       1.260 1.680
+0.740      1.120      1       1.680
+0.960      1.240      0       none
+=========  =========  ======  =========================
+
+Note that with the widest fingers in both rows the channel holds no track.
+A half that needs a track must use narrower fingers in at least one row.
+
+Side keep-outs
+--------------
+
+Shapes stay this far inside the left and right cell edges. Each keep-out is
+half of the layer's space rule, rounded up to the 5 nm grid, so two sudyn
+cells abut cleanly. Activ is the exception, because the pSD band of the P row
+ends at the side and must still enclose P+ Activ by pSD.c. The NWell and the
+VSS tap pSD run past the side instead, to enclose the tap strips that reach
+it.
+
+==========================  ======================  ==========  ======  ================
+Layer                       Attribute               Value (um)  Rule    Formula
+==========================  ======================  ==========  ======  ================
+Activ                       ``keepout["activ"]``    0.180       pSD.c   pSD.c
+GatPoly                     ``keepout["poly"]``     0.090       Gat.b   Gat.b/2
+Metal1                      ``keepout["metal1"]``   0.090       M1.b    M1.b/2
+Metal2                      ``keepout["metal2"]``   0.105       Mn.b    Mn.b/2
+NWell, past the side                                0.240       NW.e    NW.e
+VSS tap pSD, past the side                          0.030       pSD.c1  tap_psd - tap/2
+P band pSD, past the side                           0.000               ends at the side
+==========================  ======================  ==========  ======  ================
+
+Pins
+----
+
+Signal pins are Metal1 trunks on a 0.42 track, so a pin is trunk wide. A pin
+is stretched until it holds one vertical track of the block with room for a
+Via1 on either side of the track, and until it is at least the least pin
+length. The kit's own pins are Metal1 as well.
+
+=========================  ==========================  ==========  ============  ========================================
+Quantity                   Attribute                   Value (um)  Rule          Formula
+=========================  ==========================  ==========  ============  ========================================
+Vertical track pitch       ``pitch_x``                 0.480       block tracks  vertical track pitch of the block
+Via room each side         ``wiring.reach["metal2"]``  0.145       V1.a, V1.c1   V1.a/2 + V1.c1
+Least Metal1 wire length   ``wiring.min_length``       0.430       M1.d          M1.d / trunk, up to 10 nm
+Pin length floor                                       0.360                     generator setting
+Least pin length           ``wiring.pin_length``       0.430       M1.d          max(pin length floor, least wire length)
+=========================  ==========================  ==========  ============  ========================================
+
+The block sets its own MAKE_TRACKS, with vertical tracks every 0.48 and
+horizontal tracks every 0.42, both from the die origin. These are the
+pitches of the kit's technology LEF, and the cell's tracks are measured from
+its own origin. The core area must therefore start on a multiple of 0.48 in
+x and of 0.42 in y, so that the cell's tracks and the router's coincide.
