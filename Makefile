@@ -31,10 +31,12 @@ lef: cells
 library: cells
 
 test: $(STAMP)
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests; \
+	  status=$$?; echo "unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
-stage1: $(STAMP) cells
-	signoff run signoff/central.toml
+stage1: $(STAMP)
+	@start=$$(date +%s); $(MAKE) --no-print-directory cells && signoff run signoff/central.toml; \
+	  status=$$?; echo "stage 1 took $$(( $$(date +%s) - start )) s"; exit $$status
 
 check: test stage1
 

@@ -77,8 +77,14 @@ class Builder:
 
     def build(self):
         failures = []
+        seen = set()
         for cap_n, cap_p in self.caps():
             try:
+                folded = tuple(tuple(f.w for d in self.cell.devices if d.kind == kind for f in fingers_of(d, cap))
+                               for kind, cap in (("nmos", cap_n), ("pmos", cap_p)))
+                if folded in seen:
+                    continue
+                seen.add(folded)
                 chains = {}
                 for kind, cap in (("nmos", cap_n), ("pmos", cap_p)):
                     fingers = [f for d in self.cell.devices if d.kind == kind for f in fingers_of(d, cap)]
