@@ -28,7 +28,8 @@ cells: $(GDS)
 lef: cells
 	cp $(CELLS:%=build/lef/%.lef) build/lef/sudyn_dh.lef lef/
 
-library: cells
+library: $(STAMP)
+	$(MAKE) --no-print-directory cells
 
 test: $(STAMP)
 	@start=$$(date +%s); PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests; \

@@ -111,10 +111,9 @@ def rail_tie(layout, y, width, net, pitch):
 
 def ntap1(layout, x, y, w, l, net):
     """The kit's ntap1 device, for use outside rows: it draws nBuLay under its NWell."""
+    tie_size(w, l, "nbulay_drw", r("NW.e"), r("NBL.a"))
     diffusion(layout, x, y, x + w, y + l)
-    x0, y0, x1, y1 = contact_array(layout, x, y, x + w, y + l)
-    cap = r("M1.c1")
-    layout.add("metal1_drw", x0, y0 - cap, x1, y1 + cap, net)
+    tie_metal(layout, contact_array(layout, x, y, x + w, y + l), net)
     over = r("NW.e")
     layout.add("nwell_drw", x - over, y - over, x + w + over, y + l + over)
     layout.add("nbulay_drw", x - over, y - over, x + w + over, y + l + over)
@@ -122,9 +121,23 @@ def ntap1(layout, x, y, w, l, net):
 
 def ptap1(layout, x, y, w, l, net):
     """The kit's ptap1 device, for use outside rows."""
-    diffusion(layout, x, y, x + w, y + l)
-    x0, y0, x1, y1 = contact_array(layout, x, y, x + w, y + l)
-    cap = r("M1.c1")
-    layout.add("metal1_drw", x0, y0 - cap, x1, y1 + cap, net)
     over = r("pSD.c1")
+    tie_size(w, l, "psd_drw", over, 0, (w + 2 * over) * (l + 2 * over) >= r("pSD.k") * 1000)
+    diffusion(layout, x, y, x + w, y + l)
+    tie_metal(layout, contact_array(layout, x, y, x + w, y + l), net)
     layout.add("psd_drw", x - over, y - over, x + w + over, y + l + over)
+
+
+def tie_size(w, l, implant, over, least, implant_ok=True):
+    if w * l < r("Act.d") * 1000 or min(w, l) < r("Act.a") or min(w, l) + 2 * over < least or not implant_ok:
+        raise ValueError(f"a tie of {w / 1000} x {l / 1000} um is below the kit's minimum area or width ({implant})")
+
+
+def tie_metal(layout, box, net):
+    x0, y0, x1, y1 = box
+    cap = r("M1.c1")
+    y0, y1 = y0 - cap, y1 + cap
+    short = up(-(-r("M1.d") * 1000 // (x1 - x0)), 10) - (y1 - y0)
+    if short > 0:
+        y0, y1 = y0 - up(short, 10) // 2, y1 + up(short, 10) // 2
+    layout.add("metal1_drw", x0, y0, x1, y1, net)
