@@ -57,8 +57,6 @@ class Builder:
         if missing:
             raise PlacementError(f"{subckt.name}: ports differ between netlist and port order: {sorted(missing)}")
         for device in subckt.devices:
-            if device.gate in SUPPLIES:
-                raise PlacementError(f"{subckt.name}: {device.name} has its gate on {device.gate}, which is not supported")
             wanted = "VSS" if device.kind == "nmos" else "VDD"
             if device.bulk != wanted:
                 raise PlacementError(f"{subckt.name}: {device.name} bulk must be {wanted}, not {device.bulk}")
@@ -157,16 +155,18 @@ class Builder:
         for half in halves:
             n_row = next(r for r in rows if r.half == half and r.kind == "nmos")
             p_row = next(r for r in rows if r.half == half and r.kind == "pmos")
+            gated = {c.net for row in (n_row, p_row) for c in row.columns if c.kind == "gate"}
             terminals = []
             for row, side in ((n_row, "n"), (p_row, "p")):
                 for column in row.columns:
                     if column.kind == "gate":
                         terminals.append(Terminal(column.net, column.x, side, "poly"))
-                    elif column.net != row.rail:
-                        if column.net in SUPPLIES:
+                    elif column.net != row.rail or column.net in gated:
+                        # A gate tied to a supply reaches it through a stripe of that supply
+                        if column.net in SUPPLIES and column.net != row.rail:
                             raise Overflow(half, [(column.net, column.x, column.x)])
                         terminals.append(Terminal(column.net, column.x, side, "metal2"))
-            channels[half] = {"n": n_row, "p": p_row, "terminals": terminals}
+            channels[half] = {"n": n_row, "p": p_row, "terminals": terminals, "row_net": None, "row_xs": []}
 
         crossings = self.crossings(channels) if len(halves) == 2 else {}
         for half, channel in channels.items():
@@ -175,20 +175,61 @@ class Builder:
 
         pins = self.pin_channels(channels)
         width_right = max(r.right for r in rows) + template.keepout["activ"]
-        used = 0
+        used = rows_used = 0
         for half, channel in channels.items():
             tracks = template.tracks(channel["n"].width, channel["p"].width)
-            route = route_channel(half, channel["terminals"], pins[half], tracks, self.wiring, template)
+            route = None
+            for net in [None] + self.row_candidates(channel):
+                terminals, kept = self.use_row_track(channel, net, pins[half], crossings)
+                try:
+                    route = route_channel(half, terminals, pins[half], tracks, self.wiring, template)
+                except Overflow as error:
+                    failure = error
+                    continue
+                channel["row_net"], channel["row_xs"] = net, kept
+                break
+            if route is None:
+                raise failure
             for segment in route.segments:
                 if segment.x0 < template.keepout["metal1"]:
                     raise Overflow(half, [(segment.net, segment.x0, segment.x1)])
                 width_right = max(width_right, segment.x1 + template.keepout["metal1"])
             channel["route"], channel["tracks"] = route, tracks
             used += route.used
+            rows_used += channel["row_net"] is not None
         for x in crossings.values():
             width_right = max(width_right, x + self.wiring.pad["metal2"] // 2 + template.keepout["metal2"])
         width = up(width_right, template.site)
-        return {"score": (width, used), "rows": rows, "channels": channels, "crossings": crossings, "width": width}
+        return {"score": (width, rows_used, used), "rows": rows, "channels": channels, "crossings": crossings, "width": width}
+
+    # METAL2 TRACK OVER THE N ROW
+
+    def row_candidates(self, channel):
+        counts = {}
+        for t in channel["terminals"]:
+            if t.side == "n" and t.layer == "metal2" and t.net not in SUPPLIES:
+                counts[t.net] = counts.get(t.net, 0) + 1
+        return sorted((net for net, count in counts.items() if count > 1), key=lambda net: (-counts[net], net))
+
+    def use_row_track(self, channel, net, pins, crossings):
+        """Moves the N-row stripes of one net onto a Metal2 track over the row, keeping one link."""
+        terminals = channel["terminals"]
+        if net is None:
+            return terminals, []
+        moved = sorted(t.x for t in terminals if t.net == net and t.side == "n" and t.layer == "metal2")
+        others = [t.x for t in terminals if t.net == net and not (t.side == "n" and t.layer == "metal2")]
+        kept = [t for t in terminals if not (t.net == net and t.side == "n" and t.layer == "metal2")]
+        if others or net in pins or net in crossings:
+            lo, hi = (min(others), max(others)) if others else (moved[0], moved[0])
+            link = min(moved, key=lambda x: (max(0, lo - x, x - hi), x))
+            kept.append(Terminal(net, link, "n", "metal2"))
+        return kept, moved
+
+    def row_track_y(self, row):
+        """Local y of the Metal2 track, below every via pad of the row by Mn.b."""
+        pads = [self.via_y(row, c.w) - self.wiring.pad_height["metal2"] // 2 for c in row.columns if c.kind == "sd"]
+        y = min(pads) - self.wiring.space["metal2"] - self.wiring.pad["metal2"] // 2
+        return (y // 5) * 5
 
     def crossings(self, channels):
         nets_by_channel = [{} for _ in channels]
@@ -224,7 +265,7 @@ class Builder:
                     continue
                 if any(abs(bx - x) < clearance and (bnet != net or bx != x) for bx, bnet in blockers):
                     continue
-                if any(abs(ox - x) < clearance and ox != x for ox in own[net]):
+                if any(abs(ox - x) < clearance and ox != x for ox in own.get(net, ())):
                     continue
                 if any(abs(other - x) < clearance for other in chosen.values()):
                     continue
@@ -252,12 +293,13 @@ class Builder:
         width, height = placement["width"], template.cell_height
         layout = Layout(self.cell.name, width, height, template, list(self.ports), dict(self.directions))
         layout.report = {"tried": placement["tried"], "width_um": width / 1000,
-                         "tracks_used": placement["score"][1], "caps_um": [c / 1000 for c in placement["caps"]]}
+                         "tracks_used": placement["score"][2], "row_tracks_used": placement["score"][1], "caps_um": [c / 1000 for c in placement["caps"]]}
         self.draw_frame(layout)
         for row in placement["rows"]:
             self.draw_row(layout, row, placement)
         for half, channel in placement["channels"].items():
             self.draw_channel(layout, half, channel, placement)
+            self.draw_row_track(layout, half, channel)
         self.draw_crossings(layout, placement)
         return layout
 
@@ -300,6 +342,7 @@ class Builder:
 
     def draw_row(self, layout, row, placement):
         t = self.template
+        gated = {c.net for r in placement["rows"] if r.half == row.half for c in r.columns if c.kind == "gate"}
         g = lambda y: self.to_global(row.half, y)
         for x0, x1, w in row.actives:
             low, high = self.row_span(row, w)
@@ -319,13 +362,13 @@ class Builder:
                 bottom, top = min(bottom, top), max(bottom, top)
             else:
                 bottom, top = primitives.contact_column(layout, column.x, low, high)
-            if column.net == row.rail:
+            if column.net == row.rail and column.net not in gated:
                 y0, y1 = (rail_y, top + cap) if row.kind == "nmos" else (bottom - cap, rail_y)
                 primitives.stripe(layout, column.x, g(y0), g(y1), column.net)
                 continue
             # Stripes of signal nets reach toward the rail up to M1.b, which leaves room for the via
             end = self.stripe_end(row, column.w)
-            gap = t.stripe_rail_gap
+            gap = -t.rail // 2 if column.net == row.rail else t.stripe_rail_gap
             y0, y1 = (rail_edge + gap, max(end, top + cap)) if row.kind == "nmos" else (min(end, bottom - cap), rail_edge - gap)
             primitives.stripe(layout, column.x, g(y0), g(y1), column.net, t.trunk)
 
@@ -372,6 +415,20 @@ class Builder:
 
     def column_length(self, row, x):
         return next(c.l for c in row.columns if c.x == x and c.kind == "gate")
+
+    def draw_row_track(self, layout, half, channel):
+        net, xs = channel["row_net"], channel["row_xs"]
+        if net is None:
+            return
+        g = lambda y: self.to_global(half, y)
+        row = channel["n"]
+        y = self.row_track_y(row)
+        width = self.wiring.pad["metal2"]
+        layout.add("metal2_drw", xs[0] - width // 2, g(y) - width // 2, xs[-1] + width // 2, g(y) + width // 2, net)
+        for x in xs:
+            y_via = self.via_y(row, self.stripe_width(row, x, net))
+            primitives.via1(layout, x, g(y_via), net)
+            primitives.metal2(layout, x, g(y_via), g(y), net)
 
     def draw_crossings(self, layout, placement):
         channels = placement["channels"]

@@ -78,8 +78,12 @@ def fingers_of(device, cap):
     w = nm(device.w)
     count = device.ng
     step = nm(grid())
+    least = nm(rule("Cnt.a")) + 2 * nm(rule("Cnt.c"))
     while True:
         width = w // count
+        if width < least:
+            raise PlacementError(f"{device.name}: w={device.w} does not fold into fingers of at most "
+                                 f"{cap / 1000} um that hold a contact")
         if width * count == w and width % step == 0 and width <= cap:
             if width < 300 and width % (2 * step):
                 count += 1

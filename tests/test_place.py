@@ -42,3 +42,15 @@ def test_device_order_does_not_change_fingers():
     backward = {f for d in reversed(devices) for f in fingers_of(d, 500)}
     assert forward == backward
     assert len(forward) == 6
+
+
+
+def test_fingers_below_a_contacted_width_are_refused():
+    device = Device("M2", "nmos", "sg13_lv_nmos", "D", "G", "VSS", "VSS", 0.5, 0.13, 1, 1)
+    with pytest.raises(PlacementError, match="hold a contact"):
+        fingers_of(device, 300)
+
+
+def test_fingers_at_the_contacted_width_are_kept():
+    device = Device("M2", "nmos", "sg13_lv_nmos", "D", "G", "VSS", "VSS", 0.6, 0.13, 1, 1)
+    assert [f.w for f in fingers_of(device, 300)] == [300, 300]
