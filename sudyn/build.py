@@ -117,12 +117,13 @@ class Builder:
                     for row, offset in zip(pair, (n_offset, p_offset)):
                         rows.append(shifted(row, offset))
                 width = up(max(r.right for r in rows) + template.keepout["activ"], template.site)
-                pool.append((width, len(pool), rows))
-        pool.sort(key=lambda item: item[:2])
+                excess = self.excess(rows)
+                pool.append((excess > 0, width, excess, len(pool), rows))
+        pool.sort(key=lambda item: item[:4])
         best = None
         tried = 0
-        for width, _, rows in pool[:self.limit]:
-            if best is not None and width > best["width"]:
+        for crowded, width, _, _, rows in pool[:self.limit]:
+            if best is not None and (crowded, width) > (False, best["width"]):
                 break
             tried += 1
             try:
@@ -135,6 +136,29 @@ class Builder:
         if best is not None:
             best["tried"] = tried
         return best
+
+    def excess(self, rows):
+        """Nets over the tracks of the most crowded channel, estimated from terminal spans."""
+        worst = 0
+        for half in {r.half for r in rows}:
+            pair = [r for r in rows if r.half == half]
+            spans = {}
+            for row in pair:
+                for column in row.columns:
+                    if column.kind == "sd" and column.net == row.rail:
+                        continue
+                    lo, hi = spans.get(column.net, (column.x, column.x))
+                    spans[column.net] = (min(lo, column.x), max(hi, column.x))
+            events = sorted([(lo, 1) for lo, hi in spans.values()] + [(hi + 1, -1) for lo, hi in spans.values()])
+            density = peak = 0
+            for _, change in events:
+                density += change
+                peak = max(peak, density)
+            n_row = next(r for r in pair if r.kind == "nmos")
+            p_row = next(r for r in pair if r.kind == "pmos")
+            capacity = len(self.template.tracks(n_row.width, p_row.width)) + 2
+            worst = max(worst, peak - capacity)
+        return worst
 
     def offsets(self, base, step, most=6):
         per_half = []
@@ -166,7 +190,7 @@ class Builder:
                         if column.net in SUPPLIES and column.net != row.rail:
                             raise Overflow(half, [(column.net, column.x, column.x)])
                         terminals.append(Terminal(column.net, column.x, side, "metal2"))
-            channels[half] = {"n": n_row, "p": p_row, "terminals": terminals, "row_net": None, "row_xs": []}
+            channels[half] = {"n": n_row, "p": p_row, "terminals": terminals, "row_tracks": {}}
 
         crossings = self.crossings(channels) if len(halves) == 2 else {}
         for half, channel in channels.items():
@@ -179,14 +203,16 @@ class Builder:
         for half, channel in channels.items():
             tracks = template.tracks(channel["n"].width, channel["p"].width)
             route = None
-            for net in [None] + self.row_candidates(channel):
-                terminals, kept = self.use_row_track(channel, net, pins[half], crossings)
+            for choice in self.row_choices(channel, crossings):
+                terminals, moved = channel["terminals"], {}
+                for side, net in choice.items():
+                    terminals, moved[side] = self.use_row_track(terminals, side, net, pins[half], crossings)
                 try:
                     route = route_channel(half, terminals, pins[half], tracks, self.wiring, template)
                 except Overflow as error:
                     failure = error
                     continue
-                channel["row_net"], channel["row_xs"] = net, kept
+                channel["row_tracks"] = {side: (choice[side], moved[side]) for side in choice}
                 break
             if route is None:
                 raise failure
@@ -196,7 +222,7 @@ class Builder:
                 width_right = max(width_right, segment.x1 + template.keepout["metal1"])
             channel["route"], channel["tracks"] = route, tracks
             used += route.used
-            rows_used += channel["row_net"] is not None
+            rows_used += len(channel["row_tracks"])
         for x in crossings.values():
             width_right = max(width_right, x + self.wiring.pad["metal2"] // 2 + template.keepout["metal2"])
         width = up(width_right, template.site)
@@ -204,32 +230,63 @@ class Builder:
 
     # METAL2 TRACK OVER THE N ROW
 
-    def row_candidates(self, channel):
+    def row_candidates(self, channel, side):
         counts = {}
         for t in channel["terminals"]:
-            if t.side == "n" and t.layer == "metal2" and t.net not in SUPPLIES:
+            if t.side == side and t.layer == "metal2" and t.net not in SUPPLIES:
                 counts[t.net] = counts.get(t.net, 0) + 1
-        return sorted((net for net, count in counts.items() if count > 1), key=lambda net: (-counts[net], net))
+        return sorted((net for net, count in counts.items() if count > 1), key=lambda net: (-counts[net], net))[:3]
 
-    def use_row_track(self, channel, net, pins, crossings):
-        """Moves the N-row stripes of one net onto a Metal2 track over the row, keeping one link."""
-        terminals = channel["terminals"]
-        if net is None:
-            return terminals, []
-        moved = sorted(t.x for t in terminals if t.net == net and t.side == "n" and t.layer == "metal2")
-        others = [t.x for t in terminals if t.net == net and not (t.side == "n" and t.layer == "metal2")]
-        kept = [t for t in terminals if not (t.net == net and t.side == "n" and t.layer == "metal2")]
+    def row_choices(self, channel, crossings):
+        """Nets that may leave the channel for a Metal2 track over their row, fewest first."""
+        yield {}
+        clearance = self.wiring.pad["metal2"] + self.wiring.space["metal2"]
+        n_nets = self.row_candidates(channel, "n") if self.row_track_fits(channel["n"]) else []
+        p_nets = []
+        for net in self.row_candidates(channel, "p") if self.row_track_fits(channel["p"]) else []:
+            xs = [t.x for t in channel["terminals"] if t.net == net and t.side == "p" and t.layer == "metal2"]
+            # A track over a P row would cut the Metal2 crossings of the VDD rail
+            if all(x < min(xs) - clearance or x > max(xs) + clearance for other, x in crossings.items() if other != net):
+                p_nets.append(net)
+        for net in n_nets:
+            yield {"n": net}
+        for net in p_nets:
+            yield {"p": net}
+        for n_net in n_nets:
+            for p_net in p_nets:
+                if n_net != p_net:
+                    yield {"n": n_net, "p": p_net}
+
+    def use_row_track(self, terminals, side, net, pins, crossings):
+        """Moves the stripes of one net in a row onto a Metal2 track over it, keeping one link."""
+        on_row = lambda t: t.net == net and t.side == side and t.layer == "metal2"
+        moved = sorted(t.x for t in terminals if on_row(t))
+        others = [t.x for t in terminals if t.net == net and not on_row(t)]
+        kept = [t for t in terminals if not on_row(t)]
         if others or net in pins or net in crossings:
             lo, hi = (min(others), max(others)) if others else (moved[0], moved[0])
             link = min(moved, key=lambda x: (max(0, lo - x, x - hi), x))
-            kept.append(Terminal(net, link, "n", "metal2"))
+            kept.append(Terminal(net, link, side, "metal2"))
         return kept, moved
 
+    def row_track_fits(self, row):
+        """The track keeps Mn.b to the cell edge or the middle rail, where a neighbour's Metal2 may lie."""
+        if not any(c.kind == "sd" for c in row.columns):
+            return False
+        y, half = self.row_track_y(row), self.wiring.pad["metal2"] // 2
+        keep = self.template.keepout["metal2"]
+        if row.kind == "nmos":
+            return y - half >= keep
+        return y + half <= self.template.row - keep
+
     def row_track_y(self, row):
-        """Local y of the Metal2 track, below every via pad of the row by Mn.b."""
-        pads = [self.via_y(row, c.w) - self.wiring.pad_height["metal2"] // 2 for c in row.columns if c.kind == "sd"]
-        y = min(pads) - self.wiring.space["metal2"] - self.wiring.pad["metal2"] // 2
-        return (y // 5) * 5
+        """Local y of the Metal2 track, beyond every via pad of the row by Mn.b."""
+        half_pad = self.wiring.pad_height["metal2"] // 2
+        offset = self.wiring.space["metal2"] + self.wiring.pad["metal2"] // 2
+        vias = [self.via_y(row, c.w) for c in row.columns if c.kind == "sd"]
+        if row.kind == "nmos":
+            return ((min(vias) - half_pad - offset) // 5) * 5
+        return -((-(max(vias) + half_pad + offset)) // 5) * 5
 
     def crossings(self, channels):
         nets_by_channel = [{} for _ in channels]
@@ -417,18 +474,16 @@ class Builder:
         return next(c.l for c in row.columns if c.x == x and c.kind == "gate")
 
     def draw_row_track(self, layout, half, channel):
-        net, xs = channel["row_net"], channel["row_xs"]
-        if net is None:
-            return
         g = lambda y: self.to_global(half, y)
-        row = channel["n"]
-        y = self.row_track_y(row)
         width = self.wiring.pad["metal2"]
-        layout.add("metal2_drw", xs[0] - width // 2, g(y) - width // 2, xs[-1] + width // 2, g(y) + width // 2, net)
-        for x in xs:
-            y_via = self.via_y(row, self.stripe_width(row, x, net))
-            primitives.via1(layout, x, g(y_via), net)
-            primitives.metal2(layout, x, g(y_via), g(y), net)
+        for side, (net, xs) in channel["row_tracks"].items():
+            row = channel[side]
+            y = self.row_track_y(row)
+            layout.add("metal2_drw", xs[0] - width // 2, g(y) - width // 2, xs[-1] + width // 2, g(y) + width // 2, net)
+            for x in xs:
+                y_via = self.via_y(row, self.stripe_width(row, x, net))
+                primitives.via1(layout, x, g(y_via), net)
+                primitives.metal2(layout, x, g(y_via), g(y), net)
 
     def draw_crossings(self, layout, placement):
         channels = placement["channels"]

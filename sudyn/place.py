@@ -185,6 +185,8 @@ def chain_variants(chains, rails):
     chain = chains[longest]
     nets = chain.nets
     cuts = [i for i in range(1, len(chain.fingers)) if nets[i] in rails]
+    if not cuts:
+        cuts = list(range(1, len(chain.fingers)))
     cuts.sort(key=lambda i: abs(2 * i - len(chain.fingers)))
     for cut in cuts[:3]:
         left, right = split_chain(chain, cut)
@@ -227,3 +229,4 @@ def candidates(n_chains, p_chains, height, limit=20000, flips=8):
             seen += 1
             if seen >= limit:
                 return
+
