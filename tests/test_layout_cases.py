@@ -49,3 +49,9 @@ def test_cases_pass_the_kit_deck(built):
         logs = list(pool.map(lambda b: drc(out / "gds" / f"{b[0]}.gds", out / f"drc_{b[0]}"), BUILDS))
     for (name, _, _), log in zip(BUILDS, logs):
         assert "No DRC violations" in log, f"{name}: {log[-1500:]}"
+
+
+# ECCD netlists with first-guess sizes, as the plan's cells need them routed
+@pytest.mark.parametrize("name, height", [("eccd_or8_probe", "double"), ("eccd_or4_probe", "single")])
+def test_eccd_probe_routes(tmp_path, name, height):
+    build(name, height, tmp_path)

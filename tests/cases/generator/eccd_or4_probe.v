@@ -1,0 +1,16 @@
+// ECCD OR4: Y follows CLK & (A0 | A1 | A2 | A3), VBIAS from sudyn_eccd_ref.
+`celldefine
+module eccd_or4_probe (Y, CLK, A0, A1, A2, A3, VBIAS
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input CLK, A0, A1, A2, A3, VBIAS;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = CLK & (A0 | A1 | A2 | A3);
+endmodule
+`endcelldefine
