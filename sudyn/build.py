@@ -432,10 +432,8 @@ class Builder:
     def draw_channel(self, layout, half, channel, placement):
         t = self.template
         g = lambda y: self.to_global(half, y)
-        wiring = self.wiring
         rows = {"n": channel["n"], "p": channel["p"]}
         tracks = channel["tracks"]
-        crossings = placement["crossings"]
         for segment in channel["route"].segments:
             y = tracks[segment.track]
             layout.add("metal1_drw", segment.x0, g(y - t.trunk // 2), segment.x1, g(y + t.trunk // 2), segment.net)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import networkx
 
 from .rules import grid, rule
-from .template import nm, up
+from .template import nm
 
 
 class PlacementError(ValueError):

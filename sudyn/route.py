@@ -175,7 +175,6 @@ def route_channel(name, terminals, pins, tracks, wiring, template, max_doglegs=8
     else:
         raise Overflow(name, [(s.net, s.x0, s.x1) for s in segments])
 
-    by_id = {id(s): s for s in segments}
     placed = {}
     pending = sorted(segments, key=lambda s: (s.x0, s.x1, s.net))
     for track in range(len(tracks)):

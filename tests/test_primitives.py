@@ -3,12 +3,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import gdstk
 import pytest
 
 from sudyn.build import Layout
 from sudyn.layout import primitives
-from sudyn.rules import layer
 from sudyn.template import Template
 from sudyn.writers import write_gds
 

@@ -2,8 +2,7 @@ import pytest
 
 from sudyn.build import Builder
 from sudyn.netlist import read_cell
-from sudyn.route import Terminal, Wiring
-from sudyn.template import Template
+from sudyn.route import Terminal
 from pathlib import Path
 
 from sudyn.place import Column, Row
@@ -49,7 +48,7 @@ def test_p_row_track_keeps_clear_of_crossings(builder, crossing, allowed):
 
 
 def test_row_tracks_clear_the_via_pads(builder):
-    template, wiring = builder.template, builder.wiring
+    wiring = builder.wiring
     for kind in ("nmos", "pmos"):
         row = Row(kind, 0)
         row.columns = [Column(1000, "B", "sd", 500), Column(1510, "C", "sd", 300)]
