@@ -76,28 +76,26 @@ class Builder:
     def build(self):
         failures = []
         seen = set()
-        for cap_n, cap_p in self.caps():
+        for caps in self.caps():
             try:
-                folded = tuple(tuple(f.w for d in self.cell.devices if d.kind == kind for f in fingers_of(d, cap))
-                               for kind, cap in (("nmos", cap_n), ("pmos", cap_p)))
-                if folded in seen:
-                    continue
-                seen.add(folded)
-                chains = {}
-                for kind, cap in (("nmos", cap_n), ("pmos", cap_p)):
-                    fingers = [f for d in self.cell.devices if d.kind == kind for f in fingers_of(d, cap)]
-                    chains[kind] = []
-                    for width in sorted({f.w for f in fingers}, reverse=True):
-                        chains[kind] += euler_chains([f for f in fingers if f.w == width])
+                fingers = {kind: [f for d in self.cell.devices if d.kind == kind for f in fingers_of(d, cap)]
+                           for kind, cap in zip(("nmos", "pmos"), caps)}
             except PlacementError as error:
                 failures.append(str(error))
                 continue
+            folded = tuple(tuple(f.w for f in fingers[kind]) for kind in ("nmos", "pmos"))
+            if folded in seen:
+                continue
+            seen.add(folded)
+            chains = {kind: [chain for width in sorted({f.w for f in group}, reverse=True)
+                             for chain in euler_chains([f for f in group if f.w == width])]
+                      for kind, group in fingers.items()}
             best = self.search(chains, failures)
             if best is not None:
-                best["caps"] = (cap_n, cap_p)
+                best["caps"] = caps
                 return self.draw(best)
         detail = "; ".join(sorted(set(failures))[-6:])
-        raise PlacementError(f"{self.cell.name}: no placement routes after {self.limit} tries a folding: {detail}")
+        raise PlacementError(f"{self.cell.name}: no placement routes after {self.limit} tries for each folding: {detail}")
 
     def search(self, chains, failures):
         template = self.template
@@ -156,7 +154,7 @@ class Builder:
                 peak = max(peak, density)
             n_row = next(r for r in pair if r.kind == "nmos")
             p_row = next(r for r in pair if r.kind == "pmos")
-            capacity = len(self.template.tracks(n_row.width, p_row.width)) + 2
+            capacity = len(self.template.tracks(n_row.width, p_row.width)) + 2    # and a Metal2 track over each row
             worst = max(worst, peak - capacity)
         return worst
 
@@ -228,7 +226,7 @@ class Builder:
         width = up(width_right, template.site)
         return {"score": (width, rows_used, used), "rows": rows, "channels": channels, "crossings": crossings, "width": width}
 
-    # METAL2 TRACK OVER THE N ROW
+    # METAL2 TRACKS OVER THE ROWS
 
     def row_candidates(self, channel, side):
         counts = {}
