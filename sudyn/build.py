@@ -53,6 +53,8 @@ class Builder:
         self.spacing = Spacing(self.template)
         self.wiring = Wiring(self.template)
         self.limit = limit
+        self.first_x = self.template.keepout["activ"] + self.spacing.contact // 2 + self.spacing.enclosure
+        self.column_step = 2 * self.spacing.sd_to_gate(nm(rule("Gat.a")))
         missing = set(subckt.ports) ^ set(ports)
         if missing:
             raise PlacementError(f"{subckt.name}: ports differ between netlist and port order: {sorted(missing)}")
@@ -99,17 +101,15 @@ class Builder:
 
     def search(self, chains, failures):
         template = self.template
-        first = template.keepout["activ"] + self.spacing.contact // 2 + self.spacing.enclosure
-        step = 2 * self.spacing.sd_to_gate(nm(rule("Gat.a")))
         pool = []
         for choice in candidates(chains["nmos"], chains["pmos"], template.height, self.limit * 4):
             base = []
             for half, (n_chains, p_chains) in enumerate(choice):
                 pair = [Row("nmos", half, list(n_chains)), Row("pmos", half, list(p_chains))]
                 for row in pair:
-                    lay_row(row, self.spacing, first)
+                    lay_row(row, self.spacing, self.first_x)
                 base.append(pair)
-            for offsets in self.offsets(base, step):
+            for offsets in self.offsets(base, self.column_step):
                 rows = []
                 for pair, (n_offset, p_offset) in zip(base, offsets):
                     for row, offset in zip(pair, (n_offset, p_offset)):
@@ -303,10 +303,9 @@ class Builder:
         xs = sorted({x for nets in nets_by_channel for group in nets.values() for x in group})
         # Crossings stay on the contact grid of the rows, so that they meet the vias of
         # their own net either exactly or a whole column away.
-        step = 2 * self.spacing.sd_to_gate(nm(rule("Gat.a")))
-        first = self.template.keepout["activ"] + self.spacing.contact // 2 + self.spacing.enclosure
+        step = self.column_step
         keep = self.template.keepout["metal2"] + self.wiring.pad["metal2"] // 2
-        pool = sorted({x for x in range(first, xs[-1] + 2 * step, step)} | set(xs))
+        pool = sorted({x for x in range(self.first_x, xs[-1] + 2 * step, step)} | set(xs))
         pool = [x for x in pool if x >= keep]
         clearance = self.wiring.pad["metal2"] + self.wiring.space["metal2"]
         chosen = {}
