@@ -1,0 +1,413 @@
+import argparse
+import csv
+import math
+import os
+import random
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+LENGTH = 0.13
+CAP = {"n": 0.96, "p": 1.24}
+
+CORNERS = {
+    "tt": {"lib": "mos_tt", "temp": 25, "vdd": 1.2},
+    "ss": {"lib": "mos_ss", "temp": 125, "vdd": 1.08},
+}
+
+# PASS LIMITS WITH MARGIN
+HOLD_LOW_MAX = 0.06  # limit 0.12 V
+HOLD_HIGH_MIN = 1.0  # limit 0.9 V, VDD 1.08 V at ss
+PRECHARGE_Y_MAX = 0.06
+THRESHOLD_MARGIN = 0.1  # B stays this far below the threshold of M2
+REF_CURRENT_MAX = 50e-9  # limit 100 nA
+REF_DROP = (0.05, 0.45)  # limit 0.03 V to 0.5 V
+
+# SEARCH SPACE
+GRID = {
+    "mn": [0.4, 0.5, 0.6, 0.8, 0.96],
+    "mp": [0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.24],
+    "m1": [0.15, 0.2, 0.3, 0.4, 0.5],
+    "ratio": [6, 8, 10, 12, 16, 20],
+    "mdis": [0.5, 0.8, 0.96, 1.5, 1.92],
+    "mpre": [0.3, 0.4, 0.5, 0.6],
+    "mk2": [0.15, 0.2],
+    "mpout": [0.6, 0.8, 1.0, 1.24, 1.6],
+    "mpr": [0.15, 0.2, 0.3],
+}
+
+FIXED = {
+    "mk1": 0.15,
+    "mk3": 0.0,
+    "mnout": 0.4,
+    "mnck": 0.5,
+    "mpck": 0.3,
+}
+
+# SPOT CHECKS BEYOND THE GRID, FROM THE FASTEST OR8 TRIAL
+EDGES = [{"mn": 1.44}, {"mn": 1.92}, {"mp": 1.6}, {"ratio": 24}, {"mpout": 2.0}]
+
+START = {"mn": 0.8, "mp": 0.6, "m1": 0.3, "ratio": 12, "mdis": 0.96, "mpre": 0.4, "mk2": 0.15, "mpout": 1.0, "mpr": 0.2}
+
+
+def snap(width):
+    """Round a width to the generator's grid (5 nm, or 10 nm under 0.3 um)."""
+    step = 5 if width >= 0.3 else 10
+    return round(round(width * 1000 / step) * step / 1000, 3)
+
+
+def fingers(width, kind):
+    total = round(width * 1000)
+    count = 1
+    while True:
+        each = total // count
+        if each * count == total and each % 5 == 0 and each <= CAP[kind] * 1000:
+            if each >= 300 or each % 10 == 0:
+                return count
+        count += 1
+        if count > 64:
+            raise ValueError(f"cannot fold w={width}")
+
+
+def device(name, kind, drain, gate, source, width, prefix="X"):
+    bulk = "VSS" if kind == "n" else "VDD"
+    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+    return (f"{prefix}{name} {drain} {gate} {source} {bulk} {model} "
+            f"w={snap(width):g}u l={LENGTH:g}u ng={fingers(snap(width), kind)}")
+
+
+def gate_devices(sizes, fanin):
+    size = {**FIXED, **sizes}
+    rows = [("MP", "p", "A", "Y", "VDD", size["mp"])]
+    rows += [(f"MN{index}", "n", "A", f"A{index}", "B", size["mn"]) for index in range(fanin)]
+    rows += [
+        ("M1", "n", "B", "B", "VSS", size["m1"]),
+        ("MDIS", "n", "B", "CLKB", "VSS", size["mdis"]),
+        ("M2", "n", "DYN", "B", "VSS", size["m1"] * size["ratio"]),
+        ("MPRE", "p", "DYN", "CLK", "VDD", size["mpre"]),
+        ("MK1", "p", "DYN", "VBIAS", "VDD", size["mk1"]),
+        ("MK2", "p", "DYN", "Y", "VDD", size["mk2"]),
+    ]
+    if size["mk3"] > 0:
+        rows.append(("MK3", "n", "DYN", "Y", "VSS", size["mk3"]))
+    rows += [
+        ("MNOUT", "n", "Y", "DYN", "VSS", size["mnout"]),
+        ("MPOUT", "p", "Y", "DYN", "VDD", size["mpout"]),
+        ("MNCK", "n", "CLKB", "CLK", "VSS", size["mnck"]),
+        ("MPCK", "p", "CLKB", "CLK", "VDD", size["mpck"]),
+    ]
+    return rows
+
+
+def ref_devices(sizes, widest=8):
+    size = {**FIXED, **sizes}
+    return [
+        ("MPR", "p", "VBIAS", "VBIAS", "VDD", size["mpr"]),
+        ("MNR1", "n", "VBIAS", "VSS", "X", size["mn"] * widest),
+        ("MNR2", "n", "X", "X", "VSS", size["m1"]),
+    ]
+
+
+def subckt(name, ports, rows, prefix="X"):
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += [device(*row, prefix=prefix) for row in rows]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def gate_name(fanin):
+    return f"sudyn_eccd_or{fanin}_1"
+
+
+def gate_ports(fanin):
+    return ["Y", "CLK"] + [f"A{index}" for index in range(fanin)] + ["VBIAS", "VDD", "VSS"]
+
+
+def cells_text(sizes, fanin):
+    name = gate_name(fanin)
+    others = " ".join(["AREST"] * (fanin - 1))
+    m2 = snap(sizes["m1"] * sizes["ratio"])
+    return "\n".join([
+        subckt(name, gate_ports(fanin), gate_devices(sizes, fanin)),
+        subckt("sudyn_eccd_ref", ["VBIAS", "VDD", "VSS"], ref_devices(sizes)),
+        ".subckt dut Y CLK A0 AREST VBIAS VDD VSS",
+        f"X1 Y CLK A0 {others} VBIAS VDD VSS {name}",
+        ".ends",
+        ".subckt m2probe d g s",
+        f"X1 d g s s sg13_lv_nmos w={m2:g}u l={LENGTH:g}u ng={fingers(m2, 'n')}",
+        ".ends",
+        "",
+    ])
+
+
+def sfld_text(sizes):
+    """Footless OR8 from its CDL, with a wrapper of the same ports as the ECCD bench."""
+    source = (ROOT / "cells" / "sudyn_sfld_or8_1.cdl").read_text()
+    body = re.sub(r"^M", "XM", source, flags=re.MULTILINE)
+    return "\n".join([
+        body,
+        subckt("sudyn_eccd_ref", ["VBIAS", "VDD", "VSS"], ref_devices(sizes)),
+        ".subckt dut Y CLK A0 AREST VBIAS VDD VSS",
+        "X1 Y CLK A0 AREST AREST AREST AREST AREST AREST AREST VDD VSS sudyn_sfld_or8_1",
+        ".ends",
+        "",
+    ])
+
+
+# NGSPICE RUNS
+
+def run_bench(folder, bench, corner, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(pdk, folder / ".spiceinit")
+    shutil.copy(HERE / f"{bench}.sp", folder / f"{bench}.sp")
+    setting = CORNERS[corner]
+    (folder / "corner.inc").write_text(
+        f".lib cornerMOSlv.lib {setting['lib']}\n.temp {setting['temp']}\n"
+        f".param vdd={setting['vdd']}\n.csparam vhalf={{vdd/2}}\n.csparam vtenth={{vdd/10}}\n")
+    (folder / "cells.sp").write_text(cells)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=600)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if bench == "hold" and (folder / "threshold.txt").exists():
+        figures["vth_m2"] = threshold(folder / "threshold.txt", corner)
+    if "q_switch" in figures:
+        vdd = setting["vdd"]
+        figures["e_switch"] = -figures["q_switch"] * vdd
+        figures["e_idle"] = -figures["q_idle"] * vdd
+    return figures
+
+
+def threshold(path, corner):
+    """Gate voltage at 100 nA times W/L with the drain at VDD."""
+    rows = [tuple(map(float, line.split())) for line in path.read_text().splitlines() if line.strip()]
+    cells = (path.parent / "cells.sp").read_text()
+    width = float(re.search(r"^X1 d g s s \S+ w=([0-9.]+)u", cells, re.MULTILINE).group(1))
+    target = 1e-7 * width / LENGTH
+    for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
+        if i0 < target <= i1:
+            return v0 + (v1 - v0) * (target - i0) / (i1 - i0)
+    return math.nan
+
+
+# EVALUATION
+
+POOL = ThreadPoolExecutor(max_workers=4)
+
+
+def evaluate(trials, fanin, work, benches=(("delay", "tt"), ("hold", "tt"), ("hold", "ss"))):
+    jobs = {}
+    for label, sizes in trials:
+        cells = cells_text(sizes, fanin)
+        for bench, corner in benches:
+            folder = work / f"or{fanin}" / label / f"{bench}_{corner}"
+            jobs[(label, bench, corner)] = POOL.submit(run_bench, folder, bench, corner, cells)
+    results = {}
+    for (label, bench, corner), job in jobs.items():
+        figures = job.result()
+        results.setdefault(label, {}).update({f"{key}_{corner}": value for key, value in figures.items()})
+    return results
+
+
+def failures(figures):
+    problems = []
+    for corner in CORNERS:
+        get = lambda key: figures.get(f"{key}_{corner}", math.nan)
+        if not get("yl_max") < HOLD_LOW_MAX:
+            problems.append(f"hold low {corner}")
+        if not get("yh_min") > HOLD_HIGH_MIN:
+            problems.append(f"hold high {corner}")
+        if not get("bp_max") < get("vth_m2") - THRESHOLD_MARGIN or not get("yp_max") < PRECHARGE_Y_MAX:
+            problems.append(f"precharge {corner}")
+        if not get("iref") < REF_CURRENT_MAX or not REF_DROP[0] < get("drop") < REF_DROP[1]:
+            problems.append(f"reference {corner}")
+    if not figures.get("y3_max_tt", math.inf) < HOLD_LOW_MAX:
+        problems.append("noise tt")
+    if not figures.get("y2_pre_tt", math.inf) < 0.1:
+        problems.append("return low tt")
+    return problems
+
+
+def cost(figures):
+    delays = [figures.get("d_clk_tt", math.nan), figures.get("d_in_tt", math.nan)]
+    if any(math.isnan(value) or value <= 0 for value in delays):
+        return math.inf
+    return max(delays)
+
+
+def total_width(sizes, fanin):
+    widths = {"n": 0.0, "p": 0.0}
+    for _, kind, _, _, _, width in gate_devices(sizes, fanin):
+        widths[kind] += snap(width)
+    return widths
+
+
+def choose(table, fanin, slack=1.05):
+    """Smallest gate among the passing trials within 5 % of the fastest."""
+    passing = [row for row in table.values() if not row["problems"]]
+    if not passing:
+        return None
+    fastest = min(row["cost"] for row in passing)
+    near = [row for row in passing if row["cost"] <= slack * fastest]
+    return min(near, key=lambda row: (sum(total_width(row["sizes"], fanin).values()), row["cost"]))
+
+
+def neighbours(sizes, keys):
+    for key in keys:
+        values = GRID[key]
+        index = values.index(sizes[key])
+        for step in (-1, 1):
+            if 0 <= index + step < len(values):
+                yield key, {**sizes, key: values[index + step]}
+
+
+def label_of(sizes):
+    return "_".join(f"{key}{sizes[key]:g}" for key in GRID)
+
+
+def search(fanin, work, samples, rounds, seed, keys, start):
+    generator = random.Random(seed)
+    table = {}
+
+    def run(candidates):
+        fresh = [(label_of(sizes), sizes) for sizes in candidates if label_of(sizes) not in table]
+        unique = dict(fresh)
+        for label, figures in evaluate(list(unique.items()), fanin, work).items():
+            table[label] = {"sizes": unique[label], "figures": figures,
+                            "problems": failures(figures), "cost": cost(figures)}
+
+    def best():
+        passing = [row for row in table.values() if not row["problems"]]
+        return min(passing, key=lambda row: row["cost"]) if passing else None
+
+    # RANDOM SAMPLES AROUND THE GRID
+    candidates = [start] + [{key: generator.choice(GRID[key]) for key in GRID} for _ in range(samples)]
+    run(candidates)
+
+    # COORDINATE REFINEMENT FROM THE BEST PASSING POINT
+    for _ in range(rounds):
+        current = best()
+        if current is None:
+            break
+        run([sizes for _, sizes in neighbours(current["sizes"], keys)])
+        if best() is current:
+            break
+    return table, best()
+
+
+COLUMNS = ["d_clk_tt", "d_in_tt", "yl_max_tt", "yl_max_ss", "yh_min_tt", "yh_min_ss", "bp_max_tt",
+           "bp_max_ss", "vth_m2_tt", "vth_m2_ss", "iref_tt", "iref_ss", "drop_tt", "drop_ss"]
+
+
+def write_table(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(list(GRID) + ["cost_ps"] + COLUMNS + ["problems"])
+        for row in sorted(table.values(), key=lambda row: (bool(row["problems"]), row["cost"])):
+            figures = row["figures"]
+            writer.writerow([row["sizes"][key] for key in GRID]
+                            + [f"{row['cost'] * 1e12:.1f}"]
+                            + [f"{figures.get(column, math.nan):.4g}" for column in COLUMNS]
+                            + ["; ".join(row["problems"])])
+
+
+RESULTS = [
+    ("d_clk", "delay CLK rise to Y rise, input high before CLK (ps)", 1e12),
+    ("d_in", "delay A0 rise to Y rise, CLK high (ps)", 1e12),
+    ("d_pre", "delay CLK fall to Y fall (ps)", 1e12),
+    ("yl_max", "hold low, highest Y (V)", 1),
+    ("yh_min", "hold high, lowest Y (V)", 1),
+    ("dynh_max", "hold high, highest DYN (V)", 1),
+    ("bp_fall", "precharge all high, B at CLK fall (V)", 1),
+    ("bp_max", "precharge all high, highest B after Y falls (V)", 1),
+    ("vth_m2", "threshold of M2 at 100 nA W/L (V)", 1),
+    ("yp_max", "precharge all high, highest Y (V)", 1),
+    ("iref", "reference supply current (nA)", 1e9),
+    ("drop", "VDD - VBIAS (V)", 1),
+    ("e_switch", "energy per 4 ns cycle, Y switching (fJ)", 1e15),
+    ("e_idle", "energy per 4 ns cycle, every input low (fJ)", 1e15),
+]
+
+
+def write_netlists(or8, or4):
+    text = [f"* ECCD OR gates and their reference, sized by {Path(__file__).name}"]
+    text.append(subckt("sudyn_eccd_or8_1", gate_ports(8), gate_devices(or8, 8)))
+    text.append(subckt("sudyn_eccd_or4_1", gate_ports(4), gate_devices(or4, 4)))
+    text.append(subckt("sudyn_eccd_ref", ["VBIAS", "VDD", "VSS"], ref_devices(or8)))
+    (HERE / "sudyn_eccd.sp").write_text("\n".join(text))
+
+
+def write_results(path, columns):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["figure"] + [name for name, _ in columns])
+        for key, about, scale in RESULTS:
+            for corner in CORNERS:
+                values = [figures.get(f"{key}_{corner}", math.nan) * scale for _, figures in columns]
+                writer.writerow([f"{about}, {corner}"] + [f"{value:.4g}" for value in values])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Schematic sizing search of the ECCD OR gates")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "eccd_sizing")
+    parser.add_argument("--samples", type=int, default=64, help="random trials of the OR8")
+    parser.add_argument("--rounds", type=int, default=6, help="refinement rounds of each gate")
+    parser.add_argument("--seed", type=int, default=13)
+    arguments = parser.parse_args()
+
+    # OR8 SEARCH
+    table, _ = search(8, arguments.work, arguments.samples, arguments.rounds, arguments.seed, list(GRID), START)
+    write_table(HERE / "trials_or8.csv", table)
+    or8 = choose(table, 8)
+    fastest = min((row for row in table.values() if not row["problems"]), key=lambda row: row["cost"])
+    edges = [(label_of({**fastest["sizes"], **change}), {**fastest["sizes"], **change}) for change in EDGES]
+    measured = evaluate(edges, 8, arguments.work)
+    spots = {label: {"sizes": sizes, "figures": measured[label], "problems": failures(measured[label]),
+                     "cost": cost(measured[label])} for label, sizes in edges}
+    write_table(HERE / "trials_edges.csv", {"fastest": fastest, **spots})
+    print(f"OR8: {len(table)} trials, {sum(not row['problems'] for row in table.values())} pass")
+    if or8 is None:
+        return 1
+    print("OR8 chosen:", or8["sizes"], f"{or8['cost'] * 1e12:.1f} ps")
+
+    # OR4 REFINEMENT, SHARING THE PDN, MIRROR INPUT AND REFERENCE
+    shared = ("mn", "m1", "mpr")
+    free = [key for key in GRID if key not in shared]
+    table4, _ = search(4, arguments.work, 0, arguments.rounds, arguments.seed, free, or8["sizes"])
+    write_table(HERE / "trials_or4.csv", table4)
+    or4 = choose(table4, 4)
+    print(f"OR4: {len(table4)} trials, {sum(not row['problems'] for row in table4.values())} pass")
+    if or4 is None:
+        return 1
+    print("OR4 chosen:", or4["sizes"], f"{or4['cost'] * 1e12:.1f} ps")
+
+    # FINAL FIGURES AT BOTH CORNERS
+    every = tuple((bench, corner) for bench in ("delay", "hold") for corner in CORNERS)
+    final8 = evaluate([("chosen", or8["sizes"])], 8, arguments.work, every)["chosen"]
+    final4 = evaluate([("chosen", or4["sizes"])], 4, arguments.work, every)["chosen"]
+    footless = {}
+    for corner in CORNERS:
+        folder = arguments.work / "sfld_or8" / f"delay_{corner}"
+        figures = run_bench(folder, "delay", corner, sfld_text(or8["sizes"]))
+        footless.update({f"{key}_{corner}": value for key, value in figures.items()})
+    write_netlists(or8["sizes"], or4["sizes"])
+    write_results(HERE / "results.csv", [("sudyn_eccd_or8_1", final8), ("sudyn_eccd_or4_1", final4),
+                                         ("sudyn_sfld_or8_1", footless)])
+    for name, sizes, fanin in (("OR8", or8["sizes"], 8), ("OR4", or4["sizes"], 4)):
+        print(name, "width", {kind: round(value, 3) for kind, value in total_width(sizes, fanin).items()})
+    print("OR8 problems at both corners:", failures(final8) or "none")
+    print("OR4 problems at both corners:", failures(final4) or "none")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
