@@ -131,17 +131,30 @@ MACRO sudyn_sfld_or8_1
       RECT 0.185 1.155 2.005 1.365 ;
       RECT 0.455 4.935 2.515 5.145 ;
     LAYER Metal2 ;
-      RECT 0.23 1.115 0.43 3.31 ;
-      RECT 0.74 0.67 0.94 1.405 ;
-      RECT 1.76 0.67 1.96 1.405 ;
-      RECT 1.25 4.895 1.45 6.89 ;
-      RECT 1.76 4.45 1.96 5.185 ;
-      RECT 2.27 4.895 2.47 6.89 ;
-      RECT 0.23 6.155 0.43 6.89 ;
-      RECT 0.74 4.45 0.94 6.445 ;
-      RECT 0.74 4.45 0.94 6.445 ;
-      RECT 1.25 1.115 1.45 5.185 ;
-      RECT 0.74 2.375 0.94 6.445 ;
+      RECT 0.23 1.26 0.43 3.31 ;
+      RECT 0.185 1.16 0.475 1.36 ;
+      RECT 0.74 0.63 0.94 1.26 ;
+      RECT 0.695 1.16 0.985 1.36 ;
+      RECT 1.76 0.63 1.96 1.26 ;
+      RECT 1.715 1.16 2.005 1.36 ;
+      RECT 1.25 5.04 1.45 6.89 ;
+      RECT 1.205 4.94 1.495 5.14 ;
+      RECT 1.76 4.41 1.96 5.04 ;
+      RECT 1.715 4.94 2.005 5.14 ;
+      RECT 2.27 5.04 2.47 6.89 ;
+      RECT 2.225 4.94 2.515 5.14 ;
+      RECT 0.23 6.3 0.43 6.93 ;
+      RECT 0.185 6.2 0.475 6.4 ;
+      RECT 0.74 4.45 0.94 6.3 ;
+      RECT 0.695 6.2 0.985 6.4 ;
+      RECT 0.74 4.45 0.94 6.3 ;
+      RECT 0.695 6.2 0.985 6.4 ;
+      RECT 1.25 1.26 1.45 5.04 ;
+      RECT 1.205 1.16 1.495 1.36 ;
+      RECT 1.205 4.94 1.495 5.14 ;
+      RECT 0.74 2.52 0.94 6.3 ;
+      RECT 0.695 2.42 0.985 2.62 ;
+      RECT 0.695 6.2 0.985 6.4 ;
   END
 END sudyn_sfld_or8_1
 

@@ -271,20 +271,30 @@ class Builder:
         """The track keeps Mn.b to the cell edge or the middle rail, where a neighbour's Metal2 may lie."""
         if not any(c.kind == "sd" for c in row.columns):
             return False
-        y, half = self.row_track_y(row), self.wiring.pad["metal2"] // 2
+        y, half = self.row_track_y(row), self.wiring.m2_width // 2
         keep = self.template.keepout["metal2"]
         if row.kind == "nmos":
             return y - half >= keep
         return y + half <= self.template.row - keep
 
     def row_track_y(self, row):
-        """Local y of the Metal2 track, beyond every via pad of the row by Mn.b."""
-        half_pad = self.wiring.pad_height["metal2"] // 2
-        offset = self.wiring.space["metal2"] + self.wiring.pad["metal2"] // 2
-        vias = [self.via_y(row, c.w) for c in row.columns if c.kind == "sd"]
+        """Local y of the Metal2 track, beyond every branch of the row by Mn.b."""
+        offset = self.wiring.space["metal2"] + self.wiring.m2_width // 2
+        edges = []
+        for column in row.columns:
+            if column.kind != "sd":
+                continue
+            via = self.via_y(row, column.w)
+            # The shortest branch runs to the nearest track of the channel, and is the one lengthened most
+            low, high = self.row_span(row, column.w)
+            first = self.template.tracks(*((high - self.template.n_bottom, 0) if row.kind == "nmos"
+                                           else (0, self.template.p_top - low)))
+            nearest = first[0] if row.kind == "nmos" else first[-1]
+            reach = self.wiring.stripe_reach + primitives.metal2_extension(abs(nearest - via))
+            edges.append(via - reach if row.kind == "nmos" else via + reach)
         if row.kind == "nmos":
-            return ((min(vias) - half_pad - offset) // 5) * 5
-        return -((-(max(vias) + half_pad + offset)) // 5) * 5
+            return ((min(edges) - offset) // 5) * 5
+        return -((-(max(edges) + offset)) // 5) * 5
 
     def crossings(self, channels):
         nets_by_channel = [{} for _ in channels]
@@ -457,7 +467,7 @@ class Builder:
                     continue
                 y_via = self.via_y(row, column_w)
                 primitives.via1(layout, terminal.x, g(y_via), terminal.net)
-                primitives.metal2(layout, terminal.x, g(y_via), g(y), terminal.net, toward=g(y_via) - g(y))
+                primitives.metal2(layout, terminal.x, g(y_via), g(y), terminal.net)
 
     def column_width(self, row, x):
         return next((c.w for c in row.columns if c.x == x), None)
@@ -470,7 +480,7 @@ class Builder:
 
     def draw_row_track(self, layout, half, channel):
         g = lambda y: self.to_global(half, y)
-        width = self.wiring.pad["metal2"]
+        width = self.wiring.m2_width
         for side, (net, xs) in channel["row_tracks"].items():
             row = channel[side]
             y = self.row_track_y(row)
@@ -478,7 +488,7 @@ class Builder:
             for x in xs:
                 y_via = self.via_y(row, self.stripe_width(row, x, net))
                 primitives.via1(layout, x, g(y_via), net)
-                primitives.metal2(layout, x, g(y_via), g(y), net)
+                primitives.metal2(layout, x, g(y_via), g(y), net, ("stripe", "open"))
 
     def draw_crossings(self, layout, placement):
         channels = placement["channels"]
@@ -488,7 +498,7 @@ class Builder:
                 segment = next(s for s in channel["route"].segments
                                if s.net == net and any(t.x == x and t.side == "p" and t.layer == "metal2" for t in s.terminals))
                 ys.append(self.to_global(half, channel["tracks"][segment.track]))
-            primitives.metal2(layout, x, min(ys), max(ys), net)
+            primitives.metal2(layout, x, min(ys), max(ys), net, ("trunk", "trunk"))
 
 
 def build_cell(netlist, ports, directions, name=None, height="double", limit=4000):

@@ -46,13 +46,17 @@ class Wiring:
             "poly": contact // 2 + nm(rule("M1.c1")),
             "metal2": via // 2 + nm(rule("V1.c1")),
         }
+        # A branch ends on its trunk in a Metal2 pad with its endcaps at the sides, so that a
+        # branch from the other row can stop one track away
+        self.m2_width = max(nm(rule("Mn.a")), via + 2 * nm(rule("Mn.c")))
+        self.stripe_reach = via // 2 + nm(rule("M2.c1"))
         self.pad = {
             "poly": template.poly_pad,
-            "metal2": max(nm(rule("Mn.a")), via + 2 * nm(rule("Mn.c"))),
+            "metal2": via + 2 * nm(rule("M2.c1")),
         }
         self.pad_height = {
             "poly": template.poly_pad,
-            "metal2": via + 2 * nm(rule("M2.c1")),
+            "metal2": self.m2_width,
         }
         self.space = {"poly": nm(rule("Gat.b")), "metal2": nm(rule("Mn.b"))}
         self.m1_space = nm(rule("M1.b"))

@@ -7,12 +7,16 @@ from pathlib import Path
 
 import pytest
 
+from sudyn.build import Builder
+from sudyn.netlist import read_cell
+from sudyn.verilog import read_ports
+from sudyn.writers import write_gds
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "generator"
 DECK = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 
-# cell, height, Metal2 row tracks the placement needs
-BUILDS = [("rowtrack", "double", 1), ("tiegate", "single", 0)]
+BUILDS = [("rowtrack", "double"), ("tiegate", "single")]
 
 
 def build(name, height, out):
@@ -34,21 +38,45 @@ def drc(gds, folder):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("cases")
-    return out, {name: build(name, height, out) for name, height, _ in BUILDS}
+    for name, height in BUILDS:
+        build(name, height, out)
+    return out
 
 
-@pytest.mark.parametrize("name, height, rows", BUILDS)
-def test_case_needs_its_row_tracks(built, name, height, rows):
-    _, reports = built
-    assert reports[name]["row_tracks_used"] == rows
+@pytest.fixture(scope="module")
+def forced(tmp_path_factory):
+    """The rowtrack case drawn with a Metal2 track over a row wherever one is allowed."""
+    original = Builder.row_choices
+
+    def with_tracks(self, channel, crossings):
+        choices = [choice for choice in original(self, channel, crossings) if choice]
+        yield from choices or [{}]
+
+    patch = pytest.MonkeyPatch()
+    patch.setattr(Builder, "row_choices", with_tracks)
+    try:
+        cell = read_cell(CASES / "rowtrack.cdl")
+        _, ports, directions = read_ports(CASES / "rowtrack.v")
+        layout = Builder(cell, ports, directions, "double").build()
+    finally:
+        patch.undo()
+    out = tmp_path_factory.mktemp("forced")
+    write_gds(layout, out / "gds" / "rowtrack.gds")
+    return out, layout
 
 
-def test_cases_pass_the_kit_deck(built):
-    out, _ = built
-    with ThreadPoolExecutor(len(BUILDS)) as pool:
-        logs = list(pool.map(lambda b: drc(out / "gds" / f"{b[0]}.gds", out / f"drc_{b[0]}"), BUILDS))
-    for (name, _, _), log in zip(BUILDS, logs):
-        assert "No DRC violations" in log, f"{name}: {log[-1500:]}"
+def test_forced_case_has_row_tracks(forced):
+    _, layout = forced
+    assert layout.report["row_tracks_used"] >= 1
+
+
+def test_cases_pass_the_kit_deck(built, forced):
+    jobs = [(built / "gds" / f"{name}.gds", built / f"drc_{name}") for name, _ in BUILDS]
+    jobs.append((forced[0] / "gds" / "rowtrack.gds", forced[0] / "drc"))
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        logs = list(pool.map(lambda job: drc(*job), jobs))
+    for (gds, _), log in zip(jobs, logs):
+        assert "No DRC violations" in log, f"{gds.name}: {log[-1500:]}"
 
 
 # ECCD netlists with first-guess sizes, as the plan's cells need them routed

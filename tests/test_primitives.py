@@ -54,3 +54,20 @@ def test_ties_pass_the_kit_deck(tmp_path):
     )
     log = run.stdout + run.stderr
     assert "No DRC violations" in log, log[-2000:]
+
+
+def test_metal2_extension_reaches_the_area_exactly():
+    # 200 nm wide, a 145 nm endcap at the stripe and a 290 by 200 nm pad at the trunk
+    width, cap = 200, 145
+    enough = (144000 - (290 - width) * width) // width - cap
+    assert primitives.metal2_extension(enough) == 0
+    assert primitives.metal2_extension(enough - 10) == 10
+    assert primitives.metal2_extension(enough - 10, ("stripe", "open")) == 0
+
+
+def test_branch_ends_in_a_pad_with_side_endcaps():
+    layout = Layout("branch", 0, 0, Template(), [], {})
+    primitives.metal2(layout, 1000, 0, 2000, "N")
+    boxes = sorted(s.box for s in layout.shapes)
+    assert (1000 - 145, 2000 - 100, 1000 + 145, 2000 + 100) in boxes
+    assert (1000 - 100, -145, 1000 + 100, 2000) in boxes

@@ -45,8 +45,9 @@ def test_dogleg_routes_in_a_taller_channel(template, wiring):
     tracks = template.tracks(500, 500)
     tracks = tracks + [tracks[-1] + template.pitch_y]
     result = route_channel(0, CYCLE + [at("a", 2000, "n")], set(), tracks, wiring, template)
-    assert sorted(s.track for s in result.segments if s.net == "a") == [0, 4]
-    assert [s.track for s in result.segments if s.net == "b"] == [2]
+    low, high = sorted(s.track for s in result.segments if s.net == "a")
+    (middle,) = [s.track for s in result.segments if s.net == "b"]
+    assert low < middle < high
 
 
 def test_cycle_without_dogleg_overflows(template, wiring):

@@ -40,7 +40,7 @@ def test_row_track_of_a_local_net_needs_no_link(builder):
     assert moved == [1000, 2020] and [t.net for t in kept] == ["C"]
 
 
-@pytest.mark.parametrize("crossing, allowed", [(1000 - 410, False), (1000 - 411, True), (2020 + 410, False), (2020 + 411, True)])
+@pytest.mark.parametrize("crossing, allowed", [(1000 - 500, False), (1000 - 501, True), (2020 + 500, False), (2020 + 501, True)])
 def test_p_row_track_keeps_clear_of_crossings(builder, crossing, allowed):
     terminals = [Terminal("B", x, "p", "metal2") for x in (1000, 2020)]
     choices = list(builder.row_choices(channel_of(terminals), {"X": crossing}))
@@ -55,7 +55,7 @@ def test_row_tracks_clear_the_via_pads(builder):
         y = builder.row_track_y(row)
         for column in row.columns:
             via = builder.via_y(row, column.w)
-            gap = abs(via - y) - wiring.pad_height["metal2"] // 2 - wiring.pad["metal2"] // 2
+            gap = abs(via - y) - wiring.stripe_reach - wiring.m2_width // 2
             assert gap >= wiring.space["metal2"]
 
 

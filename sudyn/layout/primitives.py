@@ -78,19 +78,35 @@ def stripe(layout, x, y0, y1, net, width=None):
     layout.add("metal1_drw", x - width // 2, y0, x + width // 2, y1, net)
 
 
-def metal2(layout, x, ya, yb, net, toward=0):
-    """Metal2 between two Via1 centres, lengthened past one end to reach Mn.d."""
+def metal2_extension(length, ends=("stripe", "trunk")):
+    """Metal2 added past the stripe end of a branch between vias this far apart, to reach Mn.d."""
+    if "open" in ends:
+        return 0    # an open end joins a longer track, which carries the area
     width = max(r("Mn.a"), r("V1.a") + 2 * r("Mn.c"))
-    reach = r("V1.a") // 2 + r("M2.c1")
-    y0, y1 = min(ya, yb) - reach, max(ya, yb) + reach
-    least = up(-(-r("Mn.d") * 1000 // width), 10)
-    short = least - (y1 - y0)
-    if short > 0:
-        if toward > 0:
-            y1 += short
-        else:
-            y0 -= short
-    layout.add("metal2_drw", x - width // 2, y0, x + width // 2, y1, net)
+    cap = r("V1.a") // 2 + r("M2.c1")
+    reach = {"stripe": cap, "trunk": 0}
+    pads = sum(kind == "trunk" for kind in ends)
+    area = width * (length + reach[ends[0]] + reach[ends[1]]) + pads * (2 * cap - width) * width
+    return max(0, up(-(-(r("Mn.d") * 1000 - area) // width), 10))
+
+
+def metal2(layout, x, start, end, net, ends=("stripe", "trunk")):
+    """Vertical Metal2 between two Via1 centres.
+
+    A stripe end carries its endcap along the wire, a trunk end a pad with its endcaps at
+    the sides, and an open end stops at the centre of a Metal2 track it joins.
+    """
+    width = max(r("Mn.a"), r("V1.a") + 2 * r("Mn.c"))
+    cap = r("V1.a") // 2 + r("M2.c1")
+    step = 1 if end >= start else -1
+    reach = {"stripe": cap, "trunk": 0, "open": 0}
+    extra = metal2_extension(abs(end - start), ends)
+    y0 = start - step * (reach[ends[0]] + (extra if ends[0] == "stripe" else 0))
+    y1 = end + step * (reach[ends[1]] + (extra if ends[0] != "stripe" else 0))
+    layout.add("metal2_drw", x - width // 2, min(y0, y1), x + width // 2, max(y0, y1), net)
+    for y, kind in zip((start, end), ends):
+        if kind == "trunk":
+            layout.add("metal2_drw", x - cap, y - width // 2, x + cap, y + width // 2, net)
 
 
 # WELL AND SUBSTRATE TIES
