@@ -48,8 +48,8 @@ Plan review
      - ``tests/test_build.py`` (no nBuLay in a row cell); signoff drc.
    * - Retrying a failed route by widening cannot help, and a half-row channel holds few tracks.
      - high
-     - The placer folds devices, splits and reorders chains, moves them between the halves and shifts rows, and the router breaks constraint cycles with doglegs. After a bounded number of placements it stops and names the nets and their spans. The channel capacity is fixed in ``doc/template.rst``.
-     - ``tests/test_route.py`` (forced cycle, overflow); ``tests/test_template.py``. ECCD OR4, OR16 and the tag slice are pending.
+     - The placer folds devices, splits and reorders chains, moves them between the halves and shifts rows. The router breaks constraint cycles with doglegs, ends Metal2 branches in side-capped pads so that opposite branches stop one track apart, and can move one net of a row onto a Metal2 track over it. After a bounded number of placements it stops and names the nets and their spans. The channel capacity is fixed in ``doc/template.rst``.
+     - ``tests/test_route.py`` (forced cycle, overflow); ``tests/test_template.py``; ``tests/test_layout_cases.py``. First-guess ECCD OR8 and OR4 netlists do not route yet and stand in ``tests/misses.txt``. OR16 and the tag slice are pending.
    * - Characterisation at one process per point and two CI stages overrun the 60 minute budget.
      - high
      - One ngspice process per arc sweep, two CI stages, measured times in place of budget lines.

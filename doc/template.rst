@@ -115,19 +115,31 @@ The track margin keeps a trunk, a poly pad and a poly contact clear of the
 diffusion of both rows, and it is the largest of three terms. With these
 rules the trunk term binds.
 
-=====================  =====================  ==========  ============  =========================================
-Quantity               Attribute              Value (um)  Rule          Formula
-=====================  =====================  ==========  ============  =========================================
-Stripe to rail gap     ``stripe_rail_gap``    0.180       M1.b          M1.b
-Trunk width            ``trunk``              0.210       V1.a, V1.c    max(M1.a, V1.a + 2 V1.c, Cnt.a)
-Poly pad               ``poly_pad``           0.300       Cnt.a, Cnt.d  Cnt.a + 2 Cnt.d
-Stripe overhang        ``stripe_overhang``    -0.020      M1.c1, Cnt.c  M1.c1 - Cnt.c
-Track margin           ``track_margin``       0.265       M1.b          max of the three terms below
-Margin, poly contact                          0.220       Cnt.e         Cnt.e + Cnt.a/2
-Margin, poly pad                              0.220       Gat.d         Gat.d + poly_pad/2
-Margin, trunk                                 0.265       M1.b          stripe_overhang + M1.b + trunk/2
-Track pitch            ``pitch_y``            0.420       block tracks  horizontal track pitch of the block
-=====================  =====================  ==========  ============  =========================================
+====================  ===============================  ==========  ============  ===================================
+Quantity              Attribute                        Value (um)  Rule          Formula
+====================  ===============================  ==========  ============  ===================================
+Stripe to rail gap    ``stripe_rail_gap``              0.180       M1.b          M1.b
+Trunk width           ``trunk``                        0.210       V1.a, V1.c    max(M1.a, V1.a + 2 V1.c, Cnt.a)
+Poly pad              ``poly_pad``                     0.300       Cnt.a, Cnt.d  Cnt.a + 2 Cnt.d
+Stripe overhang       ``stripe_overhang``              -0.020      M1.c1, Cnt.c  M1.c1 - Cnt.c
+Track margin          ``track_margin``                 0.265       M1.b          max of the three terms below
+Margin, poly contact                                   0.220       Cnt.e         Cnt.e + Cnt.a/2
+Margin, poly pad                                       0.220       Gat.d         Gat.d + poly_pad/2
+Margin, trunk                                          0.265       M1.b          stripe_overhang + M1.b + trunk/2
+Track pitch           ``pitch_y``                      0.420       block tracks  horizontal track pitch of the block
+Metal2 width          ``wiring.m2_width``              0.200       Mn.a, Mn.c    max(Mn.a, V1.a + 2 Mn.c)
+Stripe via endcap     ``wiring.stripe_reach``          0.145       V1.a, M2.c1   V1.a/2 + M2.c1
+Branch pad width      ``wiring.pad["metal2"]``         0.290       V1.a, M2.c1   V1.a + 2 M2.c1
+Branch pad height     ``wiring.pad_height["metal2"]``  0.200       Mn.a, Mn.c    Metal2 width
+====================  ===============================  ==========  ============  ===================================
+
+A source or drain reaches its trunk through a Via1 at the stripe's channel end
+and a Metal2 branch, which ends on the trunk in a pad with its M2.c1 endcaps at
+the sides. So a branch from the N row and a branch of another net from the P
+row at the same x need only one track between their ends (branch pad height
+plus Mn.b is 0.41 um), while two gates of different nets need two (poly pad
+plus Gat.b is 0.48 um). Where a row carries few other stripes, one net may run
+on a Metal2 track over that row instead of a trunk.
 
 The overhang is negative because the end contact of a stripe sits Cnt.c inside
 the diffusion and Metal1 needs only M1.c1 beyond it. The stripe therefore
