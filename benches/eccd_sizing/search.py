@@ -159,6 +159,16 @@ def sfld_text(sizes):
 
 # NGSPICE RUNS
 
+class BenchError(RuntimeError):
+    pass
+
+
+class MeasureFailed(BenchError):
+    def __init__(self, folder, names, figures):
+        super().__init__(f"{folder}: measurements failed: {', '.join(names)}")
+        self.figures = figures
+
+
 def run_bench(folder, bench, corner, cells):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -173,17 +183,26 @@ def run_bench(folder, bench, corner, cells):
     result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=600)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    figures = {}
+    if result.returncode:
+        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+    figures, failed = {}, []
     for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)", line)
-        if match:
+        named = re.match(r"^(\w+)\s+=", line)
+        if named:
+            match = re.match(r"^(\w+)\s+=\s+([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:\s|$)", line)
+            if not match:
+                raise BenchError(f"{folder}: cannot read '{line.strip()}'")
             figures[match.group(1)] = float(match.group(2))
+        elif re.match(r"^\s*meas\s.*\bfailed!?\s*$", line):
+            failed.append(line.split()[2])
     if bench == "hold" and (folder / "threshold.txt").exists():
         figures["vth_m2"] = threshold(folder / "threshold.txt", corner)
-    if "q_switch" in figures:
-        vdd = setting["vdd"]
-        figures["e_switch"] = -figures["q_switch"] * vdd
-        figures["e_idle"] = -figures["q_idle"] * vdd
+    vdd = setting["vdd"]
+    for charge, energy in (("q_switch", "e_switch"), ("q_idle", "e_idle")):
+        if charge in figures:
+            figures[energy] = -figures[charge] * vdd
+    if failed:
+        raise MeasureFailed(folder, failed, figures)
     return figures
 
 
@@ -196,7 +215,7 @@ def threshold(path, corner):
     for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
         if i0 < target <= i1:
             return v0 + (v1 - v0) * (target - i0) / (i1 - i0)
-    return math.nan
+    raise BenchError(f"{path}: the sweep never reaches {target:.3g} A")
 
 
 # EVALUATION
@@ -213,7 +232,11 @@ def evaluate(trials, fanin, work, benches=(("delay", "tt"), ("hold", "tt"), ("ho
             jobs[(label, bench, corner)] = POOL.submit(run_bench, folder, bench, corner, cells)
     results = {}
     for (label, bench, corner), job in jobs.items():
-        figures = job.result()
+        # A measurement that failed leaves its figure out, so the trial fails its limits
+        try:
+            figures = job.result()
+        except MeasureFailed as error:
+            figures = error.figures
         results.setdefault(label, {}).update({f"{key}_{corner}": value for key, value in figures.items()})
     return results
 
