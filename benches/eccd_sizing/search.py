@@ -391,15 +391,15 @@ def main():
     table, _ = search(8, arguments.work, arguments.samples, arguments.rounds, arguments.seed, list(GRID), START)
     write_table(HERE / "trials_or8.csv", table)
     or8 = choose(table, 8)
+    print(f"OR8: {len(table)} trials, {sum(not row['problems'] for row in table.values())} pass")
+    if or8 is None:
+        return 1
     fastest = min((row for row in table.values() if not row["problems"]), key=lambda row: row["cost"])
     edges = [(label_of({**fastest["sizes"], **change}), {**fastest["sizes"], **change}) for change in EDGES]
     measured = evaluate(edges, 8, arguments.work)
     spots = {label: {"sizes": sizes, "figures": measured[label], "problems": failures(measured[label]),
                      "cost": cost(measured[label])} for label, sizes in edges}
     write_table(HERE / "trials_edges.csv", {"fastest": fastest, **spots})
-    print(f"OR8: {len(table)} trials, {sum(not row['problems'] for row in table.values())} pass")
-    if or8 is None:
-        return 1
     print("OR8 chosen:", or8["sizes"], f"{or8['cost'] * 1e12:.1f} ps")
 
     # OR4 REFINEMENT, SHARING THE PDN, MIRROR INPUT AND REFERENCE
