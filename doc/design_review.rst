@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before layout work started, for ordinary operation, for limits and mode changes, and for the CI budget. A second set of cases came from a later reading of the plan and the specification. Each row below names the case, its severity, what the design does about it and the test or run that covers it. Where the part is not built yet, the row names the pending entry that holds it open.
+The first table holds the faults found in the plan before layout work started, in ordinary operation, in limits and mode changes, and in the CI budget. The second holds the cases of a later reading of the plan and the specification. Each row names the case, its severity, what the design does about it and the test or run that covers it. Where the part is not built yet, the row names the pending entry that holds it open.
 
-Plan review
------------
+Faults of the plan
+------------------
 
 .. list-table::
    :header-rows: 1

@@ -173,8 +173,8 @@ def route_channel(name, terminals, pins, tracks, wiring, template, max_doglegs=8
             break
         split = dogleg(segments, cycle, wiring, template)
         if split is None:
-            nets = sorted({s.net for s in segments if id(s) in {e[0] for e in cycle}})
-            raise Overflow(name, [(net, 0, 0) for net in nets])
+            members = {node for edge in cycle for node in edge[:2]}
+            raise Overflow(name, sorted((s.net, s.x0, s.x1) for s in segments if id(s) in members))
         segments = split
     else:
         raise Overflow(name, [(s.net, s.x0, s.x1) for s in segments])
