@@ -2,7 +2,6 @@ import itertools
 from dataclasses import dataclass, field
 
 from .layout import primitives
-from .netlist import read_cell
 from .place import (Column, PlacementError, Row, Spacing, candidates, euler_chains, fingers_of, lay_row)
 from .route import Overflow, Terminal, Wiring, route_channel
 from .rules import rule
@@ -188,7 +187,7 @@ class Builder:
                         if column.net in SUPPLIES and column.net != row.rail:
                             raise Overflow(half, [(column.net, column.x, column.x)])
                         terminals.append(Terminal(column.net, column.x, side, "metal2"))
-            channels[half] = {"n": n_row, "p": p_row, "terminals": terminals, "row_tracks": {}}
+            channels[half] = {"n": n_row, "p": p_row, "terminals": terminals, "row_tracks": {}, "gated": gated}
 
         crossings = self.crossings(channels) if len(halves) == 2 else {}
         for half, channel in channels.items():
@@ -406,7 +405,7 @@ class Builder:
 
     def draw_row(self, layout, row, placement):
         t = self.template
-        gated = {c.net for r in placement["rows"] if r.half == row.half for c in r.columns if c.kind == "gate"}
+        gated = placement["channels"][row.half]["gated"]
         g = lambda y: self.to_global(row.half, y)
         for x0, x1, w in row.actives:
             low, high = self.row_span(row, w)
@@ -500,7 +499,3 @@ class Builder:
                 ys.append(self.to_global(half, channel["tracks"][segment.track]))
             primitives.metal2(layout, x, min(ys), max(ys), net, ("trunk", "trunk"))
 
-
-def build_cell(netlist, ports, directions, name=None, height="double", limit=4000):
-    subckt = read_cell(netlist, name)
-    return Builder(subckt, ports, directions, height, limit).build()

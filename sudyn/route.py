@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 import networkx
 
+from .layout import primitives
 from .rules import rule
 from .template import nm, up
 
@@ -48,11 +49,11 @@ class Wiring:
         }
         # A branch ends on its trunk in a Metal2 pad with its endcaps at the sides, so that a
         # branch from the other row can stop one track away
-        self.m2_width = max(nm(rule("Mn.a")), via + 2 * nm(rule("Mn.c")))
-        self.stripe_reach = via // 2 + nm(rule("M2.c1"))
+        self.m2_width = primitives.metal2_width()
+        self.stripe_reach = primitives.metal2_cap()
         self.pad = {
             "poly": template.poly_pad,
-            "metal2": via + 2 * nm(rule("M2.c1")),
+            "metal2": 2 * primitives.metal2_cap(),
         }
         self.pad_height = {
             "poly": template.poly_pad,

@@ -78,12 +78,20 @@ def stripe(layout, x, y0, y1, net, width=None):
     layout.add("metal1_drw", x - width // 2, y0, x + width // 2, y1, net)
 
 
+def metal2_width():
+    return max(r("Mn.a"), r("V1.a") + 2 * r("Mn.c"))
+
+
+def metal2_cap():
+    """Via1 centre to the end of Metal2 that carries its M2.c1 endcap."""
+    return r("V1.a") // 2 + r("M2.c1")
+
+
 def metal2_extension(length, ends=("stripe", "trunk")):
     """Metal2 added past the stripe end of a branch between vias this far apart, to reach Mn.d."""
     if "open" in ends:
         return 0    # an open end joins a longer track, which carries the area
-    width = max(r("Mn.a"), r("V1.a") + 2 * r("Mn.c"))
-    cap = r("V1.a") // 2 + r("M2.c1")
+    width, cap = metal2_width(), metal2_cap()
     reach = {"stripe": cap, "trunk": 0}
     pads = sum(kind == "trunk" for kind in ends)
     area = width * (length + reach[ends[0]] + reach[ends[1]]) + pads * (2 * cap - width) * width
@@ -96,8 +104,7 @@ def metal2(layout, x, start, end, net, ends=("stripe", "trunk")):
     A stripe end carries its endcap along the wire, a trunk end a pad with its endcaps at
     the sides, and an open end stops at the centre of a Metal2 track it joins.
     """
-    width = max(r("Mn.a"), r("V1.a") + 2 * r("Mn.c"))
-    cap = r("V1.a") // 2 + r("M2.c1")
+    width, cap = metal2_width(), metal2_cap()
     step = 1 if end >= start else -1
     reach = {"stripe": cap, "trunk": 0, "open": 0}
     extra = metal2_extension(abs(end - start), ends)
