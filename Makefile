@@ -9,7 +9,10 @@ CELLS = $(CENTRAL)
 GDS = $(CELLS:%=build/gds/%.gds)
 STAMP = build/.installed
 
-.PHONY: all install library cells lef test check stage1 clean
+CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21 case_xor2 case_mux2 case_buf2
+CASE_GDS = $(CASES:%=build/cases/gds/%.gds)
+
+.PHONY: all install library cells lef cases cases-signoff test check stage1 clean
 
 all: library
 
@@ -23,6 +26,15 @@ build/gds/%.gds: cells/%.cdl cells/%.v $(wildcard sudyn/*.py sudyn/*/*.py) sudyn
 	$(SUDYN) build $< --out build --height $(if $(filter $*,$(SINGLE_HEIGHT)),single,double)
 
 cells: $(GDS)
+
+build/cases/gds/%.gds: tests/cases/generator/%.cdl tests/cases/generator/%.v $(wildcard sudyn/*.py sudyn/*/*.py) sudyn/rules/table.json
+	$(SUDYN) build $< --height single --out build/cases
+
+# Static test cells of the generator, judged on layout checks only
+cases: $(CASE_GDS)
+
+cases-signoff: cases
+	signoff run signoff/cases.toml --only drc,lvs,lef,original
 
 # Committed abstracts are refreshed from the build, and signoff compares the two
 lef: cells
@@ -42,4 +54,4 @@ stage1: $(STAMP)
 check: test stage1
 
 clean:
-	rm -rf build/gds build/lef build/reports build/signoff build/extracted
+	rm -rf build/gds build/lef build/reports build/signoff build/extracted build/cases

@@ -28,7 +28,7 @@ def build(args):
     (out / "reports").mkdir(parents=True, exist_ok=True)
     (out / "reports" / f"{layout.name}.json").write_text(json.dumps(report, indent=1) + "\n")
     print(f"{layout.name}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, "
-          f"{report['tracks_used']} tracks, {report['tried']} placements tried")
+          f"{report['wires']} wires, {report['tried']} placements tried")
 
 
 def main(argv=None):
@@ -40,7 +40,7 @@ def main(argv=None):
     command.add_argument("--verilog", help="model that states the port order (default: beside the netlist)")
     command.add_argument("--height", choices=("single", "double"), default="double")
     command.add_argument("--out", default="build")
-    command.add_argument("--limit", type=int, default=1000, help="placements routed at each folding")
+    command.add_argument("--limit", type=int, default=40, help="placements routed at each folding")
     args = parser.parse_args(argv)
     try:
         build(args)

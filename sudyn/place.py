@@ -6,6 +6,8 @@ import networkx
 from .rules import grid, rule
 from .template import nm
 
+RAILS = ("VSS", "VDD")
+
 
 class PlacementError(ValueError):
     pass
@@ -25,11 +27,22 @@ class Finger:
     def flipped(self):
         return Finger(self.device, self.index, self.kind, self.gate, self.right, self.left, self.w, self.l)
 
+    def facing(self, net):
+        """This finger turned so that its left diffusion is net, or None."""
+        if self.left == net:
+            return self
+        if self.right == net:
+            return self.flipped()
+        return None
+
+    @property
+    def shape(self):
+        return (self.gate, self.left, self.right, self.w, self.l)
+
 
 @dataclass
 class Chain:
     kind: str
-    w: int
     fingers: list
 
     @property
@@ -37,78 +50,49 @@ class Chain:
         return [self.fingers[0].left] + [finger.right for finger in self.fingers]
 
     def reversed(self):
-        return Chain(self.kind, self.w, [finger.flipped() for finger in reversed(self.fingers)])
-
-
-@dataclass
-class Column:
-    x: int
-    net: str
-    kind: str            # "sd" or "gate"
-    w: int = 0
-    l: int = 0
-    device: str = ""
-
-
-@dataclass
-class Row:
-    kind: str            # "nmos" or "pmos"
-    half: int            # 0 lower, 1 upper
-    chains: list = field(default_factory=list)
-    offset: int = 0
-    columns: list = field(default_factory=list)
-    actives: list = field(default_factory=list)    # (x0, x1, w)
-
-    @property
-    def rail(self):
-        return "VSS" if self.kind == "nmos" else "VDD"
-
-    @property
-    def width(self):
-        return max((w for _, _, w in self.actives), default=0)
-
-    @property
-    def right(self):
-        return max((x1 for _, x1, _ in self.actives), default=0)
+        return Chain(self.kind, [finger.flipped() for finger in reversed(self.fingers)])
 
 
 # FINGERS
 
+def contacted_width():
+    return nm(rule("Cnt.a")) + 2 * nm(rule("Cnt.c"))
+
+
 def fingers_of(device, cap):
     w = nm(device.w)
-    count = device.ng
+    least = contacted_width()
+    if w < least * device.ng:
+        raise PlacementError(
+            f"{device.name}: w={device.w:g} um in {device.ng} finger(s) is narrower than a contacted finger "
+            f"({least / 1000:.2f} um); keep W at {least / 1000:.2f} um a finger or more and make the device "
+            f"weaker with a longer L")
     step = nm(grid())
-    least = nm(rule("Cnt.a")) + 2 * nm(rule("Cnt.c"))
+    count = device.ng
     while True:
         width = w // count
         if width < least:
-            raise PlacementError(f"{device.name}: w={device.w} does not fold into fingers of at most "
-                                 f"{cap / 1000} um that hold a contact")
+            raise PlacementError(f"{device.name}: w={device.w:g} um does not fold into fingers of at most "
+                                 f"{cap / 1000:g} um that hold a contact")
         if width * count == w and width % step == 0 and width <= cap:
-            if width < 300 and width % (2 * step):
-                count += 1
-                continue
             break
         count += 1
-        if count > 64:
-            raise PlacementError(f"{device.name}: cannot fold w={device.w} into fingers of at most {cap / 1000} um")
     fingers = []
-    drain, source = device.drain, device.source
     for index in range(count):
-        left, right = (source, drain) if index % 2 == 0 else (drain, source)
+        left, right = (device.source, device.drain) if index % 2 == 0 else (device.drain, device.source)
         fingers.append(Finger(device.name, index, device.kind, device.gate, left, right, width, nm(device.l)))
     return fingers
 
 
 # DIFFUSION CHAINS
 
-def euler_chains(fingers, rails=("VSS", "VDD")):
+def euler_chains(fingers, rails=RAILS):
     graph = networkx.MultiGraph()
-    for finger in fingers:
+    for finger in sorted(fingers, key=lambda f: (f.device, f.index)):
         graph.add_edge(finger.left, finger.right, finger=finger)
 
     chains = []
-    for component in networkx.connected_components(graph):
+    for component in sorted(networkx.connected_components(graph), key=lambda c: sorted(c)):
         sub = graph.subgraph(component).copy()
         odd = sorted(node for node, degree in sub.degree() if degree % 2)
         virtual = "__virtual__"
@@ -129,16 +113,200 @@ def euler_chains(fingers, rails=("VSS", "VDD")):
             trail.append(finger if finger.left == a else finger.flipped())
         if trail:
             trails.append(trail)
-        for trail in trails:
-            chains.append(Chain(trail[0].kind, trail[0].w, trail))
+        chains += [Chain(trail[0].kind, trail) for trail in trails]
     return chains
 
 
-def split_chain(chain, at):
-    return Chain(chain.kind, chain.w, chain.fingers[:at]), Chain(chain.kind, chain.w, chain.fingers[at:])
+# SLOTS
+
+@dataclass(frozen=True)
+class Slot:
+    """One gate column: at most one N finger and one P finger."""
+    n: Finger | None
+    p: Finger | None
+
+    def finger(self, side):
+        return self.n if side == "n" else self.p
 
 
-# ROW GEOMETRY
+def row_options(open_net, remaining):
+    """Fingers that may take the next slot of a row, each once by shape."""
+    if not remaining:
+        return []
+    seen, options = set(), []
+    if open_net is not None:
+        candidates = [f.facing(open_net) for f in remaining]
+        candidates = [f for f in candidates if f is not None]
+    else:
+        degree = {}
+        for f in remaining:
+            for net in (f.left, f.right):
+                degree[net] = degree.get(net, 0) + 1
+        ends = {net for net, count in degree.items() if count % 2}
+        candidates = [g for f in remaining for g in (f, f.flipped()) if not ends or g.left in ends]
+    for finger in candidates:
+        if finger.shape not in seen:
+            seen.add(finger.shape)
+            options.append(finger)
+    return options
+
+
+def take(remaining, finger):
+    for index, other in enumerate(remaining):
+        if other.device == finger.device and other.index == finger.index:
+            return remaining[:index] + remaining[index + 1:]
+    raise KeyError(finger.device)
+
+
+@dataclass(frozen=True)
+class State:
+    slots: tuple
+    n_left: tuple
+    p_left: tuple
+    n_open: str | None
+    p_open: str | None
+    mixed: int = 0
+    paired: int = 0
+
+    def bound(self):
+        return len(self.slots) + max(len(self.n_left), len(self.p_left))
+
+    def key(self):
+        return (self.bound(), self.mixed, -self.paired, len(self.slots))
+
+
+def expand(state):
+    n_options = row_options(state.n_open, state.n_left)
+    p_options = row_options(state.p_open, state.p_left)
+    moves = [(n, p) for n in n_options for p in p_options]
+    # an empty slot in a row is where its diffusion breaks
+    moves += [(n, None) for n in n_options] + [(None, p) for p in p_options]
+    if not moves:
+        moves = [(None, None)]    # both rows end on a net that nothing left continues
+    result = []
+    for n, p in moves:
+        result.append(State(
+            state.slots + (Slot(n, p),),
+            take(state.n_left, n) if n else state.n_left,
+            take(state.p_left, p) if p else state.p_left,
+            n.right if n else None,
+            p.right if p else None,
+            state.mixed + (n is not None and p is not None and n.gate != p.gate),
+            state.paired + (n is not None and p is not None and n.gate == p.gate),
+        ))
+    return result
+
+
+def slot_orders(n_fingers, p_fingers, beam=24, keep=12):
+    """Slot sequences of one half, best first: fewest slots, then fewest columns of two gates.
+
+    A beam search over the slots from left to right. Where the N and P networks are duals it
+    finds the common gate order of both Euler paths, since every aligned pair extends both rows.
+    """
+    order = lambda fingers: tuple(sorted(fingers, key=lambda f: (f.device, f.index)))
+    states = [State((), order(n_fingers), order(p_fingers), None, None)]
+    done = []
+    while states:
+        grown = []
+        for state in states:
+            for child in expand(state):
+                (done if not child.n_left and not child.p_left else grown).append(child)
+        grown.sort(key=lambda s: (s.key(), signature(s.slots)))
+        unique, seen = [], set()
+        for state in grown:
+            mark = (signature(state.slots), state.n_open or "", state.p_open or "")
+            if mark in seen:
+                continue
+            seen.add(mark)
+            unique.append(state)
+        states = unique[:beam]
+    done.sort(key=lambda s: (len(s.slots), s.mixed, -s.paired, density(s.slots), signature(s.slots)))
+    result, seen = [], set()
+    for state in done:
+        mark = signature(state.slots)
+        if mark not in seen:
+            seen.add(mark)
+            result.append(list(state.slots))
+        if len(result) == keep:
+            break
+    return result
+
+
+def signature(slots):
+    return tuple((s.n.shape if s.n else (), s.p.shape if s.p else ()) for s in slots)
+
+
+def density(slots):
+    """Most nets that span one column, a first estimate of the channel."""
+    spans = {}
+    for index, slot in enumerate(slots):
+        for finger in (slot.n, slot.p):
+            if finger is None:
+                continue
+            for net, at in ((finger.gate, 2 * index + 1), (finger.left, 2 * index), (finger.right, 2 * index + 2)):
+                if net in RAILS:
+                    continue
+                low, high = spans.get(net, (at, at))
+                spans[net] = (min(low, at), max(high, at))
+    peak = 0
+    for at in range(2 * len(slots) + 1):
+        peak = max(peak, sum(1 for low, high in spans.values() if low <= at <= high and high > low))
+    return peak
+
+
+# HALVES OF A DOUBLE-HEIGHT CELL
+
+def chain_variants(chains):
+    yield list(chains)
+    if not chains:
+        return
+    longest = max(range(len(chains)), key=lambda i: (len(chains[i].fingers), -i))
+    chain = chains[longest]
+    nets = chain.nets
+    cuts = [i for i in range(1, len(chain.fingers)) if nets[i] in RAILS] or list(range(1, len(chain.fingers)))
+    cuts.sort(key=lambda i: (abs(2 * i - len(chain.fingers)), i))
+    for cut in cuts[:3]:
+        left = Chain(chain.kind, chain.fingers[:cut])
+        right = Chain(chain.kind, chain.fingers[cut:])
+        yield chains[:longest] + [left, right] + chains[longest + 1:]
+
+
+def splits(n_chains, p_chains, limit=64):
+    """Ways to share the chains between the two halves, the most even first."""
+    found = []
+    for n_variant in chain_variants(n_chains):
+        for p_variant in chain_variants(p_chains):
+            count = len(n_variant) + len(p_variant)
+            if count > 12:
+                continue
+            for mask in range(1, 1 << count):
+                if mask & 1:
+                    continue   # the mirror of a split already counted
+                halves = ([], [])
+                for index, chain in enumerate(n_variant + p_variant):
+                    halves[mask >> index & 1].append(chain)
+                sizes = []
+                for half in halves:
+                    n = sum(len(c.fingers) for c in half if c.kind == "nmos")
+                    p = sum(len(c.fingers) for c in half if c.kind == "pmos")
+                    sizes.append(max(n, p))
+                if min(sizes) == 0:
+                    continue
+                found.append((max(sizes), len(found), halves))
+    found.sort(key=lambda item: item[:2])
+    result, seen = [], set()
+    for _, _, halves in found:
+        mark = tuple(tuple(sorted((f.device, f.index) for c in half for f in c.fingers)) for half in halves)
+        if mark in seen:
+            continue
+        seen.add(mark)
+        result.append([[f for c in half for f in c.fingers] for half in halves])
+        if len(result) == limit:
+            break
+    return result
+
+
+# COLUMN GEOMETRY
 
 class Spacing:
     def __init__(self, template):
@@ -146,87 +314,90 @@ class Spacing:
         self.contact = nm(rule("Cnt.a"))
         self.contact_gate = nm(rule("Cnt.f"))
         self.enclosure = nm(rule("Cnt.c"))
-        self.activ_space = nm(rule("Act.b"))
-        self.poly_space = nm(rule("Gat.b"))
-        self.keepout = template.keepout["activ"] + self.contact // 2 + self.enclosure
+        self.half_contact = self.contact // 2 + self.enclosure
+        self.first = template.keepout["activ"] + self.half_contact
 
     def sd_to_gate(self, l):
         return self.contact // 2 + self.contact_gate + l // 2
 
-    def chain_break(self):
-        return 2 * (self.contact // 2 + self.enclosure) + self.activ_space
 
+@dataclass
+class Half:
+    """The slots of one half with their x positions, in the half's own frame."""
+    index: int
+    slots: list
+    offset: int = 0
+    gates: list = field(default_factory=list)       # x of each slot
+    sds: list = field(default_factory=list)         # x of each diffusion column, len(slots) + 1
 
-def lay_row(row, spacing, first_x):
-    row.columns, row.actives = [], []
-    x = first_x + row.offset
-    for number, chain in enumerate(row.chains):
-        if number:
-            x += spacing.chain_break()
-        start = x
-        row.columns.append(Column(x, chain.fingers[0].left, "sd", chain.w))
-        for finger in chain.fingers:
-            x += spacing.sd_to_gate(finger.l)
-            row.columns.append(Column(x, finger.gate, "gate", chain.w, finger.l, finger.device))
-            x += spacing.sd_to_gate(finger.l)
-            row.columns.append(Column(x, finger.right, "sd", chain.w))
-        half = spacing.contact // 2 + spacing.enclosure
-        row.actives.append((start - half, x + half, chain.w))
-    return x
+    def lay(self, spacing, offset):
+        self.offset = offset
+        x = spacing.first + offset
+        self.sds, self.gates = [x], []
+        for slot in self.slots:
+            l = max((f.l for f in (slot.n, slot.p) if f is not None), default=nm(rule("Gat.a")))
+            x += spacing.sd_to_gate(l)
+            self.gates.append(x)
+            x += spacing.sd_to_gate(l)
+            self.sds.append(x)
+        return self
 
+    @property
+    def right(self):
+        return self.sds[-1]
 
-# CANDIDATE PLACEMENTS
+    def row(self, side):
+        return [slot.finger(side) for slot in self.slots]
 
-def chain_variants(chains, rails):
-    yield list(chains)
-    if not chains:
-        return
-    longest = max(range(len(chains)), key=lambda i: len(chains[i].fingers))
-    chain = chains[longest]
-    nets = chain.nets
-    cuts = [i for i in range(1, len(chain.fingers)) if nets[i] in rails]
-    if not cuts:
-        cuts = list(range(1, len(chain.fingers)))
-    cuts.sort(key=lambda i: abs(2 * i - len(chain.fingers)))
-    for cut in cuts[:3]:
-        left, right = split_chain(chain, cut)
-        yield chains[:longest] + [left, right] + chains[longest + 1:]
+    def sd_nets(self, side):
+        """Net of each diffusion column of a row, None where the row has no diffusion."""
+        fingers = self.row(side)
+        nets = []
+        for index in range(len(fingers) + 1):
+            left = fingers[index - 1] if index > 0 else None
+            right = fingers[index] if index < len(fingers) else None
+            nets.append(left.right if left else right.left if right else None)
+        return nets
 
+    def neighbours(self, side, index):
+        fingers = self.row(side)
+        return [f for f in (fingers[index - 1] if index > 0 else None,
+                            fingers[index] if index < len(fingers) else None) if f is not None]
 
-def orientations(chains, limit):
-    count = 0
-    for order in itertools.permutations(range(len(chains))):
-        for flips in itertools.product((False, True), repeat=len(chains)):
-            yield [chains[i].reversed() if flip else chains[i] for i, flip in zip(order, flips)]
-            count += 1
-            if count >= limit:
-                return
+    def sd_width(self, side, index):
+        """Height of the contacts of a diffusion column: the narrower finger where the width steps."""
+        return min((f.w for f in self.neighbours(side, index)), default=0)
 
+    def actives(self, side, spacing):
+        """(x0, x1, w) of every finger's diffusion.
 
-def shapes(n_chains, p_chains, height):
-    rails = ("VSS", "VDD")
-    for n_variant in chain_variants(n_chains, rails):
-        for p_variant in chain_variants(p_chains, rails):
-            if height == "single":
-                yield ((n_variant, p_variant),)
+        Where two fingers of different widths share a column, both stop at the contact's edge
+        instead of enclosing it, so that neither corner comes within Gat.d of the other's gate.
+        """
+        result = []
+        fingers = self.row(side)
+        for index, finger in enumerate(fingers):
+            if finger is None:
                 continue
-            for n_mask in range(1 << len(n_variant)):
-                for p_mask in range(1 << len(p_variant)):
-                    halves = []
-                    for half in range(2):
-                        halves.append(([c for i, c in enumerate(n_variant) if (n_mask >> i & 1) == half],
-                                       [c for i, c in enumerate(p_variant) if (p_mask >> i & 1) == half]))
-                    yield tuple(halves)
+            ends = []
+            for sd, other in ((self.sds[index], fingers[index - 1] if index > 0 else None),
+                              (self.sds[index + 1], fingers[index + 1] if index + 1 < len(fingers) else None)):
+                reach = spacing.contact // 2 if other is not None and other.w != finger.w else spacing.half_contact
+                ends.append(reach)
+            result.append((self.sds[index] - ends[0], self.sds[index + 1] + ends[1], finger.w))
+        return result
 
 
-def candidates(n_chains, p_chains, height, limit=20000, flips=8):
-    """Placements as (half, n chains, p chains, n offset, p offset), at most limit of them."""
-    seen = 0
-    for shape in shapes(n_chains, p_chains, height):
-        per_half = [list(itertools.product(orientations(n, flips), orientations(p, flips))) for n, p in shape]
-        for choice in itertools.product(*per_half):
-            yield choice
-            seen += 1
-            if seen >= limit:
-                return
+def check_rows(slots):
+    """Adjacent fingers of a row share their diffusion net."""
+    for side in ("n", "p"):
+        previous = None
+        for slot in slots:
+            finger = slot.finger(side)
+            if finger is not None and previous is not None and previous.right != finger.left:
+                raise PlacementError(f"{finger.device}: diffusion {finger.left} meets {previous.right}")
+            previous = finger
 
+
+def pairs(iterable):
+    return itertools.pairwise(iterable)

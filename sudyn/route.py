@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 import networkx
@@ -8,196 +9,514 @@ from .template import nm, up
 
 
 class Overflow(ValueError):
-    def __init__(self, channel, nets):
+    def __init__(self, channel, nets, reason="overflows"):
         self.channel = channel
         self.nets = nets
         spans = ", ".join(f"{net} at x {x0 / 1000:.3f}..{x1 / 1000:.3f}" for net, x0, x1 in nets)
-        super().__init__(f"channel {channel} overflows: {spans}")
+        super().__init__(f"channel {channel} {reason}: {spans}")
 
 
 @dataclass(frozen=True)
 class Terminal:
     net: str
     x: int
-    side: str        # "n" or "p": the device row the wire comes from
+    side: str        # "n" or "p": the row the wire comes from; "np": a straight line from both rows
     layer: str       # "poly" or "metal2"
+    n_from: int = 0  # local y where the wire leaves the N row (via centre or diffusion edge)
+    p_from: int = 0
+    crossing: bool = False   # Metal2 from the other half, over the VDD rail
 
 
 @dataclass
-class Segment:
+class Wire:
     net: str
     terminals: list
     x0: int
     x1: int
     pin: bool = False
-    track: int = -1
+    low: int = 0
+    high: int = 0
+    y: int = 0
+
+    def overlaps(self, other, space):
+        return self.x1 + space > other.x0 and other.x1 + space > self.x0
+
+
+@dataclass(frozen=True)
+class Stripe:
+    """Metal1 of a diffusion column, as far as it reaches into the channel."""
+    net: str
+    x: int
+    half_width: int
+    side: str
+    end: int         # channel-side end, local y
+    rail_end: int    # rail-side end, local y
+    via: int | None  # centre of its Via1, if the stripe has one
 
 
 @dataclass
-class ChannelRoute:
-    segments: list = field(default_factory=list)
-    used: int = 0
+class Landing:
+    net: str
+    x: int
+    y: int
+    tab: tuple | None = None     # extra Metal1 (x0, y0, x1, y1) from a stripe to the track
 
 
 class Wiring:
     def __init__(self, template):
         self.template = template
         contact, via = nm(rule("Cnt.a")), nm(rule("V1.a"))
+        self.height = template.trunk
+        self.m1_space = nm(rule("M1.b"))
         self.reach = {
             "poly": contact // 2 + nm(rule("M1.c1")),
             "metal2": via // 2 + nm(rule("V1.c1")),
         }
-        # A branch ends on its trunk in a Metal2 pad with its endcaps at the sides, so that a
-        # branch from the other row can stop one track away
         self.m2_width = primitives.metal2_width()
         self.stripe_reach = primitives.metal2_cap()
-        self.pad = {
-            "poly": template.poly_pad,
-            "metal2": 2 * primitives.metal2_cap(),
-        }
-        self.pad_height = {
-            "poly": template.poly_pad,
-            "metal2": self.m2_width,
-        }
+        self.pad = {"poly": template.poly_pad, "metal2": 2 * primitives.metal2_cap()}
+        self.pad_height = {"poly": template.poly_pad, "metal2": self.m2_width}
         self.space = {"poly": nm(rule("Gat.b")), "metal2": nm(rule("Mn.b"))}
-        self.m1_space = nm(rule("M1.b"))
-        self.min_length = up(-(-nm(rule("M1.d")) * 1000 // template.trunk), 10)
-        self.pin_length = max(nm(0.36), self.min_length)
+        self.min_length = up(-(-nm(rule("M1.d")) * 1000 // self.height), 10)
+        # a poly contact and its pad keep clear of diffusion: Cnt.e and Gat.d
+        self.activ_clear = max(nm(rule("Cnt.e")) + contact // 2, nm(rule("Gat.d")) + template.poly_pad // 2)
+        self.via_step = via + nm(rule("V1.b"))
+        self.landing_half = (self.m2_width // 2, via // 2 + nm(rule("M2.c1")))
+        self.via_m1 = (via // 2 + nm(rule("V1.c")), via // 2 + nm(rule("V1.c1")))
 
     def conflict(self, lower, upper):
+        """Centre-to-centre height needed between the wires of two facing terminals, or 0."""
         if lower.layer != upper.layer or lower.net == upper.net:
             return 0
         layer = lower.layer
         if abs(lower.x - upper.x) >= self.pad[layer] + self.space[layer]:
             return 0
-        need = self.pad_height[layer] + self.space[layer]
-        return -(-need // self.template.pitch_y)
+        return self.pad_height[layer] + self.space[layer]
 
 
-def segments_for(terminals, pins, wiring, template):
-    by_net = {}
-    for terminal in terminals:
-        by_net.setdefault(terminal.net, []).append(terminal)
-    segments = []
-    for net in sorted(by_net):
-        group = sorted(by_net[net], key=lambda t: t.x)
-        if len(group) < 2 and net not in pins:
-            continue
-        x0 = min(t.x - wiring.reach[t.layer] for t in group)
-        x1 = max(t.x + wiring.reach[t.layer] for t in group)
-        segment = Segment(net, group, x0, x1, pin=net in pins)
-        stretch(segment, wiring, template)
-        segments.append(segment)
-    return segments
+def spaced(a, b, space):
+    """Rectangles closer than space in both directions."""
+    dx = max(a[0] - b[2], b[0] - a[2])
+    dy = max(a[1] - b[3], b[1] - a[3])
+    return dx < space and dy < space
 
 
-def stretch(segment, wiring, template):
-    length = wiring.pin_length if segment.pin else wiring.min_length
-    if segment.pin:
-        # Pins must hold one vertical track of the block with room for its via.
-        reach = wiring.reach["metal2"]
-        middle = (segment.x0 + segment.x1) // 2
-        track = round(middle / template.pitch_x) * template.pitch_x
-        segment.x0 = min(segment.x0, track - reach)
-        segment.x1 = max(segment.x1, track + reach)
-    short = length - (segment.x1 - segment.x0)
+# WIRES
+
+def extent(terminals, wiring):
+    return (min(t.x - wiring.reach[t.layer] for t in terminals),
+            max(t.x + wiring.reach[t.layer] for t in terminals))
+
+
+def stretch(x0, x1, length, keepout):
+    short = length - (x1 - x0)
     if short > 0:
-        segment.x0 -= short // 2
-        segment.x1 += short - short // 2
+        x0 -= short // 2
+        x1 += short - short // 2
+    if x0 < keepout:
+        x1 += keepout - x0
+        x0 = keepout
+    return x0, x1
 
 
-def constraints(segments, wiring):
-    graph = networkx.DiGraph()
-    for segment in segments:
-        graph.add_node(id(segment))
-    owner = {}
-    for segment in segments:
-        for terminal in segment.terminals:
-            owner.setdefault(terminal, []).append(segment)
-    lows = [t for t in owner if t.side == "n"]
-    highs = [t for t in owner if t.side == "p"]
-    for low in lows:
-        for high in highs:
-            gap = wiring.conflict(low, high)
-            if not gap:
+class Channel:
+    """The space between the N and P rows of one half, local frame, routed gridless."""
+
+    def __init__(self, name, wiring, stripes, actives, terminals, pins, keepout, pitch, floor, ceiling):
+        self.name = name
+        self.floor, self.ceiling = floor, ceiling
+        self.wiring = wiring
+        self.stripes = stripes
+        self.actives = actives          # side -> [(x0, x1, edge)] edge is the channel-side y
+        self.terminals = terminals
+        self.pins = pins
+        self.keepout = keepout
+        self.pitch = pitch
+        self.wires = []
+        self.deferred = []
+        self.landings = {}
+        self.forced = []
+        self.apart = {}
+        self.choice = {}
+
+    # WIRES FROM TERMINALS
+
+    def make_wires(self, padded=()):
+        """One wire for each net with terminals in two columns, and for each pin.
+
+        A pin whose only terminals are diffusion in one column first tries a landing on its own
+        stripe; padded names the pins that found none and take a pad after all.
+        """
+        wiring = self.wiring
+        by_net = {}
+        for terminal in self.terminals:
+            by_net.setdefault(terminal.net, []).append(terminal)
+        wires, self.deferred = [], []
+        for net in sorted(by_net):
+            group = sorted(by_net[net], key=lambda t: (t.x, t.side))
+            columns = {t.x for t in group}
+            pin = net in self.pins
+            if len(columns) < 2 and not pin and not any(t.crossing for t in group):
                 continue
-            for a in owner[low]:
-                for b in owner[high]:
-                    if a is b:
+            if len(columns) < 2 and all(t.layer == "metal2" and not t.crossing for t in group) and net not in padded:
+                self.deferred.append(net)
+                continue
+            x0, x1 = stretch(*extent(group, wiring), wiring.min_length, self.keepout)
+            wires.append(Wire(net, group, x0, x1, pin))
+        self.wires = wires
+        return wires
+
+    def wired(self, net):
+        return any(w.net == net for w in self.wires)
+
+    # BOUNDS
+
+    def bounds(self, wire):
+        wiring = self.wiring
+        half = wiring.height // 2
+        low, high = self.floor, self.ceiling
+        # Stripes of the wire's own net count too: the deck's M1.b does not know nets
+        for stripe in self.stripes:
+            if stripe.x + stripe.half_width + wiring.m1_space <= wire.x0 or stripe.x - stripe.half_width - wiring.m1_space >= wire.x1:
+                continue
+            if stripe.side == "n":
+                low = max(low, stripe.end + wiring.m1_space + half)
+            else:
+                high = min(high, stripe.end - wiring.m1_space - half)
+        for terminal in wire.terminals:
+            if terminal.layer == "poly":
+                for side in ("n", "p"):
+                    for x0, x1, edge in self.actives[side]:
+                        if x1 + wiring.activ_clear <= terminal.x or x0 - wiring.activ_clear >= terminal.x:
+                            continue
+                        if side == "n":
+                            low = max(low, edge + wiring.activ_clear)
+                        else:
+                            high = min(high, edge - wiring.activ_clear)
+            else:
+                if terminal.side in ("n", "np"):
+                    low = max(low, terminal.n_from + wiring.via_step)
+                if terminal.side in ("p", "np"):
+                    high = min(high, terminal.p_from - wiring.via_step)
+        wire.low, wire.high = low, high
+
+    # CONSTRAINTS
+
+    def vertical(self):
+        """Graph of wires that must lie below others, with the height between them."""
+        graph = networkx.DiGraph()
+        for a, b, gap in self.forced:
+            old = graph.edges[a, b]["gap"] if graph.has_edge(a, b) else 0
+            graph.add_edge(a, b, gap=max(gap, old))
+        owners = {}
+        for index, wire in enumerate(self.wires):
+            graph.add_node(index)
+            for terminal in wire.terminals:
+                owners.setdefault(terminal, []).append(index)
+        lows = [t for t in owners if t.side == "n"]
+        highs = [t for t in owners if t.side == "p"]
+        for low in lows:
+            for high in highs:
+                gap = self.wiring.conflict(low, high)
+                if not gap:
+                    continue
+                for a in owners[low]:
+                    for b in owners[high]:
+                        if a != b:
+                            old = graph.edges[a, b]["gap"] if graph.has_edge(a, b) else 0
+                            graph.add_edge(a, b, gap=max(gap, old))
+        return graph
+
+    def dogleg(self, cycle):
+        members = {node for edge in cycle for node in edge[:2]}
+        for index in sorted(members):
+            wire = self.wires[index]
+            if len({t.x for t in wire.terminals}) < 3:
+                continue
+            xs = sorted({t.x for t in wire.terminals})
+            for cut in xs[1:-1]:
+                left = [t for t in wire.terminals if t.x <= cut]
+                right = [t for t in wire.terminals if t.x >= cut]
+                parts = []
+                for part, pin in ((left, wire.pin), (right, False)):
+                    x0, x1 = stretch(*extent(part, self.wiring), self.wiring.min_length, self.keepout)
+                    parts.append(Wire(wire.net, part, x0, x1, pin))
+                before = len(list(networkx.simple_cycles(self.vertical())))
+                saved = self.wires
+                self.wires = saved[:index] + parts + saved[index + 1:]
+                if len(list(networkx.simple_cycles(self.vertical()))) < before:
+                    return True
+                self.wires = saved
+        return False
+
+    # ASSIGNMENT
+
+    def orders(self, graph):
+        wires = self.wires
+        n_count = lambda i: sum(t.side == "n" for t in wires[i].terminals) - sum(t.side == "p" for t in wires[i].terminals)
+        keys = [
+            lambda i: (wires[i].x0, wires[i].x1, wires[i].net),
+            lambda i: (-n_count(i), wires[i].x0, wires[i].net),
+            lambda i: (wires[i].high, wires[i].x0, wires[i].net),
+            lambda i: (wires[i].high - wires[i].low, wires[i].x0, wires[i].net),
+        ]
+        for key in keys:
+            yield "up", list(networkx.lexicographical_topological_sort(graph, key=key))
+        reverse = graph.reverse(copy=True)
+        for key in keys:
+            yield "down", list(networkx.lexicographical_topological_sort(reverse, key=key))
+
+    def place(self, graph, direction, order):
+        wires, space = self.wires, self.wiring.height + self.wiring.m1_space
+        placed = {}
+        for index in order:
+            wire = wires[index]
+            if direction == "up":
+                y = wire.low
+                for pred in graph.predecessors(index):
+                    y = max(y, placed[pred] + graph.edges[pred, index]["gap"])
+            else:
+                y = wire.high
+                for succ in graph.successors(index):
+                    y = min(y, placed[succ] - graph.edges[index, succ]["gap"])
+            others = sorted((placed[j], space) for j in placed
+                            if wires[j].net != wire.net and wires[j].overlaps(wire, self.wiring.m1_space))
+            others += sorted((placed[j], gap) for (a, j), gap in self.apart.items() if a == index and j in placed)
+            others.sort()
+            moved = True
+            while moved:
+                moved = False
+                for other_y, need in (others if direction == "up" else reversed(others)):
+                    if abs(y - other_y) < need:
+                        y = other_y + need if direction == "up" else other_y - need
+                        moved = True
+            placed[index] = y
+        return placed
+
+    def assign(self, max_doglegs=8):
+        for _ in range(max_doglegs + 1):
+            graph = self.vertical()
+            try:
+                cycle = networkx.find_cycle(graph)
+            except networkx.NetworkXNoCycle:
+                break
+            if not self.dogleg(cycle):
+                members = sorted({n for edge in cycle for n in edge[:2]})
+                raise Overflow(self.name, [(self.wires[i].net, self.wires[i].x0, self.wires[i].x1) for i in members],
+                               "has a constraint cycle that no dogleg breaks")
+        else:
+            raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in self.wires], "has too many constraint cycles")
+        for wire in self.wires:
+            self.bounds(wire)
+        bad = [w for w in self.wires if w.low > w.high]
+        if bad:
+            raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in bad], "has no room for")
+        worst = None
+        for direction, order in self.orders(graph):
+            placed = self.place(graph, direction, order)
+            over = [i for i, y in placed.items() if not self.wires[i].low <= y <= self.wires[i].high]
+            if not over:
+                for index, y in placed.items():
+                    self.wires[index].y = y
+                return graph
+            if worst is None or len(over) < len(worst):
+                worst = over
+        crowd = set(worst)
+        for index in worst:
+            crowd |= {j for j, other in enumerate(self.wires) if other.overlaps(self.wires[index], self.wiring.m1_space)}
+        raise Overflow(self.name, sorted((self.wires[i].net, self.wires[i].x0, self.wires[i].x1) for i in crowd))
+
+    # METAL2 AND LANDINGS
+
+    def metal2(self, extra=()):
+        """Metal2 of the half as routed: (net, box, owner), where owner is (wire index, side) of a
+        branch or pad that a change of wire height can move, and None for a fixed line."""
+        wiring = self.wiring
+        half, cap = wiring.m2_width // 2, wiring.stripe_reach
+        boxes = [(net, box, None) for net, box in extra]
+        for index, wire in enumerate(self.wires):
+            for terminal in wire.terminals:
+                if terminal.layer != "metal2" or terminal.side == "np":
+                    continue
+                x = terminal.x
+                boxes.append((wire.net, (x - cap, wire.y - half, x + cap, wire.y + half), (index, "pad")))
+                if terminal.side == "n":
+                    far = terminal.n_from - cap - primitives.metal2_extension(abs(wire.y - terminal.n_from))
+                    boxes.append((wire.net, (x - half, far, x + half, wire.y), (index, "n")))
+                else:
+                    far = terminal.p_from + cap + primitives.metal2_extension(abs(terminal.p_from - wire.y))
+                    boxes.append((wire.net, (x - half, wire.y, x + half, far), (index, "p")))
+        for terminal in self.terminals:
+            if terminal.side == "np" and terminal.layer == "metal2":
+                boxes.append((terminal.net, (terminal.x - half, terminal.n_from - cap, terminal.x + half,
+                                             terminal.p_from + cap), None))
+        return boxes
+
+    def blockers(self, net, x, y, boxes):
+        """Metal2 of other nets within Mn.b of a landing at (x, y)."""
+        wx, wy = self.wiring.landing_half
+        box = (x - wx, y - wy, x + wx, y + wy)
+        space = self.wiring.space["metal2"]
+        found = [other for other, rect, _ in boxes if other != net and spaced(box, rect, space)]
+        for other in self.landings.values():
+            if other.net != net and spaced(box, (other.x - wx, other.y - wy, other.x + wx, other.y + wy), space):
+                found.append(other.net)
+        return found
+
+    def tracks(self, x0, x1):
+        first = up(x0, self.pitch)
+        return list(range(first, x1 + 1, self.pitch))
+
+    # LANDINGS AS CONSTRAINTS
+
+    def landing_options(self, index):
+        """(track, x0, x1, orders) for a landing of a pin wire, best first.
+
+        A landing at track x needs the branches and pads of other nets clear of it by Mn.b: a wire
+        whose branch comes up from the N row there must lie below the pin wire, one from the P row
+        above it. A straight line there, or a wire that would have to go both ways, rules x out.
+        """
+        wiring = self.wiring
+        wire = self.wires[index]
+        reach = wiring.via_m1[1]
+        wx = wiring.landing_half[0]
+        space = wiring.space["metal2"]
+        gap = wiring.landing_half[1] + space + wiring.m2_width // 2
+        middle = (wire.x0 + wire.x1) // 2
+        body = wx + space + wiring.m2_width // 2       # a branch passing the landing's height
+        pad = wx + space + wiring.stripe_reach          # a branch's pad on its wire
+        options = []
+        for x in self.tracks(wire.x0 + reach - 2 * self.pitch, wire.x1 - reach + 2 * self.pitch):
+            x0, x1 = min(wire.x0, x - reach), max(wire.x1, x + reach)
+            if x0 < self.keepout:
+                continue
+            way, loose, fixed = {}, set(), False
+            for other_index, other in enumerate(self.wires):
+                if other.net == wire.net:
+                    continue
+                for terminal in other.terminals:
+                    if terminal.layer != "metal2" or terminal.side == "np":
                         continue
-                    old = graph.edges[id(a), id(b)]["gap"] if graph.has_edge(id(a), id(b)) else 0
-                    graph.add_edge(id(a), id(b), gap=max(gap, old))
-    return graph
-
-
-def dogleg(segments, cycle, wiring, template):
-    members = {node for edge in cycle for node in edge[:2]}
-    for segment in segments:
-        if id(segment) not in members or len(segment.terminals) < 3:
-            continue
-        for cut in range(1, len(segment.terminals) - 1):
-            left = Segment(segment.net, segment.terminals[:cut + 1], 0, 0, segment.pin)
-            right = Segment(segment.net, segment.terminals[cut:], 0, 0, False)
-            for part in (left, right):
-                part.x0 = min(t.x - wiring.reach[t.layer] for t in part.terminals)
-                part.x1 = max(t.x + wiring.reach[t.layer] for t in part.terminals)
-                stretch(part, wiring, template)
-            trial = [s for s in segments if s is not segment] + [left, right]
-            graph = constraints(trial, wiring)
-            before = len(list(networkx.simple_cycles(constraints(segments, wiring))))
-            after = len(list(networkx.simple_cycles(graph)))
-            if after < before:
-                return trial
-    return None
-
-
-def crowded(name, terminals, wiring):
-    """Terminals of one net whose vias or contacts would overlap without coinciding."""
-    by_key = {}
-    for terminal in terminals:
-        by_key.setdefault((terminal.net, terminal.layer), set()).add(terminal.x)
-    for (net, layer), xs in by_key.items():
-        xs = sorted(xs)
-        for a, b in zip(xs, xs[1:]):
-            if b - a < wiring.pad[layer] + wiring.space[layer]:
-                raise Overflow(name, [(net, a, b)])
-
-
-def route_channel(name, terminals, pins, tracks, wiring, template, max_doglegs=8):
-    crowded(name, terminals, wiring)
-    segments = segments_for(terminals, pins, wiring, template)
-    for _ in range(max_doglegs + 1):
-        graph = constraints(segments, wiring)
-        try:
-            cycle = networkx.find_cycle(graph)
-        except networkx.NetworkXNoCycle:
-            break
-        split = dogleg(segments, cycle, wiring, template)
-        if split is None:
-            members = {node for edge in cycle for node in edge[:2]}
-            raise Overflow(name, sorted((s.net, s.x0, s.x1) for s in segments if id(s) in members))
-        segments = split
-    else:
-        raise Overflow(name, [(s.net, s.x0, s.x1) for s in segments])
-
-    placed = {}
-    pending = sorted(segments, key=lambda s: (s.x0, s.x1, s.net))
-    for track in range(len(tracks)):
-        right = None
-        for segment in list(pending):
-            ready = all(
-                pred in placed and placed[pred] + graph.edges[pred, id(segment)]["gap"] <= track
-                for pred in graph.predecessors(id(segment))
-            )
-            if not ready:
+                    distance = abs(terminal.x - x)
+                    if distance >= pad:
+                        continue
+                    if distance >= body:
+                        loose.add(other_index)
+                        continue
+                    below = terminal.side == "n"
+                    if way.setdefault(other_index, below) != below:
+                        fixed = True
+            for terminal in self.terminals:
+                if terminal.layer == "metal2" and terminal.side == "np" and terminal.net != wire.net:
+                    fixed |= abs(terminal.x - x) < body
+            if fixed:
                 continue
-            if right is not None and segment.x0 < right + wiring.m1_space:
+            orders = [(other, index, gap) if below else (index, other, gap) for other, below in sorted(way.items())]
+            apart = sorted(loose - set(way))
+            options.append((len(orders) + len(apart), (x1 - x0) - (wire.x1 - wire.x0), abs(x - middle), x, x0, x1,
+                            orders, apart))
+        options.sort(key=lambda option: option[:4])
+        return [option[3:] for option in options]
+
+    def choose(self, picks):
+        """Sets the forced orders and extents of the pin wires for one pick of landing per pin."""
+        wiring = self.wiring
+        self.forced, self.apart = [], {}
+        apart = wiring.landing_half[1] * 2 + wiring.space["metal2"]
+        near = 2 * wiring.landing_half[0] + wiring.space["metal2"]
+        pad_gap = wiring.landing_half[1] + wiring.space["metal2"] + wiring.m2_width // 2
+        for index, (x, x0, x1, orders, loose) in picks.items():
+            wire = self.wires[index]
+            wire.x0, wire.x1 = x0, x1
+            self.forced += orders
+            self.choice[index] = x
+            for other in loose:
+                self.apart[(index, other)] = self.apart[(other, index)] = pad_gap
+        for a, b in itertools.combinations(sorted(picks), 2):
+            if abs(picks[a][0] - picks[b][0]) < near:
+                self.apart[(a, b)] = self.apart[(b, a)] = apart
+
+    def land(self, boxes=None):
+        """Landings for the pins of the half at the tracks chosen; returns the pins that have none."""
+        self.landings = {}
+        boxes = self.metal2() if boxes is None else boxes
+        missing = []
+        for index, wire in enumerate(self.wires):
+            if not wire.pin:
                 continue
-            segment.track = track
-            placed[id(segment)] = track
-            right = segment.x1
-            pending.remove(segment)
-    if pending:
-        raise Overflow(name, [(s.net, s.x0, s.x1) for s in pending])
-    used = max((s.track for s in segments), default=-1) + 1
-    return ChannelRoute(segments, used)
+            x = self.choice.get(index)
+            if x is None or self.blockers(wire.net, x, wire.y, boxes):
+                missing.append(wire.net)
+            else:
+                self.landings[wire.net] = Landing(wire.net, x, wire.y)
+        for net in self.deferred:
+            if net in self.pins and self.stripe_landing(net, boxes) is None:
+                missing.append(net)
+        return missing
+
+    def route(self, rounds=12):
+        padded = set()
+        while True:
+            self.make_wires(padded)
+            pins = [i for i, w in enumerate(self.wires) if w.pin]
+            bases = {i: (self.wires[i].x0, self.wires[i].x1) for i in pins}
+            options = {i: self.landing_options(i) for i in pins}
+            empty = [self.wires[i] for i in pins if not options[i]]
+            if empty:
+                raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in empty], "has no track landing for")
+            pick = {i: 0 for i in pins}
+            error = None
+            for _ in range(rounds):
+                for i in pins:
+                    self.wires[i].x0, self.wires[i].x1 = bases[i]
+                self.choose({i: options[i][pick[i]] for i in pins})
+                try:
+                    self.assign()
+                except Overflow as overflow:
+                    error = overflow
+                    stuck = {net for net, _, _ in overflow.nets}
+                    movable = [i for i in pins if self.wires[i].net in stuck and pick[i] + 1 < len(options[i])]
+                    movable = movable or [i for i in pins if pick[i] + 1 < len(options[i])]
+                    if not movable:
+                        break
+                    pick[movable[0]] += 1
+                    continue
+                missing = self.land()
+                if not missing:
+                    return self
+                error = Overflow(self.name, [(net, 0, 0) for net in missing], "has no track landing for")
+                if any(net in self.deferred for net in missing):
+                    break
+                movable = [i for i in pins if self.wires[i].net in missing and pick[i] + 1 < len(options[i])]
+                if not movable:
+                    break
+                pick[movable[0]] += 1
+            new = {net for net in self.deferred if net in self.pins and net not in self.landings}
+            if error is None or not new or new <= padded:
+                raise error or Overflow(self.name, [], "does not route")
+            padded |= new
+
+
+    def stripe_landing(self, net, boxes):
+        """A landing on the rail end of the net's own stripe, with a short tab where it is off the track."""
+        wiring = self.wiring
+        side_x, reach = wiring.via_m1
+        for stripe in sorted(self.stripes, key=lambda s: (s.side, s.x)):
+            if stripe.net != net:
+                continue
+            step = 1 if stripe.side == "n" else -1
+            y = stripe.rail_end + step * reach
+            if stripe.via is not None and 0 < abs(stripe.via - y) < wiring.via_step:
+                continue
+            for x in sorted(self.tracks(stripe.x - self.pitch, stripe.x + self.pitch), key=lambda t: (abs(t - stripe.x), t)):
+                tab = (min(x, stripe.x) - side_x, y - reach, max(x, stripe.x) + side_x, y + reach)
+                if tab[0] < self.keepout:
+                    continue
+                if any(s.net != net and spaced(tab, (s.x - s.half_width, min(s.end, s.rail_end), s.x + s.half_width,
+                                                    max(s.end, s.rail_end)), wiring.m1_space) for s in self.stripes):
+                    continue
+                if self.blockers(net, x, y, boxes):
+                    continue
+                self.landings[net] = Landing(net, x, y, tab if x != stripe.x else None)
+                return self.landings[net]
+        return None

@@ -19,16 +19,23 @@ def contact_count(length):
     return max(0, (length - 2 * over + space) // (size + space))
 
 
-def contact_column(layout, x, y0, y1):
-    """Contacts centred in a diffusion column from y0 to y1; returns the stack's extent."""
+def contact_stack(count):
+    return count * r("Cnt.a") + (count - 1) * r("Cnt.b")
+
+
+def contact_ys(y0, y1):
+    """Centres of the contacts of a diffusion column from y0 to y1."""
     size, space = r("Cnt.a"), r("Cnt.b")
     count = max(1, contact_count(y1 - y0))
     stack = count * size + (count - 1) * space
     start = y0 + ((y1 - y0 - stack) // 10) * 5
-    for i in range(count):
-        y = start + i * (size + space)
-        layout.add("cont_drw", x - size // 2, y, x + size // 2, y + size)
-    return start, start + stack
+    return [start + size // 2 + i * (size + space) for i in range(count)]
+
+
+def contact_span(y0, y1):
+    ys = contact_ys(y0, y1)
+    half = r("Cnt.a") // 2
+    return ys[0] - half, ys[-1] + half
 
 
 def contact_array(layout, x0, y0, x1, y1):
@@ -70,12 +77,10 @@ def poly_contact(layout, x, y, l, net):
     contact(layout, x, y)
 
 
-def stripe(layout, x, y0, y1, net, width=None):
-    """Metal1 over a contact column, widened where its length alone misses M1.d."""
-    width = width or r("Cnt.a")
+def stripe_width(length, width):
+    """Metal1 stripe width, widened where its length alone misses M1.d."""
     area = r("M1.d") * 1000
-    width = max(width, up(-(-area // max(1, abs(y1 - y0))), 10))
-    layout.add("metal1_drw", x - width // 2, y0, x + width // 2, y1, net)
+    return max(width, up(-(-area // max(1, length)), 10))
 
 
 def metal2_width():

@@ -1,0 +1,16 @@
+// Two-stage buffer.
+`celldefine
+module case_buf2 (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = A;
+endmodule
+`endcelldefine

@@ -1,0 +1,16 @@
+// Static three-input NOR.
+`celldefine
+module case_nor3 (Y, A, B, C
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input A, B, C;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = ~(A | B | C);
+endmodule
+`endcelldefine

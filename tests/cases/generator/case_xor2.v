@@ -1,0 +1,16 @@
+// Static two-input exclusive OR.
+`celldefine
+module case_xor2 (Y, A, B
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input A, B;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = A ^ B;
+endmodule
+`endcelldefine
