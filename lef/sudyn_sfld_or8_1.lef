@@ -6,7 +6,7 @@ MACRO sudyn_sfld_or8_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN sudyn_sfld_or8_1 0 0 ;
-  SIZE 3.36 BY 7.56 ;
+  SIZE 4.32 BY 7.56 ;
   SYMMETRY X ;
   SITE sudyn_dh ;
   PIN Y
@@ -14,10 +14,10 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.225 6.6 0.435 7.16 ;
-        RECT 0.735 4.18 0.945 4.74 ;
-        RECT 0.455 2.415 1.105 2.625 ;
-        RECT 0.185 6.195 0.985 6.405 ;
+        RECT 3.815 0.4 4.065 0.76 ;
+        RECT 3.03 2.72 4.085 2.93 ;
+        RECT 1.265 4.18 1.515 4.54 ;
+        RECT 1.245 4.95 3.32 5.16 ;
     END
   END Y
   PIN CLK
@@ -25,7 +25,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 5.355 1.735 5.565 ;
+        RECT 0.335 6.755 0.84 6.965 ;
     END
   END CLK
   PIN A0
@@ -33,7 +33,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 1.995 2.245 2.205 ;
+        RECT 1.43 6.255 2.065 6.465 ;
     END
   END A0
   PIN A1
@@ -41,7 +41,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 1.575 1.735 1.785 ;
+        RECT 1.775 5.755 2.37 5.965 ;
     END
   END A1
   PIN A2
@@ -49,7 +49,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.805 1.995 1.235 2.205 ;
+        RECT 0.335 1.55 0.84 1.76 ;
     END
   END A2
   PIN A3
@@ -57,7 +57,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.31 1.575 0.74 1.785 ;
+        RECT 0.815 1.94 1.35 2.15 ;
     END
   END A3
   PIN A4
@@ -65,7 +65,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 6.195 2.755 6.405 ;
+        RECT 1.295 1.485 1.86 1.695 ;
     END
   END A4
   PIN A5
@@ -73,7 +73,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 5.775 2.245 5.985 ;
+        RECT 1.775 1.875 2.37 2.085 ;
     END
   END A5
   PIN A6
@@ -81,7 +81,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 6.195 1.735 6.405 ;
+        RECT 2.45 2.265 3.025 2.475 ;
     END
   END A6
   PIN A7
@@ -89,7 +89,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.805 5.775 1.235 5.985 ;
+        RECT 2.96 1.55 3.505 1.76 ;
     END
   END A7
   PIN VDD
@@ -98,10 +98,9 @@ MACRO sudyn_sfld_or8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.36 4 ;
-        RECT 0.76 3.02 0.92 3.78 ;
-        RECT 0.25 3.78 0.41 4.64 ;
-        RECT 1.27 3.78 1.43 4.64 ;
+        RECT 0 3.56 4.32 4 ;
+        RECT 0.8 3.78 0.96 4.54 ;
+        RECT 1.82 3.78 1.98 4.54 ;
     END
   END VDD
   PIN VSS
@@ -110,51 +109,49 @@ MACRO sudyn_sfld_or8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
-        RECT 0 7.34 3.36 7.78 ;
-        RECT 0.25 0 0.41 0.86 ;
-        RECT 1.27 0 1.43 0.86 ;
-        RECT 2.29 0 2.45 0.86 ;
-        RECT 0.76 6.7 0.92 7.56 ;
-        RECT 1.78 6.7 1.94 7.56 ;
-        RECT 2.8 6.7 2.96 7.56 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0 7.34 4.32 7.78 ;
+        RECT 0.29 0 0.45 0.76 ;
+        RECT 1.31 0 1.47 0.76 ;
+        RECT 2.33 0 2.49 0.76 ;
+        RECT 3.35 0 3.51 0.76 ;
+        RECT 1.82 6.8 1.98 7.56 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.735 0.4 0.945 0.96 ;
-      RECT 1.755 0.4 1.965 0.96 ;
-      RECT 0.205 3.02 0.455 3.38 ;
-      RECT 1.245 6.6 1.455 7.16 ;
-      RECT 2.265 6.6 2.475 7.16 ;
-      RECT 1.755 4.18 1.965 4.74 ;
-      RECT 0.185 1.155 2.005 1.365 ;
-      RECT 0.455 4.935 2.515 5.145 ;
+      RECT 0.755 0.4 1.005 0.76 ;
+      RECT 1.775 0.4 2.025 0.76 ;
+      RECT 2.795 0.4 3.045 0.76 ;
+      RECT 0.735 1.095 3.815 1.305 ;
+      RECT 0.245 4.18 0.495 4.54 ;
+      RECT 1.265 6.8 1.515 7.16 ;
+      RECT 2.285 6.8 2.535 7.16 ;
+      RECT 2.285 4.18 2.535 4.54 ;
+      RECT 0.225 5.865 1.265 6.075 ;
+      RECT 1.005 5.365 2.555 5.575 ;
     LAYER Metal2 ;
-      RECT 0.23 1.26 0.43 3.31 ;
-      RECT 0.185 1.16 0.475 1.36 ;
-      RECT 0.74 0.63 0.94 1.26 ;
-      RECT 0.695 1.16 0.985 1.36 ;
-      RECT 1.76 0.63 1.96 1.26 ;
-      RECT 1.715 1.16 2.005 1.36 ;
-      RECT 1.25 5.04 1.45 6.89 ;
-      RECT 1.205 4.94 1.495 5.14 ;
-      RECT 1.76 4.41 1.96 5.04 ;
-      RECT 1.715 4.94 2.005 5.14 ;
-      RECT 2.27 5.04 2.47 6.89 ;
-      RECT 2.225 4.94 2.515 5.14 ;
-      RECT 0.23 6.3 0.43 6.93 ;
-      RECT 0.185 6.2 0.475 6.4 ;
-      RECT 0.74 4.45 0.94 6.3 ;
-      RECT 0.695 6.2 0.985 6.4 ;
-      RECT 0.74 4.45 0.94 6.3 ;
-      RECT 0.695 6.2 0.985 6.4 ;
-      RECT 1.25 1.26 1.45 5.04 ;
-      RECT 1.205 1.16 1.495 1.36 ;
-      RECT 1.205 4.94 1.495 5.14 ;
-      RECT 0.74 2.52 0.94 6.3 ;
-      RECT 0.695 2.42 0.985 2.62 ;
-      RECT 0.695 6.2 0.985 6.4 ;
+      RECT 0.78 0.47 0.98 1.2 ;
+      RECT 0.735 1.1 1.025 1.3 ;
+      RECT 1.8 0.47 2 1.2 ;
+      RECT 1.755 1.1 2.045 1.3 ;
+      RECT 2.82 0.47 3.02 1.2 ;
+      RECT 2.775 1.1 3.065 1.3 ;
+      RECT 3.84 0.47 4.04 2.825 ;
+      RECT 3.795 2.725 4.085 2.925 ;
+      RECT 0.27 4.25 0.47 5.97 ;
+      RECT 0.225 5.87 0.515 6.07 ;
+      RECT 1.29 5.47 1.49 7.09 ;
+      RECT 1.245 5.37 1.535 5.57 ;
+      RECT 1.29 4.25 1.49 5.055 ;
+      RECT 1.245 4.955 1.535 5.155 ;
+      RECT 2.31 4.25 2.51 7.09 ;
+      RECT 2.31 1.2 2.51 5.47 ;
+      RECT 2.265 1.1 2.555 1.3 ;
+      RECT 2.265 5.37 2.555 5.57 ;
+      RECT 3.075 2.825 3.275 5.055 ;
+      RECT 3.03 2.725 3.32 2.925 ;
+      RECT 3.03 4.955 3.32 5.155 ;
   END
 END sudyn_sfld_or8_1
 

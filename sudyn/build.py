@@ -2,8 +2,8 @@ import itertools
 from dataclasses import dataclass, field
 
 from .layout import primitives
-from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, slot_orders,
-                    splits)
+from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, interchangeable,
+                    signature, slot_orders, splits)
 from .route import Channel, Overflow, Stripe, Terminal, Wiring
 from .rules import rule
 from .template import Template, nm, up
@@ -33,7 +33,7 @@ class Layout:
 
 
 class Builder:
-    def __init__(self, subckt, ports, directions, height="double", limit=40):
+    def __init__(self, subckt, ports, directions, height="double", limit=200):
         self.cell = subckt
         self.ports = ports
         self.directions = directions
@@ -52,6 +52,7 @@ class Builder:
         for device in subckt.devices:
             fingers_of(device, 10 ** 6)
         self.gated = {d.gate for d in subckt.devices}
+        self.alias = interchangeable(subckt.devices, ports)
 
     # SEARCH
 
@@ -109,9 +110,9 @@ class Builder:
         queue, marks = [], set()
         for bound, _, _, caps, halves in groups:
             orders = [slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
-                                  keep=12 if len(halves) == 1 else 2) for half in halves]
+                                  keep=12 if len(halves) == 1 else 2, alias=self.alias) for half in halves]
             for choice in itertools.product(*orders):
-                mark = tuple(tuple((s.n.shape if s.n else (), s.p.shape if s.p else ()) for s in slots) for slots in choice)
+                mark = tuple(signature(slots, self.alias) for slots in choice)
                 if mark in marks:
                     continue
                 marks.add(mark)
@@ -144,18 +145,14 @@ class Builder:
         return (t.n_bottom, t.n_bottom + w) if side == "n" else (t.p_top - w, t.p_top)
 
     def contact_range(self, side, w):
-        """The rail end of a diffusion column that holds its contacts: half of those that would
-        fit, and at least one, so that the stripe leaves the channel free over the rest."""
         low, high = self.row_span(side, w)
-        count = max(1, primitives.contact_count(w) // 2)
-        part = min(w, primitives.contact_stack(count) + 2 * nm(rule("Cnt.c")))
+        part = self.template.contact_part(w)
         return (low, low + part) if side == "n" else (high - part, high)
 
     def stripe_end(self, side, w):
         """Channel-side end of a diffusion column's stripe, local frame."""
-        bottom, top = primitives.contact_span(*self.contact_range(side, w))
-        cap = nm(rule("M1.c1"))
-        return top + cap if side == "n" else bottom - cap
+        reach = self.template.stripe_reach(w)
+        return self.template.n_bottom + reach if side == "n" else self.template.p_top - reach
 
     def via_y(self, side, w):
         end = self.stripe_end(side, w)

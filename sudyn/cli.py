@@ -40,7 +40,7 @@ def main(argv=None):
     command.add_argument("--verilog", help="model that states the port order (default: beside the netlist)")
     command.add_argument("--height", choices=("single", "double"), default="double")
     command.add_argument("--out", default="build")
-    command.add_argument("--limit", type=int, default=40, help="placements routed at each folding")
+    command.add_argument("--limit", type=int, default=200, help="placements routed, at two widths")
     args = parser.parse_args(argv)
     try:
         build(args)

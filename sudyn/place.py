@@ -197,7 +197,7 @@ def expand(state):
     return result
 
 
-def slot_orders(n_fingers, p_fingers, beam=24, keep=12):
+def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None):
     """Slot sequences of one half, best first: fewest slots, then fewest columns of two gates.
 
     A beam search over the slots from left to right. Where the N and P networks are duals it
@@ -214,7 +214,7 @@ def slot_orders(n_fingers, p_fingers, beam=24, keep=12):
         grown.sort(key=lambda s: (s.key(), signature(s.slots)))
         unique, seen = [], set()
         for state in grown:
-            mark = (signature(state.slots), state.n_open or "", state.p_open or "")
+            mark = (signature(state.slots, alias), state.n_open or "", state.p_open or "")
             if mark in seen:
                 continue
             seen.add(mark)
@@ -223,7 +223,7 @@ def slot_orders(n_fingers, p_fingers, beam=24, keep=12):
     done.sort(key=lambda s: (len(s.slots), s.mixed, -s.paired, density(s.slots), signature(s.slots)))
     result, seen = [], set()
     for state in done:
-        mark = signature(state.slots)
+        mark = signature(state.slots, alias)
         if mark not in seen:
             seen.add(mark)
             result.append(list(state.slots))
@@ -232,8 +232,24 @@ def slot_orders(n_fingers, p_fingers, beam=24, keep=12):
     return result
 
 
-def signature(slots):
-    return tuple((s.n.shape if s.n else (), s.p.shape if s.p else ()) for s in slots)
+def signature(slots, alias=None):
+    """Slot contents by shape; nets that alias maps are counted as one, so that orders that
+    only exchange such inputs are not kept twice."""
+    alias = alias or {}
+    shape = lambda f: (alias.get(f.gate, f.gate),) + f.shape[1:] if f else ()
+    return tuple((shape(s.n), shape(s.p)) for s in slots)
+
+
+def interchangeable(devices, ports):
+    """Input ports that drive exactly one gate and touch no diffusion, mapped to one name.
+
+    Slot orders that differ only by exchanging such inputs (the inputs of an OR) route alike.
+    """
+    gates, diffusion = {}, set()
+    for device in devices:
+        gates[device.gate] = gates.get(device.gate, 0) + 1
+        diffusion |= {device.drain, device.source}
+    return {net: "(input)" for net in ports if gates.get(net) == 1 and net not in diffusion}
 
 
 def density(slots):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import networkx
 
 from .layout import primitives
-from .rules import rule
+from .rules import grid, rule
 from .template import nm, up
 
 
@@ -78,9 +78,11 @@ class Wiring:
         self.pad_height = {"poly": template.poly_pad, "metal2": self.m2_width}
         self.space = {"poly": nm(rule("Gat.b")), "metal2": nm(rule("Mn.b"))}
         self.min_length = up(-(-nm(rule("M1.d")) * 1000 // self.height), 10)
-        # a poly contact and its pad keep clear of diffusion: Cnt.e and Gat.d
-        self.activ_clear = max(nm(rule("Cnt.e")) + contact // 2, nm(rule("Gat.d")) + template.poly_pad // 2)
+        self.activ_clear = template.pad_margin
         self.via_step = via + nm(rule("V1.b"))
+        # Magic reads Via1 cuts exactly V1.b apart as one contact array and joins their nets,
+        # so cuts of two nets stay one grid step further apart
+        self.via_apart = self.via_step + nm(grid())
         self.landing_half = (self.m2_width // 2, via // 2 + nm(rule("M2.c1")))
         self.via_m1 = (via // 2 + nm(rule("V1.c")), via // 2 + nm(rule("V1.c1")))
 
@@ -91,6 +93,8 @@ class Wiring:
         layer = lower.layer
         if abs(lower.x - upper.x) >= self.pad[layer] + self.space[layer]:
             return 0
+        if layer == "metal2":
+            return max(self.pad_height[layer] + self.space[layer], self.via_apart)
         return self.pad_height[layer] + self.space[layer]
 
 
@@ -266,32 +270,76 @@ class Channel:
         for key in keys:
             yield "down", list(networkx.lexicographical_topological_sort(reverse, key=key))
 
-    def place(self, graph, direction, order):
+    def lowest(self, graph, index, placed, direction="up"):
+        """The height nearest its own side at which a wire clears every placed one."""
         wires, space = self.wires, self.wiring.height + self.wiring.m1_space
+        wire = wires[index]
+        if direction == "up":
+            y = wire.low
+            for pred in graph.predecessors(index):
+                if pred in placed:
+                    y = max(y, placed[pred] + graph.edges[pred, index]["gap"])
+        else:
+            y = wire.high
+            for succ in graph.successors(index):
+                if succ in placed:
+                    y = min(y, placed[succ] - graph.edges[index, succ]["gap"])
+        others = [(placed[j], space) for j in self.crossing(index) if j in placed]
+        others += [(placed[j], gap) for (a, j), gap in self.apart.items() if a == index and j in placed]
+        others.sort()
+        moved = True
+        while moved:
+            moved = False
+            for other_y, need in (others if direction == "up" else reversed(others)):
+                if abs(y - other_y) < need:
+                    y = other_y + need if direction == "up" else other_y - need
+                    moved = True
+        return y
+
+    def crossing(self, index):
+        """Wires of other nets whose Metal1 comes within M1.b of this one's in x."""
+        key = tuple((w.net, w.x0, w.x1) for w in self.wires)
+        if getattr(self, "_crossing_key", None) != key:
+            self._crossing_key = key
+            self._crossing = [[j for j, other in enumerate(self.wires)
+                               if other.net != wire.net and other.overlaps(wire, self.wiring.m1_space)]
+                              for wire in self.wires]
+        return self._crossing[index]
+
+    def place(self, graph, direction, order):
         placed = {}
         for index in order:
-            wire = wires[index]
-            if direction == "up":
-                y = wire.low
-                for pred in graph.predecessors(index):
-                    y = max(y, placed[pred] + graph.edges[pred, index]["gap"])
-            else:
-                y = wire.high
-                for succ in graph.successors(index):
-                    y = min(y, placed[succ] - graph.edges[index, succ]["gap"])
-            others = sorted((placed[j], space) for j in placed
-                            if wires[j].net != wire.net and wires[j].overlaps(wire, self.wiring.m1_space))
-            others += sorted((placed[j], gap) for (a, j), gap in self.apart.items() if a == index and j in placed)
-            others.sort()
-            moved = True
-            while moved:
-                moved = False
-                for other_y, need in (others if direction == "up" else reversed(others)):
-                    if abs(y - other_y) < need:
-                        y = other_y + need if direction == "up" else other_y - need
-                        moved = True
-            placed[index] = y
+            placed[index] = self.lowest(graph, index, placed, direction)
         return placed
+
+    def search(self, graph, budget=200):
+        """Wires placed bottom up in every order the graph allows, until one fits.
+
+        Placing a wire only raises the others, so a branch ends as soon as a wire that is free
+        to go next no longer fits under its upper bound.
+        """
+        wires = self.wires
+        preds = {i: set(graph.predecessors(i)) for i in range(len(wires))}
+        count = 0
+
+        def grow(placed):
+            nonlocal count
+            if len(placed) == len(wires):
+                return placed
+            count += 1
+            if count > budget:
+                return None
+            ready = [i for i in range(len(wires)) if i not in placed and preds[i] <= placed.keys()]
+            heights = {i: self.lowest(graph, i, placed) for i in ready}
+            if any(heights[i] > wires[i].high for i in ready):
+                return None
+            for i in sorted(ready, key=lambda i: (wires[i].high - heights[i], wires[i].x0, i)):
+                found = grow({**placed, i: heights[i]})
+                if found is not None:
+                    return found
+            return None
+
+        return grow({})
 
     def assign(self, max_doglegs=8):
         for _ in range(max_doglegs + 1):
@@ -321,6 +369,11 @@ class Channel:
                 return graph
             if worst is None or len(over) < len(worst):
                 worst = over
+        placed = self.search(graph)
+        if placed is not None:
+            for index, y in placed.items():
+                self.wires[index].y = y
+            return graph
         crowd = set(worst)
         for index in worst:
             crowd |= {j for j, other in enumerate(self.wires) if other.overlaps(self.wires[index], self.wiring.m1_space)}
@@ -413,10 +466,11 @@ class Channel:
                 continue
             orders = [(other, index, gap) if below else (index, other, gap) for other, below in sorted(way.items())]
             apart = sorted(loose - set(way))
-            options.append((len(orders) + len(apart), (x1 - x0) - (wire.x1 - wire.x0), abs(x - middle), x, x0, x1,
-                            orders, apart))
-        options.sort(key=lambda option: option[:4])
-        return [option[3:] for option in options]
+            # a longer pad overlaps its neighbours, which costs more than an order
+            longer = (x1 - x0) - (wire.x1 - wire.x0)
+            options.append((longer, len(orders) + len(apart), abs(x - middle), 0, x, x0, x1, orders, apart))
+        options.sort(key=lambda option: option[:5])
+        return [option[4:] for option in options]
 
     def choose(self, picks):
         """Sets the forced orders and extents of the pin wires for one pick of landing per pin."""
@@ -435,6 +489,16 @@ class Channel:
         for a, b in itertools.combinations(sorted(picks), 2):
             if abs(picks[a][0] - picks[b][0]) < near:
                 self.apart[(a, b)] = self.apart[(b, a)] = apart
+
+    def first_picks(self, pins, options):
+        """A landing for each pin, on a track that no other pin has taken where there is one."""
+        near = 2 * self.wiring.landing_half[0] + self.wiring.space["metal2"]
+        taken, pick = [], {}
+        for index in sorted(pins, key=lambda i: (len(options[i]), self.wires[i].x0, i)):
+            free = [k for k, option in enumerate(options[index]) if all(abs(option[0] - x) >= near for x in taken)]
+            pick[index] = free[0] if free else 0
+            taken.append(options[index][pick[index]][0])
+        return pick
 
     def land(self, boxes=None):
         """Landings for the pins of the half at the tracks chosen; returns the pins that have none."""
@@ -464,7 +528,7 @@ class Channel:
             empty = [self.wires[i] for i in pins if not options[i]]
             if empty:
                 raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in empty], "has no track landing for")
-            pick = {i: 0 for i in pins}
+            pick = self.first_picks(pins, options)
             error = None
             for _ in range(rounds):
                 for i in pins:

@@ -129,21 +129,49 @@ class Template:
     def poly_pad(self):
         return r("Cnt.a") + 2 * r("Cnt.d")
 
-    @cached_property
-    def stripe_overhang(self):
-        return r("M1.c1") - r("Cnt.c")
+    # CONTACTS AT THE RAIL END
+
+    def contacts(self, w):
+        """Contacts of a diffusion column w wide: half of those that fit, and at least one."""
+        fit = (w - 2 * r("Cnt.c") + r("Cnt.b")) // (r("Cnt.a") + r("Cnt.b"))
+        return max(1, fit // 2)
+
+    def contact_part(self, w):
+        """Height at the rail end of a finger that holds its contacts."""
+        count = self.contacts(w)
+        return min(w, count * r("Cnt.a") + (count - 1) * r("Cnt.b") + 2 * r("Cnt.c"))
+
+    def stripe_reach(self, w):
+        """Distance from the row's rail-side diffusion edge to the channel end of its stripe."""
+        count = self.contacts(w)
+        stack = count * r("Cnt.a") + (count - 1) * r("Cnt.b")
+        return (self.contact_part(w) - stack) // 10 * 5 + stack + r("M1.c1")
+
+    # CHANNEL
 
     @cached_property
-    def track_margin(self):
-        return max(r("Cnt.e") + r("Cnt.a") // 2,
-                   r("Gat.d") + self.poly_pad // 2,
-                   self.stripe_overhang + r("M1.b") + self.trunk // 2)
+    def wire_margin(self):
+        return r("M1.b") + self.trunk // 2
 
-    def tracks(self, wn, wp):
-        low = self.n_bottom + wn + self.track_margin
-        high = self.p_top - wp - self.track_margin
-        first = up(low, self.pitch_y)
-        return list(range(first, high + 1, self.pitch_y))
+    @cached_property
+    def pad_margin(self):
+        return max(r("Cnt.e") + r("Cnt.a") // 2, r("Gat.d") + self.poly_pad // 2)
+
+    @cached_property
+    def level_pitch(self):
+        return self.trunk + r("M1.b")
+
+    def channel(self, wn, wp):
+        """Centre ranges of trunks and of poly pads in a column between fingers wn and wp."""
+        floor, ceiling = self.n_bottom + self.pad_margin, self.p_top - self.pad_margin
+        trunks = (max(floor, self.n_bottom + self.stripe_reach(wn) + self.wire_margin),
+                  min(ceiling, self.p_top - self.stripe_reach(wp) - self.wire_margin))
+        pads = (self.n_bottom + wn + self.pad_margin, self.p_top - wp - self.pad_margin)
+        return trunks, pads
+
+    def levels(self, low, high):
+        """Wires of trunk height that fit one above the other with centres in [low, high]."""
+        return 0 if high < low else (high - low) // self.level_pitch + 1
 
     # SIDE KEEP-OUTS
 

@@ -1,3 +1,4 @@
+import datetime
 from pathlib import Path
 
 import gdstk
@@ -23,7 +24,8 @@ def write_gds(layout, path):
     for net, x, y in layout.labels:
         cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=text_layer, texttype=text_type))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    # a fixed time stamp, so that a rebuild gives the same bytes
+    library.write_gds(str(path), timestamp=datetime.datetime(2000, 1, 1))
 
 
 def um(value):
