@@ -57,11 +57,14 @@ class Builder:
     # SEARCH
 
     def caps(self):
-        """Finger width limits of the N and P rows, widest first."""
+        """Finger width limits of the N and P rows, widest first: the row's limit, each device's
+        width and its halves and thirds down to a contacted finger."""
         template = self.template
+        least = template.tap
         widths = {"nmos": set(), "pmos": set()}
         for device in self.cell.devices:
-            widths[device.kind].add(nm(device.w) // device.ng)
+            w = nm(device.w) // device.ng
+            widths[device.kind] |= {w // k // 5 * 5 for k in (1, 2, 3) if w // k >= least}
         n_caps = [template.wn_max] + sorted((w for w in widths["nmos"] if w < template.wn_max), reverse=True)
         p_caps = [template.wp_max] + sorted((w for w in widths["pmos"] if w < template.wp_max), reverse=True)
         pairs = [(n, p) for n in n_caps for p in p_caps]

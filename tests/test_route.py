@@ -2,13 +2,13 @@ import re
 
 import pytest
 
-from sudyn.route import Overflow, Terminal, Wiring, constraints, route_channel
+from sudyn.route import Channel, Overflow, Stripe, Terminal, Wire, Wiring
 from sudyn.template import Template
 
 
 @pytest.fixture(scope="module")
 def template():
-    return Template("double")
+    return Template("single")
 
 
 @pytest.fixture(scope="module")
@@ -16,100 +16,131 @@ def wiring(template):
     return Wiring(template)
 
 
-def route(terminals, template, wiring, pins=()):
-    return route_channel(0, terminals, set(pins), template.tracks(500, 500), wiring, template)
+def channel(template, wiring, terminals, pins=(), stripes=(), low=1000, high=2800):
+    return Channel(0, wiring, list(stripes), {"n": [], "p": []}, terminals, set(pins),
+                   template.keepout["metal1"], template.pitch_x, low, high)
 
 
-def at(net, x, side="n", layer="metal2"):
-    return Terminal(net, x, side, layer)
+def gate(net, x, side="np"):
+    return Terminal(net, x, side, "poly", 1200, 2600)
 
 
-# CONSTRAINT CYCLES
-
-# a runs below b at x 1000 and above it at x 3000
-CYCLE = [at("a", 1000, "n"), at("b", 1000, "p"), at("b", 3000, "n"), at("a", 3000, "p")]
+def diffusion(net, x, side):
+    return Terminal(net, x, side, "metal2", 500, 3200)
 
 
-def test_dogleg_breaks_a_cycle(template, wiring):
-    result = route(CYCLE + [at("a", 2000, "n")], template, wiring)
-    assert [s.net for s in result.segments].count("a") == 2
+# WIRES
 
-    graph = constraints(result.segments, wiring)
-    assert graph.number_of_edges() > 0
-    by_id = {id(s): s for s in result.segments}
-    for lower, upper, data in graph.edges(data=True):
-        assert by_id[upper].track >= by_id[lower].track + data["gap"]
+def test_straight_gate_in_one_column_takes_no_wire(template, wiring):
+    route = channel(template, wiring, [gate("A", 1000)])
+    route.make_wires()
+    assert route.wires == []
 
 
-def test_dogleg_routes_in_a_taller_channel(template, wiring):
-    tracks = template.tracks(500, 500)
-    tracks = tracks + [tracks[-1] + template.pitch_y]
-    result = route_channel(0, CYCLE + [at("a", 2000, "n")], set(), tracks, wiring, template)
-    low, high = sorted(s.track for s in result.segments if s.net == "a")
-    (middle,) = [s.track for s in result.segments if s.net == "b"]
-    assert low < middle < high
+def test_pin_in_one_column_takes_a_pad_not_a_trunk(template, wiring):
+    route = channel(template, wiring, [gate("A", 1000), gate("B", 2020), diffusion("B", 1510, "n")], pins=["A"])
+    route.make_wires()
+    pad = next(w for w in route.wires if w.net == "A")
+    assert [t.x for t in pad.terminals] == [1000]
+    assert pad.x1 - pad.x0 == wiring.min_length
 
 
-def test_cycle_without_dogleg_overflows(template, wiring):
-    with pytest.raises(Overflow) as error:
-        route(CYCLE, template, wiring)
-    assert re.search(r"\ba\b", str(error.value)) and re.search(r"\bb\b", str(error.value))
+def test_straight_diffusion_pin_tries_its_stripe_first(template, wiring):
+    route = channel(template, wiring, [diffusion("Y", 1510, "np")], pins=["Y"])
+    route.make_wires()
+    assert route.wires == [] and route.deferred == ["Y"]
+    route.make_wires(padded={"Y"})
+    assert [w.net for w in route.wires] == ["Y"]
 
 
 # CAPACITY
 
-def test_too_many_nets_overflow(template, wiring):
-    count = len(template.tracks(500, 500)) + 2
-    terminals = [at(f"n{i}", 1000 + 500 * i) for i in range(count)]
-    terminals += [at(f"n{i}", 6000 + 500 * i) for i in range(count)]
+def overlapping(count, wiring):
+    """count nets whose trunks all cross x = 3000, each with its own input gate to land."""
+    terminals = []
+    for index in range(count):
+        net = f"n{index}"
+        terminals += [gate(net, 1000 + 510 * index), gate(net, 5000 + 510 * index)]
+    return terminals
+
+
+@pytest.mark.parametrize("extra, fits", [(0, True), (1, False)])
+def test_channel_one_wire_past_its_capacity_overflows(template, wiring, extra, fits):
+    low, high = 1000, 1000 + 3 * template.level_pitch
+    count = template.levels(low, high) + extra
+    route = channel(template, wiring, overlapping(count, wiring), low=low, high=high)
+    if fits:
+        route.route()
+        ys = sorted(w.y for w in route.wires)
+        assert all(b - a >= template.level_pitch for a, b in zip(ys, ys[1:]))
+        return
     with pytest.raises(Overflow) as error:
-        route(terminals, template, wiring)
-
-    reach = wiring.reach["metal2"]
+        route.route()
     message = str(error.value)
-    for i in (count - 2, count - 1):
-        x0, x1 = 1000 + 500 * i - reach, 6000 + 500 * i + reach
-        assert f"n{i} at x {x0 / 1000:.3f}..{x1 / 1000:.3f}" in message
-    assert "n0 " not in message
+    for index in range(count):
+        assert re.search(rf"\bn{index} at x \d", message)
 
 
-def test_crowded_terminals_overflow(template, wiring):
-    gap = wiring.pad["metal2"] + wiring.space["metal2"] - 10
-    with pytest.raises(Overflow, match="c at x"):
-        route([at("c", 1000, "n"), at("c", 1000 + gap, "p")], template, wiring)
+def test_levels_just_past_the_limit(template):
+    pitch = template.level_pitch
+    assert template.levels(1000, 1000 + 2 * pitch) == 3
+    assert template.levels(1000, 1000 + 2 * pitch - 5) == 2
+    assert template.levels(1000, 995) == 0
 
 
-# SEGMENT LENGTHS
+# VERTICAL CONSTRAINTS
 
-@pytest.mark.parametrize("x", [1000, 1200, 1440, 1700])
-def test_pin_holds_a_track_with_its_via(template, wiring, x):
-    result = route([at("y", x, "n", "poly")], template, wiring, pins=["y"])
-    (pin,) = result.segments
-    assert pin.pin
-    assert pin.x1 - pin.x0 >= 360
-
-    reach = wiring.reach["metal2"]
-    assert any(pin.x0 <= k * 480 - reach and pin.x1 >= k * 480 + reach
-               for k in range(pin.x0 // 480, pin.x1 // 480 + 2))
+def test_facing_diffusion_of_two_nets_keeps_via_cuts_apart(template, wiring):
+    low, high = diffusion("a", 2000, "n"), diffusion("b", 2000, "p")
+    gap = wiring.conflict(low, high)
+    assert gap > wiring.via_step
+    assert wiring.conflict(high, low) == gap and wiring.conflict(low, diffusion("a", 2000, "p")) == 0
 
 
-def test_short_segment_is_stretched(template, wiring):
-    result = route([at("s", 1000, "n", "poly"), at("s", 1000, "p", "poly")], template, wiring)
-    (segment,) = result.segments
-    assert not segment.pin
-    assert segment.x1 - segment.x0 >= wiring.min_length
+@pytest.mark.parametrize("order", [0, 1])
+def test_lower_terminal_puts_its_wire_below(template, wiring, order):
+    terminals = [diffusion("a", 2000, "n"), diffusion("a", 3020, "n"),
+                 diffusion("b", 2000, "p"), diffusion("b", 4040, "p")]
+    if order:
+        terminals.reverse()
+    route = channel(template, wiring, terminals)
+    route.make_wires()
+    route.assign()
+    a, b = (next(w for w in route.wires if w.net == net) for net in "ab")
+    assert b.y - a.y >= wiring.conflict(diffusion("a", 2000, "n"), diffusion("b", 2000, "p"))
 
 
-# LEFT-EDGE PACKING
+# a runs below b at x 1000 and above it at x 3000
+CYCLE = [diffusion("a", 1000, "n"), diffusion("b", 1000, "p"), diffusion("b", 3000, "n"), diffusion("a", 3000, "p")]
 
-@pytest.mark.parametrize("slack, shared", [(0, True), (-5, False)])
-def test_left_edge_spacing(template, wiring, slack, shared):
-    reach = wiring.reach["metal2"]
-    first = [at("a", 1000), at("a", 2000)]
-    start = 2000 + reach + wiring.m1_space + slack + reach
-    second = [at("b", start), at("b", start + 1000)]
-    result = route(first + second, template, wiring)
 
-    a, b = sorted(result.segments, key=lambda s: s.net)
-    assert b.x0 - a.x1 == wiring.m1_space + slack
-    assert (a.track == b.track) == shared
+def test_dogleg_breaks_a_cycle(template, wiring):
+    route = channel(template, wiring, CYCLE + [diffusion("a", 2000, "n")])
+    route.make_wires()
+    route.assign()
+    assert [w.net for w in route.wires].count("a") == 2
+
+
+def test_cycle_without_dogleg_overflows(template, wiring):
+    route = channel(template, wiring, CYCLE)
+    route.make_wires()
+    with pytest.raises(Overflow, match=r"cycle.*\ba\b.*\bb\b"):
+        route.assign()
+
+
+# BOUNDS
+
+def test_wire_clears_stripes_of_every_net(template, wiring):
+    stripe = Stripe("a", 1510, 105, "n", 900, 400, 755)
+    route = channel(template, wiring, [diffusion("a", 1510, "n"), gate("a", 2020)], stripes=[stripe], low=0)
+    route.make_wires()
+    (wire,) = route.wires
+    route.bounds(wire)
+    assert wire.low == 900 + wiring.m1_space + wiring.height // 2
+
+
+def test_wire_past_the_channel_has_no_room(template, wiring):
+    route = channel(template, wiring, [gate("a", 1000), gate("a", 2020)], low=2000, high=1990)
+    route.make_wires()
+    with pytest.raises(Overflow, match="no room"):
+        route.assign()
