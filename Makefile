@@ -9,10 +9,10 @@ CELLS = $(CENTRAL)
 GDS = $(CELLS:%=build/gds/%.gds)
 STAMP = build/.installed
 
-CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21 case_xor2 case_mux2 case_buf2
+CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21 case_xor2 case_mux2 case_buf2 keeper_vdd
 CASE_GDS = $(CASES:%=build/cases/gds/%.gds)
 
-.PHONY: all install library cells lef cases cases-signoff test check stage1 clean
+.PHONY: all install library cells lef cases cases-signoff bench test check stage1 clean
 
 all: library
 
@@ -33,8 +33,16 @@ build/cases/gds/%.gds: tests/cases/generator/%.cdl tests/cases/generator/%.v $(w
 # Static test cells of the generator, judged on layout checks only
 cases: $(CASE_GDS)
 
-cases-signoff: cases
-	signoff run signoff/cases.toml --only drc,lvs,lef,original
+# A case that does not build leaves no layout, which signoff fails unless signoff/pending holds it
+cases-signoff: $(STAMP)
+	@start=$$(date +%s); $(MAKE) --no-print-directory -k cases || echo "some cases did not build"; \
+	  signoff run signoff/cases.toml --only drc,lvs,lef,original; \
+	  status=$$?; echo "cases took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Build time of every cell and case, one at a time on one core
+bench: $(STAMP)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.bench $(foreach c,$(CELLS),cells/$(c).cdl:double) \
+	  $(foreach c,$(CASES),tests/cases/generator/$(c).cdl:single)
 
 # Committed abstracts are refreshed from the build, and signoff compares the two
 lef: cells
@@ -51,7 +59,7 @@ stage1: $(STAMP)
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells && signoff run signoff/central.toml; \
 	  status=$$?; echo "stage 1 took $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test stage1
+check: test stage1 cases-signoff
 
 clean:
 	rm -rf build/gds build/lef build/reports build/signoff build/extracted build/cases

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the faults found in the plan before layout work started, in ordinary operation, in limits and mode changes, and in the CI budget. The second holds the cases of a later reading of the plan and the specification. Each row names the case, its severity, what the design does about it and the test or run that covers it. Where the part is not built yet, the row names the pending entry that holds it open.
+The first table holds the faults found in the plan before layout work started, in ordinary operation, in limits and mode changes, and in the CI budget. The second holds the cases of a later reading of the plan and the specification. The third holds the review of the generator revision (gate columns, gridless channel, pin landings) and the faults found while building it. Each row names the case, its severity, what the design does about it and the test or run that covers it. Where the part is not built yet, the row names the pending entry that holds it open.
 
 Faults of the plan
 ------------------
@@ -100,3 +100,40 @@ No simulation has been run for these cases yet, because every part they touch is
      - medium
      - CKD is sized to the same target, the target is one that all three gates meet, and CKD counts in ``delay_mismatch_pct``.
      - Pending (``plan:study:ckd_equal_delay``).
+
+Generator revision
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A pin pad needs room in the channel. At kit widths (N 0.74, P 1.12) a nand2 has room for one 0.42 um track, which its output trunk takes, and two pads of neighbouring gates 0.51 apart cannot share a level.
+     - high
+     - Wires are placed gridless at the rule table's spacing, pads count in their column, and each finger holds its contacts at the rail end, so that trunks may run over the diffusion and only poly pads keep Cnt.e and Gat.d from it. The nand2 case builds at 1.92 um.
+     - ``tests/test_layouts.py`` (every case builds), ``tests/test_route.py`` (a channel one wire past its capacity), ``make cases-signoff`` (drc, lvs, lef, original).
+   * - A pin landing can have no legal Metal2 position: in an inverter the landing of A on the 0.48 um track lies 0.16 um from the straight Metal2 of Y.
+     - medium
+     - Each pin's landing is chosen before the wires get their heights, and turns into orders of the wires whose branches pass it. The column offset is searched per cell in 0.04 um steps, and one site is added only where no offset routes.
+     - ``tests/test_layouts.py`` (every pin of every built cell lands on a track, clear of other Metal2 by Mn.b).
+   * - The Kernighan-Lin split is random, so the pins of a double-height cell move between builds.
+     - medium
+     - Not built in this revision. The split still enumerates chain assignments in a fixed order, with no random draw. The GDS writer now stamps a fixed time.
+     - ``tests/test_layouts.py`` (two processes build the same GDS and LEF bytes; one process builds the same shapes twice). The bisection itself is pending (``plan:generator:kl_split``).
+   * - A gate tied to a rail (a keeper held off by VDD) was drawn as a stub that DRC and LVS reject.
+     - high
+     - A rail net used as a gate reaches the channel through the one stripe of that rail nearest its gates, as any other net does.
+     - ``keeper_vdd`` in ``signoff/cases.toml`` (single height) and in ``tests/test_layout_cases.py`` (double height, kit deck).
+   * - Nothing checked the promise of one tap contact in every site.
+     - low
+     - None needed in the drawing. A test was added.
+     - ``tests/test_layouts.py`` (one contact centred in every site of every rail).
+   * - Two Via1 cuts of different nets exactly V1.b apart pass DRC, but Magic's GDS input grows cuts by half of V1.b to read arrays and joins them, so LVS saw DYN and Y of the footless OR8 shorted.
+     - high
+     - Wires whose branches face each other in one column keep their cuts one grid step past V1.b.
+     - ``tests/test_layouts.py`` (no two Via1 cuts exactly V1.b apart); ``signoff run signoff/central.toml`` lvs.
+

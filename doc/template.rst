@@ -104,70 +104,71 @@ NW.d, and the P finger limit from pSD.i is 2.05 against 2.06 from NW.c.
 Wires
 -----
 
-Every source and drain stripe is a Metal1 line over its contacts. A stripe on
-a rail net runs into its rail. Any other stripe stops short of the rail at
-exactly M1.b, on purpose, so that M1.b binds in every cell and a wrong M1.b
-in the rule table fails DRC. Channel wires (trunks) are horizontal Metal1 on
-the tracks, wide enough for Via1 with its enclosure. Each gate ends in a
-GatPoly pad with one contact on its track.
+Each diffusion column carries its contacts at the rail end of the finger, half
+as many as would fit and at least one, so that its Metal1 stripe stops well
+short of the channel. A stripe on a rail net runs into its rail. Any other
+stripe stops short of the rail at exactly M1.b, on purpose, so that M1.b binds
+in every cell and a wrong M1.b in the rule table fails DRC. The diffusion is
+salicided, so the fewer contacts cost little resistance.
 
-The track margin keeps a trunk, a poly pad and a poly contact clear of the
-diffusion of both rows, and it is the largest of three terms. With these
-rules the trunk term binds.
+The channel is routed gridless on Metal1. A net whose terminals lie in more
+than one column takes a horizontal trunk, and a pin takes a pad of the same
+height. A gate reaches its wire in GatPoly with a poly pad and one contact,
+and a source or drain reaches it through a Via1 near the stripe's end, a
+Metal2 branch and a Via1 on the wire. Where the N and P rows carry the same
+gate net in one column, one poly line runs straight through, and where they
+carry the same diffusion net, one Metal2 line does. Neither takes a wire of
+its own. A wire keeps M1.b from every stripe, whatever its net, because the
+deck does not know nets. A poly pad or contact keeps Gat.d and Cnt.e from
+diffusion.
 
-====================  ===============================  ==========  ============  ===================================
+====================  ===============================  ==========  ============  ========================================
 Quantity              Attribute                        Value (um)  Rule          Formula
-====================  ===============================  ==========  ============  ===================================
+====================  ===============================  ==========  ============  ========================================
 Stripe to rail gap    ``stripe_rail_gap``              0.180       M1.b          M1.b
 Trunk width           ``trunk``                        0.210       V1.a, V1.c    max(M1.a, V1.a + 2 V1.c, Cnt.a)
 Poly pad              ``poly_pad``                     0.300       Cnt.a, Cnt.d  Cnt.a + 2 Cnt.d
-Stripe overhang       ``stripe_overhang``              -0.020      M1.c1, Cnt.c  M1.c1 - Cnt.c
-Track margin          ``track_margin``                 0.265       M1.b          max of the three terms below
-Margin, poly contact                                   0.220       Cnt.e         Cnt.e + Cnt.a/2
-Margin, poly pad                                       0.220       Gat.d         Gat.d + poly_pad/2
-Margin, trunk                                          0.265       M1.b          stripe_overhang + M1.b + trunk/2
-Track pitch           ``pitch_y``                      0.420       block tracks  horizontal track pitch of the block
+Wire to stripe end    ``wire_margin``                  0.285       M1.b          M1.b + trunk/2
+Pad to diffusion      ``pad_margin``                   0.220       Cnt.e         max(Cnt.e + Cnt.a/2, Gat.d + poly_pad/2)
+Level pitch           ``level_pitch``                  0.390       M1.b          trunk + M1.b
 Metal2 width          ``wiring.m2_width``              0.200       Mn.a, Mn.c    max(Mn.a, V1.a + 2 Mn.c)
 Stripe via endcap     ``wiring.stripe_reach``          0.145       V1.a, M2.c1   V1.a/2 + M2.c1
 Branch pad width      ``wiring.pad["metal2"]``         0.290       V1.a, M2.c1   V1.a + 2 M2.c1
 Branch pad height     ``wiring.pad_height["metal2"]``  0.200       Mn.a, Mn.c    Metal2 width
-====================  ===============================  ==========  ============  ===================================
+Two vias on one net   ``wiring.via_step``              0.410       V1.b          V1.a + V1.b
+Two vias of two nets  ``wiring.via_apart``             0.415       V1.b          V1.a + V1.b + one grid step
+====================  ===============================  ==========  ============  ========================================
 
-A source or drain reaches its trunk through a Via1 at the stripe's channel end
-and a Metal2 branch, which ends on the trunk in a pad with its M2.c1 endcaps at
-the sides. So a branch from the N row and a branch of another net from the P
-row at the same x need only one track between their ends (branch pad height
-plus Mn.b is 0.41 um), while two gates of different nets need two (poly pad
-plus Gat.b is 0.48 um). Where a row carries few other stripes, one net may run
-on a Metal2 track over that row instead of a trunk.
-
-The overhang is negative because the end contact of a stripe sits Cnt.c inside
-the diffusion and Metal1 needs only M1.c1 beyond it. The stripe therefore
-ends 0.02 inside the diffusion edge.
+A branch ends on its wire in a Metal2 pad with its M2.c1 endcaps at the
+sides. Where a branch from the N row and a branch of another net from the P
+row share a column, their wires lie one above the other by the larger of the
+pad height plus Mn.b and ``via_apart``. Two gates of different nets in one
+column need the poly pad plus Gat.b (0.48). Note that Magic reads Via1 cuts
+exactly V1.b apart as one contact array and joins their nets, which the deck
+accepts, so cuts of two nets keep one grid step more.
 
 Channel capacity
 ----------------
 
-The channel of a half holds the tracks at multiples of 0.42 (measured from
-the VSS rail) that lie in the interval ::
+In a column between an N finger wn and a P finger wp, trunk centres lie
+between the stripe ends plus the wire margin, and pad centres between the
+diffusion edges plus the pad margin. Both are clipped to the pad margin above
+n_bottom and below p_top. The number of levels is the range divided by the
+level pitch, plus one. Every finger narrower than 1.32 holds one contact, so
+its stripe reaches 0.280 from its rail-side edge whatever its width, and the
+trunks keep five levels while the pads lose room with wider fingers.
 
-    [n_bottom + wn + track_margin, p_top - wp - track_margin]
+=========  =========  ===================  ======  ===================  ====
+wn (um)    wp (um)    Trunk centres (um)   Levels  Pad centres (um)     Pads
+=========  =========  ===================  ======  ===================  ====
+0.500      0.500      1.045 2.735          5       1.200 2.580          4
+0.500      1.000      1.045 2.735          5       1.200 2.080          3
+0.740      1.120      1.045 2.735          5       1.440 1.960          2
+0.960      1.240      1.045 2.735          5       1.660 1.840          1
+=========  =========  ===================  ======  ===================  ====
 
-where wn and wp are the widest fingers of the half's N and P rows. The row
-height is nine track pitches and the cell height eighteen, so the tracks of
-the upper half and of a flipped cell stay on the block's grid.
-
-=========  =========  ======  =========================
-wn (um)    wp (um)    Tracks  Track y (um)
-=========  =========  ======  =========================
-0.500      0.500      4       1.260 1.680 2.100 2.520
-0.500      1.000      2       1.260 1.680
-0.740      1.120      1       1.680
-0.960      1.240      0       none
-=========  =========  ======  =========================
-
-Note that with the widest fingers in both rows the channel holds no track.
-A half that needs a track must use narrower fingers in at least one row.
+The placer counts a pad in its column, so two pads of neighbouring gates
+0.51 apart, each at least 0.43 long for M1.d, lie on two levels.
 
 Side keep-outs
 --------------
@@ -194,10 +195,15 @@ P band pSD, past the side                           0.000               ends at 
 Pins
 ----
 
-Signal pins are Metal1 trunks on a 0.42 track, so a pin is trunk wide. A pin
-is stretched until it holds one vertical track of the block with room for a
-Via1 on either side of the track, and until it is at least the least pin
-length. The kit's own pins are Metal1 as well.
+An input pin is the Metal1 pad on its gate contact, and an output pin is the
+Metal1 of its drain connection, either a trunk or pad in the channel or the
+stripe itself with a short tab at its rail end. Every pin has one landing: a
+point on a vertical track of the block (x a multiple of 0.48 from the cell
+origin) where a Via1 fits on the pin with V1.c1 along the track, and where its
+Metal2 (0.20 by 0.29) clears the Metal2 of other nets by Mn.b. The label of
+the pin sits on the landing. The router takes the landings as constraints on
+the order of the wires, and the builder tries the column offset against the
+0.48 grid in 0.04 steps, adding one site only when no offset routes.
 
 =========================  ==========================  ==========  ============  ========================================
 Quantity                   Attribute                   Value (um)  Rule          Formula
@@ -205,8 +211,6 @@ Quantity                   Attribute                   Value (um)  Rule         
 Vertical track pitch       ``pitch_x``                 0.480       block tracks  vertical track pitch of the block
 Via room each side         ``wiring.reach["metal2"]``  0.145       V1.a, V1.c1   V1.a/2 + V1.c1
 Least Metal1 wire length   ``wiring.min_length``       0.430       M1.d          M1.d / trunk, up to 10 nm
-Pin length floor                                       0.360                     generator setting
-Least pin length           ``wiring.pin_length``       0.430       M1.d          max(pin length floor, least wire length)
 =========================  ==========================  ==========  ============  ========================================
 
 The block sets its own MAKE_TRACKS, with vertical tracks every 0.48 and

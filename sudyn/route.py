@@ -140,6 +140,7 @@ class Channel:
         self.deferred = []
         self.landings = {}
         self.forced = []
+        self.budget = 0
         self.apart = {}
         self.choice = {}
 
@@ -312,7 +313,7 @@ class Channel:
             placed[index] = self.lowest(graph, index, placed, direction)
         return placed
 
-    def search(self, graph, budget=200):
+    def search(self, graph):
         """Wires placed bottom up in every order the graph allows, until one fits.
 
         Placing a wire only raises the others, so a branch ends as soon as a wire that is free
@@ -327,7 +328,7 @@ class Channel:
             if len(placed) == len(wires):
                 return placed
             count += 1
-            if count > budget:
+            if count > self.budget:
                 return None
             ready = [i for i in range(len(wires)) if i not in placed and preds[i] <= placed.keys()]
             heights = {i: self.lowest(graph, i, placed) for i in ready}
@@ -339,7 +340,9 @@ class Channel:
                     return found
             return None
 
-        return grow({})
+        found = grow({})
+        self.budget = max(0, self.budget - count)
+        return found
 
     def assign(self, max_doglegs=8):
         for _ in range(max_doglegs + 1):
@@ -518,7 +521,10 @@ class Channel:
                 missing.append(net)
         return missing
 
-    def route(self, rounds=12):
+    def route(self, rounds=8, budget=400):
+        """Wires, their heights and the pin landings; the order search takes at most budget
+        steps over all rounds."""
+        self.budget = budget
         padded = set()
         while True:
             self.make_wires(padded)

@@ -56,44 +56,8 @@ def built(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def library(built):
-    return gdstk.read_gds(str(built / "gds" / f"{CELL}.gds"), unit=1e-9)
-
-
-@pytest.fixture(scope="module")
 def lef(built):
     return (built / "lef" / f"{CELL}.lef").read_text()
-
-
-# GDS
-
-def test_nothing_on_nbulay(library):
-    number, datatype = layer("nbulay_drw")
-    (cell,) = library.top_level()
-    assert [p for p in cell.polygons if (p.layer, p.datatype) == (number, datatype)] == []
-
-
-def test_labels_sit_on_pins_of_their_net(library, lef):
-    (cell,) = library.top_level()
-    pin_layer, text_layer = layer("metal1_pin"), layer("metal1_text")
-    pins = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == pin_layer]
-    pins = [tuple(round(v) for corner in box for v in corner) for box in pins]
-    labels = [l for l in cell.labels if (l.layer, l.texttype) == text_layer]
-    rects = lef_pins(lef)
-    _, ports, _ = read_ports(MODEL)
-    assert {l.text for l in labels} == set(ports)
-
-    inside = lambda x, y, box: box[0] <= x <= box[2] and box[1] <= y <= box[3]
-    covers = lambda outer, box: outer[0] <= box[0] and outer[1] <= box[1] and outer[2] >= box[2] and outer[3] >= box[3]
-    for label in labels:
-        x, y = (round(v) for v in label.origin)
-        homes = [box for box in pins if inside(x, y, box)]
-        assert homes, f"label {label.text} at {x}, {y} is on no pin shape"
-        for box in homes:
-            assert any(covers(rect, box) for rect in rects[label.text]), f"pin under {label.text} is another net"
-            if label.text not in RAILS:
-                assert box[2] - box[0] >= 360
-                assert (box[1] + box[3]) % (2 * 420) == 0
 
 
 # LEF
@@ -114,11 +78,6 @@ def test_lef_frame(built, lef):
     assert size((built / "lef" / "sudyn_dh.lef").read_text()) == (480, 7560)
 
 
-def test_build_is_deterministic(built, lef, tmp_path):
-    again = build(tmp_path)
-    assert (again / "lef" / f"{CELL}.lef").read_bytes() == (built / "lef" / f"{CELL}.lef").read_bytes()
-
-
 # SIGNOFF LIST
 
 def test_signoff_port_order_matches_models():
@@ -132,13 +91,19 @@ def test_signoff_port_order_matches_models():
 
 # REFUSED NETLISTS
 
-@pytest.mark.parametrize("name", ["m2", "extra_port"])
+@pytest.mark.parametrize("name", ["m2", "extra_port", "garbled", "missing"])
 def test_cli_refuses_netlist(tmp_path, name):
     netlist = CASES / f"{name}.cdl"
     run = sudyn("build", netlist, "--out", tmp_path)
     assert run.returncode != 0
     named = [path.name for path in (netlist, netlist.with_suffix(".v")) if path.name in run.stderr]
     assert named, run.stderr
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.fixture(scope="module")
+def library(built):
+    return gdstk.read_gds(str(built / "gds" / f"{CELL}.gds"), unit=1e-9)
 
 
 def test_no_via_on_the_middle_rail(library):

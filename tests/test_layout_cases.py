@@ -1,4 +1,3 @@
-import json
 import os
 import subprocess
 import sys
@@ -7,24 +6,21 @@ from pathlib import Path
 
 import pytest
 
-from sudyn.build import Builder
-from sudyn.netlist import read_cell
-from sudyn.verilog import read_ports
-from sudyn.writers import write_gds
-
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "generator"
 DECK = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 
-BUILDS = [("rowtrack", "double"), ("tiegate", "single")]
+# Double-height cases that no signoff configuration draws
+BUILDS = [("rowtrack", "double"), ("tiegate", "double"), ("keeper_vdd", "double")]
 
 
 def build(name, height, out):
     env = {**os.environ, "PYTHONPATH": str(ROOT)}
     run = subprocess.run([sys.executable, "-m", "sudyn.cli", "build", str(CASES / f"{name}.cdl"),
-                          "--height", height, "--out", str(out)], cwd=ROOT, env=env, capture_output=True, text=True)
+                          "--height", height, "--out", str(out)], cwd=ROOT, env=env, capture_output=True, text=True,
+                         timeout=900)
     assert run.returncode == 0, run.stderr
-    return json.loads((out / "reports" / f"{name}.json").read_text())
+    return out / "gds" / f"{name}.gds"
 
 
 def drc(gds, folder):
@@ -35,51 +31,17 @@ def drc(gds, folder):
     return run.stdout + run.stderr
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("cases")
-    for name, height in BUILDS:
-        build(name, height, out)
-    return out
-
-
-@pytest.fixture(scope="module")
-def forced(tmp_path_factory):
-    """The rowtrack case drawn with a Metal2 track over a row wherever one is allowed."""
-    original = Builder.row_choices
-
-    def with_tracks(self, channel, crossings):
-        choices = [choice for choice in original(self, channel, crossings) if choice]
-        yield from choices or [{}]
-
-    patch = pytest.MonkeyPatch()
-    patch.setattr(Builder, "row_choices", with_tracks)
-    try:
-        cell = read_cell(CASES / "rowtrack.cdl")
-        _, ports, directions = read_ports(CASES / "rowtrack.v")
-        layout = Builder(cell, ports, directions, "double").build()
-    finally:
-        patch.undo()
-    out = tmp_path_factory.mktemp("forced")
-    write_gds(layout, out / "gds" / "rowtrack.gds")
-    return out, layout
-
-
-def test_forced_case_has_row_tracks(forced):
-    _, layout = forced
-    assert layout.report["row_tracks_used"] >= 1
-
-
-def test_cases_pass_the_kit_deck(built, forced):
-    jobs = [(built / "gds" / f"{name}.gds", built / f"drc_{name}") for name, _ in BUILDS]
-    jobs.append((forced[0] / "gds" / "rowtrack.gds", forced[0] / "drc"))
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        logs = list(pool.map(lambda job: drc(*job), jobs))
-    for (gds, _), log in zip(jobs, logs):
+def test_double_height_cases_pass_the_kit_deck(tmp_path):
+    with ThreadPoolExecutor(len(BUILDS)) as pool:
+        layouts = list(pool.map(lambda case: build(*case, tmp_path / "_".join(case)), BUILDS))
+        logs = list(pool.map(lambda gds: drc(gds, gds.parent.parent / "drc"), layouts))
+    for gds, log in zip(layouts, logs):
         assert "No DRC violations" in log, f"{gds.name}: {log[-1500:]}"
 
 
 # ECCD netlists with first-guess sizes, as the plan's cells need them routed
 @pytest.mark.parametrize("name, height", [("eccd_or8_probe", "double"), ("eccd_or4_probe", "single")])
 def test_eccd_probe_routes(tmp_path, name, height):
-    build(name, height, tmp_path)
+    gds = build(name, height, tmp_path)
+    log = drc(gds, tmp_path / "drc")
+    assert "No DRC violations" in log, log[-1500:]

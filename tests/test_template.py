@@ -14,13 +14,13 @@ HEIGHTS = ("double", "single")
 
 REQUIRED = [
     "n_bottom", "p_top", "psd_top", "psd_bottom", "nwell", "wn_max", "wp_max",
-    "trunk", "poly_pad", "track_margin", "tap", "tap_psd", "nwell_top_single",
+    "trunk", "poly_pad", "wire_margin", "pad_margin", "level_pitch", "tap", "tap_psd", "nwell_top_single",
     'keepout["activ"]', 'keepout["poly"]', 'keepout["metal1"]', 'keepout["metal2"]',
 ]
 CAPACITY = [(500, 500), (500, 1000), (740, 1120), (960, 1240)]
 
 VALUE_COLUMNS = {"Value (um)": HEIGHTS, "Double (um)": ("double",), "Single (um)": ("single",)}
-CAPACITY_HEADER = ["wn (um)", "wp (um)", "Tracks", "Track y (um)"]
+CAPACITY_HEADER = ["wn (um)", "wp (um)", "Trunk centres (um)", "Levels", "Pad centres (um)", "Pads"]
 
 BORDER = re.compile(r"^=+( +=+)+\s*$")
 ATTRIBUTE = re.compile(r'``(wiring\.)?(\w+)(?:\["(\w+)"\])?``')
@@ -145,14 +145,13 @@ def test_note_matches_template(height):
 def test_capacity_table_matches_template(height):
     template = Template(height)
     seen = []
-    for where, (wn_text, wp_text, count_text, ys_text) in capacity_rows():
+    for where, (wn_text, wp_text, trunk_text, levels_text, pad_text, pads_text) in capacity_rows():
         wn, wp = microns(wn_text, where), microns(wp_text, where)
         seen.append((wn, wp))
-        tracks = template.tracks(wn, wp)
-        assert count_text.isdigit() and int(count_text) == len(tracks), \
-            f"{where}: {count_text} tracks written, the template gives {len(tracks)}"
-        ys = [] if ys_text == "none" else [microns(y, where) for y in ys_text.split()]
-        assert ys == tracks, f"{where}: track y {ys_text} against {[y / 1000 for y in tracks]}"
+        trunks, pads = template.channel(wn, wp)
+        for text, count, span in ((trunk_text, levels_text, trunks), (pad_text, pads_text, pads)):
+            assert tuple(microns(v, where) for v in text.split()) == span, f"{where}: {text} against {span}"
+            assert int(count) == template.levels(*span), f"{where}: {count} levels against {template.levels(*span)}"
     assert seen == CAPACITY
 
 
@@ -174,26 +173,21 @@ def test_default_template_passes_check():
 
 
 @pytest.mark.parametrize("height", HEIGHTS)
-@pytest.mark.parametrize("wn, wp", [case for case in CAPACITY if Template().tracks(*case)])
-def test_top_track_leaves_just_past_the_limit(height, wn, wp):
+@pytest.mark.parametrize("wn, wp", CAPACITY)
+def test_pad_levels_change_just_past_the_limit(height, wn, wp):
     template = Template(height)
     step = nm(grid())
-    tracks = template.tracks(wn, wp)
-    slack = template.p_top - wp - template.track_margin - tracks[-1]
-    assert 0 <= slack < template.pitch_y
+    _, (low, high) = template.channel(wn, wp)
+    count = template.levels(low, high)
+    slack = high - low - (count - 1) * template.level_pitch
+    assert 0 <= slack < template.level_pitch
+    assert template.levels(*template.channel(wn, wp + slack)[1]) == count
+    assert template.levels(*template.channel(wn, wp + slack + step)[1]) == count - 1
+    assert template.levels(*template.channel(wn + slack + step, wp)[1]) == count - 1
 
-    assert template.tracks(wn, wp + slack) == tracks
-    assert template.tracks(wn, wp + slack + step) == tracks[:-1]
 
-
-@pytest.mark.parametrize("height", HEIGHTS)
-@pytest.mark.parametrize("wn, wp", [case for case in CAPACITY if Template().tracks(*case)])
-def test_bottom_track_leaves_just_past_the_limit(height, wn, wp):
-    template = Template(height)
-    step = nm(grid())
-    tracks = template.tracks(wn, wp)
-    slack = tracks[0] - (template.n_bottom + wn + template.track_margin)
-    assert 0 <= slack < template.pitch_y
-
-    assert template.tracks(wn + slack, wp) == tracks
-    assert template.tracks(wn + slack + step, wp) == tracks[1:]
+@pytest.mark.parametrize("w, contacts", [(300, 1), (1315, 1), (1320, 2), (1520, 2)])
+def test_contacts_at_the_rail_end(w, contacts):
+    template = Template()
+    assert template.contacts(w) == contacts
+    assert template.contact_part(w) <= w

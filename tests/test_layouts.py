@@ -1,0 +1,175 @@
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from sudyn.rules import layer, rule
+from sudyn.template import Template, nm
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "generator"
+STATIC = ["case_inv", "case_nand2", "case_nor2", "case_nand3", "case_nor3", "case_aoi21", "case_oai21",
+          "case_xor2", "case_mux2", "case_buf2"]
+BUILDS = ([("sudyn_sfld_or8_1", ROOT / "cells", "double")] + [(name, CASES, "single") for name in STATIC]
+          + [("keeper_vdd", CASES, "single"), ("keeper_vdd", CASES, "double"), ("rowtrack", CASES, "double"),
+             ("tiegate", CASES, "single")])
+RAILS = ("VDD", "VSS")
+
+
+def build(name, folder, height, out):
+    env = {**os.environ, "PYTHONPATH": str(ROOT)}
+    run = subprocess.run([sys.executable, "-m", "sudyn.cli", "build", str(folder / f"{name}.cdl"), "--height", height,
+                          "--out", str(out)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+    return run
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    base = tmp_path_factory.mktemp("layouts")
+    jobs = [(name, folder, height, base / f"{name}_{height}") for name, folder, height in BUILDS]
+    with ThreadPoolExecutor(min(8, os.cpu_count() or 1)) as pool:
+        runs = list(pool.map(lambda job: build(*job), jobs))
+    return {(name, height): (out, run) for (name, _, height, out), run in zip(jobs, runs)}
+
+
+def layout(built, name, height):
+    out, run = built[(name, height)]
+    assert run.returncode == 0, run.stderr
+    (cell,) = gdstk.read_gds(str(out / "gds" / f"{name}.gds"), unit=1e-9).top_level()
+    return cell
+
+
+def boxes(cell, name):
+    number, datatype = layer(name)
+    return [tuple(round(v) for corner in p.bounding_box() for v in corner)
+            for p in cell.polygons if (p.layer, p.datatype) == (number, datatype)]
+
+
+def inside(x, y, box):
+    return box[0] <= x <= box[2] and box[1] <= y <= box[3]
+
+
+def spaced(a, b, space):
+    return max(a[0] - b[2], b[0] - a[2]) < space and max(a[1] - b[3], b[1] - a[3]) < space
+
+
+BUILT = [(name, height) for name, _, height in BUILDS]
+
+
+# BUILDS
+
+@pytest.mark.parametrize("name", STATIC)
+def test_static_case_builds_at_single_height(built, name):
+    layout(built, name, "single")
+
+
+@pytest.mark.parametrize("height", ["single", "double"])
+def test_gate_tied_to_vdd_builds(built, height):
+    layout(built, "keeper_vdd", height)
+
+
+# PINS AND LANDINGS
+
+
+@pytest.mark.parametrize("name, height", BUILT)
+def test_every_pin_lands_on_a_track_clear_of_other_metal2(built, name, height):
+    cell = layout(built, name, height)
+    out, _ = built[(name, height)]
+    lef = (out / "lef" / f"{name}.lef").read_text()
+    pins = lef_pins(lef)
+    labels = [l for l in cell.labels if (l.layer, l.texttype) == layer("metal1_text")]
+    assert {l.text for l in labels} == set(pins)
+    via, cap, space = nm(rule("V1.a")), nm(rule("M2.c1")), nm(rule("Mn.b"))
+    half_width = via // 2 + nm(rule("Mn.c"))
+    metal2 = boxes(cell, "metal2_drw")
+    for label in labels:
+        if label.text in RAILS:
+            continue
+        x, y = (round(v) for v in label.origin)
+        assert x % Template().pitch_x == 0, f"{label.text} lands off the vertical tracks at x {x}"
+        assert any(inside(x, y, box) for box in pins[label.text]), f"{label.text} is not on its own pin"
+        landing = (x - half_width, y - via // 2 - cap, x + half_width, y + via // 2 + cap)
+        own = [box for box in metal2 if any(inside(box[0], box[1], p) or spaced(box, p, 1) for p in pins[label.text])]
+        near = [box for box in metal2 if spaced(landing, box, space) and box not in own]
+        assert not near, f"{label.text} landing at {x}, {y} is within Mn.b of Metal2 {near}"
+
+
+def lef_pins(text):
+    pins, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            name = words[1]
+            pins[name] = []
+        elif words[:1] == ["END"] and words[1:] == [name]:
+            name = None
+        elif name and words[:1] == ["RECT"]:
+            pins[name].append(tuple(round(float(v) * 1000) for v in words[1:5]))
+    return pins
+
+
+# TAPS AND CUTS
+
+@pytest.mark.parametrize("name, height", BUILT)
+def test_one_tap_contact_in_every_site(built, name, height):
+    cell = layout(built, name, height)
+    template = Template(height)
+    rails = [0, template.row] + ([2 * template.row] if height == "double" else [])
+    contacts = boxes(cell, "cont_drw")
+    boundary = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (189, 4)]
+    width = round(boundary[0][1][0])
+    for y in rails:
+        centres = sorted((b[0] + b[2]) // 2 for b in contacts if (b[1] + b[3]) // 2 == y)
+        assert centres == [site + template.site // 2 for site in range(0, width, template.site)], f"rail at {y}"
+
+
+@pytest.mark.parametrize("name, height", BUILT)
+def test_via_cuts_of_two_nets_are_past_the_array_spacing(built, name, height):
+    """Magic joins Via1 cuts exactly V1.b apart into one contact, whatever their nets."""
+    cell = layout(built, name, height)
+    cuts = boxes(cell, "via1_drw")
+    limit = nm(rule("V1.b"))
+    for index, a in enumerate(cuts):
+        for b in cuts[index + 1:]:
+            gap = max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3])
+            assert gap != limit, f"Via1 cuts {a} and {b} are exactly V1.b apart"
+
+
+@pytest.mark.parametrize("name, height", BUILT)
+def test_no_nbulay_in_a_row_cell(built, name, height):
+    assert boxes(layout(built, name, height), "nbulay_drw") == []
+
+
+# DETERMINISM
+
+@pytest.mark.parametrize("name, height", [("sudyn_sfld_or8_1", "double"), ("case_aoi21", "single")])
+def test_two_processes_build_the_same_bytes(built, tmp_path, name, height):
+    out, first = built[(name, height)]
+    assert first.returncode == 0
+    folder = ROOT / "cells" if name.startswith("sudyn") else CASES
+    again = build(name, folder, height, tmp_path)
+    assert again.returncode == 0, again.stderr
+    for part in (f"gds/{name}.gds", f"lef/{name}.lef"):
+        assert (tmp_path / part).read_bytes() == (out / part).read_bytes(), part
+
+
+def test_one_process_builds_the_same_layout_twice():
+    from sudyn.build import Builder
+    from sudyn.netlist import read_cell
+    from sudyn.verilog import read_ports
+    cell = read_cell(CASES / "case_oai21.cdl")
+    _, ports, directions = read_ports(CASES / "case_oai21.v")
+    first = Builder(cell, ports, directions, "single").build()
+    second = Builder(cell, ports, directions, "single").build()
+    assert first.shapes == second.shapes and first.labels == second.labels
+
+
+def test_build_reports_are_written(built):
+    out, _ = built[("case_nand2", "single")]
+    report = json.loads((out / "reports" / "case_nand2.json").read_text())
+    assert report["width_um"] * 1000 % Template().site == 0

@@ -1,13 +1,14 @@
 # sudyn
 
-sudyn is a layout generator and a cell library of wide dynamic gates for the IHP SG13G2 process (1.2 V core devices, sg13_lv_nmos and sg13_lv_pmos). A cell is written by hand as a CDL netlist in `cells/`, with a Verilog model that states its port order. The generator places the devices in Euler-path diffusion chains on a double-height (7.56 um) or single-height (3.78 um) template, routes the channels between the N and P rows on Metal1 and Metal2, and writes GDS and a LEF abstract.
+sudyn is a layout generator and a cell library of wide dynamic gates for the IHP SG13G2 process (1.2 V core devices, sg13_lv_nmos and sg13_lv_pmos). A cell is written by hand as a CDL netlist in `cells/`, with a Verilog model that states its port order. The generator places the devices in gate columns shared by the N and P rows on a double-height (7.56 um) or single-height (3.78 um) template, routes the channel between the rows gridless on Metal1 with Metal2 branches, gives every pin a landing on a 0.48 um track, and writes GDS and a LEF abstract.
 
 ## Setting up and building
 
 A fresh machine needs the tools of the chip image (KLayout, Magic, Netgen, ngspice, Icarus Verilog, OpenROAD) and the IHP SG13G2 kit under `PDK_ROOT`. Two commands do the rest:
 
     make library      # installs the Python dependencies and builds every cell into build/
-    make check        # unit tests, then signoff of the central cells
+    make check        # unit tests, signoff of the central cells, then the layout checks of the generator's cases
+    make bench        # build time of every cell and case on one core
 
 The Python dependencies (gdstk, numpy, scipy, networkx, liberty-parser and pytest) are all served by PyPI and are installed by the first `make` target that needs them.
 
@@ -31,8 +32,10 @@ writes `DIR/gds/NAME.gds`, `DIR/lef/NAME.lef`, `DIR/lef/sudyn_dh.lef` and a shor
 
 | cell | height | function | area (um2) |
 |---|---|---|---|
-| sudyn_sfld_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless | 25.40 |
+| sudyn_sfld_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless | 32.66 |
 
-The area is the figure `sudyn_sfld_or8_1.area_um2` of `signoff run signoff/central.toml`. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2.
+The area is the figure `sudyn_sfld_or8_1.area_um2` of `signoff run signoff/central.toml`. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2, and the first generator drew this cell in 25.40 um2. The present generator needs 4.32 um instead of 3.36 um. In the failure reports of the narrower placements, inputs found no landing on a 0.48 um track clear of the straight Metal2 lines of DYN and Y, or the pads of neighbouring inputs stacked past the channel's levels.
+
+The generator's own test cells (static CMOS at the kit's widths, in `tests/cases/generator/`) are judged by `signoff run signoff/cases.toml --only drc,lvs,lef,original`.
 
 Footless cells require every input to be low whenever CLK is low, and every domino input to be low or rise once during evaluation.
