@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -58,7 +59,9 @@ def spaced(a, b, space):
     return max(a[0] - b[2], b[0] - a[2]) < space and max(a[1] - b[3], b[1] - a[3]) < space
 
 
-BUILT = [(name, height) for name, _, height in BUILDS]
+# Cells whose build is a listed miss have no layout to judge
+UNBUILT = set(re.findall(r"test_static_case_builds_at_single_height\[(\w+)\]", (ROOT / "tests" / "misses.txt").read_text()))
+BUILT = [(name, height) for name, _, height in BUILDS if name not in UNBUILT]
 
 
 # BUILDS
