@@ -27,6 +27,7 @@ class Layout:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)    # (net, x, y)
     report: dict = field(default_factory=dict)
+    vias: set = field(default_factory=set)
 
     def add(self, layer, x0, y0, x1, y1, net=""):
         self.shapes.append(Shape(layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)), net))
@@ -458,11 +459,9 @@ class Builder:
             layout.labels.append((net, landing.x, g(landing.y)))
 
     def via(self, layout, x, y, net):
-        key = ("via", x, y)
-        if key in getattr(layout, "_vias", set()):
-            return
-        layout.__dict__.setdefault("_vias", set()).add(key)
-        primitives.via1(layout, x, y, net)
+        if (x, y) not in layout.vias:
+            layout.vias.add((x, y))
+            primitives.via1(layout, x, y, net)
 
     def draw_crossings(self, layout, placement):
         channels = placement["channels"]

@@ -1,4 +1,3 @@
-import itertools
 from dataclasses import dataclass, field
 
 import networkx
@@ -413,7 +412,3 @@ def check_rows(slots):
             if finger is not None and previous is not None and previous.right != finger.left:
                 raise PlacementError(f"{finger.device}: diffusion {finger.left} meets {previous.right}")
             previous = finger
-
-
-def pairs(iterable):
-    return itertools.pairwise(iterable)

@@ -1,5 +1,5 @@
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import networkx
 
@@ -170,9 +170,6 @@ class Channel:
             wires.append(Wire(net, group, x0, x1, pin))
         self.wires = wires
         return wires
-
-    def wired(self, net):
-        return any(w.net == net for w in self.wires)
 
     # BOUNDS
 

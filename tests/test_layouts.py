@@ -10,6 +10,7 @@ import gdstk
 import pytest
 
 from sudyn.rules import layer, rule
+from lefs import lef_pins
 from sudyn.template import Template, nm
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,20 +103,6 @@ def test_every_pin_lands_on_a_track_clear_of_other_metal2(built, name, height):
         assert not near, f"{label.text} landing at {x}, {y} is within Mn.b of Metal2 {near}"
 
 
-def lef_pins(text):
-    pins, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["PIN"]:
-            name = words[1]
-            pins[name] = []
-        elif words[:1] == ["END"] and words[1:] == [name]:
-            name = None
-        elif name and words[:1] == ["RECT"]:
-            pins[name].append(tuple(round(float(v) * 1000) for v in words[1:5]))
-    return pins
-
-
 # TAPS AND CUTS
 
 @pytest.mark.parametrize("name, height", BUILT)
@@ -176,3 +163,23 @@ def test_build_reports_are_written(built):
     out, _ = built[("case_nand2", "single")]
     report = json.loads((out / "reports" / "case_nand2.json").read_text())
     assert report["width_um"] * 1000 % Template().site == 0
+
+
+# STRAIGHT COLUMNS
+
+def test_inverter_gate_is_one_straight_poly_line(built):
+    cell = layout(built, "case_inv", "single")
+    template = Template("single")
+    end = nm(rule("Gat.c"))
+    lines = [b for b in boxes(cell, "gatpoly_drw") if b[1] == template.n_bottom - end]
+    assert len(lines) == 1 and lines[0][3] == template.p_top + end
+
+
+def test_inverter_output_is_one_straight_metal2_line(built):
+    cell = layout(built, "case_inv", "single")
+    template = Template("single")
+    lines = [b for b in boxes(cell, "metal2_drw") if b[1] < template.n_bottom + 400 and b[3] > template.p_top - 400]
+    assert len(lines) == 1
+    x = (lines[0][0] + lines[0][2]) // 2
+    cuts = [b for b in boxes(cell, "via1_drw") if (b[0] + b[2]) // 2 == x]
+    assert len(cuts) >= 2 and min(c[1] for c in cuts) < template.n_bottom + 400 < template.p_top - 400 < max(c[3] for c in cuts)

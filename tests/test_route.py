@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from sudyn.route import Channel, Overflow, Stripe, Terminal, Wire, Wiring
+from sudyn.route import Channel, Overflow, Stripe, Terminal, Wiring
 from sudyn.template import Template
 
 

@@ -19,10 +19,6 @@ def contact_count(length):
     return max(0, (length - 2 * over + space) // (size + space))
 
 
-def contact_stack(count):
-    return count * r("Cnt.a") + (count - 1) * r("Cnt.b")
-
-
 def contact_ys(y0, y1):
     """Centres of the contacts of a diffusion column from y0 to y1."""
     size, space = r("Cnt.a"), r("Cnt.b")
@@ -30,12 +26,6 @@ def contact_ys(y0, y1):
     stack = count * size + (count - 1) * space
     start = y0 + ((y1 - y0 - stack) // 10) * 5
     return [start + size // 2 + i * (size + space) for i in range(count)]
-
-
-def contact_span(y0, y1):
-    ys = contact_ys(y0, y1)
-    half = r("Cnt.a") // 2
-    return ys[0] - half, ys[-1] + half
 
 
 def contact_array(layout, x0, y0, x1, y1):
