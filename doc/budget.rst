@@ -2,24 +2,53 @@ CI budget
 =========
 
 CI runs ``.ci/run``, which installs the Python packages, runs ``make check``
-and prints ``signoff/pending``. ``make check`` runs the unit tests and then
+and prints ``signoff/pending``. ``make check`` runs the unit tests, then
 stage 1 (the central cells built and ``signoff run signoff/central.toml`` with
-its faults). Stage 2 does not exist yet.
+its faults), then the generator's cases (built at single height and judged by
+``signoff run signoff/cases.toml --only drc,lvs,lef,original``). Stage 2 does
+not exist yet.
 
 The figures below are from one run of ``.ci/run`` on a clean clone with an
-empty HOME on an 8-core machine, at commit 477e959. No run on
-a 2-core machine has been made, so the 2-core column is the plan's budget.
+empty HOME on an 8-core machine, at commit 2c8d428. No run on a 2-core
+machine has been made, so the 2-core column is the plan's budget.
 
 ==============================  =================  ====================
 Step                            Measured, 8 cores  Budget, 2 cores
 ==============================  =================  ====================
-install                         7 s                3 min with the tests
-unit tests                      73 s               in the line above
-stage 1, build and signoff run  34 s               15 min
+install                         12 s               3 min with the tests
+unit tests                      255 s              in the line above
+stage 1, build and signoff run  41 s               15 min
+generator cases                 83 s               not in the plan
 stage 2                         not built          35 min
-whole run                       114 s              60 min
+whole run                       391 s              60 min
 ==============================  =================  ====================
 
-Most of the unit-test time goes to the kit's DRC deck on small layouts and to
-the two ECCD probe builds, which each try a thousand placements for every
-folding before they stop.
+The unit tests already exceed their 3 minute line on 8 cores. Most of their
+time goes to layouts that the generator fails or takes long to route: the
+mux2 case fails after about a minute, the first-guess ECCD OR8 probe routes
+after about a minute, and the kit's DRC deck runs on every probe and
+double-height case.
+
+Build times
+-----------
+
+``make bench`` builds every cell and case one after the other, pinned to one
+core. The figures are from one run at commit 77edb8a on the same machine.
+The plan's aim is under 5 s for a cell of up to 40 devices.
+
+=================  ======  =======  ========  ======================
+Cell               Height  Devices  Time (s)  Result
+=================  ======  =======  ========  ======================
+sudyn_sfld_or8_1   double  12       7.18      4.32 um wide
+case_inv           single  2        0.43      1.44 um wide
+case_nand2         single  4        0.44      1.92 um wide
+case_nor2          single  4        0.45      1.92 um wide
+case_nand3         single  6        0.48      2.40 um wide
+case_nor3          single  6        0.52      2.40 um wide
+case_aoi21         single  6        0.48      2.40 um wide
+case_oai21         single  6        0.55      2.40 um wide
+case_xor2          single  10       1.34      5.76 um wide
+case_mux2          single  12       51.66     no placement routes
+case_buf2          single  4        0.56      2.40 um wide
+keeper_vdd         single  6        1.19      2.88 um wide
+=================  ======  =======  ========  ======================
