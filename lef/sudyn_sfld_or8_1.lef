@@ -6,7 +6,7 @@ MACRO sudyn_sfld_or8_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN sudyn_sfld_or8_1 0 0 ;
-  SIZE 4.32 BY 7.56 ;
+  SIZE 3.36 BY 7.56 ;
   SYMMETRY X ;
   SITE sudyn_dh ;
   PIN Y
@@ -14,10 +14,10 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.815 0.4 4.065 0.76 ;
-        RECT 3.03 2.72 4.085 2.93 ;
-        RECT 1.265 4.18 1.515 4.54 ;
-        RECT 1.245 4.95 3.32 5.16 ;
+        RECT 2.835 0.4 3.085 0.76 ;
+        RECT 2.835 3.02 3.085 3.38 ;
+        RECT 2.735 0.94 3.175 1.15 ;
+        RECT 2.065 5.02 3.105 5.23 ;
     END
   END Y
   PIN CLK
@@ -25,7 +25,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 6.755 0.84 6.965 ;
+        RECT 0.96 4.955 1.585 5.165 ;
     END
   END CLK
   PIN A0
@@ -33,7 +33,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.43 6.255 2.065 6.465 ;
+        RECT 0.335 5.345 0.88 5.555 ;
     END
   END A0
   PIN A1
@@ -41,7 +41,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 5.755 2.37 5.965 ;
+        RECT 0.815 6.255 1.39 6.465 ;
     END
   END A1
   PIN A2
@@ -49,7 +49,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.55 0.84 1.76 ;
+        RECT 1.47 5.41 2.065 5.62 ;
     END
   END A2
   PIN A3
@@ -57,7 +57,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 1.94 1.35 2.15 ;
+        RECT 1.98 6.255 3.025 6.465 ;
     END
   END A3
   PIN A4
@@ -65,7 +65,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 1.485 1.86 1.695 ;
+        RECT 0.335 1.095 0.88 1.305 ;
     END
   END A4
   PIN A5
@@ -73,7 +73,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 1.875 2.37 2.085 ;
+        RECT 0.815 2.005 1.39 2.215 ;
     END
   END A5
   PIN A6
@@ -81,7 +81,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.45 2.265 3.025 2.475 ;
+        RECT 1.47 2.395 2.065 2.605 ;
     END
   END A6
   PIN A7
@@ -89,7 +89,7 @@ MACRO sudyn_sfld_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.96 1.55 3.505 1.76 ;
+        RECT 1.98 1.095 2.545 1.305 ;
     END
   END A7
   PIN VDD
@@ -98,9 +98,10 @@ MACRO sudyn_sfld_or8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.32 4 ;
-        RECT 0.8 3.78 0.96 4.54 ;
-        RECT 1.82 3.78 1.98 4.54 ;
+        RECT 0 3.56 3.36 4 ;
+        RECT 2.37 3.02 2.53 3.78 ;
+        RECT 1.35 3.78 1.51 4.54 ;
+        RECT 1.86 3.78 2.02 4.54 ;
     END
   END VDD
   PIN VSS
@@ -109,49 +110,45 @@ MACRO sudyn_sfld_or8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
-        RECT 0 7.34 4.32 7.78 ;
-        RECT 0.29 0 0.45 0.76 ;
-        RECT 1.31 0 1.47 0.76 ;
-        RECT 2.33 0 2.49 0.76 ;
-        RECT 3.35 0 3.51 0.76 ;
-        RECT 1.82 6.8 1.98 7.56 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0 7.34 3.36 7.78 ;
+        RECT 0.33 0 0.49 0.76 ;
+        RECT 1.35 0 1.51 0.76 ;
+        RECT 2.37 0 2.53 0.76 ;
+        RECT 0.84 6.8 1 7.56 ;
+        RECT 1.86 6.8 2.02 7.56 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.755 0.4 1.005 0.76 ;
-      RECT 1.775 0.4 2.025 0.76 ;
-      RECT 2.795 0.4 3.045 0.76 ;
-      RECT 0.735 1.095 3.815 1.305 ;
-      RECT 0.245 4.18 0.495 4.54 ;
-      RECT 1.265 6.8 1.515 7.16 ;
-      RECT 2.285 6.8 2.535 7.16 ;
-      RECT 2.285 4.18 2.535 4.54 ;
-      RECT 0.225 5.865 1.265 6.075 ;
-      RECT 1.005 5.365 2.555 5.575 ;
+      RECT 0.795 0.4 1.045 0.76 ;
+      RECT 1.815 0.4 2.065 0.76 ;
+      RECT 0.775 1.55 2.835 1.76 ;
+      RECT 0.285 6.8 0.535 7.16 ;
+      RECT 0.795 4.18 1.045 4.54 ;
+      RECT 1.305 6.8 1.555 7.16 ;
+      RECT 2.325 6.8 2.575 7.16 ;
+      RECT 2.325 4.18 2.575 4.54 ;
+      RECT 0.265 5.8 2.595 6.01 ;
     LAYER Metal2 ;
-      RECT 0.78 0.47 0.98 1.2 ;
-      RECT 0.735 1.1 1.025 1.3 ;
-      RECT 1.8 0.47 2 1.2 ;
-      RECT 1.755 1.1 2.045 1.3 ;
-      RECT 2.82 0.47 3.02 1.2 ;
-      RECT 2.775 1.1 3.065 1.3 ;
-      RECT 3.84 0.47 4.04 2.825 ;
-      RECT 3.795 2.725 4.085 2.925 ;
-      RECT 0.27 4.25 0.47 5.97 ;
-      RECT 0.225 5.87 0.515 6.07 ;
-      RECT 1.29 5.47 1.49 7.09 ;
-      RECT 1.245 5.37 1.535 5.57 ;
-      RECT 1.29 4.25 1.49 5.055 ;
-      RECT 1.245 4.955 1.535 5.155 ;
-      RECT 2.31 4.25 2.51 7.09 ;
-      RECT 2.31 1.2 2.51 5.47 ;
-      RECT 2.265 1.1 2.555 1.3 ;
-      RECT 2.265 5.37 2.555 5.57 ;
-      RECT 3.075 2.825 3.275 5.055 ;
-      RECT 3.03 2.725 3.32 2.925 ;
-      RECT 3.03 4.955 3.32 5.155 ;
+      RECT 0.82 0.47 1.02 1.655 ;
+      RECT 0.775 1.555 1.065 1.755 ;
+      RECT 1.84 0.47 2.04 1.655 ;
+      RECT 1.795 1.555 2.085 1.755 ;
+      RECT 2.86 0.47 3.06 3.31 ;
+      RECT 0.31 5.905 0.51 7.09 ;
+      RECT 0.265 5.805 0.555 6.005 ;
+      RECT 0.82 4.25 1.02 5.905 ;
+      RECT 0.775 5.805 1.065 6.005 ;
+      RECT 1.33 5.905 1.53 7.09 ;
+      RECT 1.285 5.805 1.575 6.005 ;
+      RECT 2.35 4.25 2.55 7.09 ;
+      RECT 2.35 1.655 2.55 5.905 ;
+      RECT 2.305 1.555 2.595 1.755 ;
+      RECT 2.305 5.805 2.595 6.005 ;
+      RECT 2.86 1.045 3.06 5.125 ;
+      RECT 2.815 0.945 3.105 1.145 ;
+      RECT 2.815 5.025 3.105 5.225 ;
   END
 END sudyn_sfld_or8_1
 

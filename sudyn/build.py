@@ -114,7 +114,7 @@ class Builder:
         queue, marks = [], set()
         for bound, _, _, caps, halves in groups:
             orders = [slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
-                                  keep=12 if len(halves) == 1 else 2, alias=self.alias) for half in halves]
+                                  keep=12 if len(halves) == 1 else 6, alias=self.alias) for half in halves]
             for choice in itertools.product(*orders):
                 mark = tuple(signature(slots, self.alias) for slots in choice)
                 if mark in marks:

@@ -14,11 +14,11 @@ DECK = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 BUILDS = [("rowtrack", "double"), ("tiegate", "double"), ("keeper_vdd", "double")]
 
 
-def build(name, height, out):
+def build(name, height, out, *options):
     env = {**os.environ, "PYTHONPATH": str(ROOT)}
     run = subprocess.run([sys.executable, "-m", "sudyn.cli", "build", str(CASES / f"{name}.cdl"),
-                          "--height", height, "--out", str(out)], cwd=ROOT, env=env, capture_output=True, text=True,
-                         timeout=900)
+                          "--height", height, "--out", str(out), *options], cwd=ROOT, env=env, capture_output=True,
+                         text=True, timeout=900)
     assert run.returncode == 0, run.stderr
     return out / "gds" / f"{name}.gds"
 
@@ -39,9 +39,10 @@ def test_double_height_cases_pass_the_kit_deck(tmp_path):
         assert "No DRC violations" in log, f"{gds.name}: {log[-1500:]}"
 
 
-# ECCD netlists with first-guess sizes, as the plan's cells need them routed
+# ECCD netlists with first-guess sizes, as the plan's cells need them routed. The limit keeps a
+# failing probe under a minute; the default limit takes minutes to fail on the OR8.
 @pytest.mark.parametrize("name, height", [("eccd_or8_probe", "double"), ("eccd_or4_probe", "single")])
 def test_eccd_probe_routes(tmp_path, name, height):
-    gds = build(name, height, tmp_path)
+    gds = build(name, height, tmp_path, "--limit", "40")
     log = drc(gds, tmp_path / "drc")
     assert "No DRC violations" in log, log[-1500:]

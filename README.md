@@ -32,9 +32,9 @@ writes `DIR/gds/NAME.gds`, `DIR/lef/NAME.lef`, `DIR/lef/sudyn_dh.lef` and a shor
 
 | cell | height | function | area (um2) |
 |---|---|---|---|
-| sudyn_sfld_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless | 32.66 |
+| sudyn_sfld_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless | 25.40 |
 
-The area is the figure `sudyn_sfld_or8_1.area_um2` of `signoff run signoff/central.toml`. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2, and the first generator drew this cell in 25.40 um2. The present generator needs 4.32 um instead of 3.36 um. In the failure reports of the narrower placements, inputs found no landing on a 0.48 um track clear of the straight Metal2 lines of DYN and Y, or the pads of neighbouring inputs stacked past the channel's levels.
+The area is the figure `sudyn_sfld_or8_1.area_um2` of `signoff run signoff/central.toml`. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew this cell in the same 3.36 by 7.56 um.
 
 The generator's own test cells (static CMOS at the kit's widths, in `tests/cases/generator/`) are judged by `signoff run signoff/cases.toml --only drc,lvs,lef,original`.
 
