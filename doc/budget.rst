@@ -25,30 +25,34 @@ whole run                       391 s              60 min
 
 The unit tests already exceed their 3 minute line on 8 cores. Most of their
 time goes to layouts that the generator fails or takes long to route: the
-mux2 case fails after about a minute, the first-guess ECCD OR8 probe routes
-after about a minute, and the kit's DRC deck runs on every probe and
-double-height case.
+mux2 case fails after about a minute, the first-guess ECCD probes fail after
+about half a minute each at the test's limit of 40 placements, and the kit's
+DRC deck runs on the double-height cases.
 
 Build times
 -----------
 
 ``make bench`` builds every cell and case one after the other, pinned to one
-core. The figures are from one run at commit 77edb8a on the same machine.
+core. The figures are from one run at commit ed8383f on the same machine.
 The plan's aim is under 5 s for a cell of up to 40 devices.
 
 =================  ======  =======  ========  ======================
 Cell               Height  Devices  Time (s)  Result
 =================  ======  =======  ========  ======================
-sudyn_sfld_or8_1   double  12       7.18      4.32 um wide
-case_inv           single  2        0.43      1.44 um wide
-case_nand2         single  4        0.44      1.92 um wide
-case_nor2          single  4        0.45      1.92 um wide
+sudyn_sfld_or8_1   double  12       5.69      3.36 um wide
+case_inv           single  2        0.47      1.44 um wide
+case_nand2         single  4        0.49      1.92 um wide
+case_nor2          single  4        0.55      1.92 um wide
 case_nand3         single  6        0.48      2.40 um wide
-case_nor3          single  6        0.52      2.40 um wide
+case_nor3          single  6        0.60      2.40 um wide
 case_aoi21         single  6        0.48      2.40 um wide
-case_oai21         single  6        0.55      2.40 um wide
+case_oai21         single  6        0.69      2.40 um wide
 case_xor2          single  10       1.34      5.76 um wide
-case_mux2          single  12       51.66     no placement routes
-case_buf2          single  4        0.56      2.40 um wide
-keeper_vdd         single  6        1.19      2.88 um wide
+case_mux2          single  12       54.88     no placement routes
+case_buf2          single  4        0.67      2.40 um wide
+keeper_vdd         single  6        1.34      2.88 um wide
 =================  ======  =======  ========  ======================
+
+The kit's cells of the same functions are as wide as the cases that build
+(inv_1 1.44, nand2_1 and nor2_1 1.92, nand3_1, nor3_1, a21oi_1, o21ai_1 and
+buf_2 2.40, from the kit's LEF), except xor2_1 at 3.84.
