@@ -84,6 +84,10 @@ class Wiring:
         # so cuts of two nets stay one grid step further apart
         self.via_apart = self.via_step + nm(grid())
         self.landing_half = (self.m2_width // 2, via // 2 + nm(rule("M2.c1")))
+        # a landing's centre above or below the wire whose branch ends beside it
+        self.landing_gap = self.landing_half[1] + self.space["metal2"] + self.m2_width // 2
+        # landings of two pins closer than this in x must lie apart in height
+        self.landing_near = 2 * self.landing_half[0] + self.space["metal2"]
         self.via_m1 = (via // 2 + nm(rule("V1.c")), via // 2 + nm(rule("V1.c1")))
 
     def conflict(self, lower, upper):
@@ -423,7 +427,8 @@ class Channel:
     # LANDINGS AS CONSTRAINTS
 
     def landing_options(self, index):
-        """(track, x0, x1, orders) for a landing of a pin wire, best first.
+        """(track, x0, x1, orders, loose) for a landing of a pin wire, best first, where loose
+        names the wires that only need to keep apart from it in height.
 
         A landing at track x needs the branches and pads of other nets clear of it by Mn.b: a wire
         whose branch comes up from the N row there must lie below the pin wire, one from the P row
@@ -434,7 +439,7 @@ class Channel:
         reach = wiring.via_m1[1]
         wx = wiring.landing_half[0]
         space = wiring.space["metal2"]
-        gap = wiring.landing_half[1] + space + wiring.m2_width // 2
+        gap = wiring.landing_gap
         middle = (wire.x0 + wire.x1) // 2
         body = wx + space + wiring.m2_width // 2       # a branch passing the landing's height
         pad = wx + space + wiring.stripe_reach          # a branch's pad on its wire
@@ -468,31 +473,29 @@ class Channel:
             apart = sorted(loose - set(way))
             # a longer pad overlaps its neighbours, which costs more than an order
             longer = (x1 - x0) - (wire.x1 - wire.x0)
-            options.append((longer, len(orders) + len(apart), abs(x - middle), 0, x, x0, x1, orders, apart))
-        options.sort(key=lambda option: option[:5])
-        return [option[4:] for option in options]
+            options.append((longer, len(orders) + len(apart), abs(x - middle), x, x0, x1, orders, apart))
+        options.sort(key=lambda option: option[:4])
+        return [option[3:] for option in options]
 
     def choose(self, picks):
         """Sets the forced orders and extents of the pin wires for one pick of landing per pin."""
         wiring = self.wiring
         self.forced, self.apart = [], {}
         apart = wiring.landing_half[1] * 2 + wiring.space["metal2"]
-        near = 2 * wiring.landing_half[0] + wiring.space["metal2"]
-        pad_gap = wiring.landing_half[1] + wiring.space["metal2"] + wiring.m2_width // 2
         for index, (x, x0, x1, orders, loose) in picks.items():
             wire = self.wires[index]
             wire.x0, wire.x1 = x0, x1
             self.forced += orders
             self.choice[index] = x
             for other in loose:
-                self.apart[(index, other)] = self.apart[(other, index)] = pad_gap
+                self.apart[(index, other)] = self.apart[(other, index)] = wiring.landing_gap
         for a, b in itertools.combinations(sorted(picks), 2):
-            if abs(picks[a][0] - picks[b][0]) < near:
+            if abs(picks[a][0] - picks[b][0]) < wiring.landing_near:
                 self.apart[(a, b)] = self.apart[(b, a)] = apart
 
     def first_picks(self, pins, options):
         """A landing for each pin, on a track that no other pin has taken where there is one."""
-        near = 2 * self.wiring.landing_half[0] + self.wiring.space["metal2"]
+        near = self.wiring.landing_near
         taken, pick = [], {}
         for index in sorted(pins, key=lambda i: (len(options[i]), self.wires[i].x0, i)):
             free = [k for k, option in enumerate(options[index]) if all(abs(option[0] - x) >= near for x in taken)]
@@ -562,7 +565,6 @@ class Channel:
             if error is None or not new or new <= padded:
                 raise error or Overflow(self.name, [], "does not route")
             padded |= new
-
 
     def stripe_landing(self, net, boxes):
         """A landing on the rail end of the net's own stripe, with a short tab where it is off the track."""
