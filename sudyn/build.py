@@ -80,8 +80,8 @@ class Builder:
         failures = []
         queue = self.queue(failures)
         for extra in (0, 1):
-            for number, (_, caps, slot_lists) in enumerate(queue):
-                result = self.fit(slot_lists, extra, failures)
+            for number, (right, caps, slot_lists) in enumerate(queue):
+                result = self.fit(slot_lists, right, extra, failures)
                 if result is not None:
                     result["caps"], result["tried"] = caps, number + 1 + extra * len(queue)
                     return self.draw(result)
@@ -127,12 +127,13 @@ class Builder:
         queue.sort(key=lambda item: item[0])
         return queue[:self.limit]
 
-    def fit(self, slot_lists, extra, failures):
-        """A column offset at which every half routes and every pin lands, at the least width plus extra sites."""
+    def fit(self, slot_lists, right, extra, failures):
+        """A column offset at which every half routes and every pin lands, at the least width plus
+        extra sites; right is the last diffusion column at offset 0."""
         template, spacing = self.template, self.spacing
         for slots in slot_lists:
             check_rows(slots)
-        base = max(Half(i, slots).lay(spacing, 0).right for i, slots in enumerate(slot_lists)) + spacing.first
+        base = right + spacing.first
         width = up(base, template.site) + extra * template.site
         for offset in range(0, width - base + 1, 40):
             halves = [Half(i, slots).lay(spacing, offset) for i, slots in enumerate(slot_lists)]
@@ -197,17 +198,17 @@ class Builder:
                 if net is None:
                     continue
                 w = half.sd_width(side, index)
-                own_rail = net == rails[side] and net not in channel_rails
-                if own_rail:
-                    end = self.stripe_end(side, w)
-                    width = primitives.stripe_width(abs(end - (0 if side == "n" else self.template.row)), nm(rule("Cnt.a")))
-                    rail_y = 0 if side == "n" else self.template.row
+                end = self.stripe_end(side, w)
+                rail_y = 0 if side == "n" else self.template.row
+                if net == rails[side] and net not in channel_rails:
+                    width = primitives.stripe_width(abs(end - rail_y), nm(rule("Cnt.a")))
                     stripes.append(Stripe(net, x, width // 2, side, end, rail_y, None))
                     continue
                 ends[side] = (net, self.via_y(side, w))
-                end = self.stripe_end(side, w)
+                # A rail that also reaches the channel runs into its rail; a signal stops M1.b short
+                rail_end = rail_y if net in RAILS else self.rail_end(side)
                 width = primitives.stripe_width(abs(end - self.rail_end(side)), self.template.trunk)
-                stripes.append(Stripe(net, x, width // 2, side, end, self.rail_end(side), ends[side][1]))
+                stripes.append(Stripe(net, x, width // 2, side, end, rail_end, ends[side][1]))
             if "n" in ends and "p" in ends and ends["n"][0] == ends["p"][0]:
                 terminals.append(Terminal(ends["n"][0], x, "np", "metal2", ends["n"][1], ends["p"][1]))
                 continue
@@ -406,11 +407,6 @@ class Builder:
                     primitives.contact(layout, x, g(y))
                 stripe = stripes[(side, x)]
                 y0, y1 = sorted((stripe.rail_end, stripe.end))
-                if stripe.via is None:
-                    rail_y = 0 if side == "n" else t.row
-                    y0, y1 = sorted((rail_y, stripe.end))
-                elif net in RAILS:
-                    y0, y1 = sorted((0 if side == "n" else t.row, stripe.end))
                 box("metal1_drw", x - stripe.half_width, y0, x + stripe.half_width, y1, net)
 
         # BRANCHES AND STRAIGHT LINES

@@ -48,9 +48,6 @@ class Chain:
     def nets(self):
         return [self.fingers[0].left] + [finger.right for finger in self.fingers]
 
-    def reversed(self):
-        return Chain(self.kind, [finger.flipped() for finger in reversed(self.fingers)])
-
 
 # FINGERS
 

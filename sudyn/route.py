@@ -147,6 +147,7 @@ class Channel:
         self.budget = 0
         self.apart = {}
         self.choice = {}
+        self._overlap_key, self._overlap = None, []
 
     # WIRES FROM TERMINALS
 
@@ -286,7 +287,7 @@ class Channel:
             for succ in graph.successors(index):
                 if succ in placed:
                     y = min(y, placed[succ] - graph.edges[index, succ]["gap"])
-        others = [(placed[j], space) for j in self.crossing(index) if j in placed]
+        others = [(placed[j], space) for j in self.overlapping(index) if j in placed]
         others += [(placed[j], gap) for (a, j), gap in self.apart.items() if a == index and j in placed]
         others.sort()
         moved = True
@@ -298,15 +299,15 @@ class Channel:
                     moved = True
         return y
 
-    def crossing(self, index):
+    def overlapping(self, index):
         """Wires of other nets whose Metal1 comes within M1.b of this one's in x."""
         key = tuple((w.net, w.x0, w.x1) for w in self.wires)
-        if getattr(self, "_crossing_key", None) != key:
-            self._crossing_key = key
-            self._crossing = [[j for j, other in enumerate(self.wires)
+        if self._overlap_key != key:
+            self._overlap_key = key
+            self._overlap = [[j for j, other in enumerate(self.wires)
                                if other.net != wire.net and other.overlaps(wire, self.wiring.m1_space)]
                               for wire in self.wires]
-        return self._crossing[index]
+        return self._overlap[index]
 
     def place(self, graph, direction, order):
         placed = {}
@@ -385,12 +386,12 @@ class Channel:
 
     # METAL2 AND LANDINGS
 
-    def metal2(self, extra=()):
+    def metal2(self):
         """Metal2 of the half as routed: (net, box, owner), where owner is (wire index, side) of a
         branch or pad that a change of wire height can move, and None for a fixed line."""
         wiring = self.wiring
         half, cap = wiring.m2_width // 2, wiring.stripe_reach
-        boxes = [(net, box, None) for net, box in extra]
+        boxes = []
         for index, wire in enumerate(self.wires):
             for terminal in wire.terminals:
                 if terminal.layer != "metal2" or terminal.side == "np":
