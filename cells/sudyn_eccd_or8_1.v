@@ -1,0 +1,17 @@
+// ECCD OR8: Y follows CLK & (A0 | ... | A7), with VBIAS from sudyn_eccd_ref.
+`celldefine
+module sudyn_eccd_or8_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7, VBIAS
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input CLK, A0, A1, A2, A3, A4, A5, A6, A7;
+  input VBIAS;  // keeper bias, no logic function
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
+endmodule
+`endcelldefine
