@@ -117,31 +117,57 @@ def test_refinement_reaches_the_same_trial_from_either_end(monkeypatch, tmp_path
 def test_snap_rounds_to_the_nearest_grid_step():
     assert bench.snap(0.4024) == 0.4
     assert bench.snap(0.4026) == 0.405
-    assert bench.snap(0.234) == 0.23
-    assert bench.snap(0.236) == 0.24
-    assert bench.snap(0.2949) == 0.29
-    for nm in range(100, 2000):
+    assert bench.snap(0.2976) == 0.3
+    for nm in range(300, 2000):
         width = bench.snap(nm / 1000)
-        assert round(width * 1000) % (10 if width < 0.3 else 5) == 0, nm
-        assert abs(width * 1000 - nm) <= (5 if nm < 300 else 2.5), nm
+        assert round(width * 1000) % 5 == 0, nm
+        assert abs(width * 1000 - nm) <= 2.5, nm
+
+
+@pytest.mark.parametrize("width", [0.2974, 0.2, 0.15])
+def test_width_under_one_contact_is_refused(width):
+    with pytest.raises(ValueError):
+        bench.snap(width)
 
 
 @pytest.mark.parametrize("width, kind, count", [
-    (0.96, "n", 1), (1.44, "n", 2), (1.92, "n", 2), (4.0, "n", 5), (7.68, "n", 8), (1.005, "n", 3),
-    (1.24, "p", 1), (1.6, "p", 2), (2.0, "p", 2),
+    (0.3, "n", 1), (0.96, "n", 1), (1.44, "n", 2), (1.92, "n", 2), (4.15, "n", 5), (7.68, "n", 8),
+    (1.005, "n", 3), (0.3, "p", 1), (1.24, "p", 1), (1.6, "p", 2), (2.0, "p", 2),
 ])
 def test_fingers_split_over_the_cap(width, kind, count):
     assert bench.fingers(width, kind) == count
 
 
-def test_width_that_cannot_fold_is_refused():
+@pytest.mark.parametrize("width", [0.965, 2.03])
+def test_width_that_cannot_fold_is_refused(width):
     with pytest.raises(ValueError):
-        bench.fingers(0.965, "n")
+        bench.fingers(width, "n")
+
+
+def test_m2_keeps_the_ratio_in_equal_fingers():
+    for length in bench.GRID["l1"]:
+        for ratio in bench.GRID["ratio"] + [24]:
+            width = bench.m2_width({"l1": length, "ratio": ratio})
+            count = bench.fingers(width, "n")
+            assert count == math.ceil(ratio * bench.WEAK * bench.LENGTH / length / 0.96 - 1e-9)
+            assert (width / bench.LENGTH) / (bench.WEAK / length) == pytest.approx(ratio, rel=0.01)
+
+
+def test_every_device_is_at_least_one_contact_wide():
+    sizes = {key: values[0] for key, values in bench.GRID.items()}
+    text = bench.cells_text({**sizes, "l1": bench.GRID["l1"][-1], "ratio": bench.GRID["ratio"][0]}, 8)
+    rows = re.findall(r" w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)$", text, re.MULTILINE)
+    assert len(rows) == 19 + 3 + 1
+    for width, length, count in rows:
+        assert float(width) / int(count) >= 0.3 and float(length) >= 0.13
 
 
 # NGSPICE OUTPUT
 
-def run_fake(tmp_path, monkeypatch, output, sweep=None):
+SWEEP_SIZES = {**bench.START, "l1": 0.13, "ratio": 12}  # M2 3.6 um, as the sweep cases assume
+
+
+def fake_ngspice(tmp_path, monkeypatch, output, sweep=None):
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
@@ -149,7 +175,11 @@ def run_fake(tmp_path, monkeypatch, output, sweep=None):
     script.write_text(f"#!/bin/sh\ncat '{CASES / output}'\n{copy}")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    return bench.run_bench(tmp_path / "run", "hold", "tt", bench.cells_text(bench.START, 8))
+
+
+def run_fake(tmp_path, monkeypatch, output, sweep=None):
+    fake_ngspice(tmp_path, monkeypatch, output, sweep)
+    return bench.run_bench(tmp_path / "run", "hold", "tt", bench.cells_text(SWEEP_SIZES, 8))
 
 
 def test_good_output_parses(tmp_path, monkeypatch):
@@ -166,6 +196,23 @@ def test_bad_output_raises(tmp_path, monkeypatch, output):
         run_fake(tmp_path, monkeypatch, output, "sweep_good.txt")
 
 
+def test_run_folder_asks_ngspice_for_one_thread(tmp_path, monkeypatch):
+    run_fake(tmp_path, monkeypatch, "hold_good.out", "sweep_good.txt")
+    assert (tmp_path / "run" / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"
+
+
+def test_footless_run_drops_only_its_clk_rise_case(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "delay_footless.out")
+    figures = bench.run_footless(tmp_path / "run", "tt", bench.START)
+    assert "d_clk" not in figures and figures["d_in"] == 9.355056e-11 and figures["d_pre"] == 1.205e-10
+
+
+def test_footless_run_with_another_failed_case_raises(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "delay_footless_broken.out")
+    with pytest.raises(bench.MeasureFailed, match="d_pre"):
+        bench.run_footless(tmp_path / "run", "tt", bench.START)
+
+
 @pytest.mark.parametrize("sweep", ["sweep_garbled.txt", "sweep_failed.txt"])
 def test_bad_threshold_sweep_raises(tmp_path, sweep):
     (tmp_path / "cells.sp").write_text(bench.cells_text(bench.START, 8))
@@ -177,8 +224,7 @@ def test_bad_threshold_sweep_raises(tmp_path, sweep):
 # REFERENCE CURRENT AGAINST A LONE MNR1
 
 def test_reference_current_is_the_leakage_of_mnr1(tmp_path):
-    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(kit, tmp_path / ".spiceinit")
+    ngspice_folder(tmp_path)
     netlist = (BENCHES / "sudyn_eccd.sp").read_text()
     reference = re.search(r"^\.subckt sudyn_eccd_ref .*?^\.ends", netlist, re.MULTILINE | re.DOTALL).group(0)
     mnr1 = re.search(r"^XMNR1(?: \S+){4} (.*)$", reference, re.MULTILINE).group(1)
@@ -222,3 +268,307 @@ print ilone
         reported = {line["figure"]: line for line in csv.DictReader(handle)}
     figure = float(reported["reference supply current (nA), tt"]["sudyn_eccd_or8_1"]) * 1e-9
     assert figure == pytest.approx(values["iref"], rel=0.05)
+
+
+# SECOND SIMULATION OF THE CHOSEN OR8 AT TT
+
+CELLS = BENCHES.parent.parent / "cells"
+VDD = bench.CORNERS["tt"]["vdd"]
+GATE = "sudyn_eccd_or8_1"
+
+# Relative and absolute tolerance of each figure against the second simulation
+TOLERANCE = {
+    "d_clk": (0.01, 1e-12),
+    "d_in": (0.01, 1e-12),
+    "d_pre": (0.01, 1e-12),
+    "yl_max": (0.1, 0.2e-3),
+    "yh_min": (0, 5e-3),
+    "bp_fall": (0.02, 2e-3),
+    "bp_max": (0.02, 2e-3),
+    "yp_max": (0.1, 0.2e-3),
+    "e_switch": (0.02, 0),
+    "e_idle": (0.02, 0),
+}
+
+
+def reported(gate=GATE, corner="tt", path=BENCHES / "results.csv"):
+    """Figures of one gate from the results table, in volts, seconds and joules."""
+    with open(path, newline="") as handle:
+        table = {line["figure"]: line for line in csv.DictReader(handle)}
+    figures = {}
+    for key, about, scale in bench.RESULTS:
+        if key in TOLERANCE:
+            figures[key] = float(table[f"{about}, {corner}"][gate]) / scale
+    return figures
+
+
+def disagreements(figures, measured):
+    wrong = []
+    for key, (relative, absolute) in TOLERANCE.items():
+        value = figures.get(key, math.nan)
+        if not abs(value - measured[key]) <= relative * abs(measured[key]) + absolute:
+            wrong.append(key)
+    return wrong
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise ValueError(f"{path}: no header")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        values = line.split()
+        if len(values) != len(names):
+            raise ValueError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
+        for name, value in zip(names, values):
+            columns[name].append(float(value))
+    if len(columns["time"]) < 2:
+        raise ValueError(f"{path}: no waveform")
+    return columns
+
+
+def crossing(time, wave, level, rising, after=0.0):
+    """First time after `after` at which the wave passes level in the given sense."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        before, now = wave[index - 1], wave[index]
+        if (before < level <= now) if rising else (before > level >= now):
+            return time[index - 1] + (time[index] - time[index - 1]) * (level - before) / (now - before)
+    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def sample(time, wave, at):
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            share = (at - time[index - 1]) / (time[index] - time[index - 1])
+            return wave[index - 1] + share * (wave[index] - wave[index - 1])
+    raise ValueError(f"no sample at {at}")
+
+
+def extreme(time, wave, start, pick):
+    return pick([value for moment, value in zip(time, wave) if moment >= start] + [sample(time, wave, start)])
+
+
+def integral(time, wave, start, stop):
+    """Trapezoidal integral over [start, stop], with the ends interpolated."""
+    points = [(start, sample(time, wave, start))]
+    points += [(moment, value) for moment, value in zip(time, wave) if start < moment < stop]
+    points.append((stop, sample(time, wave, stop)))
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def measure(delay, hold, swapped=False):
+    """Figures of the results table from the second simulation's waveforms.
+
+    With swapped set, each figure is taken on the other edge or in the other sense, which a good comparison
+    must tell apart from the reported figure.
+    """
+    half, tenth = VDD / 2, VDD / 10
+    time = delay["time"]
+    edge = lambda name, rising, after=0.0: crossing(time, delay[name], half, rising, after)
+    power = lambda name: [-VDD * current for current in delay[name]]
+    if not swapped:
+        figures = {
+            "d_clk": edge("v(yedge)", True) - edge("v(clk)", True),
+            "d_in": edge("v(yin)", True) - edge("v(a0)", True),
+            "d_pre": edge("v(yin)", False) - edge("v(clk)", False),
+            "e_switch": integral(time, power("i(vsupin)"), 3e-9, 7e-9),
+            "e_idle": integral(time, power("i(vsupquiet)"), 3e-9, 7e-9),
+        }
+    else:
+        figures = {
+            "d_clk": edge("v(yedge)", False) - edge("v(clk)", False),
+            "d_in": edge("v(yin)", False) - edge("v(a0)", False),
+            "d_pre": edge("v(yin)", True) - edge("v(clk)", True),
+            "e_switch": -integral(time, power("i(vsupin)"), 3e-9, 7e-9),
+            "e_idle": -integral(time, power("i(vsupquiet)"), 3e-9, 7e-9),
+        }
+
+    time = hold["time"]
+    fallen = crossing(time, hold["v(ypre)"], tenth, False)
+    high_sense, low_sense = (min, max) if swapped else (max, min)
+    figures.update({
+        "yl_max": extreme(time, hold["v(ylow)"], 1e-9, high_sense),
+        "yh_min": extreme(time, hold["v(yhigh)"], 3e-9, low_sense),
+        "bp_fall": sample(time, hold["v(xpre.b)"], 1e-9 if swapped else 3e-9),
+        "bp_max": extreme(time, hold["v(xpre.b)"], fallen, high_sense),
+        "yp_max": extreme(time, hold["v(ypre)"], 3.5e-9, high_sense),
+    })
+    return figures
+
+
+def ngspice_folder(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+    return folder
+
+
+def run_deck(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return read_waves(folder / f"{name}.txt")
+
+
+def cell(name):
+    """A cell's CDL for ngspice, which takes the kit's devices as subcircuits."""
+    return re.sub(r"^M", "XM", (CELLS / f"{name}.cdl").read_text(), flags=re.MULTILINE)
+
+
+def decks():
+    setting = bench.CORNERS["tt"]
+    head = f".lib cornerMOSlv.lib {setting['lib']}\n.temp {setting['temp']}\n{cell(GATE)}\n{cell('sudyn_eccd_ref')}\n"
+    low = " ".join(["0"] * 7)
+    clock = f"PWL(0 0 1n 0 1.04n {VDD} 3n {VDD} 3.04n 0 5n 0 5.04n {VDD} 7n {VDD} 7.04n 0)"
+    delay = f"""* ECCD OR8 edges and supply current
+{head}
+VREF supref 0 {VDD}
+XREF bias supref 0 sudyn_eccd_ref
+VCLK clk 0 {clock}
+VA0 a0 0 PWL(0 0 1.5n 0 1.54n {VDD} 3n {VDD} 3.04n 0 5.5n 0 5.54n {VDD} 7n {VDD} 7.04n 0)
+VHIGH high 0 {VDD}
+VSUPEDGE supedge 0 {VDD}
+VSUPIN supin 0 {VDD}
+VSUPQUIET supquiet 0 {VDD}
+XEDGE yedge clk high {low} bias supedge 0 {GATE}
+XIN yin clk a0 {low} bias supin 0 {GATE}
+XQUIET yquiet clk 0 {low} bias supquiet 0 {GATE}
+CEDGE yedge 0 5f
+CIN yin 0 5f
+CQUIET yquiet 0 5f
+.control
+set wr_vecnames
+set wr_singlescale
+tran 2p 7.2n 0 2p
+wrdata delay.txt v(clk) v(a0) v(yedge) v(yin) i(vsupin) i(vsupquiet)
+.endc
+.end
+"""
+    hold = f"""* ECCD OR8 hold and precharge levels
+{head}
+VREF supref 0 {VDD}
+XREF bias supref 0 sudyn_eccd_ref
+VCLK clk 0 PWL(0 0 1n 0 1.04n {VDD})
+VCLKPRE clkpre 0 PWL(0 0 1n 0 1.04n {VDD} 3n {VDD} 3.04n 0)
+VHIGH high 0 {VDD}
+VSUP sup 0 {VDD}
+XLOW ylow clk 0 {low} bias sup 0 {GATE}
+XHIGH yhigh clk high {low} bias sup 0 {GATE}
+XPRE ypre clkpre high {" ".join(["high"] * 7)} bias sup 0 {GATE}
+CLOW ylow 0 5f
+CHIGH yhigh 0 5f
+CPRE ypre 0 5f
+.control
+set wr_vecnames
+set wr_singlescale
+tran 10p 10.01u 0 20n
+wrdata hold.txt v(ylow) v(yhigh) v(ypre) v(xpre.b)
+.endc
+.end
+"""
+    return delay, hold
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    folder = ngspice_folder(tmp_path_factory.mktemp("second"))
+    delay, hold = decks()
+    return run_deck(folder, "delay", delay), run_deck(folder, "hold", hold)
+
+
+def test_second_simulation_agrees_with_the_results_table(second):
+    measured = measure(*second)
+    assert disagreements(reported(), measured) == [], (reported(), measured)
+
+
+def test_other_edge_or_sense_is_told_apart(second):
+    assert sorted(disagreements(reported(), measure(*second, swapped=True))) == sorted(set(TOLERANCE) - {"yh_min"})
+
+
+@pytest.mark.parametrize("key", list(TOLERANCE))
+@pytest.mark.parametrize("factor", [2, 0.5])
+def test_doubled_or_halved_figure_is_caught(second, key, factor):
+    figures = reported()
+    figures[key] *= factor
+    assert disagreements(figures, measure(*second)) == [key]
+
+
+@pytest.mark.parametrize("first, second_key", [
+    ("d_clk", "d_pre"), ("d_in", "d_pre"), ("yl_max", "yh_min"), ("bp_fall", "bp_max"), ("e_switch", "e_idle"),
+])
+def test_swapped_figures_are_caught(second, first, second_key):
+    figures = reported()
+    figures[first], figures[second_key] = figures[second_key], figures[first]
+    assert sorted(disagreements(figures, measure(*second))) == sorted([first, second_key])
+
+
+# TOLERANCE EDGES, WITHOUT NGSPICE
+
+def synthetic():
+    return {key: 1e-10 if key.startswith("d_") else 0.3 for key in TOLERANCE}
+
+
+@pytest.mark.parametrize("key", list(TOLERANCE))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_figure_just_past_its_tolerance_disagrees(key, sign):
+    measured = synthetic()
+    relative, absolute = TOLERANCE[key]
+    band = relative * measured[key] + absolute
+    inside = {**measured, key: measured[key] + sign * band * 0.999}
+    outside = {**measured, key: measured[key] + sign * band * 1.001}
+    assert disagreements(inside, measured) == []
+    assert disagreements(outside, measured) == [key]
+
+
+def test_missing_reported_figure_disagrees():
+    measured = synthetic()
+    for key in TOLERANCE:
+        figures = dict(measured)
+        del figures[key]
+        assert disagreements(figures, measured) == [key]
+        assert disagreements({**measured, key: math.nan}, measured) == [key]
+
+
+def test_reported_figures_are_read_in_si_units(tmp_path):
+    path = tmp_path / "results.csv"
+    rows = [["figure", GATE]]
+    for key, about, scale in bench.RESULTS:
+        rows += [[f"{about}, tt", f"{2 * scale:g}"], [f"{about}, ss", "nan"]]
+    with open(path, "w", newline="") as handle:
+        csv.writer(handle).writerows(rows)
+    assert reported(path=path) == {key: pytest.approx(2) for key in TOLERANCE}
+    with pytest.raises(KeyError):
+        reported(gate="sudyn_eccd_or4_1", path=path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "v(y) time\n0 0\n1 1\n",
+    "time v(y)\n0 0\n1\n",
+    "time v(y)\n0 0\n1 x\n",
+    "time v(y)\n0 0\n",
+])
+def test_garbled_waveform_file_raises(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_waves(path)
+
+
+def test_crossing_sample_and_integral_on_a_ramp():
+    time = [0.0, 1.0, 2.0, 3.0]
+    wave = [0.0, 0.0, 1.0, 1.0]
+    assert crossing(time, wave, 0.5, True) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        crossing(time, wave, 0.5, False)
+    assert sample(time, wave, 1.25) == pytest.approx(0.25)
+    assert integral(time, wave, 0.5, 2.5) == pytest.approx(0.5 + 0.5)
+    assert extreme(time, wave, 1.5, min) == pytest.approx(0.5)

@@ -12,6 +12,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 LENGTH = 0.13
+NARROWEST = 0.30  # one contact across the finger
+WEAK = 0.30  # width of MK1, MK2, M1, MNR2 and MPR, which get their weakness from L
 CAP = {"n": 0.96, "p": 1.24}
 
 CORNERS = {
@@ -31,17 +33,17 @@ REF_DROP = (0.05, 0.45)  # limit 0.03 V to 0.5 V
 GRID = {
     "mn": [0.4, 0.5, 0.6, 0.8, 0.96],
     "mp": [0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.24],
-    "m1": [0.15, 0.2, 0.3, 0.4, 0.5],
+    "l1": [0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4],
     "ratio": [6, 8, 10, 12, 16, 20],
     "mdis": [0.5, 0.8, 0.96, 1.5, 1.92],
     "mpre": [0.3, 0.4, 0.5, 0.6],
-    "mk2": [0.15, 0.2],
+    "lk1": [0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4],
+    "lk2": [0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4],
     "mpout": [0.6, 0.8, 1.0, 1.24, 1.6],
-    "mpr": [0.15, 0.2, 0.3],
+    "lpr": [0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4],
 }
 
 FIXED = {
-    "mk1": 0.15,
     "mk3": 0.0,
     "mnout": 0.4,
     "mnck": 0.5,
@@ -51,64 +53,70 @@ FIXED = {
 # SPOT CHECKS BEYOND THE GRID, FROM THE FASTEST OR8 TRIAL
 EDGES = [{"mn": 1.44}, {"mn": 1.92}, {"mp": 1.6}, {"ratio": 24}, {"mpout": 2.0}]
 
-START = {"mn": 0.8, "mp": 0.6, "m1": 0.3, "ratio": 12, "mdis": 0.96, "mpre": 0.4, "mk2": 0.15, "mpout": 1.0, "mpr": 0.2}
+START = {"mn": 0.8, "mp": 0.6, "l1": 0.2, "ratio": 12, "mdis": 0.96, "mpre": 0.4, "lk1": 0.2, "lk2": 0.2,
+         "mpout": 1.0, "lpr": 0.2}
 
 
 def snap(width):
-    """Round a width to the generator's grid (5 nm, or 10 nm under 0.3 um)."""
-    step = 5 if width >= 0.3 else 10
-    return round(round(width * 1000 / step) * step / 1000, 3)
+    """Round a width to the 5 nm grid, refusing anything narrower than one contact."""
+    snapped = round(round(width * 200) / 200, 3)
+    if snapped < NARROWEST:
+        raise ValueError(f"w={width} is narrower than {NARROWEST} um")
+    return snapped
 
 
 def fingers(width, kind):
+    """Fewest fingers of at least 0.30 um and at most the cap, each on the 5 nm grid."""
     total = round(width * 1000)
-    count = 1
-    while True:
+    for count in range(1, total // round(NARROWEST * 1000) + 1):
         each = total // count
         if each * count == total and each % 5 == 0 and each <= CAP[kind] * 1000:
-            if each >= 300 or each % 10 == 0:
-                return count
-        count += 1
-        if count > 64:
-            raise ValueError(f"cannot fold w={width}")
+            return count
+    raise ValueError(f"cannot fold w={width}")
 
 
-def device(name, kind, drain, gate, source, width, prefix="X"):
+def m2_width(sizes):
+    """M2 at the shortest L, W = M * WEAK * LENGTH / L1 folded into equal fingers on the grid."""
+    width = sizes["ratio"] * WEAK * LENGTH / sizes["l1"]
+    count = math.ceil(round(width * 1000) / (CAP["n"] * 1000))
+    return round(count * snap(width / count), 3)
+
+
+def device(name, kind, drain, gate, source, width, length=LENGTH, prefix="X"):
     bulk = "VSS" if kind == "n" else "VDD"
     model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
     return (f"{prefix}{name} {drain} {gate} {source} {bulk} {model} "
-            f"w={snap(width):g}u l={LENGTH:g}u ng={fingers(snap(width), kind)}")
+            f"w={snap(width):g}u l={length:g}u ng={fingers(snap(width), kind)}")
 
 
 def gate_devices(sizes, fanin):
     size = {**FIXED, **sizes}
-    rows = [("MP", "p", "A", "Y", "VDD", size["mp"])]
-    rows += [(f"MN{index}", "n", "A", f"A{index}", "B", size["mn"]) for index in range(fanin)]
+    rows = [("MP", "p", "A", "Y", "VDD", size["mp"], LENGTH)]
+    rows += [(f"MN{index}", "n", "A", f"A{index}", "B", size["mn"], LENGTH) for index in range(fanin)]
     rows += [
-        ("M1", "n", "B", "B", "VSS", size["m1"]),
-        ("MDIS", "n", "B", "CLKB", "VSS", size["mdis"]),
-        ("M2", "n", "DYN", "B", "VSS", size["m1"] * size["ratio"]),
-        ("MPRE", "p", "DYN", "CLK", "VDD", size["mpre"]),
-        ("MK1", "p", "DYN", "VBIAS", "VDD", size["mk1"]),
-        ("MK2", "p", "DYN", "Y", "VDD", size["mk2"]),
+        ("M1", "n", "B", "B", "VSS", WEAK, size["l1"]),
+        ("MDIS", "n", "B", "CLKB", "VSS", size["mdis"], LENGTH),
+        ("M2", "n", "DYN", "B", "VSS", m2_width(size), LENGTH),
+        ("MPRE", "p", "DYN", "CLK", "VDD", size["mpre"], LENGTH),
+        ("MK1", "p", "DYN", "VBIAS", "VDD", WEAK, size["lk1"]),
+        ("MK2", "p", "DYN", "Y", "VDD", WEAK, size["lk2"]),
     ]
     if size["mk3"] > 0:
-        rows.append(("MK3", "n", "DYN", "Y", "VSS", size["mk3"]))
+        rows.append(("MK3", "n", "DYN", "Y", "VSS", size["mk3"], LENGTH))
     rows += [
-        ("MNOUT", "n", "Y", "DYN", "VSS", size["mnout"]),
-        ("MPOUT", "p", "Y", "DYN", "VDD", size["mpout"]),
-        ("MNCK", "n", "CLKB", "CLK", "VSS", size["mnck"]),
-        ("MPCK", "p", "CLKB", "CLK", "VDD", size["mpck"]),
+        ("MNOUT", "n", "Y", "DYN", "VSS", size["mnout"], LENGTH),
+        ("MPOUT", "p", "Y", "DYN", "VDD", size["mpout"], LENGTH),
+        ("MNCK", "n", "CLKB", "CLK", "VSS", size["mnck"], LENGTH),
+        ("MPCK", "p", "CLKB", "CLK", "VDD", size["mpck"], LENGTH),
     ]
     return rows
 
 
 def ref_devices(sizes, widest=8):
-    size = {**FIXED, **sizes}
     return [
-        ("MPR", "p", "VBIAS", "VBIAS", "VDD", size["mpr"]),
-        ("MNR1", "n", "VBIAS", "VSS", "X", size["mn"] * widest),
-        ("MNR2", "n", "X", "X", "VSS", size["m1"]),
+        ("MPR", "p", "VBIAS", "VBIAS", "VDD", WEAK, sizes["lpr"]),
+        ("MNR1", "n", "VBIAS", "VSS", "X", sizes["mn"] * widest, LENGTH),
+        ("MNR2", "n", "X", "X", "VSS", WEAK, sizes["l1"]),
     ]
 
 
@@ -129,7 +137,7 @@ def gate_ports(fanin):
 def cells_text(sizes, fanin):
     name = gate_name(fanin)
     others = " ".join(["AREST"] * (fanin - 1))
-    m2 = snap(sizes["m1"] * sizes["ratio"])
+    m2 = m2_width(sizes)
     return "\n".join([
         subckt(name, gate_ports(fanin), gate_devices(sizes, fanin)),
         subckt("sudyn_eccd_ref", ["VBIAS", "VDD", "VSS"], ref_devices(sizes)),
@@ -166,13 +174,15 @@ class BenchError(RuntimeError):
 class MeasureFailed(BenchError):
     def __init__(self, folder, names, figures):
         super().__init__(f"{folder}: measurements failed: {', '.join(names)}")
+        self.names = names
         self.figures = figures
 
 
 def run_bench(folder, bench, corner, cells):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(pdk, folder / ".spiceinit")
+    # Ask for one thread here, because ngspice starts two OpenMP threads by default and ignores OMP_NUM_THREADS
+    (folder / ".spiceinit").write_text(pdk.read_text() + "\nset num_threads=1\n")
     shutil.copy(HERE / f"{bench}.sp", folder / f"{bench}.sp")
     setting = CORNERS[corner]
     (folder / "corner.inc").write_text(
@@ -206,12 +216,23 @@ def run_bench(folder, bench, corner, cells):
     return figures
 
 
+def run_footless(folder, corner, sizes):
+    """Delay bench of the footless OR8, whose CLK-rise case has no Y edge."""
+    # A0 high through precharge breaks the footless rule, and y1 then never makes the edge that d_clk measures
+    try:
+        return run_bench(folder, "delay", corner, sfld_text(sizes))
+    except MeasureFailed as error:
+        if set(error.names) - {"d_clk", "d_clk2"}:
+            raise
+        return error.figures
+
+
 def threshold(path, corner):
     """Gate voltage at 100 nA times W/L with the drain at VDD."""
     rows = [tuple(map(float, line.split())) for line in path.read_text().splitlines() if line.strip()]
     cells = (path.parent / "cells.sp").read_text()
-    width = float(re.search(r"^X1 d g s s \S+ w=([0-9.]+)u", cells, re.MULTILINE).group(1))
-    target = 1e-7 * width / LENGTH
+    probe = re.search(r"^X1 d g s s \S+ w=([0-9.]+)u l=([0-9.]+)u", cells, re.MULTILINE)
+    target = 1e-7 * float(probe.group(1)) / float(probe.group(2))
     for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
         if i0 < target <= i1:
             return v0 + (v1 - v0) * (target - i0) / (i1 - i0)
@@ -269,7 +290,7 @@ def cost(figures):
 
 def total_width(sizes, fanin):
     widths = {"n": 0.0, "p": 0.0}
-    for _, kind, _, _, _, width in gate_devices(sizes, fanin):
+    for _, kind, _, _, _, width, _ in gate_devices(sizes, fanin):
         widths[kind] += snap(width)
     return widths
 
@@ -403,7 +424,7 @@ def main():
     print("OR8 chosen:", or8["sizes"], f"{or8['cost'] * 1e12:.1f} ps")
 
     # OR4 REFINEMENT, SHARING THE PDN, MIRROR INPUT AND REFERENCE
-    shared = ("mn", "m1", "mpr")
+    shared = ("mn", "l1", "lpr")
     free = [key for key in GRID if key not in shared]
     table4, _ = search(4, arguments.work, 0, arguments.rounds, arguments.seed, free, or8["sizes"])
     write_table(HERE / "trials_or4.csv", table4)
@@ -420,7 +441,7 @@ def main():
     footless = {}
     for corner in CORNERS:
         folder = arguments.work / "sfld_or8" / f"delay_{corner}"
-        figures = run_bench(folder, "delay", corner, sfld_text(or8["sizes"]))
+        figures = run_footless(folder, corner, or8["sizes"])
         footless.update({f"{key}_{corner}": value for key, value in figures.items()})
     write_netlists(or8["sizes"], or4["sizes"])
     write_results(HERE / "results.csv", [("sudyn_eccd_or8_1", final8), ("sudyn_eccd_or4_1", final4),
