@@ -23,12 +23,22 @@ VDD, VSS    supply
 
 The reference cell ``sudyn_eccd_ref`` (ports VBIAS, VDD, VSS) holds the pmos
 diode MPR, the off device MNR1 with the total PDN width of an OR8, and MNR2,
-a replica of M1. MPR carries the leakage of MNR1, so MK1 sources about
-(W_MK1 / W_MPR) times the leakage of an OR8 PDN.
+a replica of M1. MPR carries the leakage of MNR1. MK1 and MPR have the same
+width, so MK1 sources about (L_MPR / L_MK1) times the leakage of an OR8 PDN.
 
-Every device has L = 0.13 um, and every width follows the generator's grid
-(a multiple of 5 nm, and of 10 nm under 0.3 um). Fingers are at most 0.96 um
-for nmos and 1.24 um for pmos.
+Every finger is at least 0.30 um wide, the generator's narrowest finger with
+one contact (Cnt.a plus twice Cnt.c), and at most 0.96 um for nmos and
+1.24 um for pmos. Widths are on the 5 nm grid. The weak devices MK1, MK2, M1,
+MNR2 and MPR are 0.30 um wide and get their weakness from L, as the kit's own
+cells do. Every other device has L = 0.13 um.
+
+M2 also keeps L = 0.13 um, so W_M2 = M x 0.30 um x 0.13 / L_M1, folded into
+equal fingers on the grid (M then moves by less than 1 %). An M2 as long as
+M1 would need M x 0.30 um of width at any L_M1, and its gate area, and so the
+load on B, would grow with L_M1. The price of a short M2 is that M is a
+nominal ratio, because M1 and M2 differ in threshold. The benches simulate the
+real mirror, and the precharge check uses the threshold measured on M2 itself,
+so no pass or fail depends on the nominal value.
 
 Benches
 -------
@@ -40,12 +50,12 @@ temperature and VDD, and a ``cells.sp`` with the trial's netlists and a
 wrapper ``dut`` that ties A1 .. An-1 together. Input and clock edges are
 ideal 40 ps ramps.
 
-=======  =====  ===========  =====  =======
-Corner   Model  Section      VDD    Temp
-=======  =====  ===========  =====  =======
-tt       tt     ``mos_tt``   1.2 V  25 C
-ss       ss     ``mos_ss``   1.08 V 125 C
-=======  =====  ===========  =====  =======
+=======  =====  ===========  ======  =======
+Corner   Model  Section      VDD     Temp
+=======  =====  ===========  ======  =======
+tt       tt     ``mos_tt``   1.2 V   25 C
+ss       ss     ``mos_ss``   1.08 V  125 C
+=======  =====  ===========  ======  =======
 
 ``delay.sp`` runs 9 ns with a 4 ns clock (CLK rises at 1 ns). One gate has
 A0 high from the start and gives the CLK-rise delay, a second gets A0 rising
@@ -67,13 +77,18 @@ The same deck takes a DC operating point of the reference (supply current
 and VDD - VBIAS) and a DC sweep of a lone copy of M2 with its drain at VDD.
 M2's threshold is the gate voltage at 100 nA times W/L.
 
+Each run folder's ``.spiceinit`` ends with ``set num_threads=1``. Without it
+ngspice starts two OpenMP threads, whatever ``OMP_NUM_THREADS`` says.
+
 Search
 ------
 
 ``python3 benches/eccd_sizing/search.py`` runs the whole study with at most
-four ngspice processes (``OMP_NUM_THREADS=1``, one folder per run under
+four ngspice processes of one thread each (one folder per run under
 ``build/eccd_sizing``). The defaults are 64 random samples, 6 refinement
-rounds and seed 13, so a rerun gives the same tables. It took 5 minutes here.
+rounds and seed 13, so a rerun gives the same tables. The run behind this
+note took 18 minutes of wall time on an 8-core machine shared with other
+jobs, at commit 4955b58.
 
 Each OR8 trial runs ``delay.sp`` at tt and ``hold.sp`` at tt and ss. A trial
 passes when, at both corners:
@@ -95,93 +110,105 @@ stopping when that trial no longer changes. Among the passing trials within
 5 % of the fastest, we keep the one with the least total width.
 
 =========  ==================================  ========================================
-Variable   Device                              Values (um, or ratio)
+Variable   Device                              Values (W or L in um, or ratio)
 =========  ==================================  ========================================
-mn         MN0 .. MN7                          0.4, 0.5, 0.6, 0.8, 0.96
-mp         MP                                  0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.24
-m1         M1 and MNR2                         0.15, 0.2, 0.3, 0.4, 0.5
-ratio      M, so W_M2 = M * W_M1               6, 8, 10, 12, 16, 20
-mdis       MDIS                                0.5, 0.8, 0.96, 1.5, 1.92
-mpre       MPRE                                0.3, 0.4, 0.5, 0.6
-mk2        MK2                                 0.15, 0.2
-mpout      MPOUT                               0.6, 0.8, 1.0, 1.24, 1.6
-mpr        MPR                                 0.15, 0.2, 0.3
+mn         W of MN0 .. MN7                     0.4, 0.5, 0.6, 0.8, 0.96
+mp         W of MP                             0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.24
+l1         L of M1 and MNR2                    0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4
+ratio      M of the mirror                     6, 8, 10, 12, 16, 20
+mdis       W of MDIS                           0.5, 0.8, 0.96, 1.5, 1.92
+mpre       W of MPRE                           0.3, 0.4, 0.5, 0.6
+lk1        L of MK1                            0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4
+lk2        L of MK2                            0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4
+mpout      W of MPOUT                          0.6, 0.8, 1.0, 1.24, 1.6
+lpr        L of MPR                            0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4
 =========  ==================================  ========================================
 
-MK1 (0.15), MNOUT (0.4), MNCK (0.5) and MPCK (0.3) were held fixed. MNR1 is
-always eight times MN.
+MNOUT (0.4), MNCK (0.5) and MPCK (0.3) were held fixed. MNR1 is always eight
+times MN. The first sizing had widths under 0.30 um that cannot be drawn, so
+the width variables of M1, MK2 and MPR became lengths at 0.30 um, and MK1,
+which was fixed at 0.15 um, got a length of its own. With W = 0.30 um, M1's
+W/L now spans 0.75 to 2.3 where its widths at 0.13 um gave 1.15 to 3.85.
 
-The OR8 search ran 130 trials and 93 passed. The failures were hold high (17
-at ss, 12 at tt), the all-high precharge (19 at ss, 11 at tt) and
-VDD - VBIAS under 0.05 V (7 trials, every one with MPR 0.3). So the hold-high hazard is real for small M or a small
-MP, but the chosen sizing holds Y at the rail at both corners, and MK3 was not
-needed. The OR4 keeps MN, M1 and MPR of the OR8, so that one reference serves
-both, and was refined from the OR8 sizing over the other variables in 8
-trials (7 passed).
+The OR8 search ran 159 trials and 87 passed. The failures were hold high (42
+at ss, 35 at tt), the all-high precharge (31 at ss, 28 at tt) and the
+reference (18 at ss, 5 at tt). In each of the 20 trials that failed the
+reference, VDD - VBIAS fell under 0.05 V, and 16 of them had M1 and MNR2 at
+L = 0.13 um. So the hold-high hazard is real for a small M or a small MP, but
+the chosen sizing holds Y at the rail at both corners, and MK3 was not needed.
+The OR4 keeps MN, M1 and MPR of the OR8, so that one reference serves both,
+and was refined from the OR8 sizing over the other variables in 39 trials
+(31 passed).
 
-The delay is set mainly by the PDN width, then by MP and M. The fastest
-passing trials have MN, MP and MPOUT at the top of their ranges, and beyond
-M = 12 the gain is small. MK2 hardly matters (0.15 and 0.2 differ by 0.5 ps),
-so MK2 stays at the narrow-width end and no long keeper was needed. Five
-points outside the grid were tried from the fastest OR8 trial
-(``trials_edges.csv``):
+The delay is set mainly by the PDN width, then by MP and M. MP is capped by
+the precharge check, because a wider MP drives more current into B while MDIS
+holds it. The fastest passing trials have MN and MPOUT at the top of their
+ranges, M1 at 0.15 um and MK2 at 0.4 um. MK1's length (0.18 to 0.25 um around
+the fastest trial) changed no figure in the trial table, because VBIAS is only
+60 to 70 mV below VDD and MK1 carries a leakage-sized current, so MK1 kept the
+0.2 um of the hand sizing. Five points outside the grid were tried from the
+fastest OR8 trial (``trials_edges.csv``):
 
 =======================  ==============  ===================================
 Change                   Cost, tt (ps)   Result
 =======================  ==============  ===================================
-none (fastest trial)     309.7           passes
-MN 1.44 (2 fingers)      273.2           passes
-MN 1.92 (2 fingers)      249.6           slow precharge at ss (Y 0.16 V at 0.5 ns)
-MP 1.6                   308.1           B reaches M2's threshold in precharge
-M = 24                   303.5           passes
-MPOUT 2.0                305.5           passes
+none (fastest trial)     289.0           passes
+MN 1.44 (2 fingers)      261.8           slow precharge at ss (Y 0.087 V at 0.5 ns)
+MN 1.92 (2 fingers)      246.4           slow precharge at ss (Y 0.069 V at 0.5 ns)
+MP 1.6                   286.8           B reaches M2's threshold in precharge
+M = 24                   288.7           passes
+MPOUT 2.0                286.2           slow precharge at ss (Y 0.100 V at 0.5 ns)
 =======================  ==============  ===================================
 
-We kept the single-finger PDN. A 1.44 um PDN is 12 % faster but adds 3.8 um
-of nmos to the OR8 and to MNR1, and it doubles the PDN fingers.
+We kept the single-finger PDN, because a wider one fails the precharge check
+at ss.
 
 Chosen sizes
 ------------
 
-sudyn_eccd_or8_1 (total width N 13.74 um, P 3.79 um):
+The chosen OR8 is not the fastest trial. It is the narrowest within 5 % of
+it, 3.5 % slower, with M = 16 instead of 20 (1.04 um less M2) and MPRE
+0.4 um.
+
+sudyn_eccd_or8_1 (total width N 13.83 um, P 3.90 um):
 
 ==========  ====  ========  ========  =======
 Device      Type  W (um)    L (um)    Fingers
 ==========  ====  ========  ========  =======
-MP          pmos  1.24      0.13      1
+MP          pmos  1.00      0.13      1
 MN0 .. MN7  nmos  0.96      0.13      1
-M1          nmos  0.20      0.13      1
-MDIS        nmos  0.96      0.13      1
-M2          nmos  4.00      0.13      5
-MPRE        pmos  0.30      0.13      1
-MK1         pmos  0.15      0.13      1
-MK2         pmos  0.20      0.13      1
+M1          nmos  0.30      0.15      1
+MDIS        nmos  0.80      0.13      1
+M2          nmos  4.15      0.13      5
+MPRE        pmos  0.40      0.13      1
+MK1         pmos  0.30      0.20      1
+MK2         pmos  0.30      0.40      1
 MNOUT       nmos  0.40      0.13      1
 MPOUT       pmos  1.60      0.13      2
 MNCK        nmos  0.50      0.13      1
 MPCK        pmos  0.30      0.13      1
 ==========  ====  ========  ========  =======
 
-M is 20. sudyn_eccd_or4_1 (total width N 9.90 um, P 3.43 um) has the same
-devices and sizes, with four PDN devices MN0 .. MN3 and MPOUT 1.24 um in one
-finger.
+M is 16 (15.96 after folding). sudyn_eccd_or4_1 (total width N 9.99 um,
+P 3.80 um) has the same devices and sizes, with four PDN devices MN0 .. MN3
+and MPRE 0.30 um.
 
-sudyn_eccd_ref (total width N 7.88 um, P 0.20 um):
+sudyn_eccd_ref (total width N 7.98 um, P 0.30 um):
 
 ======  ====  ========  ========  =======
 Device  Type  W (um)    L (um)    Fingers
 ======  ====  ========  ========  =======
-MPR     pmos  0.20      0.13      1
+MPR     pmos  0.30      0.18      1
 MNR1    nmos  7.68      0.13      8
-MNR2    nmos  0.20      0.13      1
+MNR2    nmos  0.30      0.15      1
 ======  ====  ========  ========  =======
 
 Results
 -------
 
-Every figure below comes from ``python3 benches/eccd_sizing/search.py``,
-which writes them to ``benches/eccd_sizing/results.csv``. The source column
-names the bench deck and its measurement. The footless OR8 is
+Every figure below comes from ``python3 benches/eccd_sizing/search.py`` at
+commit 4955b58, which writes them to ``benches/eccd_sizing/results.csv``. The
+source column names the bench deck and its measurement. The footless OR8 is
 ``cells/sudyn_sfld_or8_1.cdl`` as it stands, in the same delay bench. Its
 CLK-rise case is left out, because an input high through precharge breaks the
 footless rule.
@@ -191,19 +218,19 @@ Typical (tt, 1.2 V, 25 C):
 =========================================  =========  =========  ==========  ======================
 Figure                                     ECCD OR8   ECCD OR4   SFLD OR8    Source
 =========================================  =========  =========  ==========  ======================
-CLK rise to Y rise, A0 high before (ps)    324.1      303.9                  ``delay.sp`` d_clk
-A0 rise to Y rise, CLK high (ps)           318.3      296.8      93.6        ``delay.sp`` d_in
-CLK fall to Y fall (ps)                    197.7      181.0      120.5       ``delay.sp`` d_pre
-Hold low, highest Y (V)                    0.0011     0.0011                 ``hold.sp`` yl_max
-Hold high, lowest Y (V)                    1.200      1.197                  ``hold.sp`` yh_min
-All-high precharge, B at CLK fall (V)      0.515      0.483                  ``hold.sp`` bp_fall
-All-high precharge, highest B (V)          0.261      0.256                  ``hold.sp`` bp_max
-M2 threshold (V)                           0.383      0.383                  ``hold.sp`` sweep
-All-high precharge, highest Y (V)          0.008      0.008                  ``hold.sp`` yp_max
-Reference current (nA)                     0.017      0.017                  ``hold.sp`` iref
-VDD - VBIAS (V)                            0.084      0.084                  ``hold.sp`` drop
-Energy per cycle, Y switching (fJ)         54.8       48.7       25.6        ``delay.sp`` q_switch
-Energy per cycle, inputs low (fJ)          3.8        3.8        0.0         ``delay.sp`` q_idle
+CLK rise to Y rise, A0 high before (ps)    299.1      273.7                  ``delay.sp`` d_clk
+A0 rise to Y rise, CLK high (ps)           294.1      268.6      93.6        ``delay.sp`` d_in
+CLK fall to Y fall (ps)                    165.9      188.3      120.5       ``delay.sp`` d_pre
+Hold low, highest Y (V)                    0.0025     0.0019                 ``hold.sp`` yl_max
+Hold high, lowest Y (V)                    1.196      1.200                  ``hold.sp`` yh_min
+All-high precharge, B at CLK fall (V)      0.474      0.442                  ``hold.sp`` bp_fall
+All-high precharge, highest B (V)          0.252      0.256                  ``hold.sp`` bp_max
+M2 threshold (V)                           0.382      0.382                  ``hold.sp`` sweep
+All-high precharge, highest Y (V)          0.002      0.008                  ``hold.sp`` yp_max
+Reference current (nA)                     0.022      0.022                  ``hold.sp`` iref
+VDD - VBIAS (V)                            0.071      0.071                  ``hold.sp`` drop
+Energy per cycle, Y switching (fJ)         51.6       45.9       25.6        ``delay.sp`` q_switch
+Energy per cycle, inputs low (fJ)          3.4        3.4        0.0         ``delay.sp`` q_idle
 =========================================  =========  =========  ==========  ======================
 
 Slow (ss, 1.08 V, 125 C):
@@ -211,24 +238,56 @@ Slow (ss, 1.08 V, 125 C):
 =========================================  =========  =========  ==========  ======================
 Figure                                     ECCD OR8   ECCD OR4   SFLD OR8    Source
 =========================================  =========  =========  ==========  ======================
-CLK rise to Y rise, A0 high before (ps)    610.0      566.3                  ``delay.sp`` d_clk
-A0 rise to Y rise, CLK high (ps)           600.5      554.5      150.5       ``delay.sp`` d_in
-CLK fall to Y fall (ps)                    325.6      310.1      190.2       ``delay.sp`` d_pre
-Hold low, highest Y (V)                    0.0015     0.0014                 ``hold.sp`` yl_max
-Hold high, lowest Y (V)                    1.080      1.073                  ``hold.sp`` yh_min
-All-high precharge, B at CLK fall (V)      0.551      0.511                  ``hold.sp`` bp_fall
-All-high precharge, highest B (V)          0.246      0.239                  ``hold.sp`` bp_max
-M2 threshold (V)                           0.370      0.370                  ``hold.sp`` sweep
-All-high precharge, highest Y (V)          0.018      0.017                  ``hold.sp`` yp_max
-Reference current (nA)                     0.087      0.087                  ``hold.sp`` iref
-VDD - VBIAS (V)                            0.088      0.088                  ``hold.sp`` drop
-Energy per cycle, Y switching (fJ)         42.7       39.6       21.0        ``delay.sp`` q_switch
-Energy per cycle, inputs low (fJ)          3.0        3.0        0.0         ``delay.sp`` q_idle
+CLK rise to Y rise, A0 high before (ps)    559.2      508.1                  ``delay.sp`` d_clk
+A0 rise to Y rise, CLK high (ps)           551.2      499.7      150.5       ``delay.sp`` d_in
+CLK fall to Y fall (ps)                    275.4      315.7      190.2       ``delay.sp`` d_pre
+Hold low, highest Y (V)                    0.0030     0.0023                 ``hold.sp`` yl_max
+Hold high, lowest Y (V)                    1.072      1.080                  ``hold.sp`` yh_min
+All-high precharge, B at CLK fall (V)      0.495      0.456                  ``hold.sp`` bp_fall
+All-high precharge, highest B (V)          0.239      0.241                  ``hold.sp`` bp_max
+M2 threshold (V)                           0.369      0.369                  ``hold.sp`` sweep
+All-high precharge, highest Y (V)          0.003      0.016                  ``hold.sp`` yp_max
+Reference current (nA)                     0.139      0.139                  ``hold.sp`` iref
+VDD - VBIAS (V)                            0.060      0.060                  ``hold.sp`` drop
+Energy per cycle, Y switching (fJ)         40.8       37.4       21.0        ``delay.sp`` q_switch
+Energy per cycle, inputs low (fJ)          2.7        2.7        0.0         ``delay.sp`` q_idle
 =========================================  =========  =========  ==========  ======================
 
 B at the CLK fall is the charge left from evaluation, which MDIS clears
-within the precharge. The highest B once Y has fallen stays about 0.12 V
-below M2's threshold at both corners.
+within the precharge. The highest B once Y has fallen stays about 0.13 V
+below M2's threshold at both corners. The OR4 precharges more slowly than the
+OR8 because its MPRE is 0.30 um.
+
+Cross-check
+-----------
+
+The delays, hold levels, precharge levels and energies of the OR8 at tt were
+compared with a second simulation written apart from ``delay.sp`` and
+``hold.sp``. It reads the cells from their CDLs in ``cells/``, drives them
+from PWL sources with the same 40 ps edges, runs the hold case with a 20 ns
+maximum step instead of 10 ns, and writes the waveforms with ``wrdata``.
+Python then finds each crossing by linear interpolation and each energy as the
+trapezoidal integral of VDD times the supply current from 3 ns to 7 ns. The
+reference current is compared with a lone MNR1 in its own test.
+
+=======================================  ================  ====================
+Figure                                   Tolerance         Difference found
+=======================================  ================  ====================
+d_clk, d_in, d_pre                       1 % + 1 ps        under 0.1 ps
+Hold low and precharge, highest Y        10 % + 0.2 mV     under 1 uV
+Hold high, lowest Y                      5 mV              2.5 mV
+B at CLK fall, highest B                 2 % + 2 mV        under 0.1 mV
+Energy per cycle, both cases             2 %               under 0.1 %
+=======================================  ================  ====================
+
+The hold-high level gets an absolute band because Y sits at the rail and its
+lowest point from 3 ns on is the residue of the step control at the 3 ns
+breakpoint, which depends on the step. The same tests check that a doubled or
+halved figure, two swapped figures, and each figure taken on the other edge or
+in the other sense (the sign of the supply charge, for example) fall outside
+the band. The hold-high level is left out of the last check, because its
+highest and lowest points both sit at the rail. The second simulation takes
+about 7 s (``PYTHONPATH=. python3 -m pytest -q tests/test_eccd_sizing.py``).
 
 What was not met
 ----------------
@@ -236,24 +295,27 @@ What was not met
 Every hold, precharge and reference limit is met at both corners with the
 margins above, without MK3. The speed is the weak point:
 
-- the ECCD OR8 is about 3.4 times slower than the footless OR8 at tt (318 ps
+- the ECCD OR8 is about 3.1 times slower than the footless OR8 at tt (294 ps
   against 94 ps for an input rise) and needs about twice its energy in a
   switching cycle;
-- precharge is also slower (198 ps against 121 ps), because B still holds
-  about 0.5 V at the CLK fall and M2 fights MPRE until MDIS clears it;
-- the delay is limited by the small PDN current, as each PDN device has B
-  (about 0.55 V) on its source. A wider PDN is the only lever found that
-  gains more than a few percent.
+- precharge is also slower (166 ps against 121 ps), because B still holds
+  about 0.47 V at the CLK fall and M2 fights MPRE until MDIS clears it;
+- the delay is limited by the small PDN current, as each PDN device has B on
+  its source. A wider PDN is the only lever found that gains more than a few
+  percent, and at 1.44 um it fails the precharge check at ss;
+- VDD - VBIAS is 0.060 V at ss, only 10 mV above the search's margin (the
+  limit is 0.03 V), and it shrinks with a shorter MNR2.
 
 This is a schematic study. It has no wiring capacitance, no mismatch and no
 noise checks, and the inputs are ideal ramps.
 
-Before layout
--------------
+Layout
+------
 
-The generator's narrowest finger holds one contact, 0.30 um (Cnt.a plus
-twice Cnt.c). MK1 (0.15 um), MK2, M1, MPR and MNR2 (0.2 um) are below it,
-so they need either a narrow channel under a wider contacted diffusion or a
-new sizing at 0.30 um with a longer L before the cells are drawn. A
-first-guess ECCD OR8 and OR4 do not route in the generator yet
-(``tests/misses.txt``).
+Every device of the three cells is now at least 0.30 um wide per finger, so
+the generator can draw each one as sized, and the weak devices differ from the
+others only in L. Their netlists are ``cells/sudyn_eccd_or8_1.cdl``,
+``cells/sudyn_eccd_or4_1.cdl`` and ``cells/sudyn_eccd_ref.cdl``, with the
+devices, nets and sizes of ``benches/eccd_sizing/sudyn_eccd.sp``. The sized
+cells have not been built yet, and a first-guess ECCD OR8 and OR4 do not
+route in the generator (``tests/misses.txt``).
