@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from sudyn.verilog import read_ports
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "eccd_sizing"
 CASES = Path(__file__).parent / "cases" / "eccd_sizing"
 
@@ -572,3 +574,24 @@ def test_crossing_sample_and_integral_on_a_ramp():
     assert sample(time, wave, 1.25) == pytest.approx(0.25)
     assert integral(time, wave, 0.5, 2.5) == pytest.approx(0.5 + 0.5)
     assert extreme(time, wave, 1.5, min) == pytest.approx(0.5)
+
+
+# CELL NETLISTS AND MODELS
+
+@pytest.mark.parametrize("name", [GATE, "sudyn_eccd_or4_1", "sudyn_eccd_ref"])
+def test_cell_netlist_is_the_searched_one(name):
+    searched = (BENCHES / "sudyn_eccd.sp").read_text()
+    body = re.search(rf"^\.subckt {name} (.*?)\n(.*?)^\.ends", searched, re.MULTILINE | re.DOTALL)
+    text = (CELLS / f"{name}.cdl").read_text()
+    cdl = re.search(rf"^\.SUBCKT {name} (.*?)\n(.*?)^\.ENDS", text, re.MULTILINE | re.DOTALL)
+    assert cdl.group(1).split() == body.group(1).split()
+    assert cdl.group(2).splitlines() == [line[1:] for line in body.group(2).splitlines()]
+    assert " m=" not in text
+
+
+@pytest.mark.parametrize("name", [GATE, "sudyn_eccd_or4_1", "sudyn_eccd_ref"])
+def test_cell_model_has_the_netlist_port_order(name):
+    module, ports, directions = read_ports(CELLS / f"{name}.v")
+    header = re.search(rf"^\.SUBCKT {name} (.*)$", (CELLS / f"{name}.cdl").read_text(), re.MULTILINE)
+    assert module == name and ports == header.group(1).split()
+    assert directions["VBIAS"] == ("OUTPUT" if name == "sudyn_eccd_ref" else "INPUT")
