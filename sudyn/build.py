@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 
 from .layout import primitives
 from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, interchangeable,
-                    signature, slot_orders, splits)
-from .route import Channel, Overflow, Stripe, Terminal, Wiring
+                    bisections, signature, slot_orders)
+from .route import Channel, Overflow, Stripe, Terminal, Wiring, row_track
 from .rules import rule
 from .template import Template, nm, up
 
@@ -43,6 +43,7 @@ class Builder:
         self.spacing = Spacing(self.template)
         self.wiring = Wiring(self.template)
         self.limit = limit
+        self.pairings = 12
         missing = set(subckt.ports) ^ set(ports)
         if missing:
             raise PlacementError(f"{subckt.name}: ports differ between netlist and port order: {sorted(missing)}")
@@ -106,7 +107,7 @@ class Builder:
             if self.template.height == "single":
                 parts = [[fingers["nmos"] + fingers["pmos"]]]
             else:
-                parts = splits(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"]))
+                parts = bisections(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"]))
             for number, halves in enumerate(parts):
                 bound = max(max(sum(f.kind == kind for f in half) for kind in ("nmos", "pmos")) for half in halves)
                 groups.append((bound, order, number, caps, halves))
@@ -115,7 +116,10 @@ class Builder:
         for bound, _, _, caps, halves in groups:
             orders = [slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
                                   keep=12 if len(halves) == 1 else 6, alias=self.alias) for half in halves]
-            for choice in itertools.product(*orders):
+            # the best few pairings of the halves' orders, so that more foldings are tried
+            picks = sorted(itertools.product(*(range(len(o)) for o in orders)), key=lambda pick: (sum(pick), pick))
+            for pick in picks[:self.pairings]:
+                choice = [o[k] for o, k in zip(orders, pick)]
                 mark = tuple(signature(slots, self.alias) for slots in choice)
                 if mark in marks:
                     continue
@@ -137,10 +141,13 @@ class Builder:
         width = up(base, template.site) + extra * template.site
         for offset in range(0, width - base + 1, 40):
             halves = [Half(i, slots).lay(spacing, offset) for i, slots in enumerate(slot_lists)]
-            try:
-                return self.route(halves, width)
-            except Overflow as error:
-                failures.append(str(error))
+            for tracks, down in ((True, False), (True, True), (False, False)):
+                if down and len(halves) == 1:
+                    continue
+                try:
+                    return self.route(halves, width, tracks, down)
+                except Overflow as error:
+                    failures.append(str(error))
         return None
 
     # TERMINALS AND STRIPES OF A HALF
@@ -177,7 +184,17 @@ class Builder:
                     needed.add(rail)
         return needed
 
-    def half_terminals(self, half, channel_rails):
+    def half_track(self, half, channel_rails):
+        """The Metal2 track over the N row of a half, or None."""
+        nets = half.sd_nets("n")
+        columns = [(x, net) for x, net in zip(half.sds, nets)
+                   if net is not None and (net not in RAILS or net in channel_rails)]
+        return row_track(columns, self.wiring, self.rail_end("n"))
+
+    def half_terminals(self, half, channel_rails, track=None, elsewhere=()):
+        """Terminals and stripes of a half. The columns of a track's net join on the track, and
+        the net keeps one terminal nearest its other terminals, if it has any or is needed
+        elsewhere; other columns under the track take their via above it."""
         terminals, stripes = [], []
         for index, slot in enumerate(half.slots):
             x = half.gates[index]
@@ -191,6 +208,7 @@ class Builder:
                 terminals.append(Terminal(p.gate, x, "p", "poly", p_from=self.row_span("p", p.w)[0]))
         nets = {side: half.sd_nets(side) for side in ("n", "p")}
         rails = {"n": "VSS", "p": "VDD"}
+        joined = []
         for index, x in enumerate(half.sds):
             ends = {}
             for side in ("n", "p"):
@@ -204,19 +222,35 @@ class Builder:
                     width = primitives.stripe_width(abs(end - rail_y), nm(rule("Cnt.a")))
                     stripes.append(Stripe(net, x, width // 2, side, end, rail_y, None))
                     continue
-                ends[side] = (net, self.via_y(side, w))
+                via = self.via_y(side, w)
+                if side == "n" and track is not None:
+                    if net == track.net:
+                        via = track.y
+                    elif track.covers(x, self.wiring):
+                        via = track.y + self.wiring.track_clear
+                        end = max(end, via + self.wiring.stripe_reach)
+                if side == "n" and track is not None and net == track.net:
+                    joined.append(x)
+                else:
+                    ends[side] = (net, via, side == "n" and track is not None and via > track.y)
                 # A rail that also reaches the channel runs into its rail; a signal stops M1.b short
                 rail_end = rail_y if net in RAILS else self.rail_end(side)
                 width = primitives.stripe_width(abs(end - self.rail_end(side)), self.template.trunk)
-                stripes.append(Stripe(net, x, width // 2, side, end, rail_end, ends[side][1]))
+                stripes.append(Stripe(net, x, width // 2, side, end, rail_end, via))
             if "n" in ends and "p" in ends and ends["n"][0] == ends["p"][0]:
                 terminals.append(Terminal(ends["n"][0], x, "np", "metal2", ends["n"][1], ends["p"][1]))
                 continue
-            for side, (net, y) in ends.items():
+            for side, (net, y, lifted) in ends.items():
                 if side == "n":
-                    terminals.append(Terminal(net, x, "n", "metal2", n_from=y))
+                    terminals.append(Terminal(net, x, "n", "metal2", n_from=y, lifted=lifted))
                 else:
                     terminals.append(Terminal(net, x, "p", "metal2", p_from=y))
+        if track is not None:
+            others = [t.x for t in terminals if t.net == track.net]
+            if others or track.net in elsewhere or track.net in self.ports:
+                middle = sum(others) // len(others) if others else sum(joined) // len(joined)
+                x = min(joined, key=lambda x: (abs(x - middle), x))
+                terminals.append(Terminal(track.net, x, "n", "metal2", n_from=track.y))
         terminals = self.trim_rails(terminals, channel_rails)
         return terminals, stripes
 
@@ -234,21 +268,25 @@ class Builder:
 
     # ROUTING
 
-    def route(self, halves, width):
+    def route(self, halves, width, tracks=True, down=False):
         template, wiring = self.template, self.wiring
         channel_rails = self.channel_rails(halves)
-        parts = [self.half_terminals(half, channel_rails) for half in halves]
-        crossings = self.crossings(halves, [terminals for terminals, _ in parts], width) if len(halves) == 2 else {}
+        used = [{net for slot in half.slots for f in (slot.n, slot.p) if f for net in (f.gate, f.left, f.right)}
+                for half in halves]
+        rows = [self.half_track(half, channel_rails) if tracks else None for half in halves]
+        parts = [self.half_terminals(half, channel_rails, rows[i], set().union(*used[:i], *used[i + 1:]))
+                 for i, half in enumerate(halves)]
+        crossings = self.crossings(halves, parts, width, rows, down) if len(halves) == 2 else {}
+        parts = [(self.cross(terminals, crossings, track), stripes) for (terminals, stripes), track in zip(parts, rows)]
         pins = self.pin_homes([terminals for terminals, _ in parts])
         channels = []
         for half, (terminals, stripes) in zip(halves, parts):
-            terminals = list(terminals) + [Terminal(net, x, "p", "metal2", p_from=template.row, crossing=True)
-                                           for net, x in crossings.items()]
             actives = {side: [(x0, x1, self.row_span(side, w)[1 if side == "n" else 0])
                               for x0, x1, w in half.actives(side, self.spacing)] for side in ("n", "p")}
             channel = Channel(half.index, wiring, stripes, actives, terminals, pins[half.index],
                               template.keepout["metal1"], template.pitch_x,
-                              template.n_bottom + wiring.activ_clear, template.p_top - wiring.activ_clear)
+                              template.n_bottom + wiring.activ_clear, template.p_top - wiring.activ_clear,
+                              [rows[half.index]] if rows[half.index] else [])
             channel.route()
             channels.append(channel)
         right = width - template.keepout["metal1"]
@@ -261,6 +299,23 @@ class Builder:
                     raise Overflow(channel.name, [(landing.net, landing.tab[0], landing.tab[2])], "runs past the cell edge with")
         return {"halves": halves, "channels": channels, "crossings": crossings, "width": width}
 
+    def cross(self, terminals, crossings, track):
+        """Terminals of a half with the rail crossings added. A crossing over a column that
+        holds an N terminal of its own net, or over its row track, goes straight down to it."""
+        terminals = list(terminals)
+        for net, x in crossings.items():
+            if track is not None and track.net == net and x in track.xs:
+                terminals = [t for t in terminals if not (t.net == net and t.layer == "metal2" and t.n_from == track.y)]
+                terminals.append(Terminal(net, x, "n", "metal2", n_from=track.y))
+            below = next((t for t in terminals if t.net == net and t.x == x and t.layer == "metal2" and t.side == "n"), None)
+            if below is not None:
+                terminals.remove(below)
+                terminals.append(Terminal(net, x, "np", "metal2", below.n_from, self.template.row, crossing=True,
+                                          lifted=below.lifted))
+            else:
+                terminals.append(Terminal(net, x, "p", "metal2", p_from=self.template.row, crossing=True))
+        return terminals
+
     def pin_homes(self, terminal_lists):
         homes = {index: set() for index in range(len(terminal_lists))}
         for net in self.ports:
@@ -272,9 +327,15 @@ class Builder:
             homes[found[0]].add(net)
         return homes
 
-    def crossings(self, halves, terminal_lists, width):
-        """x of the Metal2 that carries each net used in both halves over the VDD rail."""
+    def crossings(self, halves, parts, width, rows, down=False):
+        """x of the Metal2 that carries each net used in both halves over the VDD rail.
+
+        The crossing is kept inside the net's spans and away from other nets' branches, and
+        with down it goes first to a column of the net's own N terminal or row track, where it
+        runs straight down, away from input gates.
+        """
         wiring = self.wiring
+        terminal_lists = [terminals for terminals, _ in parts]
         nets = [{t.net for t in terminals} for terminals in terminal_lists]
         wanted = sorted((nets[0] & nets[1]) - set(RAILS))
         if not wanted:
@@ -282,13 +343,23 @@ class Builder:
         clearance = wiring.pad["metal2"] + wiring.space["metal2"]
         blockers = [(t.x, t.net) for terminals in terminal_lists for t in terminals
                     if t.layer == "metal2" and t.side in ("p", "np")]
-        own, below = {}, {}
-        for terminals in terminal_lists:
+        own, below, lows = {}, {}, {}
+        for terminals, track in zip(terminal_lists, rows):
+            half_below = {}
             for t in terminals:
                 if t.layer == "metal2":
                     own.setdefault(t.net, set()).add(t.x)
                 if t.layer == "metal2" and t.side == "n":
-                    below.setdefault(t.net, set()).add(t.x)
+                    half_below.setdefault(t.net, set()).add(t.x)
+            if track is not None:
+                half_below.setdefault(track.net, set()).update(track.xs)
+                own.setdefault(track.net, set()).update(track.xs)
+            # a straight crossing must keep clear of other nets' branches in its own half
+            for net, xs in half_below.items():
+                below.setdefault(net, set()).update(xs)
+                others = [t.x for t in terminals if t.layer == "metal2" and t.side == "n" and t.net != net]
+                for x in xs:
+                    lows.setdefault((net, x), []).extend(others)
         edge = self.template.keepout["metal2"] + wiring.pad["metal2"] // 2
         pool = sorted({x for half in halves for x in half.gates + half.sds if edge <= x <= width - edge})
         chosen = {}
@@ -300,17 +371,22 @@ class Builder:
             centre = sum(lo + hi for lo, hi in spans) // (2 * len(spans))
             best, best_cost = None, None
             for x in pool:
+                straight = x in below.get(net, ())
                 crowd = sum(abs(g - x) < clearance + wiring.pad["poly"] for g in gates)
-                cost = (sum(max(0, lo - x, x - hi) for lo, hi in spans), crowd, x not in own.get(net, ()),
-                        abs(x - centre), x)
+                # another net's branch from the N row beside a crossing must pass under it
+                under = sum(abs(t.x - x) < clearance for ts in terminal_lists for t in ts
+                            if t.side == "n" and t.layer == "metal2" and t.net != net)
+                span = sum(max(0, lo - x, x - hi) for lo, hi in spans)
+                cost = ((not straight, crowd, span, under) if down else (span, under, not straight, crowd)) + \
+                    (x not in own.get(net, ()), abs(x - centre), x)
                 if best_cost is not None and cost >= best_cost:
                     continue
                 if any(abs(bx - x) < clearance and (bnet != net or bx != x) for bx, bnet in blockers):
                     continue
-                if any(abs(ox - x) < clearance and ox != x for ox in own.get(net, ())):
+                if any(abs(ox - x) < clearance and ox != x for ox in own.get(net, ()) if not straight):
                     continue
-                if x in below.get(net, ()):
-                    continue    # with the branch from the N row it would cross the whole channel
+                if straight and any(abs(lx - x) < clearance for lx in lows.get((net, x), ())):
+                    continue    # a straight line would run beside another net's branch
                 if any(abs(other - x) < clearance for other in chosen.values()):
                     continue
                 best, best_cost = x, cost
@@ -417,8 +493,10 @@ class Builder:
             ys = wires_at.get((terminal.net, terminal.x, "metal2"), [])
             if terminal.side == "np":
                 self.via(layout, terminal.x, g(terminal.n_from), terminal.net)
-                self.via(layout, terminal.x, g(terminal.p_from), terminal.net)
-                primitives.metal2(layout, terminal.x, g(terminal.n_from), g(terminal.p_from), terminal.net, ("stripe", "stripe"))
+                if not terminal.crossing:
+                    self.via(layout, terminal.x, g(terminal.p_from), terminal.net)
+                    primitives.metal2(layout, terminal.x, g(terminal.n_from), g(terminal.p_from), terminal.net,
+                                      ("stripe", "stripe"))
                 for y in ys:
                     self.via(layout, terminal.x, g(y), terminal.net)
                 continue
@@ -440,6 +518,12 @@ class Builder:
                     layout.add("metal2_drw", terminal.x - cap, g(y) - self.wiring.m2_width // 2,
                                terminal.x + cap, g(y) + self.wiring.m2_width // 2, terminal.net)
 
+        # ROW TRACKS
+        for track in channel.row_tracks:
+            box("metal2_drw", *track.box(self.wiring), track.net)
+            for x in track.xs:
+                self.via(layout, x, g(track.y), track.net)
+
         # WIRES AND PINS
         half_height = self.wiring.height // 2
         for wire in channel.wires:
@@ -460,12 +544,16 @@ class Builder:
             primitives.via1(layout, x, y, net)
 
     def draw_crossings(self, layout, placement):
-        channels = placement["channels"]
         for net, x in placement["crossings"].items():
-            ys = []
-            for channel in channels:
-                wire = next(w for w in channel.wires if w.net == net and any(t.crossing for t in w.terminals))
-                ys.append(self.to_global(channel.name, wire.y))
-            for y in ys:
+            ends = []
+            for channel in placement["channels"]:
+                terminal = next(t for t in channel.terminals if t.net == net and t.crossing)
+                if terminal.side == "np":
+                    ends.append((self.to_global(channel.name, terminal.n_from), "stripe"))
+                    continue
+                wire = next(w for w in channel.wires if w.net == net and terminal in w.terminals)
+                ends.append((self.to_global(channel.name, wire.y), "trunk"))
+            ends.sort()
+            for y, _ in ends:
                 self.via(layout, x, y, net)
-            primitives.metal2(layout, x, min(ys), max(ys), net, ("trunk", "trunk"))
+            primitives.metal2(layout, x, ends[0][0], ends[1][0], net, (ends[0][1], ends[1][1]))

@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 import networkx
@@ -164,11 +165,11 @@ class State:
     mixed: int = 0
     paired: int = 0
 
+    def pending(self):
+        return {net for f in self.n_left + self.p_left for net in (f.gate, f.left, f.right)}
+
     def bound(self):
         return len(self.slots) + max(len(self.n_left), len(self.p_left))
-
-    def key(self):
-        return (self.bound(), self.mixed, -self.paired, len(self.slots))
 
 
 def expand(state):
@@ -193,12 +194,36 @@ def expand(state):
     return result
 
 
-def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None):
-    """Slot sequences of one half, best first: fewest slots, then fewest columns of two gates.
+# two rankings of the beam: fewest columns of two gates first, or fewest nets over a column first
+RANKINGS = {
+    "aligned": lambda s: (s.bound(), cycles(s.slots), s.mixed, -s.paired, len(s.slots), density(s.slots)),
+    "dense": lambda s: (s.bound(), cycles(s.slots), density(s.slots, s.pending()), s.mixed, -s.paired, len(s.slots)),
+}
 
-    A beam search over the slots from left to right. Where the N and P networks are duals it
-    finds the common gate order of both Euler paths, since every aligned pair extends both rows.
+
+def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None):
+    """Slot sequences of one half, best first, taken in turn from two beam searches.
+
+    Each beam search runs over the slots from left to right and keeps the states that rank
+    best, one by the columns where the N and P gates agree and one by channel density. Where
+    the N and P networks are duals the first finds the common gate order of both Euler paths,
+    since every aligned pair extends both rows.
     """
+    lists = [beam_search(n_fingers, p_fingers, rank, beam, alias) for rank in RANKINGS.values()]
+    result, seen = [], set()
+    for state in itertools.chain.from_iterable(itertools.zip_longest(*lists)):
+        if state is None:
+            continue
+        mark = signature(state.slots, alias)
+        if mark not in seen:
+            seen.add(mark)
+            result.append(list(state.slots))
+        if len(result) == keep:
+            break
+    return result
+
+
+def beam_search(n_fingers, p_fingers, rank, beam, alias):
     order = lambda fingers: tuple(sorted(fingers, key=lambda f: (f.device, f.index)))
     states = [State((), order(n_fingers), order(p_fingers), None, None)]
     done = []
@@ -207,7 +232,7 @@ def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None):
         for state in states:
             for child in expand(state):
                 (done if not child.n_left and not child.p_left else grown).append(child)
-        grown.sort(key=lambda s: (s.key(), signature(s.slots)))
+        grown.sort(key=lambda s: (rank(s), signature(s.slots)))
         unique, seen = [], set()
         for state in grown:
             mark = (signature(state.slots, alias), state.n_open or "", state.p_open or "")
@@ -216,16 +241,8 @@ def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None):
             seen.add(mark)
             unique.append(state)
         states = unique[:beam]
-    done.sort(key=lambda s: (len(s.slots), s.mixed, -s.paired, density(s.slots), signature(s.slots)))
-    result, seen = [], set()
-    for state in done:
-        mark = signature(state.slots, alias)
-        if mark not in seen:
-            seen.add(mark)
-            result.append(list(state.slots))
-        if len(result) == keep:
-            break
-    return result
+    done.sort(key=lambda s: (rank(s), signature(s.slots)))
+    return done
 
 
 def signature(slots, alias=None):
@@ -248,8 +265,23 @@ def interchangeable(devices, ports):
     return {net: "(input)" for net in ports if gates.get(net) == 1 and net not in diffusion}
 
 
-def density(slots):
-    """Most nets that span one column, a first estimate of the channel."""
+def cycles(slots):
+    """Pairs of nets that face each other both ways round, N below P in one column and P below
+    N in another, which only a dogleg can route."""
+    facing = set()
+    for index, slot in enumerate(slots):
+        if slot.n and slot.p and slot.n.gate != slot.p.gate:
+            facing.add((slot.n.gate, slot.p.gate))
+    n_nets, p_nets = Half(0, list(slots)).sd_nets("n"), Half(0, list(slots)).sd_nets("p")
+    for n_net, p_net in zip(n_nets, p_nets):
+        if n_net and p_net and n_net != p_net and n_net not in RAILS and p_net not in RAILS:
+            facing.add((n_net, p_net))
+    return sum((b, a) in facing for a, b in facing) // 2
+
+
+def density(slots, pending=()):
+    """Most nets that span one column, a first estimate of the channel; nets in pending still
+    have fingers to place and are counted to the right end."""
     spans = {}
     for index, slot in enumerate(slots):
         for finger in (slot.n, slot.p):
@@ -260,62 +292,112 @@ def density(slots):
                     continue
                 low, high = spans.get(net, (at, at))
                 spans[net] = (min(low, at), max(high, at))
+    end = 2 * len(slots)
+    for net in pending:
+        if net in spans:
+            spans[net] = (spans[net][0], end + 1)
     peak = 0
-    for at in range(2 * len(slots) + 1):
+    for at in range(end + 1):
         peak = max(peak, sum(1 for low, high in spans.values() if low <= at <= high and high > low))
     return peak
 
 
 # HALVES OF A DOUBLE-HEIGHT CELL
 
-def chain_variants(chains):
-    yield list(chains)
-    if not chains:
-        return
-    longest = max(range(len(chains)), key=lambda i: (len(chains[i].fingers), -i))
-    chain = chains[longest]
-    nets = chain.nets
-    cuts = [i for i in range(1, len(chain.fingers)) if nets[i] in RAILS] or list(range(1, len(chain.fingers)))
-    cuts.sort(key=lambda i: (abs(2 * i - len(chain.fingers)), i))
-    for cut in cuts[:3]:
-        left = Chain(chain.kind, chain.fingers[:cut])
-        right = Chain(chain.kind, chain.fingers[cut:])
-        yield chains[:longest] + [left, right] + chains[longest + 1:]
+SEED = 13
 
 
-def splits(n_chains, p_chains, limit=64):
-    """Ways to share the chains between the two halves, the most even first."""
-    found = []
-    for n_variant in chain_variants(n_chains):
-        for p_variant in chain_variants(p_chains):
-            count = len(n_variant) + len(p_variant)
-            if count > 12:
-                continue
-            for mask in range(1, 1 << count):
-                if mask & 1:
-                    continue   # the mirror of a split already counted
-                halves = ([], [])
-                for index, chain in enumerate(n_variant + p_variant):
-                    halves[mask >> index & 1].append(chain)
-                sizes = []
-                for half in halves:
-                    n = sum(len(c.fingers) for c in half if c.kind == "nmos")
-                    p = sum(len(c.fingers) for c in half if c.kind == "pmos")
-                    sizes.append(max(n, p))
-                if min(sizes) == 0:
-                    continue
-                found.append((max(sizes), len(found), halves))
-    found.sort(key=lambda item: item[:2])
-    result, seen = [], set()
-    for _, _, halves in found:
-        mark = tuple(tuple(sorted((f.device, f.index) for c in half for f in c.fingers)) for half in halves)
-        if mark in seen:
+def net_graph(fingers):
+    """Fingers joined by the signal nets they share, each net weighing 1 when cut and 2 when it
+    would need a trunk anyway (a gate, or more than two fingers)."""
+    graph = networkx.Graph()
+    order = sorted(fingers, key=lambda f: (f.device, f.index))
+    for finger in order:
+        graph.add_node((finger.device, finger.index))
+    members = {}
+    for finger in order:
+        for net, role in ((finger.gate, "gate"), (finger.left, "sd"), (finger.right, "sd")):
+            if net not in RAILS:
+                members.setdefault(net, {}).setdefault((finger.device, finger.index), set()).add(role)
+    for net in sorted(members):
+        nodes = sorted(members[net])
+        if len(nodes) < 2:
             continue
-        seen.add(mark)
-        result.append([[f for c in half for f in c.fingers] for half in halves])
-        if len(result) == limit:
-            break
-    return result
+        trunk = len(nodes) > 2 or any("gate" in roles for roles in members[net].values())
+        weight = (2 if trunk else 1) / (len(nodes) - 1)
+        for a, b in itertools.combinations(nodes, 2):
+            old = graph.edges[a, b]["weight"] if graph.has_edge(a, b) else 0
+            graph.add_edge(a, b, weight=old + weight)
+    return graph
+
+
+def cut(graph, lower):
+    return sum(data["weight"] for a, b, data in graph.edges(data=True) if (a in lower) != (b in lower))
+
+
+def even_out(graph, lower, kind):
+    """Moves fingers from the fuller half of each row until the rows differ by one at most,
+    each time the finger whose move adds least to the cut."""
+    lower = set(lower)
+    for row in ("nmos", "pmos"):
+        while True:
+            below = sorted((node for node in lower if kind[node] == row), key=str)
+            above = sorted((node for node in graph if node not in lower and kind[node] == row), key=str)
+            if abs(len(below) - len(above)) <= 1:
+                break
+            heavy = below if len(below) > len(above) else above
+            node = min(heavy, key=lambda node: (cut(graph, lower ^ {node}), str(node)))
+            lower ^= {node}
+    return lower
+
+
+def bisections(n_chains, p_chains):
+    """Ways to share the fingers between the halves, lower half first: the Kernighan-Lin cuts
+    with the shorter row padded and with both rows even, from both starts of the P row (its
+    first half below, or above), each also mirrored."""
+    found, seen = [], set()
+    for pad, flip in itertools.product((True, False), (False, True)):
+        halves = bisection(n_chains, p_chains, flip, pad)
+        for pair in (halves, halves[::-1]):
+            mark = tuple(tuple((f.device, f.index) for f in half) for half in pair)
+            if mark not in seen:
+                seen.add(mark)
+                found.append(pair)
+    return found
+
+
+def bisection(n_chains, p_chains, flip=False, pad=True):
+    """The two halves of a double-height cell, lower first, by a Kernighan-Lin min cut.
+
+    The bisection keeps the number of nodes in each half, so with pad the shorter row is padded
+    with unconnected nodes to let its fingers move freely. It starts from the constructive order
+    (the Euler chains of each row, the first half of every row below), and then each row is
+    evened out by moving the finger that adds least to the cut.
+    """
+    fingers = [f for chain in n_chains + p_chains for f in chain.fingers]
+    graph = net_graph(fingers)
+    kind = {(f.device, f.index): f.kind for f in fingers}
+    rows = {"nmos": [(f.device, f.index) for chain in n_chains for f in chain.fingers],
+            "pmos": [(f.device, f.index) for chain in p_chains for f in chain.fingers]}
+    short = min(rows, key=lambda row: (len(rows[row]), row))
+    long = "pmos" if short == "nmos" else "nmos"
+    for number in range(len(rows[long]) - len(rows[short]) if pad else 0):
+        node = ("~", number)
+        graph.add_node(node)
+        kind[node] = short
+        rows[short].append(node)
+    lower = set()
+    for name, row in rows.items():
+        middle = (len(row) + 1) // 2
+        lower |= set(row[middle:] if flip and name == "pmos" else row[:middle])
+    upper = set(graph) - lower
+    found = networkx.algorithms.community.kernighan_lin_bisection(graph, (lower, upper), weight="weight", seed=SEED)
+    lower = set(max(found, key=lambda part: (len(part & lower), sorted(part, key=str))))
+
+    lower = even_out(graph, lower, kind)
+    by_node = {(f.device, f.index): f for f in fingers}
+    return [[by_node[node] for node in sorted(lower, key=str) if node in by_node],
+            [by_node[node] for node in sorted(set(graph) - lower, key=str) if node in by_node]]
 
 
 # COLUMN GEOMETRY

@@ -1,5 +1,5 @@
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import networkx
 
@@ -25,6 +25,7 @@ class Terminal:
     n_from: int = 0  # local y where the wire leaves the N row (via centre or diffusion edge)
     p_from: int = 0
     crossing: bool = False   # Metal2 from the other half, over the VDD rail
+    lifted: bool = False     # its via sits above a row track, so its Metal2 must not grow down
 
 
 @dataclass
@@ -52,6 +53,39 @@ class Stripe:
     end: int         # channel-side end, local y
     rail_end: int    # rail-side end, local y
     via: int | None  # centre of its Via1, if the stripe has one
+
+
+@dataclass(frozen=True)
+class Track:
+    """Metal2 over the N row of a half that joins the diffusion columns of one net."""
+    net: str
+    xs: tuple
+    y: int       # local
+
+    def box(self, wiring):
+        cap, half = wiring.stripe_reach, wiring.m2_width // 2
+        return (min(self.xs) - cap, self.y - half, max(self.xs) + cap, self.y + half)
+
+    def covers(self, x, wiring):
+        """True where the Metal2 of another net's column at x would come within Mn.b of it."""
+        x0, _, x1, _ = self.box(wiring)
+        reach = wiring.m2_width // 2 + wiring.space["metal2"]
+        return x + reach > x0 and x - reach < x1
+
+
+def row_track(columns, wiring, rail_end, least=3):
+    """The N row's Metal2 track, for the net with the most diffusion columns (at least least).
+
+    columns holds (x, net) of every N column that would take a Via1. The track runs at the
+    rail end of the stripes, and every other column under it takes its via higher up.
+    """
+    counts = {}
+    for x, net in columns:
+        counts.setdefault(net, []).append(x)
+    best = min(counts.items(), key=lambda item: (-len(item[1]), item[0]), default=None)
+    if best is None or len(best[1]) < least:
+        return None
+    return Track(best[0], tuple(sorted(best[1])), rail_end + wiring.via_m1[1])
 
 
 @dataclass
@@ -89,6 +123,11 @@ class Wiring:
         # landings of two pins closer than this in x must lie apart in height
         self.landing_near = 2 * self.landing_half[0] + self.space["metal2"]
         self.via_m1 = (via // 2 + nm(rule("V1.c")), via // 2 + nm(rule("V1.c1")))
+        # a via of another net's column above a row track, from the track's centre
+        self.track_clear = max(self.landing_gap, self.via_apart)
+        # shortest branch that meets Mn.d without Metal2 added below its via
+        self.lifted_length = next(length for length in itertools.count(self.via_step, 10)
+                                  if primitives.metal2_extension(length) == 0)
 
     def conflict(self, lower, upper):
         """Centre-to-centre height needed between the wires of two facing terminals, or 0."""
@@ -130,8 +169,9 @@ def stretch(x0, x1, length, keepout):
 class Channel:
     """The space between the N and P rows of one half, local frame, routed gridless."""
 
-    def __init__(self, name, wiring, stripes, actives, terminals, pins, keepout, pitch, floor, ceiling):
+    def __init__(self, name, wiring, stripes, actives, terminals, pins, keepout, pitch, floor, ceiling, tracks=()):
         self.name = name
+        self.row_tracks = list(tracks)
         self.floor, self.ceiling = floor, ceiling
         self.wiring = wiring
         self.stripes = stripes
@@ -166,7 +206,7 @@ class Channel:
             group = sorted(by_net[net], key=lambda t: (t.x, t.side))
             columns = {t.x for t in group}
             pin = net in self.pins
-            if len(columns) < 2 and not pin and not any(t.crossing for t in group):
+            if len(columns) < 2 and not pin and not any(t.crossing and t.side != "np" for t in group):
                 continue
             if len(columns) < 2 and all(t.layer == "metal2" and not t.crossing for t in group) and net not in padded:
                 self.deferred.append(net)
@@ -202,7 +242,7 @@ class Channel:
                             high = min(high, edge - wiring.activ_clear)
             else:
                 if terminal.side in ("n", "np"):
-                    low = max(low, terminal.n_from + wiring.via_step)
+                    low = max(low, terminal.n_from + (wiring.lifted_length if terminal.lifted else wiring.via_step))
                 if terminal.side in ("p", "np"):
                     high = min(high, terminal.p_from - wiring.via_step)
         wire.low, wire.high = low, high
@@ -238,7 +278,8 @@ class Channel:
         members = {node for edge in cycle for node in edge[:2]}
         for index in sorted(members):
             wire = self.wires[index]
-            if len({t.x for t in wire.terminals}) < 3:
+            # a pin's landing is chosen on its whole span, so a pin wire is never cut
+            if len({t.x for t in wire.terminals}) < 3 or wire.pin:
                 continue
             xs = sorted({t.x for t in wire.terminals})
             for cut in xs[1:-1]:
@@ -249,11 +290,25 @@ class Channel:
                     x0, x1 = stretch(*extent(part, self.wiring), self.wiring.min_length, self.keepout)
                     parts.append(Wire(wire.net, part, x0, x1, pin))
                 before = len(list(networkx.simple_cycles(self.vertical())))
-                saved = self.wires
-                self.wires = saved[:index] + parts + saved[index + 1:]
+                saved = (self.wires, self.forced, self.apart, self.choice)
+                self.wires = saved[0][:index] + parts + saved[0][index + 1:]
+                # orders and spacings from the landings name wires by index, so later indices
+                # move up by one, and an order on the cut wire goes to the part beside the landing
+                shift = lambda i: i + 1 if i > index else i
+                self.choice = {shift(i): x for i, x in saved[3].items()}
+
+                def part(i, pin):
+                    if i != index:
+                        return shift(i)
+                    x = self.choice.get(shift(pin), (parts[0].x0 + parts[1].x1) // 2)
+                    gaps = [max(p.x0 - x, x - p.x1, 0) for p in parts]
+                    return index + (gaps[1] < gaps[0])
+
+                self.forced = [(part(a, b), part(b, a), gap) for a, b, gap in saved[1]]
+                self.apart = {(part(a, b), part(b, a)): gap for (a, b), gap in saved[2].items()}
                 if len(list(networkx.simple_cycles(self.vertical()))) < before:
                     return True
-                self.wires = saved
+                self.wires, self.forced, self.apart, self.choice = saved
         return False
 
     # ASSIGNMENT
@@ -408,6 +463,8 @@ class Channel:
             if terminal.side == "np" and terminal.layer == "metal2":
                 boxes.append((terminal.net, (terminal.x - half, terminal.n_from - cap, terminal.x + half,
                                              terminal.p_from + cap), None))
+        for track in self.row_tracks:
+            boxes.append((track.net, track.box(wiring), None))
         return boxes
 
     def blockers(self, net, x, y, boxes):
@@ -537,9 +594,13 @@ class Channel:
                 raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in empty], "has no track landing for")
             pick = self.first_picks(pins, options)
             error = None
+            original = self.wires
             for _ in range(rounds):
+                # each round starts from the wires before any dogleg
+                self.wires = [replace(wire) for wire in original]
                 for i in pins:
                     self.wires[i].x0, self.wires[i].x1 = bases[i]
+                self.choice = {}
                 self.choose({i: options[i][pick[i]] for i in pins})
                 try:
                     self.assign()

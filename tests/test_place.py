@@ -2,7 +2,9 @@ import pytest
 
 from sudyn.build import Builder
 from sudyn.netlist import Device, Subckt
-from sudyn.place import Finger, PlacementError, Slot, check_rows, euler_chains, fingers_of, slot_orders
+from sudyn.place import (Finger, Half, PlacementError, Slot, Spacing, bisection, bisections, check_rows, cycles, cut,
+                         density, euler_chains, even_out, fingers_of, net_graph, slot_orders)
+from sudyn.template import Template
 
 
 def nmos(name, drain, gate, source, w=0.5):
@@ -114,3 +116,103 @@ def test_finger_caps_start_widest_and_try_each_width(order):
     assert caps[0] == (template.wn_max, template.wp_max)
     assert {c[0] for c in caps} >= {740, 500, 370} and {c[1] for c in caps} >= {1120, 600, 560}
     assert all(c[0] >= 300 and c[1] >= 300 for c in caps)
+
+
+# HALVES
+
+def or_fingers(count, drain="DYN"):
+    devices = [nmos(f"MN{i}", drain, f"A{i}", "VSS") for i in range(count)]
+    return [f for d in devices for f in fingers_of(d, 2000)]
+
+
+def test_net_too_wide_for_one_half_is_cut_across_both():
+    n = or_fingers(8)
+    p = fingers_of(pmos("MPRE", "DYN", "CLK", "VDD", 0.5), 2000)
+    lower, upper = bisection(euler_chains(n), euler_chains(p))
+    assert {f.kind for f in lower + upper} == {"nmos", "pmos"}
+    assert abs(sum(f.kind == "nmos" for f in lower) - sum(f.kind == "nmos" for f in upper)) <= 1
+    assert any(f.right == "DYN" or f.left == "DYN" for f in lower)
+    assert any(f.right == "DYN" or f.left == "DYN" for f in upper)
+
+
+def test_split_keeps_two_clusters_whole():
+    # a pull-down into node B and a mirror of B share only B
+    n = [f for d in [nmos(f"MN{i}", "A", f"A{i}", "B") for i in range(4)] for f in fingers_of(d, 2000)]
+    n += [f for d in [nmos(f"MO{i}", "Y", "C", "VSS") for i in range(4)] for f in fingers_of(d, 2000)]
+    lower, upper = bisection(euler_chains(n), [])
+    groups = [{f.device[:2] for f in half} for half in (lower, upper)]
+    assert sorted(groups, key=sorted) == [{"MN"}, {"MO"}]
+
+
+def test_split_is_the_same_from_any_finger_order():
+    n = or_fingers(6) + fingers_of(nmos("MOUT", "Y", "DYN", "VSS"), 2000)
+    p = fingers_of(pmos("MPRE", "DYN", "CLK", "VDD", 0.5), 2000) + fingers_of(pmos("MPO", "Y", "DYN", "VDD"), 2000)
+    forward = bisections(euler_chains(n), euler_chains(p))
+    backward = bisections(euler_chains(list(reversed(n))), euler_chains(list(reversed(p))))
+    mark = lambda found: [[sorted((f.device, f.index) for f in half) for half in pair] for pair in found]
+    assert mark(forward) == mark(backward)
+
+
+def test_every_split_is_offered_mirrored():
+    n = or_fingers(4)
+    found = bisections(euler_chains(n), [])
+    marks = {tuple(tuple(sorted(f.device for f in half)) for half in pair) for pair in found}
+    assert all((upper, lower) in marks for lower, upper in marks)
+
+
+@pytest.mark.parametrize("names", [("MX", "MY"), ("MY", "MX")])
+def test_row_is_evened_by_the_finger_that_cuts_least(names):
+    # three fingers below and one above: of the two that may move, the one with fewer ties goes
+    tied, loose = names
+    fingers = [Finger("MA", 0, "nmos", "G", "P", "VSS", 500, 130), Finger("MB", 0, "nmos", "G", "P", "VSS", 500, 130),
+               Finger(tied, 0, "nmos", "G", "P", "VSS", 500, 130), Finger(loose, 0, "nmos", "H", "Q", "VSS", 500, 130),
+               Finger("MC", 0, "nmos", "H", "Q", "VSS", 500, 130)]
+    graph = net_graph(fingers)
+    kind = {node: "nmos" for node in graph}
+    lower = {("MA", 0), ("MB", 0), (tied, 0), (loose, 0)}
+    assert even_out(graph, lower, kind) == {("MA", 0), ("MB", 0), (tied, 0)}
+
+
+def test_even_rows_are_left_alone():
+    fingers = [Finger(f"M{i}", 0, "nmos", "G", "P", "VSS", 500, 130) for i in range(3)]
+    graph = net_graph(fingers)
+    kind = {node: "nmos" for node in graph}
+    assert even_out(graph, {("M0", 0), ("M1", 0)}, kind) == {("M0", 0), ("M1", 0)}
+    assert even_out(graph, {("M0", 0), ("M1", 0), ("M2", 0)}, kind) in ({("M0", 0), ("M1", 0)}, {("M0", 0), ("M2", 0)},
+                                                                         {("M1", 0), ("M2", 0)})
+
+
+def test_trunk_nets_weigh_more_when_cut():
+    a = Finger("M0", 0, "nmos", "G", "X", "VSS", 500, 130)
+    b = Finger("M1", 0, "nmos", "H", "X", "VSS", 500, 130)
+    c = Finger("M2", 0, "nmos", "G", "Y", "VSS", 500, 130)
+    graph = net_graph([a, b, c])
+    assert graph.edges[("M0", 0), ("M1", 0)]["weight"] == 1
+    assert graph.edges[("M0", 0), ("M2", 0)]["weight"] == 2
+
+
+# RANKING
+
+def test_facing_nets_both_ways_round_count_as_a_cycle():
+    up = Slot(Finger("M0", 0, "nmos", "P", "X", "VSS", 500, 130), Finger("M1", 0, "pmos", "Q", "Y", "VDD", 500, 130))
+    down = Slot(Finger("M2", 0, "nmos", "Q", "VSS", "Z", 500, 130), Finger("M3", 0, "pmos", "P", "VDD", "W", 500, 130))
+    assert cycles([up]) == 0
+    assert cycles([up, down]) == cycles([down, up]) == 1
+
+
+def test_density_counts_pending_nets_to_the_end():
+    slot = Slot(Finger("M0", 0, "nmos", "G", "X", "VSS", 500, 130), None)
+    assert density([slot]) == 0
+    assert density([slot], {"X"}) == 1
+
+
+# GATE LENGTHS
+
+def test_long_gate_widens_only_its_own_column():
+    spacing = Spacing(Template("single"))
+    short = Finger("M0", 0, "pmos", "A", "X", "VDD", 500, 130)
+    long = Finger("M1", 0, "pmos", "B", "VDD", "Y", 300, 400)
+    half = Half(0, [Slot(None, short), Slot(None, long)]).lay(spacing, 0)
+    assert half.sds[1] - half.sds[0] == 2 * spacing.sd_to_gate(130)
+    assert half.sds[2] - half.sds[1] == 2 * spacing.sd_to_gate(400)
+    assert half.gates[1] - half.sds[1] == spacing.sd_to_gate(400) > spacing.sd_to_gate(130)

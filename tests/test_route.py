@@ -1,8 +1,9 @@
 import re
 
+import networkx
 import pytest
 
-from sudyn.route import Channel, Overflow, Stripe, Terminal, Wiring
+from sudyn.route import Channel, Overflow, Stripe, Terminal, Track, Wiring, row_track
 from sudyn.template import Template
 
 
@@ -144,3 +145,66 @@ def test_wire_past_the_channel_has_no_room(template, wiring):
     route.make_wires()
     with pytest.raises(Overflow, match="no room"):
         route.assign()
+
+
+# ROW TRACKS
+
+def test_track_needs_three_columns(wiring):
+    assert row_track([(0, "B"), (1000, "B")], wiring, 400) is None
+    track = row_track([(0, "B"), (1000, "B"), (2000, "B")], wiring, 400)
+    assert track == Track("B", (0, 1000, 2000), 400 + wiring.via_m1[1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_track_goes_to_the_net_with_most_columns(wiring, order):
+    columns = [(0, "A"), (500, "B"), (1000, "A"), (1500, "B"), (2000, "A"), (2500, "B"), (3000, "B")][::order]
+    assert row_track(columns, wiring, 400).net == "B"
+
+
+def test_track_covers_only_columns_within_metal2_space(wiring):
+    track = Track("B", (1000, 2000), 545)
+    x0, _, x1, _ = track.box(wiring)
+    reach = wiring.m2_width // 2 + wiring.space["metal2"]
+    assert track.covers(x0 - reach + 1, wiring) and not track.covers(x0 - reach, wiring)
+    assert track.covers(x1 + reach - 1, wiring) and not track.covers(x1 + reach, wiring)
+
+
+def test_lifted_branch_starts_high_enough_to_need_no_metal2_below(template, wiring):
+    from sudyn.layout.primitives import metal2_extension
+    assert metal2_extension(wiring.lifted_length) == 0
+    assert metal2_extension(wiring.lifted_length - 10) > 0
+    lifted = Terminal("A", 1000, "n", "metal2", n_from=1000, lifted=True)
+    plain = Terminal("A", 2000, "n", "metal2", n_from=1000)
+    route = channel(template, wiring, [lifted, plain], low=0)
+    route.make_wires()
+    route.bounds(route.wires[0])
+    assert route.wires[0].low == 1000 + wiring.lifted_length
+
+
+def test_track_metal2_blocks_landings_of_other_nets(template, wiring):
+    track = Track("B", (1000, 2000), 1500)
+    route = Channel(0, wiring, [], {"n": [], "p": []}, [gate("A", 1440, "n")], {"A"}, template.keepout["metal1"],
+                    template.pitch_x, 1000, 2800, [track])
+    boxes = route.metal2()
+    assert ("B", track.box(wiring), None) in boxes
+    assert route.blockers("A", 1440, 1500, boxes) == ["B"]
+    assert route.blockers("A", 1440, 1500 + wiring.landing_gap, boxes) == []
+
+
+def test_dogleg_keeps_landing_orders_on_the_right_wires(template, wiring):
+    # X below Y at 1000, Y below X at 2400: X is cut at 1700, and an order that the landing of
+    # pin P at 3400 put on X goes to the part of X beside it
+    terminals = [diffusion("X", 1000, "n"), diffusion("Y", 1200, "p"), diffusion("X", 1700, "n"),
+                 diffusion("Y", 2200, "n"), diffusion("X", 2400, "p"), gate("P", 3400, "n")]
+    route = channel(template, wiring, terminals, pins=["P"])
+    route.make_wires()
+    index = {w.net: i for i, w in enumerate(route.wires)}
+    route.forced = [(index["X"], index["P"], 455)]
+    route.choice = {index["P"]: 3360}
+    cycle = networkx.find_cycle(route.vertical())
+    assert route.dogleg(cycle)
+    pin = next(i for i, w in enumerate(route.wires) if w.net == "P")
+    (a, b, _), = route.forced
+    assert b == pin and route.wires[a].net == "X"
+    assert route.wires[a].x1 == max(w.x1 for w in route.wires if w.net == "X")
+    assert route.choice == {pin: 3360}
