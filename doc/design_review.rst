@@ -122,8 +122,8 @@ Generator revision
      - ``tests/test_layouts.py`` (every pin of every built cell lands on a track, clear of other Metal2 by Mn.b).
    * - The Kernighan-Lin split is random, so the pins of a double-height cell move between builds.
      - medium
-     - Not built in this revision. The split still enumerates chain assignments in a fixed order, with no random draw. The GDS writer now stamps a fixed time.
-     - ``tests/test_layouts.py`` (two processes build the same GDS and LEF bytes; one process builds the same shapes twice). The bisection itself is pending (``plan:generator:kl_split``).
+     - The bisection starts from the constructive order's partition with sorted nodes and a fixed seed, so networkx draws nothing from its global state. The GDS writer stamps a fixed time.
+     - ``tests/test_layouts.py`` (two processes build the same GDS and LEF bytes; one process builds the same shapes twice, for a single-height case and the footless OR8); ``tests/test_place.py`` (the same split from either finger order).
    * - A gate tied to a rail (a keeper held off by VDD) was drawn as a stub that DRC and LVS reject.
      - high
      - A rail net used as a gate reaches the channel through the one stripe of that rail nearest its gates, as any other net does.
@@ -137,3 +137,19 @@ Generator revision
      - Wires whose branches face each other in one column keep their cuts one grid step past V1.b.
      - ``tests/test_layouts.py`` (no two Via1 cuts exactly V1.b apart); ``signoff run signoff/central.toml`` lvs.
 
+   * - Networkx's Kernighan-Lin bisection keeps the node count of each half, so with 17 N and 7 P fingers it put the two keepers with the pull-down network, away from DYN.
+     - medium
+     - The shorter row is padded with unconnected nodes, so its fingers move freely, and each row is then evened out by the finger that adds least to the cut. Both the padded and the plain bisection, from both starts of the P row and mirrored, are offered to the router.
+     - ``tests/test_place.py`` (the least-cut finger moves, in both name orders; the halves of an OR8 share DYN).
+   * - A dogleg inserted a wire into the channel's list, and the orders that the pin landings had set named wires by index, so after a split they held between the wrong wires; the next landing round started from the split wires.
+     - medium
+     - Indices after the cut move up by one, an order on the cut wire goes to its part beside the landing, a pin wire is never cut, and each landing round starts again from the uncut wires.
+     - ``tests/test_route.py`` (a dogleg keeps the landing order on the part beside the pin).
+   * - The footless OR8 placed the precharge, keeper and output stage in one half when the slot search ranked only by aligned gates, and the ECCD M2 half kept the clock inverter at one end and MDIS at the other.
+     - medium
+     - A second beam ranks states by the facing cycles and the channel density, counting nets that still have fingers to place as open to the right, and the two beams' orders are taken in turn.
+     - ``tests/test_place.py`` (cycles and pending density); ``make bench``.
+   * - Metal2 added below a via for Mn.d ran into a row track 0.15 um away (M2.b in the kit's deck, found on a first single-height ECCD OR4).
+     - high
+     - A branch whose via sits above a row track starts its wire far enough up that the branch needs no added Metal2.
+     - ``tests/test_route.py`` (the lifted branch length); kit DRC of the cells in ``signoff run signoff/central.toml``.

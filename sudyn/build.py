@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 
 from .layout import primitives
 from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, interchangeable,
-                    bisections, signature, slot_orders)
-from .route import Channel, Overflow, Stripe, Terminal, Wiring, row_track
+                    bisections, narrowed, signature, slot_orders)
+from .route import Channel, Overflow, Stripe, Terminal, Wiring, row_tracks
 from .rules import rule
 from .template import Template, nm, up
 
@@ -44,6 +44,7 @@ class Builder:
         self.wiring = Wiring(self.template)
         self.limit = limit
         self.pairings = 12
+        self.moves = 0
         missing = set(subckt.ports) ^ set(ports)
         if missing:
             raise PlacementError(f"{subckt.name}: ports differ between netlist and port order: {sorted(missing)}")
@@ -105,9 +106,14 @@ class Builder:
         groups = []
         for order, (caps, fingers) in enumerate(folds):
             if self.template.height == "single":
-                parts = [[fingers["nmos"] + fingers["pmos"]]]
+                whole = fingers["nmos"] + fingers["pmos"]
+                thin = narrowed(whole, self.cell.devices)
+                parts = [[thin], [whole]] if thin != whole else [[whole]]
             else:
-                parts = bisections(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"]))
+                parts = []
+                for halves in bisections(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"])):
+                    thin = [narrowed(half, self.cell.devices) for half in halves]
+                    parts += [thin, halves] if thin != halves else [halves]
             for number, halves in enumerate(parts):
                 bound = max(max(sum(f.kind == kind for f in half) for kind in ("nmos", "pmos")) for half in halves)
                 groups.append((bound, order, number, caps, halves))
@@ -115,7 +121,7 @@ class Builder:
         queue, marks = [], set()
         for bound, _, _, caps, halves in groups:
             orders = [slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
-                                  keep=12 if len(halves) == 1 else 6, alias=self.alias) for half in halves]
+                                  keep=12 if len(halves) == 1 else 6, alias=self.alias, least=bound) for half in halves]
             # the best few pairings of the halves' orders, so that more foldings are tried
             picks = sorted(itertools.product(*(range(len(o)) for o in orders)), key=lambda pick: (sum(pick), pick))
             for pick in picks[:self.pairings]:
@@ -184,17 +190,18 @@ class Builder:
                     needed.add(rail)
         return needed
 
-    def half_track(self, half, channel_rails):
-        """The Metal2 track over the N row of a half, or None."""
+    def half_tracks(self, half, channel_rails):
+        """The Metal2 tracks over the N row of a half."""
         nets = half.sd_nets("n")
         columns = [(x, net) for x, net in zip(half.sds, nets)
                    if net is not None and (net not in RAILS or net in channel_rails)]
-        return row_track(columns, self.wiring, self.rail_end("n"))
+        return row_tracks(columns, self.wiring, self.rail_end("n"))
 
-    def half_terminals(self, half, channel_rails, track=None, elsewhere=()):
+    def half_terminals(self, half, channel_rails, tracks=(), elsewhere=()):
         """Terminals and stripes of a half. The columns of a track's net join on the track, and
         the net keeps one terminal nearest its other terminals, if it has any or is needed
-        elsewhere; other columns under the track take their via above it."""
+        elsewhere; other columns under a track take their via above the highest track."""
+        on_track = {track.net: track for track in tracks}
         terminals, stripes = [], []
         for index, slot in enumerate(half.slots):
             x = half.gates[index]
@@ -208,7 +215,7 @@ class Builder:
                 terminals.append(Terminal(p.gate, x, "p", "poly", p_from=self.row_span("p", p.w)[0]))
         nets = {side: half.sd_nets(side) for side in ("n", "p")}
         rails = {"n": "VSS", "p": "VDD"}
-        joined = []
+        joined = {}
         for index, x in enumerate(half.sds):
             ends = {}
             for side in ("n", "p"):
@@ -222,17 +229,18 @@ class Builder:
                     width = primitives.stripe_width(abs(end - rail_y), nm(rule("Cnt.a")))
                     stripes.append(Stripe(net, x, width // 2, side, end, rail_y, None))
                     continue
-                via = self.via_y(side, w)
-                if side == "n" and track is not None:
-                    if net == track.net:
-                        via = track.y
-                    elif track.covers(x, self.wiring):
-                        via = track.y + self.wiring.track_clear
+                via, lifted = self.via_y(side, w), False
+                if side == "n" and net in on_track:
+                    via = on_track[net].y
+                    end = max(end, via + self.wiring.stripe_reach)
+                    joined.setdefault(net, []).append(x)
+                elif side == "n":
+                    over = [track.y for track in tracks if track.covers(x, self.wiring)]
+                    if over:
+                        via, lifted = max(over) + self.wiring.track_clear, True
                         end = max(end, via + self.wiring.stripe_reach)
-                if side == "n" and track is not None and net == track.net:
-                    joined.append(x)
-                else:
-                    ends[side] = (net, via, side == "n" and track is not None and via > track.y)
+                if not (side == "n" and net in on_track):
+                    ends[side] = (net, via, lifted)
                 # A rail that also reaches the channel runs into its rail; a signal stops M1.b short
                 rail_end = rail_y if net in RAILS else self.rail_end(side)
                 width = primitives.stripe_width(abs(end - self.rail_end(side)), self.template.trunk)
@@ -245,12 +253,13 @@ class Builder:
                     terminals.append(Terminal(net, x, "n", "metal2", n_from=y, lifted=lifted))
                 else:
                     terminals.append(Terminal(net, x, "p", "metal2", p_from=y))
-        if track is not None:
+        for track in tracks:
             others = [t.x for t in terminals if t.net == track.net]
             if others or track.net in elsewhere or track.net in self.ports:
-                middle = sum(others) // len(others) if others else sum(joined) // len(joined)
-                x = min(joined, key=lambda x: (abs(x - middle), x))
-                terminals.append(Terminal(track.net, x, "n", "metal2", n_from=track.y))
+                xs = joined[track.net]
+                middle = sum(others) // len(others) if others else sum(xs) // len(xs)
+                x = min(xs, key=lambda x: (abs(x - middle), x))
+                terminals.append(Terminal(track.net, x, "n", "metal2", n_from=track.y, lifted=track is not tracks[0]))
         terminals = self.trim_rails(terminals, channel_rails)
         return terminals, stripes
 
@@ -273,22 +282,22 @@ class Builder:
         channel_rails = self.channel_rails(halves)
         used = [{net for slot in half.slots for f in (slot.n, slot.p) if f for net in (f.gate, f.left, f.right)}
                 for half in halves]
-        rows = [self.half_track(half, channel_rails) if tracks else None for half in halves]
+        rows = [self.half_tracks(half, channel_rails) if tracks else [] for half in halves]
         parts = [self.half_terminals(half, channel_rails, rows[i], set().union(*used[:i], *used[i + 1:]))
                  for i, half in enumerate(halves)]
-        crossings = self.crossings(halves, parts, width, rows, down) if len(halves) == 2 else {}
-        parts = [(self.cross(terminals, crossings, track), stripes) for (terminals, stripes), track in zip(parts, rows)]
-        pins = self.pin_homes([terminals for terminals, _ in parts])
-        channels = []
-        for half, (terminals, stripes) in zip(halves, parts):
-            actives = {side: [(x0, x1, self.row_span(side, w)[1 if side == "n" else 0])
-                              for x0, x1, w in half.actives(side, self.spacing)] for side in ("n", "p")}
-            channel = Channel(half.index, wiring, stripes, actives, terminals, pins[half.index],
-                              template.keepout["metal1"], template.pitch_x,
-                              template.n_bottom + wiring.activ_clear, template.p_top - wiring.activ_clear,
-                              [rows[half.index]] if rows[half.index] else [])
-            channel.route()
-            channels.append(channel)
+        # a crossing that a channel names in its overflow moves to its next place, a few times
+        skip = {}
+        for attempt in range(self.moves + 1):
+            crossings = self.crossings(halves, parts, width, rows, down, skip) if len(halves) == 2 else {}
+            try:
+                channels = self.channels(halves, parts, rows, crossings)
+                break
+            except Overflow as error:
+                stuck = [net for net, _, _ in error.nets if net in crossings]
+                if not stuck or attempt == self.moves:
+                    raise
+                for net in dict.fromkeys(stuck):
+                    skip.setdefault(net, set()).add(crossings[net])
         right = width - template.keepout["metal1"]
         for channel in channels:
             for wire in channel.wires:
@@ -299,14 +308,32 @@ class Builder:
                     raise Overflow(channel.name, [(landing.net, landing.tab[0], landing.tab[2])], "runs past the cell edge with")
         return {"halves": halves, "channels": channels, "crossings": crossings, "width": width}
 
-    def cross(self, terminals, crossings, track):
+    def channels(self, halves, parts, rows, crossings):
+        template, wiring = self.template, self.wiring
+        parts = [(self.cross(terminals, crossings, track), stripes) for (terminals, stripes), track in zip(parts, rows)]
+        pins = self.pin_homes([terminals for terminals, _ in parts])
+        channels = []
+        for half, (terminals, stripes) in zip(halves, parts):
+            actives = {side: [(x0, x1, self.row_span(side, w)[1 if side == "n" else 0])
+                              for x0, x1, w in half.actives(side, self.spacing)] for side in ("n", "p")}
+            channel = Channel(half.index, wiring, stripes, actives, terminals, pins[half.index],
+                              template.keepout["metal1"], template.pitch_x,
+                              template.n_bottom + wiring.activ_clear, template.p_top - wiring.activ_clear,
+                              rows[half.index])
+            channel.route()
+            channels.append(channel)
+        return channels
+
+    def cross(self, terminals, crossings, tracks):
         """Terminals of a half with the rail crossings added. A crossing over a column that
         holds an N terminal of its own net, or over its row track, goes straight down to it."""
         terminals = list(terminals)
+        on_track = {track.net: track for track in tracks}
         for net, x in crossings.items():
-            if track is not None and track.net == net and x in track.xs:
+            track = on_track.get(net)
+            if track is not None and x in track.xs:
                 terminals = [t for t in terminals if not (t.net == net and t.layer == "metal2" and t.n_from == track.y)]
-                terminals.append(Terminal(net, x, "n", "metal2", n_from=track.y))
+                terminals.append(Terminal(net, x, "n", "metal2", n_from=track.y, lifted=track is not tracks[0]))
             below = next((t for t in terminals if t.net == net and t.x == x and t.layer == "metal2" and t.side == "n"), None)
             if below is not None:
                 terminals.remove(below)
@@ -324,10 +351,13 @@ class Builder:
             found = [i for i, terminals in enumerate(terminal_lists) if any(t.net == net for t in terminals)]
             if not found:
                 raise PlacementError(f"{self.cell.name}: port {net} reaches no channel")
-            homes[found[0]].add(net)
+            # the half with most of the net's diffusion, where an output is driven
+            weight = lambda i: (sum(t.net == net and t.layer == "metal2" and not t.crossing for t in terminal_lists[i]),
+                                sum(t.net == net for t in terminal_lists[i]), -i)
+            homes[max(found, key=weight)].add(net)
         return homes
 
-    def crossings(self, halves, parts, width, rows, down=False):
+    def crossings(self, halves, parts, width, rows, down=False, skip=None):
         """x of the Metal2 that carries each net used in both halves over the VDD rail.
 
         The crossing is kept inside the net's spans and away from other nets' branches, and
@@ -344,14 +374,14 @@ class Builder:
         blockers = [(t.x, t.net) for terminals in terminal_lists for t in terminals
                     if t.layer == "metal2" and t.side in ("p", "np")]
         own, below, lows = {}, {}, {}
-        for terminals, track in zip(terminal_lists, rows):
+        for terminals, track_list in zip(terminal_lists, rows):
             half_below = {}
             for t in terminals:
                 if t.layer == "metal2":
                     own.setdefault(t.net, set()).add(t.x)
                 if t.layer == "metal2" and t.side == "n":
                     half_below.setdefault(t.net, set()).add(t.x)
-            if track is not None:
+            for track in track_list:
                 half_below.setdefault(track.net, set()).update(track.xs)
                 own.setdefault(track.net, set()).update(track.xs)
             # a straight crossing must keep clear of other nets' branches in its own half
@@ -371,6 +401,8 @@ class Builder:
             centre = sum(lo + hi for lo, hi in spans) // (2 * len(spans))
             best, best_cost = None, None
             for x in pool:
+                if x in (skip or {}).get(net, ()):
+                    continue
                 straight = x in below.get(net, ())
                 crowd = sum(abs(g - x) < clearance + wiring.pad["poly"] for g in gates)
                 # another net's branch from the N row beside a crossing must pass under it
@@ -406,6 +438,8 @@ class Builder:
             "offset_um": placement["halves"][0].offset / 1000,
             "wires": sum(len(c.wires) for c in placement["channels"]),
             "caps_um": [c / 1000 for c in placement["caps"]],
+            "row_tracks": [track.net for channel in placement["channels"] for track in channel.row_tracks],
+            "crossings_um": {net: x / 1000 for net, x in sorted(placement["crossings"].items())},
         }
         self.draw_frame(layout)
         for half, channel in zip(placement["halves"], placement["channels"]):

@@ -196,20 +196,24 @@ def expand(state):
 
 # two rankings of the beam: fewest columns of two gates first, or fewest nets over a column first
 RANKINGS = {
-    "aligned": lambda s: (s.bound(), cycles(s.slots), s.mixed, -s.paired, len(s.slots), density(s.slots)),
-    "dense": lambda s: (s.bound(), cycles(s.slots), density(s.slots, s.pending()), s.mixed, -s.paired, len(s.slots)),
+    "aligned": lambda s, least: (max(s.bound(), least), cycles(s.slots), s.mixed, -s.paired, len(s.slots),
+                                 density(s.slots)),
+    "dense": lambda s, least: (max(s.bound(), least), cycles(s.slots), density(s.slots, s.pending()), s.mixed,
+                               -s.paired, len(s.slots)),
 }
 
 
-def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None):
+def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None, least=0):
     """Slot sequences of one half, best first, taken in turn from two beam searches.
 
     Each beam search runs over the slots from left to right and keeps the states that rank
     best, one by the columns where the N and P gates agree and one by channel density. Where
     the N and P networks are duals the first finds the common gate order of both Euler paths,
-    since every aligned pair extends both rows.
+    since every aligned pair extends both rows. Orders of up to least slots count as equally
+    short, because the other half of the cell is that long anyway.
     """
-    lists = [beam_search(n_fingers, p_fingers, rank, beam, alias) for rank in RANKINGS.values()]
+    lists = [beam_search(n_fingers, p_fingers, lambda state: rank(state, least), beam, alias)
+             for rank in RANKINGS.values()]
     result, seen = [], set()
     for state in itertools.chain.from_iterable(itertools.zip_longest(*lists)):
         if state is None:
@@ -349,6 +353,36 @@ def even_out(graph, lower, kind):
             node = min(heavy, key=lambda node: (cut(graph, lower ^ {node}), str(node)))
             lower ^= {node}
     return lower
+
+
+def narrowed(fingers, devices):
+    """The fingers of one half with its shorter row folded narrower, widest device first, for
+    as long as that row stays no longer than the other. A narrower row leaves more of the
+    channel free. Devices with fingers in the other half keep theirs."""
+    by_name = {d.name: d for d in devices}
+    result = list(fingers)
+    for kind, other in (("nmos", "pmos"), ("pmos", "nmos")):
+        while True:
+            row = [f for f in result if f.kind == kind]
+            spare = sum(f.kind == other for f in result) - len(row)
+            counts = {}
+            for f in row:
+                counts[f.device] = counts.get(f.device, 0) + 1
+            whole = [(f.w, f.device) for f in row if f.index == 0 and counts[f.device] == len(fingers_of(by_name[f.device], f.w))]
+            refold = None
+            for w, name in sorted(set(whole), key=lambda item: (-item[0], item[1])):
+                count = counts[name]
+                try:
+                    new = fingers_of(by_name[name], w * count // (count + 1))
+                except PlacementError:
+                    continue
+                if len(new) - count <= spare:
+                    refold = (name, new)
+                    break
+            if spare <= 0 or refold is None:
+                break
+            result = [f for f in result if f.device != refold[0]] + refold[1]
+    return result
 
 
 def bisections(n_chains, p_chains):

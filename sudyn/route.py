@@ -73,19 +73,25 @@ class Track:
         return x + reach > x0 and x - reach < x1
 
 
-def row_track(columns, wiring, rail_end, least=3):
-    """The N row's Metal2 track, for the net with the most diffusion columns (at least least).
+def row_tracks(columns, wiring, rail_end, least=3, most=2):
+    """Metal2 tracks over the N row, one above the other, for the nets with the most diffusion
+    columns (at least least each).
 
-    columns holds (x, net) of every N column that would take a Via1. The track runs at the
-    rail end of the stripes, and every other column under it takes its via higher up.
+    columns holds (x, net) of every N column that would take a Via1. The first track runs at
+    the rail end of the stripes, the next one track_clear higher on stripes that reach up to
+    it, and every other column under a track takes its via above the highest of them.
     """
     counts = {}
     for x, net in columns:
         counts.setdefault(net, []).append(x)
-    best = min(counts.items(), key=lambda item: (-len(item[1]), item[0]), default=None)
-    if best is None or len(best[1]) < least:
-        return None
-    return Track(best[0], tuple(sorted(best[1])), rail_end + wiring.via_m1[1])
+    ranked = sorted(counts.items(), key=lambda item: (-len(item[1]), item[0]))
+    tracks, y = [], rail_end + wiring.via_m1[1]
+    for net, xs in ranked[:most]:
+        if len(xs) < least:
+            break
+        tracks.append(Track(net, tuple(sorted(xs)), y))
+        y += wiring.track_clear
+    return tracks
 
 
 @dataclass

@@ -19,7 +19,8 @@ STATIC = ["case_inv", "case_nand2", "case_nor2", "case_nand3", "case_nor3", "cas
           "case_xor2", "case_mux2", "case_buf2"]
 BUILDS = ([("sudyn_sfld_or8_1", ROOT / "cells", "double")] + [(name, CASES, "single") for name in STATIC]
           + [("keeper_vdd", CASES, "single"), ("keeper_vdd", CASES, "double"), ("rowtrack", CASES, "double"),
-             ("tiegate", CASES, "single")])
+             ("tiegate", CASES, "single"), ("long_keeper", CASES, "single"), ("long_keeper", CASES, "double"),
+             ("sudyn_eccd_ref", ROOT / "cells", "double")])
 RAILS = ("VDD", "VSS")
 
 
@@ -135,6 +136,41 @@ def test_no_nbulay_in_a_row_cell(built, name, height):
     assert boxes(layout(built, name, height), "nbulay_drw") == []
 
 
+# ROW TRACKS AND CROSSINGS
+
+def report(built, name, height):
+    out, run = built[(name, height)]
+    assert run.returncode == 0, run.stderr
+    return json.loads((out / "reports" / f"{name}.json").read_text())
+
+
+def test_row_track_joins_its_net_in_metal2(built):
+    cell = layout(built, "rowtrack", "double")
+    assert report(built, "rowtrack", "double")["row_tracks"] == ["B"]
+    from sudyn.layout.primitives import metal2_width
+    template, width = Template("double"), metal2_width()
+    cuts = boxes(cell, "via1_drw")
+    tracks = [b for b in boxes(cell, "metal2_drw") if b[3] - b[1] == width and b[2] - b[0] > 2 * template.site]
+    assert tracks, "no horizontal Metal2 track"
+    for track in tracks:
+        y = (track[1] + track[3]) // 2
+        on = [c for c in cuts if (c[1] + c[3]) // 2 == y and track[0] <= c[0] and c[2] <= track[2]]
+        assert len(on) >= 3, f"track at y {y} joins {len(on)} columns"
+        row_top = template.n_bottom + template.wn_max
+        assert y < row_top or y > template.cell_height - row_top, f"track at y {y} is not over an N row"
+
+
+@pytest.mark.parametrize("name, height", [(n, h) for n, h in BUILT if h == "double"])
+def test_every_crossing_is_metal2_over_the_vdd_rail(built, name, height):
+    cell = layout(built, name, height)
+    template = Template("double")
+    metal2 = boxes(cell, "metal2_drw")
+    rail = (template.row - template.rail // 2, template.row + template.rail // 2)
+    for net, x in report(built, name, height)["crossings_um"].items():
+        x = nm(x)
+        assert any(b[0] <= x <= b[2] and b[1] < rail[0] and b[3] > rail[1] for b in metal2), f"{net} at x {x}"
+
+
 # DETERMINISM
 
 @pytest.mark.parametrize("name, height", [("sudyn_sfld_or8_1", "double"), ("case_aoi21", "single")])
@@ -148,14 +184,15 @@ def test_two_processes_build_the_same_bytes(built, tmp_path, name, height):
         assert (tmp_path / part).read_bytes() == (out / part).read_bytes(), part
 
 
-def test_one_process_builds_the_same_layout_twice():
+@pytest.mark.parametrize("folder, name, height", [(CASES, "case_oai21", "single"), (ROOT / "cells", "sudyn_sfld_or8_1", "double")])
+def test_one_process_builds_the_same_layout_twice(folder, name, height):
     from sudyn.build import Builder
     from sudyn.netlist import read_cell
     from sudyn.verilog import read_ports
-    cell = read_cell(CASES / "case_oai21.cdl")
-    _, ports, directions = read_ports(CASES / "case_oai21.v")
-    first = Builder(cell, ports, directions, "single").build()
-    second = Builder(cell, ports, directions, "single").build()
+    cell = read_cell(folder / f"{name}.cdl")
+    _, ports, directions = read_ports(folder / f"{name}.v")
+    first = Builder(cell, ports, directions, height).build()
+    second = Builder(cell, ports, directions, height).build()
     assert first.shapes == second.shapes and first.labels == second.labels
 
 

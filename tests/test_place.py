@@ -3,7 +3,7 @@ import pytest
 from sudyn.build import Builder
 from sudyn.netlist import Device, Subckt
 from sudyn.place import (Finger, Half, PlacementError, Slot, Spacing, bisection, bisections, check_rows, cycles, cut,
-                         density, euler_chains, even_out, fingers_of, net_graph, slot_orders)
+                         density, euler_chains, even_out, fingers_of, narrowed, net_graph, slot_orders)
 from sudyn.template import Template
 
 
@@ -216,3 +216,36 @@ def test_long_gate_widens_only_its_own_column():
     assert half.sds[1] - half.sds[0] == 2 * spacing.sd_to_gate(130)
     assert half.sds[2] - half.sds[1] == 2 * spacing.sd_to_gate(400)
     assert half.gates[1] - half.sds[1] == spacing.sd_to_gate(400) > spacing.sd_to_gate(130)
+
+
+# FOLDING PER HALF
+
+def folded(fingers):
+    widths = {}
+    for f in fingers:
+        widths.setdefault(f.device, []).append(f.w)
+    return {name: sorted(ws) for name, ws in widths.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shorter_row_folds_widest_device_first(order):
+    devices = [nmos(f"MN{i}", "A", f"A{i}", "B", 0.96) for i in range(4)]
+    devices += [pmos("MP", "A", "Y", "VDD", 1.0), pmos("MQ", "Q", "Y", "VDD", 0.6)][::order]
+    fingers = [f for d in devices for f in fingers_of(d, 2000)]
+    result = folded(narrowed(fingers, devices))
+    assert result["MP"] == [500, 500] and result["MQ"] == [300, 300]
+    assert all(result[f"MN{i}"] == [960] for i in range(4))
+
+
+@pytest.mark.parametrize("count, folds", [(1, [1000]), (2, [500, 500])])
+def test_row_folds_only_while_it_stays_no_longer(count, folds):
+    devices = [nmos(f"MN{i}", "A", f"A{i}", "B", 0.96) for i in range(count)] + [pmos("MP", "A", "Y", "VDD", 1.0)]
+    fingers = [f for d in devices for f in fingers_of(d, 2000)]
+    assert folded(narrowed(fingers, devices))["MP"] == folds
+
+
+def test_device_split_between_halves_keeps_its_fingers():
+    devices = [nmos(f"MN{i}", "A", f"A{i}", "B", 0.96) for i in range(4)] + [pmos("MP", "A", "Y", "VDD", 1.2)]
+    wide = fingers_of(devices[-1], 600)
+    fingers = [f for d in devices[:-1] for f in fingers_of(d, 2000)] + wide[:1]
+    assert folded(narrowed(fingers, devices))["MP"] == [600]
