@@ -2,14 +2,17 @@ PYTHON ?= python3
 SUDYN = PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.cli
 export OMP_NUM_THREADS = 1
 
-CENTRAL = sudyn_sfld_or8_1
-SINGLE_HEIGHT =
+CENTRAL = sudyn_sfld_or8_1 sudyn_eccd_or8_1 sudyn_eccd_or4_1 sudyn_eccd_ref
+SINGLE_HEIGHT = sudyn_eccd_or4_1
 CELLS = $(CENTRAL)
 
 GDS = $(CELLS:%=build/gds/%.gds)
 STAMP = build/.installed
 
-CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21 case_xor2 case_mux2 case_buf2 keeper_vdd
+JOBS ?= $(shell nproc)
+
+CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21 case_xor2 case_mux2 case_buf2 keeper_vdd \
+	long_keeper
 CASE_GDS = $(CASES:%=build/cases/gds/%.gds)
 
 .PHONY: all install library cells lef cases cases-signoff bench test check stage1 clean
@@ -41,7 +44,8 @@ cases-signoff: $(STAMP)
 
 # Build time of every cell and case, one at a time on one core
 bench: $(STAMP)
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.bench $(foreach c,$(CELLS),cells/$(c).cdl:double) \
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.bench \
+	  $(foreach c,$(CELLS),cells/$(c).cdl:$(if $(filter $(c),$(SINGLE_HEIGHT)),single,double)) \
 	  $(foreach c,$(CASES),tests/cases/generator/$(c).cdl:single)
 
 # Committed abstracts are refreshed from the build, and signoff compares the two
@@ -56,7 +60,7 @@ test: $(STAMP)
 	  status=$$?; echo "unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 stage1: $(STAMP)
-	@start=$$(date +%s); $(MAKE) --no-print-directory cells && signoff run signoff/central.toml; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) cells && signoff run signoff/central.toml; \
 	  status=$$?; echo "stage 1 took $$(( $$(date +%s) - start )) s"; exit $$status
 
 check: test stage1 cases-signoff

@@ -153,3 +153,15 @@ Generator revision
      - high
      - A branch whose via sits above a row track starts its wire far enough up that the branch needs no added Metal2.
      - ``tests/test_route.py`` (the lifted branch length); kit DRC of the cells in ``signoff run signoff/central.toml``.
+   * - The minimum cut keeps the ECCD OR8's clock inverter and MDIS with M2, and MP with the pull-down network. No placement of that split routed in 200 tries: the M2 half needs five channel levels where its fingers leave three, and MP over the pull-down caps the pads of its right end at two.
+     - high
+     - A net with three or more N columns weighs least when cut, because a row track joins it and a crossing reaches it straight down. A bounded local search follows the bisection and offers the four least-cut splits that gather every device of one net into one half, with the longer row grown by three fingers at most. Gathering CLKB moves the clock inverter and MDIS to the pull-down half, and the OR8 routes at 6.72 um.
+     - ``tests/test_place.py`` (gathered splits, least cut first, in both name orders; the slack just past its limit); ``signoff run signoff/central.toml`` (drc, lvs of ``sudyn_eccd_or8_1``).
+   * - With two tracks over one row, a branch or straight crossing from a column of the lower track rose through the upper one; in the reference cell it joined VBIAS and X.
+     - high
+     - The lower track is the net with a column outside the upper track, its branch and crossing use only such columns, and where neither net has one only the first track is drawn.
+     - ``tests/test_route.py`` (the stacking order in both column orders; interleaved nets keep one track); lvs of ``sudyn_eccd_ref``.
+   * - A track net's one channel terminal could share its column with the net's own P stripe; two terminals in one column take no wire, so the pull-down drains of the single-height OR4 were left apart from MP.
+     - high
+     - The terminal and the P stripe become one straight Metal2 line, as for any facing pair of one net.
+     - lvs and logic of ``sudyn_eccd_or4_1`` in ``signoff run signoff/central.toml``.

@@ -170,6 +170,33 @@ wn (um)    wp (um)    Trunk centres (um)   Levels  Pad centres (um)     Pads
 The placer counts a pad in its column, so two pads of neighbouring gates
 0.51 apart, each at least 0.43 long for M1.d, lie on two levels.
 
+Row tracks and rail crossings
+-----------------------------
+
+A net with three or more N diffusion columns in a half (the B node and A node
+of an ECCD pull-down, DYN of a footless one) can be joined in Metal2 over the N
+row instead of by a trunk. The first such track runs at the rail end of the
+stripes, and a second net may take a track ``track_clear`` above it, on
+stripes that are lengthened to reach it. Every other N column under a track
+takes its Via1 ``track_clear`` above the highest track, and its wire starts
+high enough that the branch needs no Metal2 added below its via for Mn.d. The
+net keeps one terminal in the channel, nearest its other terminals, only if it
+has any there, is a pin, or is used in the other half.
+
+A net used in both halves crosses the VDD rail on a vertical Metal2 line at one
+column. If that column holds the net's own N terminal or one of its track
+columns, the line runs straight down to it and the net takes no wire in that
+half for the crossing. The builder tries the crossing both ways, kept inside
+the net's spans first or taken straight down first.
+
+==========================  ========================  ==========  ===========  ====================================
+Quantity                    Attribute                 Value (um)  Rule         Formula
+==========================  ========================  ==========  ===========  ====================================
+First track centre                                    0.545       V1.c1        stripe rail end + V1.a/2 + V1.c1
+Track to the next via       ``wiring.track_clear``    0.455       Mn.b, V1.b   max(landing gap, via_apart)
+Least lifted branch         ``wiring.lifted_length``  0.490       Mn.d         shortest branch with no added Metal2
+==========================  ========================  ==========  ===========  ====================================
+
 Side keep-outs
 --------------
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from .layout import primitives
 from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, interchangeable,
                     bisections, narrowed, signature, slot_orders)
-from .route import Channel, Overflow, Stripe, Terminal, Wiring, row_tracks
+from .route import Channel, Overflow, Stripe, Terminal, Wiring, open_columns, row_tracks
 from .rules import rule
 from .template import Template, nm, up
 
@@ -43,7 +43,7 @@ class Builder:
         self.spacing = Spacing(self.template)
         self.wiring = Wiring(self.template)
         self.limit = limit
-        self.pairings = 12
+        self.pairings = 6
         self.moves = 0
         missing = set(subckt.ports) ^ set(ports)
         if missing:
@@ -117,14 +117,14 @@ class Builder:
             for number, halves in enumerate(parts):
                 bound = max(max(sum(f.kind == kind for f in half) for kind in ("nmos", "pmos")) for half in halves)
                 groups.append((bound, order, number, caps, halves))
-        groups.sort(key=lambda item: item[:3])
+        groups.sort(key=lambda item: (item[1], item[0], item[2]))
         queue, marks = [], set()
         for bound, _, _, caps, halves in groups:
             orders = [slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
                                   keep=12 if len(halves) == 1 else 6, alias=self.alias, least=bound) for half in halves]
             # the best few pairings of the halves' orders, so that more foldings are tried
             picks = sorted(itertools.product(*(range(len(o)) for o in orders)), key=lambda pick: (sum(pick), pick))
-            for pick in picks[:self.pairings]:
+            for pick in picks[:self.pairings] if len(halves) == 2 else picks:
                 choice = [o[k] for o, k in zip(orders, pick)]
                 mark = tuple(signature(slots, self.alias) for slots in choice)
                 if mark in marks:
@@ -215,7 +215,6 @@ class Builder:
                 terminals.append(Terminal(p.gate, x, "p", "poly", p_from=self.row_span("p", p.w)[0]))
         nets = {side: half.sd_nets(side) for side in ("n", "p")}
         rails = {"n": "VSS", "p": "VDD"}
-        joined = {}
         for index, x in enumerate(half.sds):
             ends = {}
             for side in ("n", "p"):
@@ -233,7 +232,6 @@ class Builder:
                 if side == "n" and net in on_track:
                     via = on_track[net].y
                     end = max(end, via + self.wiring.stripe_reach)
-                    joined.setdefault(net, []).append(x)
                 elif side == "n":
                     over = [track.y for track in tracks if track.covers(x, self.wiring)]
                     if over:
@@ -256,10 +254,18 @@ class Builder:
         for track in tracks:
             others = [t.x for t in terminals if t.net == track.net]
             if others or track.net in elsewhere or track.net in self.ports:
-                xs = joined[track.net]
+                xs = open_columns(track, tracks, self.wiring)
                 middle = sum(others) // len(others) if others else sum(xs) // len(xs)
                 x = min(xs, key=lambda x: (abs(x - middle), x))
-                terminals.append(Terminal(track.net, x, "n", "metal2", n_from=track.y, lifted=track is not tracks[0]))
+                lifted = track is not tracks[0]
+                facing = next((t for t in terminals if t.net == track.net and t.x == x and t.layer == "metal2"
+                               and t.side == "p"), None)
+                if facing is not None:
+                    # the net's own P stripe above: one straight Metal2 line, as for any facing pair
+                    terminals.remove(facing)
+                    terminals.append(Terminal(track.net, x, "np", "metal2", track.y, facing.p_from, lifted=lifted))
+                else:
+                    terminals.append(Terminal(track.net, x, "n", "metal2", n_from=track.y, lifted=lifted))
         terminals = self.trim_rails(terminals, channel_rails)
         return terminals, stripes
 
@@ -331,10 +337,15 @@ class Builder:
         on_track = {track.net: track for track in tracks}
         for net, x in crossings.items():
             track = on_track.get(net)
-            if track is not None and x in track.xs:
-                terminals = [t for t in terminals if not (t.net == net and t.layer == "metal2" and t.n_from == track.y)]
+            # the net's own P stripe in the column needs a wire, so the crossing joins that wire
+            above = any(t.net == net and t.x == x and t.layer == "metal2" and t.side in ("p", "np") for t in terminals)
+            if track is not None and x in open_columns(track, tracks, self.wiring) and not above:
+                kept = [t for t in terminals if t.net == net and t.layer == "metal2" and t.n_from == track.y]
+                terminals = [t for t in terminals if t not in kept]
+                terminals += [Terminal(net, t.x, "p", "metal2", p_from=t.p_from) for t in kept if t.side == "np"]
                 terminals.append(Terminal(net, x, "n", "metal2", n_from=track.y, lifted=track is not tracks[0]))
-            below = next((t for t in terminals if t.net == net and t.x == x and t.layer == "metal2" and t.side == "n"), None)
+            below = None if above else next((t for t in terminals if t.net == net and t.x == x and t.layer == "metal2"
+                                             and t.side == "n"), None)
             if below is not None:
                 terminals.remove(below)
                 terminals.append(Terminal(net, x, "np", "metal2", below.n_from, self.template.row, crossing=True,
@@ -382,7 +393,7 @@ class Builder:
                 if t.layer == "metal2" and t.side == "n":
                     half_below.setdefault(t.net, set()).add(t.x)
             for track in track_list:
-                half_below.setdefault(track.net, set()).update(track.xs)
+                half_below.setdefault(track.net, set()).update(open_columns(track, track_list, wiring))
                 own.setdefault(track.net, set()).update(track.xs)
             # a straight crossing must keep clear of other nets' branches in its own half
             for net, xs in half_below.items():

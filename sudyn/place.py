@@ -309,29 +309,36 @@ def density(slots, pending=()):
 # HALVES OF A DOUBLE-HEIGHT CELL
 
 SEED = 13
+TRACKED = 3   # N diffusion columns of one net that take a row track
 
 
 def net_graph(fingers):
-    """Fingers joined by the signal nets they share, each net weighing 1 when cut and 2 when it
-    would need a trunk anyway (a gate, or more than two fingers)."""
+    """Fingers joined by the signal nets they share. A cut net weighs 2 where it would need a
+    trunk in both halves (a gate, or more than two fingers), 1 between two fingers, and 1/2
+    where it has TRACKED N diffusion columns or more, which a row track joins and a crossing
+    reaches straight down."""
     graph = networkx.Graph()
     order = sorted(fingers, key=lambda f: (f.device, f.index))
     for finger in order:
         graph.add_node((finger.device, finger.index))
-    members = {}
+    members, columns = {}, {}
     for finger in order:
         for net, role in ((finger.gate, "gate"), (finger.left, "sd"), (finger.right, "sd")):
             if net not in RAILS:
                 members.setdefault(net, {}).setdefault((finger.device, finger.index), set()).add(role)
+        if finger.kind == "nmos":
+            for net in {finger.left, finger.right} - set(RAILS):
+                columns[net] = columns.get(net, 0) + 1
     for net in sorted(members):
         nodes = sorted(members[net])
         if len(nodes) < 2:
             continue
         trunk = len(nodes) > 2 or any("gate" in roles for roles in members[net].values())
-        weight = (2 if trunk else 1) / (len(nodes) - 1)
+        # a diffusion column is shared by two fingers, so 2 * TRACKED finger sides make TRACKED columns
+        weight = 0.5 if columns.get(net, 0) >= 2 * TRACKED else 2 if trunk else 1
         for a, b in itertools.combinations(nodes, 2):
             old = graph.edges[a, b]["weight"] if graph.has_edge(a, b) else 0
-            graph.add_edge(a, b, weight=old + weight)
+            graph.add_edge(a, b, weight=old + weight / (len(nodes) - 1))
     return graph
 
 
@@ -385,19 +392,55 @@ def narrowed(fingers, devices):
     return result
 
 
-def bisections(n_chains, p_chains):
-    """Ways to share the fingers between the halves, lower half first: the Kernighan-Lin cuts
-    with the shorter row padded and with both rows even, from both starts of the P row (its
-    first half below, or above), each also mirrored."""
+def bisections(n_chains, p_chains, moves=4):
+    """Ways to share the fingers between the halves, lower half first, each also mirrored.
+
+    First the Kernighan-Lin cuts, with the shorter row padded and with both rows even, from
+    both starts of the P row (its first half below, or above). Then a bounded local search
+    around the first cut: every signal net's devices gathered into either half, the moves that
+    lengthen the longer row least taken first.
+    """
     found, seen = [], set()
-    for pad, flip in itertools.product((True, False), (False, True)):
-        halves = bisection(n_chains, p_chains, flip, pad)
+
+    def offer(halves):
         for pair in (halves, halves[::-1]):
             mark = tuple(tuple((f.device, f.index) for f in half) for half in pair)
-            if mark not in seen:
+            if mark not in seen and all(pair):
                 seen.add(mark)
                 found.append(pair)
+
+    first = None
+    for pad, flip in itertools.product((True, False), (False, True)):
+        halves = bisection(n_chains, p_chains, flip, pad)
+        first = first or halves
+        offer(halves)
+    for halves in gathered(first, moves):
+        offer(halves)
     return found
+
+
+def gathered(halves, count, slack=3):
+    """The count splits of least cut that move every device of one signal net of two devices
+    or more into one half, where the longer row grows by slack fingers at most."""
+    fingers = [f for half in halves for f in half]
+    graph = net_graph(fingers)
+    lower = {(f.device, f.index) for f in halves[0]}
+    length = lambda part: max(sum(f.kind == kind and ((f.device, f.index) in part) == below for f in fingers)
+                              for kind in ("nmos", "pmos") for below in (True, False))
+    longest = length(lower) + slack
+    nets = sorted({net for f in fingers for net in (f.gate, f.left, f.right)} - set(RAILS))
+    options = []
+    for net in nets:
+        devices = {f.device for f in fingers if net in (f.gate, f.left, f.right)}
+        if len(devices) < 2:
+            continue
+        members = {(f.device, f.index) for f in fingers if f.device in devices}
+        for below, part in ((True, lower | members), (False, lower - members)):
+            if part != lower and 0 < len(part) < len(fingers) and length(part) <= longest:
+                options.append((round(cut(graph, part), 6), length(part), net, below, part))
+    options.sort(key=lambda option: option[:4])
+    return [[[f for f in fingers if (f.device, f.index) in part], [f for f in fingers if (f.device, f.index) not in part]]
+            for *_, part in options[:count]]
 
 
 def bisection(n_chains, p_chains, flip=False, pad=True):

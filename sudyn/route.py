@@ -73,25 +73,34 @@ class Track:
         return x + reach > x0 and x - reach < x1
 
 
-def row_tracks(columns, wiring, rail_end, least=3, most=2):
-    """Metal2 tracks over the N row, one above the other, for the nets with the most diffusion
-    columns (at least least each).
+def row_tracks(columns, wiring, rail_end, least=3):
+    """Metal2 tracks over the N row for the nets with the most diffusion columns (least each).
 
-    columns holds (x, net) of every N column that would take a Via1. The first track runs at
-    the rail end of the stripes, the next one track_clear higher on stripes that reach up to
-    it, and every other column under a track takes its via above the highest of them.
+    columns holds (x, net) of every N column that would take a Via1. The lower track runs at
+    the rail end of the stripes, and a second one track_clear higher on stripes that reach up
+    to it. The lower net must keep a column outside the upper track, where its branch or
+    crossing can rise past it, so the pair is stacked the way that allows this, or the second
+    track is left out. Every other column under a track takes its via above the highest one.
     """
     counts = {}
     for x, net in columns:
         counts.setdefault(net, []).append(x)
-    ranked = sorted(counts.items(), key=lambda item: (-len(item[1]), item[0]))
-    tracks, y = [], rail_end + wiring.via_m1[1]
-    for net, xs in ranked[:most]:
-        if len(xs) < least:
-            break
-        tracks.append(Track(net, tuple(sorted(xs)), y))
-        y += wiring.track_clear
-    return tracks
+    ranked = [(net, tuple(sorted(xs))) for net, xs in sorted(counts.items(), key=lambda item: (-len(item[1]), item[0]))
+              if len(xs) >= least]
+    low = rail_end + wiring.via_m1[1]
+    if not ranked:
+        return []
+    if len(ranked) > 1:
+        for (first, first_xs), (second, second_xs) in (ranked[:2], ranked[1::-1]):
+            upper = Track(second, second_xs, low + wiring.track_clear)
+            if any(not upper.covers(x, wiring) for x in first_xs):
+                return [Track(first, first_xs, low), upper]
+    return [Track(ranked[0][0], ranked[0][1], low)]
+
+
+def open_columns(track, tracks, wiring):
+    """Columns of a track that no higher track passes over."""
+    return [x for x in track.xs if not any(other.y > track.y and other.covers(x, wiring) for other in tracks)]
 
 
 @dataclass

@@ -20,6 +20,7 @@ STATIC = ["case_inv", "case_nand2", "case_nor2", "case_nand3", "case_nor3", "cas
 BUILDS = ([("sudyn_sfld_or8_1", ROOT / "cells", "double")] + [(name, CASES, "single") for name in STATIC]
           + [("keeper_vdd", CASES, "single"), ("keeper_vdd", CASES, "double"), ("rowtrack", CASES, "double"),
              ("tiegate", CASES, "single"), ("long_keeper", CASES, "single"), ("long_keeper", CASES, "double"),
+             ("rowtrack", CASES, "single"),
              ("sudyn_eccd_ref", ROOT / "cells", "double")])
 RAILS = ("VDD", "VSS")
 
@@ -145,10 +146,10 @@ def report(built, name, height):
 
 
 def test_row_track_joins_its_net_in_metal2(built):
-    cell = layout(built, "rowtrack", "double")
-    assert report(built, "rowtrack", "double")["row_tracks"] == ["B"]
+    cell = layout(built, "rowtrack", "single")
+    assert report(built, "rowtrack", "single")["row_tracks"] == ["B"]
     from sudyn.layout.primitives import metal2_width
-    template, width = Template("double"), metal2_width()
+    template, width = Template("single"), metal2_width()
     cuts = boxes(cell, "via1_drw")
     tracks = [b for b in boxes(cell, "metal2_drw") if b[3] - b[1] == width and b[2] - b[0] > 2 * template.site]
     assert tracks, "no horizontal Metal2 track"
@@ -156,8 +157,7 @@ def test_row_track_joins_its_net_in_metal2(built):
         y = (track[1] + track[3]) // 2
         on = [c for c in cuts if (c[1] + c[3]) // 2 == y and track[0] <= c[0] and c[2] <= track[2]]
         assert len(on) >= 3, f"track at y {y} joins {len(on)} columns"
-        row_top = template.n_bottom + template.wn_max
-        assert y < row_top or y > template.cell_height - row_top, f"track at y {y} is not over an N row"
+        assert y < template.n_bottom + template.wn_max, f"track at y {y} is not over the N row"
 
 
 @pytest.mark.parametrize("name, height", [(n, h) for n, h in BUILT if h == "double"])

@@ -3,7 +3,7 @@ import pytest
 from sudyn.build import Builder
 from sudyn.netlist import Device, Subckt
 from sudyn.place import (Finger, Half, PlacementError, Slot, Spacing, bisection, bisections, check_rows, cycles, cut,
-                         density, euler_chains, even_out, fingers_of, narrowed, net_graph, slot_orders)
+                         density, euler_chains, even_out, fingers_of, gathered, narrowed, net_graph, slot_orders)
 from sudyn.template import Template
 
 
@@ -191,6 +191,41 @@ def test_trunk_nets_weigh_more_when_cut():
     assert graph.edges[("M0", 0), ("M2", 0)]["weight"] == 2
 
 
+@pytest.mark.parametrize("count, weight", [(5, 2 / 4), (6, 0.5 / 5)])
+def test_net_on_a_row_track_weighs_least(count, weight):
+    # 5 fingers give B five sides, short of three shared columns; 6 give six
+    fingers = [Finger(f"M{i}", 0, "nmos", f"A{i}", "B", "VSS", 500, 130) for i in range(count)]
+    graph = net_graph(fingers)
+    assert graph.edges[("M0", 0), ("M1", 0)]["weight"] == pytest.approx(weight)
+
+
+def two_clusters(first, second):
+    # a pull-down into B and two devices on C, one of each side of the cut
+    fingers = [Finger(f"MN{i}", 0, "nmos", f"A{i}", "B", "VSS", 500, 130) for i in range(4)]
+    fingers += [Finger(first, 0, "nmos", "C", "Y", "VSS", 500, 130), Finger(second, 0, "nmos", "C", "Z", "VSS", 500, 130)]
+    lower = fingers[:2] + fingers[4:5]
+    return [lower, [f for f in fingers if f not in lower]]
+
+
+@pytest.mark.parametrize("names", [("MX", "MY"), ("MY", "MX")])
+def test_gathering_moves_every_device_of_a_net(names):
+    halves = two_clusters(*names)
+    found = gathered(halves, 8)
+    assert found
+    for lower, upper in found:
+        assert lower and upper
+    sides = [{f.device for f in lower} & set(names) for lower, _ in found]
+    assert set(names) in sides or set() in sides
+
+
+def test_gathering_that_lengthens_a_row_past_the_slack_is_left_out():
+    halves = two_clusters("MX", "MY")
+    longest = lambda pair: max(sum(f.kind == "nmos" for f in half) for half in pair)
+    assert all(longest(pair) <= longest(halves) + 1 for pair in gathered(halves, 8, slack=1))
+    assert any(longest(pair) == longest(halves) + 1 for pair in gathered(halves, 8, slack=1))
+    assert all(longest(pair) <= longest(halves) for pair in gathered(halves, 8, slack=0))
+
+
 # RANKING
 
 def test_facing_nets_both_ways_round_count_as_a_cycle():
@@ -249,3 +284,12 @@ def test_device_split_between_halves_keeps_its_fingers():
     wide = fingers_of(devices[-1], 600)
     fingers = [f for d in devices[:-1] for f in fingers_of(d, 2000)] + wide[:1]
     assert folded(narrowed(fingers, devices))["MP"] == [600]
+
+
+@pytest.mark.parametrize("names", [("MX", "MY"), ("MY", "MX")])
+def test_gathered_splits_come_least_cut_first(names):
+    halves = two_clusters(*names)
+    fingers = [f for half in halves for f in half]
+    graph = net_graph(fingers)
+    cuts = [cut(graph, {(f.device, f.index) for f in lower}) for lower, _ in gathered(halves, 8)]
+    assert len(cuts) > 1 and cuts == sorted(cuts)

@@ -3,7 +3,7 @@ import re
 import networkx
 import pytest
 
-from sudyn.route import Channel, Overflow, Stripe, Terminal, Track, Wiring, row_track
+from sudyn.route import Channel, Overflow, Stripe, Terminal, Track, Wiring, open_columns, row_tracks
 from sudyn.template import Template
 
 
@@ -150,15 +150,39 @@ def test_wire_past_the_channel_has_no_room(template, wiring):
 # ROW TRACKS
 
 def test_track_needs_three_columns(wiring):
-    assert row_track([(0, "B"), (1000, "B")], wiring, 400) is None
-    track = row_track([(0, "B"), (1000, "B"), (2000, "B")], wiring, 400)
-    assert track == Track("B", (0, 1000, 2000), 400 + wiring.via_m1[1])
+    assert row_tracks([(0, "B"), (1000, "B")], wiring, 400) == []
+    tracks = row_tracks([(0, "B"), (1000, "B"), (2000, "B")], wiring, 400)
+    assert tracks == [Track("B", (0, 1000, 2000), 400 + wiring.via_m1[1])]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_track_goes_to_the_net_with_most_columns(wiring, order):
-    columns = [(0, "A"), (500, "B"), (1000, "A"), (1500, "B"), (2000, "A"), (2500, "B"), (3000, "B")][::order]
-    assert row_track(columns, wiring, 400).net == "B"
+def test_tracks_go_to_the_nets_with_most_columns(wiring, order):
+    columns = [(0, "A"), (500, "B"), (1000, "A"), (1500, "B"), (2000, "A"), (2500, "B"), (3000, "B"),
+               (3500, "C"), (4000, "C"), (4500, "C")][::order]
+    first, second = row_tracks(columns, wiring, 400)
+    assert (first.net, second.net) == ("B", "A")
+    assert second.y - first.y == wiring.track_clear
+
+
+def test_third_net_takes_no_track(wiring):
+    columns = [(x, "A") for x in (0, 1000, 2000, 3000)] + [(x, "B") for x in (500, 1500, 2500)]
+    columns += [(x, "C") for x in (5000, 6000, 7000)]
+    assert [track.net for track in row_tracks(columns, wiring, 400)] == ["A", "B"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lower_track_keeps_a_column_outside_the_upper(wiring, order):
+    # B has more columns but all inside A's span, so A goes below and B above
+    columns = ([(x, "A") for x in (0, 2000, 4000)] + [(x, "B") for x in (1000, 1500, 2500, 3000)])[::order]
+    lower, upper = row_tracks(columns, wiring, 400)
+    assert (lower.net, upper.net) == ("A", "B")
+    assert open_columns(lower, [lower, upper], wiring) == [0, 4000]
+    assert open_columns(upper, [lower, upper], wiring) == [1000, 1500, 2500, 3000]
+
+
+def test_interleaved_nets_keep_one_track(wiring):
+    columns = [(x, "A") for x in (0, 1000, 2000)] + [(x, "B") for x in (200, 1200, 2200)]
+    assert [track.net for track in row_tracks(columns, wiring, 400)] == ["A"]
 
 
 def test_track_covers_only_columns_within_metal2_space(wiring):
