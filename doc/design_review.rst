@@ -165,3 +165,7 @@ Generator revision
      - high
      - The terminal and the P stripe become one straight Metal2 line, as for any facing pair of one net.
      - lvs and logic of ``sudyn_eccd_or4_1`` in ``signoff run signoff/central.toml``.
+   * - A rail used as a gate reached the channel only through its own diffusion in the same half. In the reference cell the split left the eight MNR1 fingers, gated by VSS, in a half whose diffusion is all VBIAS and X, so their gates floated.
+     - high
+     - Such a rail crosses the VDD rail on Metal2 from a stripe of the half that has its diffusion, as a signal net does. A build with the rail's diffusion in neither half stops with an overflow that names the rail.
+     - lvs of ``sudyn_eccd_ref`` in ``signoff run signoff/central.toml``; ``tests/test_layouts.py`` (the reference cell's VSS crossing on Metal2).

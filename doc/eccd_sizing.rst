@@ -316,6 +316,7 @@ Every device of the three cells is now at least 0.30 um wide per finger, so
 the generator can draw each one as sized, and the weak devices differ from the
 others only in L. Their netlists are ``cells/sudyn_eccd_or8_1.cdl``,
 ``cells/sudyn_eccd_or4_1.cdl`` and ``cells/sudyn_eccd_ref.cdl``, with the
-devices, nets and sizes of ``benches/eccd_sizing/sudyn_eccd.sp``. The sized
-cells have not been built yet, and a first-guess ECCD OR8 and OR4 do not
-route in the generator (``tests/misses.txt``).
+devices, nets and sizes of ``benches/eccd_sizing/sudyn_eccd.sp``. The
+generator builds all three (``make cells``): the OR8 at 6.72 by 7.56 um, the
+OR4 at 14.40 by 3.78 um and the reference at 3.36 by 7.56 um. The figures
+above are from the schematic and not from these layouts.

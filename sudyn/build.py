@@ -44,7 +44,6 @@ class Builder:
         self.wiring = Wiring(self.template)
         self.limit = limit
         self.pairings = 6
-        self.moves = 0
         missing = set(subckt.ports) ^ set(ports)
         if missing:
             raise PlacementError(f"{subckt.name}: ports differ between netlist and port order: {sorted(missing)}")
@@ -291,19 +290,27 @@ class Builder:
         rows = [self.half_tracks(half, channel_rails) if tracks else [] for half in halves]
         parts = [self.half_terminals(half, channel_rails, rows[i], set().union(*used[:i], *used[i + 1:]))
                  for i, half in enumerate(halves)]
-        # a crossing that a channel names in its overflow moves to its next place, a few times
-        skip = {}
-        for attempt in range(self.moves + 1):
-            crossings = self.crossings(halves, parts, width, rows, down, skip) if len(halves) == 2 else {}
-            try:
-                channels = self.channels(halves, parts, rows, crossings)
-                break
-            except Overflow as error:
-                stuck = [net for net, _, _ in error.nets if net in crossings]
-                if not stuck or attempt == self.moves:
-                    raise
-                for net in dict.fromkeys(stuck):
-                    skip.setdefault(net, set()).add(crossings[net])
+        # a rail used as a gate in a half with none of its diffusion comes over from the other half
+        orphans = set()
+        for index, (terminals, _) in enumerate(parts):
+            for net in sorted(channel_rails):
+                gates = any(t.net == net and t.layer == "poly" for t in terminals)
+                if gates and not any(t.net == net and t.layer == "metal2" for t in terminals):
+                    others = [stripe for i, (_, stripes) in enumerate(parts) if i != index for stripe in stripes]
+                    if not any(stripe.net == net and stripe.via is not None for stripe in others):
+                        raise Overflow(index, [(net, 0, 0)], "has no diffusion to reach the gates of")
+                    orphans.add(net)
+        for net in sorted(orphans):
+            for index, (terminals, stripes) in enumerate(parts):
+                if any(t.net == net for t in terminals):
+                    continue
+                # the half that lends its diffusion keeps one stripe of the rail for the crossing
+                ends = [stripe for stripe in stripes if stripe.net == net and stripe.via is not None]
+                stripe = min(ends, key=lambda stripe: (abs(2 * stripe.x - width), stripe.side, stripe.x))
+                side = {"n_from": stripe.via} if stripe.side == "n" else {"p_from": stripe.via}
+                terminals.append(Terminal(net, stripe.x, stripe.side, "metal2", **side))
+        crossings = self.crossings(halves, parts, width, rows, down, orphans) if len(halves) == 2 else {}
+        channels = self.channels(halves, parts, rows, crossings)
         right = width - template.keepout["metal1"]
         for channel in channels:
             for wire in channel.wires:
@@ -368,7 +375,7 @@ class Builder:
             homes[max(found, key=weight)].add(net)
         return homes
 
-    def crossings(self, halves, parts, width, rows, down=False, skip=None):
+    def crossings(self, halves, parts, width, rows, down=False, rails=()):
         """x of the Metal2 that carries each net used in both halves over the VDD rail.
 
         The crossing is kept inside the net's spans and away from other nets' branches, and
@@ -378,7 +385,7 @@ class Builder:
         wiring = self.wiring
         terminal_lists = [terminals for terminals, _ in parts]
         nets = [{t.net for t in terminals} for terminals in terminal_lists]
-        wanted = sorted((nets[0] & nets[1]) - set(RAILS))
+        wanted = sorted((nets[0] & nets[1]) - set(RAILS)) + sorted(rails)
         if not wanted:
             return {}
         clearance = wiring.pad["metal2"] + wiring.space["metal2"]
@@ -412,8 +419,6 @@ class Builder:
             centre = sum(lo + hi for lo, hi in spans) // (2 * len(spans))
             best, best_cost = None, None
             for x in pool:
-                if x in (skip or {}).get(net, ()):
-                    continue
                 straight = x in below.get(net, ())
                 crowd = sum(abs(g - x) < clearance + wiring.pad["poly"] for g in gates)
                 # another net's branch from the N row beside a crossing must pass under it

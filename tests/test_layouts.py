@@ -171,6 +171,19 @@ def test_every_crossing_is_metal2_over_the_vdd_rail(built, name, height):
         assert any(b[0] <= x <= b[2] and b[1] < rail[0] and b[3] > rail[1] for b in metal2), f"{net} at x {x}"
 
 
+def test_rail_gated_in_a_half_without_its_diffusion_crosses_over(built):
+    # the reference cell puts MNR1, gated by VSS, apart from MNR2, the only VSS diffusion
+    assert "VSS" in report(built, "sudyn_eccd_ref", "double")["crossings_um"]
+
+
+@pytest.mark.parametrize("name, height", [(n, h) for n, h in BUILT if h == "double"])
+def test_no_via_on_the_middle_rail(built, name, height):
+    template = Template("double")
+    low, high = template.row - template.rail // 2, template.row + template.rail // 2
+    for box in boxes(layout(built, name, height), "via1_drw"):
+        assert box[1] >= high or box[3] <= low, f"Via1 {box} on the VDD rail"
+
+
 # DETERMINISM
 
 @pytest.mark.parametrize("name, height", [("sudyn_sfld_or8_1", "double"), ("case_aoi21", "single")])
