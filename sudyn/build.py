@@ -550,13 +550,12 @@ class Builder:
                 for y in ys:
                     self.via(layout, terminal.x, g(y), terminal.net)
                 continue
-            if not ys or (terminal.net, terminal.x, terminal.side) in drawn:
+            # a crossing is drawn whole with the other half, and must not hide a stripe of its column
+            if not ys or terminal.crossing or (terminal.net, terminal.x, terminal.side) in drawn:
                 continue
             drawn.add((terminal.net, terminal.x, terminal.side))
             if terminal.side == "n":
                 start, far = terminal.n_from, max(ys)
-            elif terminal.crossing:
-                continue
             else:
                 start, far = terminal.p_from, min(ys)
             self.via(layout, terminal.x, g(start), terminal.net)

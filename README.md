@@ -33,9 +33,12 @@ writes `DIR/gds/NAME.gds`, `DIR/lef/NAME.lef`, `DIR/lef/sudyn_dh.lef` and a shor
 | cell | height | function | area (um2) |
 |---|---|---|---|
 | sudyn_sfld_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless | 25.40 |
+| sudyn_eccd_or8_1 | double | Y = CLK & (A0 \| ... \| A7), current comparison, MK1 biased by VBIAS | 50.80 |
+| sudyn_eccd_or4_1 | single | Y = CLK & (A0 \| ... \| A3), current comparison, MK1 biased by VBIAS | 54.43 |
+| sudyn_eccd_ref | double | VBIAS for every MK1 of a block, no logic | 25.40 |
 
-The area is the figure `sudyn_sfld_or8_1.area_um2` of `signoff run signoff/central.toml`. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew this cell in the same 3.36 by 7.56 um.
+The areas are the figures `NAME.area_um2` of `signoff run signoff/central.toml` at commit b6cb08e. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew sudyn_sfld_or8_1 in the same 3.36 by 7.56 um.
 
 The generator's own test cells (static CMOS at the kit's widths, in `tests/cases/generator/`) are judged by `signoff run signoff/cases.toml --only drc,lvs,lef,original`.
 
-Footless cells require every input to be low whenever CLK is low, and every domino input to be low or rise once during evaluation.
+Footless cells require every input to be low whenever CLK is low, and every domino input to be low or rise once during evaluation. The ECCD cells take VBIAS from one `sudyn_eccd_ref`; their sizes come from the search in `doc/eccd_sizing.rst`.
