@@ -315,8 +315,8 @@ TRACKED = 3   # N diffusion columns of one net that take a row track
 def net_graph(fingers):
     """Fingers joined by the signal nets they share. A cut net weighs 2 where it would need a
     trunk in both halves (a gate, or more than two fingers), 1 between two fingers, and 1/2
-    where it has TRACKED N diffusion columns or more, which a row track joins and a crossing
-    reaches straight down."""
+    where it has about TRACKED N diffusion columns or more, which a row track joins and a
+    crossing reaches straight down."""
     graph = networkx.Graph()
     order = sorted(fingers, key=lambda f: (f.device, f.index))
     for finger in order:
@@ -334,7 +334,7 @@ def net_graph(fingers):
         if len(nodes) < 2:
             continue
         trunk = len(nodes) > 2 or any("gate" in roles for roles in members[net].values())
-        # a diffusion column is shared by two fingers, so 2 * TRACKED finger sides make TRACKED columns
+        # most columns are shared by two fingers, so 2 * TRACKED finger sides stand for TRACKED columns
         weight = 0.5 if columns.get(net, 0) >= 2 * TRACKED else 2 if trunk else 1
         for a, b in itertools.combinations(nodes, 2):
             old = graph.edges[a, b]["weight"] if graph.has_edge(a, b) else 0
@@ -397,8 +397,8 @@ def bisections(n_chains, p_chains, moves=4):
 
     First the Kernighan-Lin cuts, with the shorter row padded and with both rows even, from
     both starts of the P row (its first half below, or above). Then a bounded local search
-    around the first cut: every signal net's devices gathered into either half, the moves that
-    lengthen the longer row least taken first.
+    around the first cut: the least-cut splits that gather one signal net's devices into
+    either half.
     """
     found, seen = [], set()
 
