@@ -228,7 +228,8 @@ class Builder:
                     stripes.append(Stripe(net, x, width // 2, side, end, rail_y, None))
                     continue
                 via, lifted = self.via_y(side, w), False
-                if side == "n" and net in on_track:
+                joined = side == "n" and net in on_track
+                if joined:
                     via = on_track[net].y
                     end = max(end, via + self.wiring.stripe_reach)
                 elif side == "n":
@@ -236,7 +237,7 @@ class Builder:
                     if over:
                         via, lifted = max(over) + self.wiring.track_clear, True
                         end = max(end, via + self.wiring.stripe_reach)
-                if not (side == "n" and net in on_track):
+                if not joined:
                     ends[side] = (net, via, lifted)
                 # A rail that also reaches the channel runs into its rail; a signal stops M1.b short
                 rail_end = rail_y if net in RAILS else self.rail_end(side)

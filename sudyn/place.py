@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import networkx
 
+from .route import TRACKED
 from .rules import grid, rule
 from .template import nm
 
@@ -273,11 +274,11 @@ def cycles(slots):
     """Pairs of nets that face each other both ways round, N below P in one column and P below
     N in another, which only a dogleg can route."""
     facing = set()
-    for index, slot in enumerate(slots):
+    for slot in slots:
         if slot.n and slot.p and slot.n.gate != slot.p.gate:
             facing.add((slot.n.gate, slot.p.gate))
-    n_nets, p_nets = Half(0, list(slots)).sd_nets("n"), Half(0, list(slots)).sd_nets("p")
-    for n_net, p_net in zip(n_nets, p_nets):
+    half = Half(0, list(slots))
+    for n_net, p_net in zip(half.sd_nets("n"), half.sd_nets("p")):
         if n_net and p_net and n_net != p_net and n_net not in RAILS and p_net not in RAILS:
             facing.add((n_net, p_net))
     return sum((b, a) in facing for a, b in facing) // 2
@@ -309,7 +310,6 @@ def density(slots, pending=()):
 # HALVES OF A DOUBLE-HEIGHT CELL
 
 SEED = 13
-TRACKED = 3   # N diffusion columns of one net that take a row track
 
 
 def net_graph(fingers):

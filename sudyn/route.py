@@ -73,7 +73,10 @@ class Track:
         return x + reach > x0 and x - reach < x1
 
 
-def row_tracks(columns, wiring, rail_end, least=3):
+TRACKED = 3   # N diffusion columns of one net that take a row track
+
+
+def row_tracks(columns, wiring, rail_end, least=TRACKED):
     """Metal2 tracks over the N row for the nets with the most diffusion columns (least each).
 
     columns holds (x, net) of every N column that would take a Via1. The lower track runs at
