@@ -17,7 +17,7 @@ Faults of the plan
    * - A footless gate (SFLD OR8) with every input high when CLK falls never precharges, so Y stays high.
      - high
      - Footless rule: every input is low whenever CLK is low. It is stated in the cell model and given to signoff as ``legal``. ECCD keeps the looser rule only once a bench shows that M_Dis holds B low with every input high.
-     - ``signoff run signoff/central.toml`` logic on sudyn_sfld_or8_1 with ``legal``. The CLK-fall arc (``central:arcs``) and the M_Dis bench (``plan:cell:sudyn_eccd_or8_1``) are pending.
+     - ``signoff run signoff/central.toml``: logic on sudyn_sfld_or8_1 with ``legal``, and the rows ``precharge_b_*`` and ``precharge_y_*`` of ``benches/precharge.sp`` on both ECCD cells. The CLK-fall arc is pending (``central:arcs``).
    * - A rising-edge flop changes a domino input during evaluation, and a rising-edge capture flop always sees a precharged 0.
      - high
      - Domino inputs launched on the inverted clock and outputs captured by latches open while CLK is high, with hold checked against the precharge delay.
@@ -29,11 +29,11 @@ Faults of the plan
    * - An evaluated ECCD output is not held: M_K1 recharges DYN during a long evaluation.
      - high
      - Hold benches of 10 us at both corners as locked rows, M_K3 as a recorded departure if a sizing fails them.
-     - Pending (``central:spec:hold_*``).
+     - The rows ``hold_low_*`` and ``hold_high_*`` of ``benches/hold.sp`` in ``signoff run signoff/central.toml``, at both corners. No M_K3 was needed.
    * - VBIAS driven as a logic input puts M_K1 fully on.
      - high
      - ``bias = {VBIAS = "open"}`` and a fixture with sudyn_eccd_ref, the same in the characteriser.
-     - Pending (``plan:cell:sudyn_eccd_or8_1``).
+     - ``signoff run signoff/central.toml`` logic on sudyn_eccd_or8_1 and sudyn_eccd_or4_1 at both corners. The characteriser is pending (``central:arcs``).
    * - Cell Metal2 crossing the middle VDD rail shorts to the platform's via stacks.
      - high
      - No via on the middle rail of a cell (the generator places Via1 only on trunks and diffusion stripes), and the block's own PDN script.

@@ -14,7 +14,7 @@ The Python dependencies (gdstk, numpy, scipy, networkx, liberty-parser and pytes
 
 ## Sign-off
 
-The project is judged by `signoff`, which the project needs on the path. `signoff run signoff/central.toml` runs the kit's DRC and LVS, extraction, the LEF, abutment, originality and logic checks, and the planted faults of `signoff/central.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is built and lists the rest in `signoff/pending`, one row each with its reason.
+The project is judged by `signoff`, which the project needs on the path. `signoff run signoff/central.toml` runs the kit's DRC and LVS, extraction, the LEF, abutment, originality and logic checks, the benches of `benches/` against the specification's rows (`doc/benches.rst`), and the planted faults of `signoff/central.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is built and lists the rest in `signoff/pending`, one row each with its reason.
 
 The locked specification is copied into `signoff/` with
 
