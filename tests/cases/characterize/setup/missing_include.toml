@@ -1,0 +1,4 @@
+include = ["limits.toml", "nowhere.toml"]
+
+[library]
+cells = ["case_or2"]

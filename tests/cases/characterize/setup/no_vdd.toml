@@ -1,0 +1,4 @@
+[[corner]]
+name = "typ"
+process = "tt"
+temp = 25

@@ -1,0 +1,403 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from sudyn.characterize.__main__ import slowest
+from sudyn.characterize.decks import Static
+from sudyn.characterize.run import (POINT_FIELDS, TOGGLE_FIELDS, CharacterizeError, point_of, read_points,
+                                    read_static, run_deck, spiceinit)
+from sudyn.characterize.setup import Cell, Corner, SetupError, cells_of, corners_of, load_toml
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "characterize"
+SETUP = CASES / "setup"
+
+VDD = 1.2
+CORNER = Corner("typ", "tt", VDD, 25.0)
+CELL = Cell("case_or2", ["Y", "CLK", "A0", "A1", "VDD", "VSS"], ["CLK", "A0", "A1"], "Y", "CLK",
+            "CLK & (A0 | A1)", False)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def with_point(text, index, **changes):
+    """text with fields of its index-th point line replaced; None drops the field"""
+    lines, seen = text.splitlines(), -1
+    for number, line in enumerate(lines):
+        if line.startswith("point "):
+            seen += 1
+            if seen == index:
+                words = line.split()
+                for name, value in changes.items():
+                    words[1 + POINT_FIELDS.index(name)] = value
+                lines[number] = " ".join(w for w in words if w is not None)
+                return "\n".join(lines) + "\n"
+    raise AssertionError(f"no point {index} in the case")
+
+
+def with_toggle(text, pin, slew, **changes):
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words[:3] == ["toggle", pin, slew]:
+            for name, value in changes.items():
+                words[2 + TOGGLE_FIELDS.index(name)] = value
+            lines[number] = " ".join(words)
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no toggle of {pin} at {slew} in the case")
+
+
+def without(text, start):
+    kept = [line for line in text.splitlines() if not line.startswith(start)]
+    assert len(kept) == len(text.splitlines()) - 1, f"'{start}' is not exactly one line of the case"
+    return "\n".join(kept) + "\n"
+
+
+def with_leak(text, state, current=None, y=None):
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == ["leak", state]:
+            words[2] = current or words[2]
+            words[3] = y or words[3]
+            lines[number] = " ".join(words)
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no leak {state} in the case")
+
+
+def static():
+    return Static(CELL, CORNER, "A0", [0.02, 0.15])
+
+
+# SWEEP OUTPUT
+
+def test_good_rise_sweep():
+    points = read_points(case("sweep_rise.out"), "case", "rise", VDD, 4)
+    assert [(p.slew, p.load) for p in points] == [(0.02, 0.001), (0.02, 0.015), (0.15, 0.001), (0.15, 0.015)]
+    assert points[0].delay == pytest.approx(0.298 - 0.216667)
+    assert points[0].transition == pytest.approx(0.317 - 0.281)
+    assert points[3].delay == pytest.approx(0.512 - 0.325)
+    assert points[0].pin_charge == pytest.approx(2.1e-3)
+
+
+def test_good_fall_sweep():
+    points = read_points(case("sweep_fall.out"), "case", "fall", VDD, 2)
+    assert points[0].delay == pytest.approx(3.088 - 3.01667)
+    assert points[0].transition == pytest.approx(3.104 - 3.072)
+    assert points[1].transition == pytest.approx(3.199 - 3.102)
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "2.98E-10V", "$&t_out"])
+def test_garbled_point_fails(value):
+    with pytest.raises(CharacterizeError, match="cannot read"):
+        read_points(with_point(case("sweep_rise.out"), 1, t_out=value), "case", "rise", VDD, 4)
+
+
+def test_point_missing_a_field_fails():
+    with pytest.raises(CharacterizeError, match="cannot read"):
+        read_points(with_point(case("sweep_rise.out"), 2, t_high=None), "case", "rise", VDD, 4)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_point_not_a_number_fails(value):
+    with pytest.raises(CharacterizeError, match="not a number"):
+        read_points(with_point(case("sweep_rise.out"), 0, charge=value), "case", "rise", VDD, 4)
+
+
+def test_missing_point_fails():
+    text = without(case("sweep_rise.out"), "point 0.15e-9 0.015e-12")
+    with pytest.raises(CharacterizeError, match="3 table points printed, 4 expected"):
+        read_points(text, "case", "rise", VDD, 4)
+
+
+def test_extra_point_fails():
+    with pytest.raises(CharacterizeError, match="4 table points printed, 3 expected"):
+        read_points(case("sweep_rise.out"), "case", "rise", VDD, 3)
+
+
+def test_failed_measurement_fails():
+    with pytest.raises(CharacterizeError, match="out of interval and 2 more"):
+        read_points(case("sweep_failed.out"), "case", "rise", VDD, 2)
+
+
+# 10 % of 1.2 V is 0.12 V
+@pytest.mark.parametrize("name, edge, index, before, fails", [
+    ("sweep_rise.out", "rise", 0, "0.121", True),
+    ("sweep_rise.out", "rise", 0, "0.119", False),
+    ("sweep_rise.out", "rise", 0, "-0.121", True),
+    ("sweep_rise.out", "rise", 0, "-0.119", False),
+    ("sweep_fall.out", "fall", 1, "1.079", True),
+    ("sweep_fall.out", "fall", 1, "1.081", False),
+    ("sweep_fall.out", "fall", 1, "1.321", True),
+    ("sweep_fall.out", "fall", 1, "1.319", False),
+])
+def test_output_off_its_starting_rail(name, edge, index, before, fails):
+    text = with_point(case(name), index, before=before)
+    count = 4 if edge == "rise" else 2
+    if fails:
+        with pytest.raises(CharacterizeError, match="before the edge"):
+            read_points(text, "case", edge, VDD, count)
+    else:
+        assert len(read_points(text, "case", edge, VDD, count)) == count
+
+
+@pytest.mark.parametrize("name, edge, after, fails", [
+    ("sweep_rise.out", "rise", "1.079", True),
+    ("sweep_rise.out", "rise", "1.081", False),
+    ("sweep_fall.out", "fall", "0.121", True),
+    ("sweep_fall.out", "fall", "0.119", False),
+])
+def test_output_off_its_final_rail(name, edge, after, fails):
+    text = with_point(case(name), 1, after=after)
+    count = 4 if edge == "rise" else 2
+    if fails:
+        with pytest.raises(CharacterizeError, match="at the end"):
+            read_points(text, "case", edge, VDD, count)
+    else:
+        assert len(read_points(text, "case", edge, VDD, count)) == count
+
+
+@pytest.mark.parametrize("t_out", ["2.16667E-10", "2.1E-10"])
+def test_non_positive_delay_fails(t_out):
+    text = with_point(case("sweep_rise.out"), 0, t_out=t_out)
+    with pytest.raises(CharacterizeError, match="before the input"):
+        read_points(text, "case", "rise", VDD, 4)
+
+
+# ENERGY OF ONE POINT
+
+def values(**changes):
+    base = dict(slew=0.06e-9, load=0.005e-12, before=0.0, after=VDD, t_in=0.25e-9, t_out=0.5e-9,
+                t_low=0.45e-9, t_high=0.55e-9, charge=-40e-15, static_end=-10e-6, q_pin=-2.4e-15, t_end=2.7e-9)
+    return {**base, **changes}
+
+
+FALLING = {"before": VDD, "after": 0.0, "t_high": 0.45e-9, "t_low": 0.6e-9}
+
+
+# Worked by hand at 1.2 V with 40 fC drawn from the input's threshold on. A rising Y passes its 80 % point
+# at 0.55 ns, so the final state's 10 uA is static over the 2.15 ns to the end, 21.5 fC, and 18.5 fC is
+# switching, 22.2 fJ, less the 5 fF load at 1.44 V^2 (7.2 fJ). A falling Y passes its 20 % point at 0.6 ns,
+# which gives 21 fC of static and 22.8 fJ with no load term.
+@pytest.mark.parametrize("edge, changes, energy, transition", [
+    ("rise", {}, 15.0e-3, 0.1),
+    ("fall", FALLING, 22.8e-3, 0.15),
+    ("rise", {"static_end": 0.0}, 40.8e-3, 0.1),
+    ("rise", {"t_end": 3.7e-9}, 3.0e-3, 0.1),
+    ("rise", {"load": 0.015e-12}, 0.6e-3, 0.1),
+    ("fall", {**FALLING, "load": 0.015e-12}, 22.8e-3, 0.15),
+])
+def test_point_energy_by_hand(edge, changes, energy, transition):
+    point = point_of(values(**changes), "case", edge, VDD)
+    assert point.energy == pytest.approx(energy, rel=1e-9)
+    assert point.delay == pytest.approx(0.25)
+    assert point.transition == pytest.approx(transition)
+    assert point.pin_charge == pytest.approx(2.4e-3)
+
+
+# STATIC OUTPUT
+
+def test_good_static():
+    capacitance, energy, leakage = read_static(case("static.out"), static(), VDD)
+    assert capacitance["CLK"] == pytest.approx((2.0e-3, 2.1e-3))
+    assert capacitance["A0"] == pytest.approx((1.5e-3, 1.35e-3))
+    assert capacitance["A1"] == pytest.approx((1.7e-3 / 1.2, 1.66e-3 / 1.2))
+
+    # 1.2 V * (5e-17 C - 1e-8 A * 2.03333 ns) and 1.2 V * (1.2e-16 C - 1.6e-8 A * 2.03234 ns)
+    rises, falls = energy["A0"]
+    assert len(rises) == len(falls) == 2
+    assert rises[0] == pytest.approx(3.56e-5, rel=1e-5)
+    assert falls[0] == pytest.approx(1.04979e-4, rel=1e-5)
+
+    assert leakage == pytest.approx({"!CLK&!A0&!A1": 420.0, "!CLK&A0&!A1": 2.04e8, "CLK&A0&!A1": 444.0})
+
+
+def test_footless_static_needs_the_low_state():
+    footless = Static(replace(CELL, footless=True), CORNER, "A0", [0.02, 0.15])
+    with pytest.raises(CharacterizeError, match="no leakage printed for the low state"):
+        read_static(case("static.out"), footless, VDD)
+    _, _, leakage = read_static(case("static.out").replace("leak precharged", "leak low"), footless, VDD)
+    assert leakage == pytest.approx({"!CLK&!A0&!A1": 420.0, "CLK&!A0&!A1": 2.04e8, "CLK&A0&!A1": 444.0})
+
+
+# y_max - y_min against 0.12 V
+@pytest.mark.parametrize("pin, y_min, y_max, fails", [
+    ("A0", "1.08", "1.201", True),
+    ("A0", "1.08", "1.199", False),
+    ("CLK", "-0.002", "0.119", True),
+    ("CLK", "-0.002", "0.117", False),
+])
+def test_y_moving_while_a_pin_toggles(pin, y_min, y_max, fails):
+    text = with_toggle(case("static.out"), pin, "0.15", y_min=y_min, y_max=y_max)
+    if fails:
+        with pytest.raises(CharacterizeError, match=f"Y moved by .* while {pin} toggled"):
+            read_static(text, static(), VDD)
+    else:
+        read_static(text, static(), VDD)
+
+
+def test_missing_toggle_fails():
+    text = without(case("static.out"), "toggle A1 0.15")
+    with pytest.raises(CharacterizeError, match="1 toggles of A1 printed, 2 expected"):
+        read_static(text, static(), VDD)
+
+
+def test_garbled_toggle_fails():
+    text = with_toggle(case("static.out"), "A0", "0.02", q_rise="-1.8E-15fF")
+    with pytest.raises(CharacterizeError, match="cannot read 'toggle A0"):
+        read_static(text, static(), VDD)
+
+
+def test_failed_operating_point_fails():
+    failure = ("Error: Transient op failed, timestep too small\n"
+               "Error: The operating point could not be simulated successfully.\n"
+               "    Any of the following steps may fail.!\n"
+               "doAnalyses: OP:  Timestep too small; cause unrecorded.\n"
+               "op simulation(s) aborted\n"
+               "Error: &i_leak: no such variable.\n"
+               "Error: &y_end: no such variable.\n"
+               "leak high\n")
+    text = case("static.out").replace("leak high -3.7E-10 1.2\n", failure)
+    assert text != case("static.out")
+    with pytest.raises(CharacterizeError, match="Transient op failed"):
+        read_static(text, static(), VDD)
+
+
+@pytest.mark.parametrize("state", ["idle", "precharged", "high"])
+def test_missing_leakage_state_fails(state):
+    text = without(case("static.out"), f"leak {state}")
+    with pytest.raises(CharacterizeError, match=f"no leakage printed for the {state} state"):
+        read_static(text, static(), VDD)
+
+
+@pytest.mark.parametrize("state, y, fails", [
+    ("high", "1.079", True),
+    ("high", "1.081", False),
+    ("idle", "0.121", True),
+    ("idle", "0.119", False),
+    ("precharged", "0.121", True),
+    ("precharged", "-0.119", False),
+])
+def test_y_in_the_wrong_leakage_state(state, y, fails):
+    text = with_leak(case("static.out"), state, y=y)
+    if fails:
+        with pytest.raises(CharacterizeError, match=f"in the {state} state"):
+            read_static(text, static(), VDD)
+    else:
+        read_static(text, static(), VDD)
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
+    "read_static checks only how far Y moves during a toggle, not that it sits at the level the toggle's "
+    "state sets, so a data pin measured with Y low passes"))
+def test_data_toggle_with_y_low_fails():
+    text = case("static.out")
+    for slew in ("0.02", "0.15"):
+        text = with_toggle(text, "A0", slew, y_min="-0.003", y_max="0.003")
+    with pytest.raises(CharacterizeError, match="A0"):
+        read_static(text, static(), VDD)
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
+    "read_static takes a supply current of either sign, so a leakage state that returns charge to VDD is "
+    "written as a negative leakage power"))
+def test_leakage_into_the_supply_fails():
+    text = with_leak(case("static.out"), "idle", current="3.5E-10")
+    with pytest.raises(CharacterizeError, match="idle"):
+        read_static(text, static(), VDD)
+
+
+# SIDE STATE
+
+@pytest.mark.parametrize("delays, side", [
+    ({"A0": 0.20, "A1": 0.31}, "A1"),
+    ({"A1": 0.31, "A0": 0.20}, "A1"),
+    ({"A0": 0.31, "A1": 0.20}, "A0"),
+    ({"A1": 0.20, "A0": 0.31}, "A0"),
+    ({"A0": 0.25, "A1": 0.25}, "A0"),
+    ({"A1": 0.25, "A0": 0.25}, "A1"),
+    ({"A0": 0.25}, "A0"),
+])
+def test_slowest(delays, side):
+    assert slowest(delays) == side
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(CharacterizeError):
+        slowest({})
+
+
+# SETUP
+
+def test_case_configuration():
+    config = load_toml(SETUP / "case.toml", SETUP)
+    assert corners_of(config) == [Corner("typ", "tt", 1.2, 25.0),
+                                  Corner("slow", "ss", 1.08, 100.0, "wcs", "wcs")]
+    [cell] = cells_of(config, SETUP)
+    assert cell.name == "case_or2"
+    assert cell.inputs == ["CLK", "A0", "A1"] and cell.data == ["A0", "A1"]
+    assert cell.output == "Y" and cell.clock == "CLK" and not cell.footless
+    assert cell.function == "CLK & (A0 | A1)"
+    assert cell.bias == {"VBIAS": "open"} and cell.fixture == "xref VBIAS VDD VSS case_ref"
+    assert cell.area == pytest.approx(2.88 * 7.56)
+
+
+def test_central_configuration():
+    config = load_toml(ROOT / "signoff" / "central.toml", ROOT)
+    assert [(c.name, c.process, c.vdd) for c in corners_of(config)] == [
+        ("typ_1p20V_25C", "tt", 1.2), ("slow_1p08V_125C", "ss", 1.08)]
+    cells = {c.name: c for c in cells_of(config, ROOT)}
+    assert list(cells) == ["sudyn_sfld_or8_1", "sudyn_eccd_or8_1", "sudyn_eccd_or4_1"]
+    assert cells["sudyn_sfld_or8_1"].footless and not cells["sudyn_eccd_or4_1"].footless
+    assert cells["sudyn_eccd_or4_1"].inputs == ["CLK", "A0", "A1", "A2", "A3"]
+
+
+def test_missing_include_fails():
+    with pytest.raises(SetupError, match="nowhere.toml"):
+        load_toml(SETUP / "missing_include.toml", SETUP)
+
+
+def test_garbled_toml_fails():
+    with pytest.raises(SetupError, match="garbled.toml"):
+        load_toml(SETUP / "garbled.toml", SETUP)
+
+
+def test_missing_configuration_fails():
+    with pytest.raises(SetupError, match="absent.toml"):
+        load_toml(SETUP / "absent.toml", SETUP)
+
+
+def test_corner_without_vdd_fails():
+    with pytest.raises(SetupError, match="corner typ lacks vdd"):
+        corners_of(load_toml(SETUP / "no_vdd.toml", SETUP))
+
+
+def test_unknown_process_fails():
+    with pytest.raises(SetupError, match="unknown process typical"):
+        corners_of(load_toml(SETUP / "unknown_process.toml", SETUP))
+
+
+@pytest.mark.parametrize("precharge", ["!CLKB", "!VBIAS", "!Y", "CLK", "", "!CLK & !A0"])
+def test_precharge_naming_no_input_fails(precharge, tmp_path):
+    text = (SETUP / "case.toml").read_text().replace('precharge = "!CLK"', f'precharge = "{precharge}"')
+    assert precharge in text
+    (tmp_path / "case.toml").write_text(text)
+    with pytest.raises(SetupError, match="precharge must be"):
+        cells_of(load_toml(tmp_path / "case.toml", SETUP), SETUP)
+
+
+# SIMULATOR AND KIT
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacterizeError, match="ngspice is not on the path"):
+        run_deck(tmp_path / "run", "* nothing\n.end\n")
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CharacterizeError, match="spiceinit not readable"):
+        spiceinit()
