@@ -1,0 +1,16 @@
+// Domino test model with one input: Y follows CLK & A0.
+`celldefine
+module sudyn_dom_case1 (Y, CLK, A0
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input CLK, A0;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = CLK & A0;
+endmodule
+`endcelldefine

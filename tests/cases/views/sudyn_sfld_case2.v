@@ -1,0 +1,16 @@
+// Footless OR2 test model: Y follows CLK & (A0 | A1), inputs low while CLK is low.
+`celldefine
+module sudyn_sfld_case2 (Y, CLK, A0, A1
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input CLK, A0, A1;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = CLK & (A0 | A1);
+endmodule
+`endcelldefine

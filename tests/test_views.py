@@ -1,0 +1,387 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from sudyn.characterize import views
+from sudyn.characterize.setup import load_toml
+from sudyn.characterize.views import Table, ViewError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "views"
+CELLS = ["sudyn_eccd_case2", "sudyn_sfld_case2", "sudyn_dom_case1", "sudyn_eccd_caseref"]
+MODELS = sorted(path.stem for path in (ROOT / "cells").glob("*.v"))
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on the path"
+    return path
+
+
+def specify_lines(text):
+    block = re.search(r"^  specify\n(.*?)^  endspecify\n", text, re.S | re.M)
+    return block.group(1).splitlines() if block else []
+
+
+def compile_verilog(*files, options=()):
+    done = subprocess.run([tool("iverilog"), *options, "-o", "/dev/null", *map(str, files)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def tiny_gds(folder, name):
+    library = gdstk.Library()
+    cell = library.new_cell(name)
+    cell.add(gdstk.rectangle((0, 0), (1.2, 3.78), layer=189, datatype=4))
+    cell.add(gdstk.rectangle((0.2, 0.4), (0.6, 3.2), layer=8, datatype=0))
+    cell.add(gdstk.rectangle((0.7, 0.4), (0.85, 3.2), layer=5, datatype=0))
+    path = Path(folder) / f"{name}.gds"
+    library.write_gds(path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return views.read_library(CASES / "typ.lib")
+
+
+@pytest.fixture(scope="module")
+def slow():
+    return views.read_library(CASES / "slow.lib")
+
+
+# REFERENCE POINT
+
+def test_reference_point_is_the_characterisers():
+    assert (views.REFERENCE_SLEW, views.REFERENCE_LOAD) == (0.06, 0.005)
+
+
+def test_lookup_takes_slew_and_load_from_their_own_axes():
+    arcs = views.read_library(CASES / "lookup.lib").cells["lookup_case"].pins["Y"].arcs
+    # 0.06 ns is the third slew and 0.005 pF the second load, and every value differs
+    assert arcs["A"].tables["cell_rise"].reference() == 1.32
+    assert arcs["B"].tables["cell_rise"].reference() == 2.32
+
+
+def test_lookup_of_a_table_over_slew_alone():
+    assert Table([0.02, 0.06, 0.15], [], [1.0, 2.0, 3.0]).reference() == 2.0
+
+
+@pytest.mark.parametrize("slew, found", [(0.06 * (1 + 0.5e-6), True), (0.06 * (1 + 2e-6), False),
+                                         (0.06 * (1 - 2e-6), False)])
+def test_lookup_tolerance(slew, found):
+    table = Table([0.02, slew], [0.001, 0.005], [1.0, 2.0, 3.0, 4.0])
+    if found:
+        assert table.reference() == 4.0
+    else:
+        with pytest.raises(ViewError, match="no input transition of 0.06"):
+            table.reference()
+
+
+def test_lookup_refuses_a_missing_load():
+    with pytest.raises(ViewError, match="no load of 0.005"):
+        Table([0.02, 0.06], [0.001, 0.015], [1.0, 2.0, 3.0, 4.0]).reference()
+
+
+# LIBERTY
+
+def test_garbled_liberty_fails():
+    with pytest.raises(ViewError, match="garbled.lib: not a Liberty file"):
+        views.read_library(CASES / "garbled.lib")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(ViewError, match="absent.lib"):
+        views.read_library(tmp_path / "absent.lib")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('values ("0.311, 0.312", "0.321, 0.322");', 'values ("0.311, 0.312", "0.321");', "not 2 rows of 2"),
+    ('values ("0.311, 0.312", "0.321, 0.322");', 'values ("0.311, 0.312", "0.321, x");', "cannot read"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit"),
+    ("cell_leakage_power : 90;", "", "no cell_leakage_power"),
+    ("timing_sense : positive_unate;\n        timing_type : combinational;\n        cell_rise (delay_template) {\n"
+     '          values ("0.251',
+     "timing_sense : rising;\n        timing_type : combinational;\n        cell_rise (delay_template) {\n"
+     '          values ("0.251', "timing_sense 'rising'"),
+    ("cell_rise (delay_template) {\n          values (\"0.331", "cell_rise (nokit_template) {\n          values (\"0.331",
+     "unknown template 'nokit_template'"),
+])
+def test_broken_liberty_fails(tmp_path, old, new, message):
+    text = (CASES / "typ.lib").read_text()
+    assert old in text
+    path = tmp_path / "broken.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ViewError, match=message):
+        views.read_library(path)
+
+
+def test_liberty_reads_every_arc(typical):
+    arcs = typical.cells["sudyn_eccd_case2"].pins["Y"].arcs
+    assert {pin: arc.edges for pin, arc in arcs.items()} == {"CLK": ["rise", "fall"], "A0": ["rise"], "A1": ["rise"]}
+    assert arcs["CLK"].energy["fall"].reference() == 0.0182
+    assert "VBIAS" not in arcs
+
+
+# VERILOG
+
+def test_view_of_a_cell_with_rise_and_fall_arcs(typical):
+    name, text = views.verilog_view(typical, CASES / "sudyn_eccd_case2.v")
+    lines = text.splitlines()
+    assert name == "sudyn_eccd_case2"
+    assert lines[0].startswith("// Generated by python3 -m sudyn.characterize.views from ")
+    assert "typ.lib" in lines[0] and "sudyn_eccd_case2.v" in lines[0]
+    assert lines[1] == "`timescale 1ns/1ps"
+    assert specify_lines(text) == ["    (CLK +=> Y) = (0.222, 0.122);",
+                                   "    (A0 +=> Y) = 0.322;",
+                                   "    (A1 +=> Y) = 0.342;"]
+    assert text.index("endspecify") < text.index("endmodule")
+
+
+def test_view_of_a_cell_with_a_rise_arc_only(typical):
+    _, text = views.verilog_view(typical, CASES / "sudyn_dom_case1.v")
+    assert specify_lines(text) == ["    (A0 +=> Y) = 0.262;"]
+
+
+def test_view_of_a_fall_only_clock_arc(typical):
+    _, text = views.verilog_view(typical, CASES / "sudyn_sfld_case2.v")
+    assert specify_lines(text)[0] == "    (CLK +=> Y) = 0.152;"
+
+
+def test_view_of_the_reference_has_no_specify(typical):
+    _, text = views.verilog_view(typical, CASES / "sudyn_eccd_caseref.v")
+    model = (CASES / "sudyn_eccd_caseref.v").read_text()
+    assert "specify" not in text
+    assert text.splitlines()[2:] == model.splitlines()
+
+
+def test_liberty_lacking_a_cell_of_the_model_fails():
+    lacking = views.read_library(CASES / "lacking.lib")
+    with pytest.raises(ViewError, match="no cell sudyn_dom_case1"):
+        views.verilog_view(lacking, CASES / "sudyn_dom_case1.v")
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("(Y, CLK, A0, A1\n", "(Y, CLK, A0, A1, A2\n"), ("input CLK, A0, A1;", "input CLK, A0, A1, A2;")],
+     "differ from the pins"),
+    ([("assign Y = CLK & (A0 | A1);", "assign Y = CLK & A0;")], "the Liberty has"),
+    ([("endmodule", "  specify\n  endspecify\nendmodule")], "already has"),
+])
+def test_model_that_disagrees_with_the_liberty_fails(tmp_path, typical, edits, message):
+    text = (CASES / "sudyn_sfld_case2.v").read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    model = tmp_path / "sudyn_sfld_case2.v"
+    model.write_text(text)
+    with pytest.raises(ViewError, match=message):
+        views.verilog_view(typical, model)
+
+
+def test_views_compile(tmp_path, typical):
+    for name in CELLS:
+        path = tmp_path / f"{name}.v"
+        path.write_text(views.verilog_view(typical, CASES / f"{name}.v")[1])
+        compile_verilog(path)
+        compile_verilog(path, options=("-gspecify", "-DUSE_POWER_PINS"))
+
+
+def test_view_delays_in_simulation(tmp_path, typical):
+    view = tmp_path / "sudyn_eccd_case2.v"
+    view.write_text(views.verilog_view(typical, CASES / "sudyn_eccd_case2.v")[1])
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+  reg CLK = 0, A0 = 0, A1 = 0, VBIAS = 0;
+  wire Y;
+  sudyn_eccd_case2 gate (.Y(Y), .CLK(CLK), .A0(A0), .A1(A1), .VBIAS(VBIAS));
+  initial begin
+    A1 = 1;
+    #1 CLK = 1;
+    #2 CLK = 0;
+    #2 A1 = 0;
+    #1 CLK = 1;
+    #2 A0 = 1;
+    #2 $finish;
+  end
+  always @(Y) $display("Y %b %0.3f", Y, $realtime);
+endmodule
+""")
+    compiled = tmp_path / "bench.vvp"
+    done = subprocess.run([tool("iverilog"), "-gspecify", "-o", str(compiled), str(bench), str(view)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    edges = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("Y ")]
+    assert edges[-3:] == [["1", "1.222"], ["0", "3.122"], ["1", "8.322"]]
+
+
+# PICTURE
+
+def test_picture_of_a_small_layout(tmp_path):
+    gds = tiny_gds(tmp_path, "case_picture")
+    png = views.picture(gds, "case_picture", tmp_path / "case_picture.png")
+    data = png.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert b"tEXtComment\x00Generated by python3 -m sudyn.characterize.views from " in data
+    assert 0 < len(data) <= views.PICTURE_LIMIT
+
+
+def test_picture_just_over_the_limit_fails(tmp_path):
+    gds = tiny_gds(tmp_path, "case_picture")
+    size = len(views.picture(gds, "case_picture", tmp_path / "fits.png").read_bytes())
+    assert views.picture(gds, "case_picture", tmp_path / "edge.png", limit=size).is_file()
+    with pytest.raises(ViewError, match=f"{size} bytes, more than {size - 1}"):
+        views.picture(gds, "case_picture", tmp_path / "over.png", limit=size - 1)
+    assert not (tmp_path / "over.png").exists()
+
+
+def test_picture_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(ViewError, match="no layout of case_picture"):
+        views.picture(tmp_path / "case_picture.gds", "case_picture", tmp_path / "case_picture.png")
+
+
+def test_picture_of_a_cell_not_in_the_layout_fails(tmp_path):
+    gds = tiny_gds(tmp_path, "case_picture")
+    with pytest.raises(ViewError, match="no cell nokit_cell"):
+        views.picture(gds, "nokit_cell", tmp_path / "nokit_cell.png")
+
+
+# DATASHEETS
+
+def write_sheet(tmp_path, name, libraries):
+    gds = tiny_gds(tmp_path, name)
+    views.picture(gds, name, tmp_path / f"{name}.png")
+    text = views.datasheet(name, libraries, CASES / f"{name}.v", gds, f"{name}.png",
+                           load_toml(CASES / "config.toml"), CASES / "benches.rst")
+    sheet = tmp_path / f"{name}.rst"
+    sheet.write_text(text)
+    return sheet, text
+
+
+def rst_to_html(sheet):
+    done = subprocess.run([tool("rst2html.py"), "--halt=warning", sheet.name, "/dev/null"],
+                          cwd=sheet.parent, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_datasheets_are_valid_restructuredtext(tmp_path, typical, slow, name):
+    sheet, text = write_sheet(tmp_path, name, [typical, slow])
+    assert text.startswith(".. Generated by python3 -m sudyn.characterize.views from ")
+    assert "typ.lib" in text and "slow.lib" in text and f"{name}.gds" in text
+    rst_to_html(sheet)
+
+
+def test_datasheet_figures_of_both_corners(tmp_path, typical, slow):
+    _, text = write_sheet(tmp_path, "sudyn_eccd_case2", [typical, slow])
+    row = lambda label: re.search(rf"\* - {re.escape(label)}\n((?:     -.*\n)+)", text).group(1).splitlines()
+    figures = lambda label: [line.removeprefix("     -").strip() for line in row(label)]
+    assert figures("CLK rise to Y rise") == ["222", "722", "62.0", "562", "16.2", "516"]
+    assert figures("CLK fall to Y fall") == ["122", "622", "32.0", "532", "18.2", "518"]
+    assert figures("A1 rise to Y rise") == ["342", "842", "84.0", "584", "", ""]
+    assert figures("VBIAS") == ["input", "keeper bias, no logic function", "0.900", "0.810"]
+    assert figures("``CLK&A0&!A1``") == ["0.400", ""]
+    assert figures("``CLK&!A0&A1``") == ["", "0.400"]
+    assert "Y = CLK & (A0 | A1)" in text
+    assert "An input may stay high through precharge." in text
+    assert "footless" not in text
+
+
+def test_datasheet_input_rules(tmp_path, typical, slow):
+    _, footless = write_sheet(tmp_path, "sudyn_sfld_case2", [typical, slow])
+    _, plain = write_sheet(tmp_path, "sudyn_dom_case1", [typical, slow])
+    for text in (footless, plain):
+        assert "While CLK is high every input is low or rises once, and an input falls only while CLK is low." in text
+    assert "every input must be low whenever CLK is low" in footless
+    assert "whenever CLK is low" not in plain and "through precharge" not in plain
+
+
+def test_datasheet_of_the_reference(tmp_path, typical, slow):
+    _, text = write_sheet(tmp_path, "sudyn_eccd_caseref", [typical, slow])
+    assert "bias source" in text and "``benches/case_dc.sp``" in text
+    assert "``case_current`` and ``case_drop``" in text and "case_hold_low" not in text
+    assert "Input rules" not in text and "Timing" not in text
+    assert re.search(r"\* - drawn from VDD\n     - 0.0240\n", text)
+
+
+def test_reference_without_its_rows_in_the_benches_fails(tmp_path, typical, slow):
+    benches = tmp_path / "benches.rst"
+    benches.write_text("Only ``case_current`` is here.\n")
+    with pytest.raises(ViewError, match=r"no rows \['case_drop'\]"):
+        views.datasheet("sudyn_eccd_caseref", [typical, slow], CASES / "sudyn_eccd_caseref.v",
+                        tmp_path / "sudyn_eccd_caseref.gds", "x.png", load_toml(CASES / "config.toml"), benches)
+
+
+def test_datasheet_with_a_corner_lacking_the_cell_fails(tmp_path, typical):
+    lacking = views.read_library(CASES / "lacking.lib")
+    with pytest.raises(ViewError, match="no cell sudyn_dom_case1"):
+        views.datasheet("sudyn_dom_case1", [typical, lacking], CASES / "sudyn_dom_case1.v",
+                        tmp_path / "sudyn_dom_case1.gds", "x.png")
+
+
+def test_rows_of_the_central_reference():
+    config = load_toml(ROOT / "signoff" / "central.toml", ROOT)
+    assert views.bench_rows(config, "sudyn_eccd_ref") == ("benches/ref_dc.sp", ["ref_current", "ref_bias_drop"])
+
+
+# COMMAND LINE
+
+def command(tmp_path, typical_lib, *extra):
+    gds = tmp_path / "gds"
+    gds.mkdir(exist_ok=True)
+    for name in CELLS:
+        tiny_gds(gds, name)
+    return views.main(["--typical", str(typical_lib), "--slow", str(CASES / "slow.lib"), "--models", str(CASES),
+                       "--gds", str(gds), "--config", str(CASES / "config.toml"),
+                       "--benches", str(CASES / "benches.rst"), "--verilog", str(tmp_path / "verilog"),
+                       "--datasheets", str(tmp_path / "sheets"), *extra])
+
+
+def test_command_writes_every_view_and_sheet(tmp_path):
+    assert command(tmp_path, CASES / "typ.lib") == 0
+    for name in CELLS:
+        assert (tmp_path / "verilog" / f"{name}.v").is_file()
+        assert (tmp_path / "sheets" / f"{name}.rst").is_file()
+        assert (tmp_path / "sheets" / f"{name}.png").is_file()
+
+
+def test_command_fails_on_a_garbled_liberty(tmp_path, capsys):
+    assert command(tmp_path, CASES / "garbled.lib") == 1
+    assert "not a Liberty file" in capsys.readouterr().err
+    assert not (tmp_path / "verilog").exists()
+
+
+def test_command_fails_on_a_cell_the_liberty_lacks(tmp_path, capsys):
+    assert command(tmp_path, CASES / "lacking.lib", "--cell", "sudyn_dom_case1") == 1
+    assert "no cell sudyn_dom_case1" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_missing_layout(tmp_path, capsys):
+    assert command(tmp_path, CASES / "typ.lib", "--gds", str(tmp_path / "nothing")) == 1
+    assert "no layout of sudyn_eccd_case2" in capsys.readouterr().err
+
+
+# COMMITTED FILES
+
+@pytest.mark.parametrize("name", MODELS)
+def test_committed_view_compiles(name):
+    view = ROOT / "verilog" / f"{name}.v"
+    assert view.is_file(), f"{view} is missing; run python3 -m sudyn.characterize.views"
+    assert view.read_text().startswith("// Generated by python3 -m sudyn.characterize.views from ")
+    compile_verilog(view)
+    compile_verilog(view, options=("-gspecify", "-DUSE_POWER_PINS"))
+
+
+@pytest.mark.parametrize("name", MODELS)
+def test_committed_datasheet_is_valid_restructuredtext(name):
+    sheet = ROOT / "doc" / "datasheets" / f"{name}.rst"
+    picture = sheet.with_suffix(".png")
+    assert sheet.is_file() and picture.is_file(), f"{sheet} or its picture is missing"
+    assert len(picture.read_bytes()) <= views.PICTURE_LIMIT
+    rst_to_html(sheet)
