@@ -13,7 +13,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from ..verilog import VerilogError, read_ports
 from .__main__ import LOADS, REFERENCE, SLEWS
-from .setup import SetupError, load_toml
+from .setup import SetupError, corners_of, load_toml
 
 COMMAND = "python3 -m sudyn.characterize.views"
 REFERENCE_SLEW = SLEWS[REFERENCE[0]]  # ns
@@ -709,24 +709,40 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
 
 # COMMAND LINE
 
+def libraries_of(config, folder):
+    """Liberty of every corner of the configuration, the typical one first."""
+    corners = corners_of(config)
+    typical = [corner for corner in corners if corner.process == "tt"]
+    if len(typical) != 1:
+        raise ViewError(f"{len(typical)} typical (tt) corners in the configuration, one expected")
+    ordered = typical + [corner for corner in corners if corner is not typical[0]]
+    libraries = []
+    for corner in ordered:
+        library = read_library(Path(folder) / f"sudyn_{corner.name}.lib")
+        if library.corner != corner.name or not math.isclose(library.voltage, corner.vdd, abs_tol=1e-6):
+            raise ViewError(f"{library.path}: corner {library.corner} at {library.voltage:g} V, "
+                            f"not {corner.name} at {corner.vdd:g} V")
+        libraries.append(library)
+    return libraries
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND,
                                      description="Verilog views with specify blocks, and datasheets, from the Liberty")
-    parser.add_argument("--typical", default="lib/sudyn_typ_1p20V_25C.lib", help="Liberty of the Verilog delays")
-    parser.add_argument("--slow", default="lib/sudyn_slow_1p08V_125C.lib")
+    parser.add_argument("--config", default="signoff/central.toml", help="configuration naming the corners and benches")
+    parser.add_argument("--lib", default="lib", help="folder of the Liberty files, sudyn_CORNER.lib")
     parser.add_argument("--cell", action="append", help="cell name (default: every cell of the typical Liberty)")
     parser.add_argument("--models", default="cells")
     parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--config", default="signoff/central.toml", help="configuration naming the benches")
     parser.add_argument("--benches", default="doc/benches.rst")
     parser.add_argument("--layers", default=str(KIT_LAYERS), help="KLayout layer properties of the pictures")
     parser.add_argument("--verilog", default="verilog")
     parser.add_argument("--datasheets", default="doc/datasheets")
     args = parser.parse_args(argv)
     try:
-        libraries = [read_library(args.typical), read_library(args.slow)]
-        names = args.cell or list(libraries[0].cells)
         config = load_toml(args.config)
+        libraries = libraries_of(config, args.lib)
+        names = args.cell or list(libraries[0].cells)
         views, sheets = {}, {}
         for name in names:
             model = Path(args.models) / f"{name}.v"

@@ -25,3 +25,15 @@ min = 0.03
 name = "case_hold_low"
 figure = "case_hold.y_low_v"
 max = 0.12
+
+[[corner]]
+name = "slow_case"
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[corner]]
+name = "typ_case"
+process = "tt"
+vdd = 1.2
+temp = 25
