@@ -15,7 +15,10 @@ CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21
 	long_keeper
 CASE_GDS = $(CASES:%=build/cases/gds/%.gds)
 
-.PHONY: all install library cells lef cases cases-signoff bench test check stage1 clean
+CORNERS = typ_1p20V_25C slow_1p08V_125C
+LIBS = $(CORNERS:%=build/lib/sudyn_%.lib)
+
+.PHONY: all install library cells lef extract characterize views liberty cases cases-signoff bench test check stage1 clean
 
 all: library
 
@@ -52,6 +55,24 @@ bench: $(STAMP)
 lef: cells
 	cp $(CELLS:%=build/lef/%.lef) build/lef/sudyn_dh.lef lef/
 
+# Extracted netlists, the ones signoff simulates
+extract: cells
+	signoff extract signoff/central.toml
+
+characterize: extract
+	@start=$$(date +%s); $(PYTHON) -m sudyn.characterize signoff/central.toml --out build/lib --jobs $(JOBS); \
+	  status=$$?; echo "characterisation took $$(( $$(date +%s) - start )) s"; exit $$status
+
+views:
+	$(PYTHON) -m sudyn.characterize.views --lib lib --models cells --verilog build/verilog --datasheets build/datasheets
+
+# Committed Liberty, Verilog and datasheets are refreshed from the build, and signoff compares the first two
+liberty: characterize
+	cp $(LIBS) lib/
+	$(MAKE) --no-print-directory views
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/* doc/datasheets/
+
 library: $(STAMP)
 	$(MAKE) --no-print-directory cells
 
@@ -60,10 +81,11 @@ test: $(STAMP)
 	  status=$$?; echo "unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 stage1: $(STAMP)
-	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) cells && signoff run signoff/central.toml; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) cells && $(MAKE) --no-print-directory characterize views \
+	  && signoff run signoff/central.toml; \
 	  status=$$?; echo "stage 1 took $$(( $$(date +%s) - start )) s"; exit $$status
 
 check: test stage1 cases-signoff
 
 clean:
-	rm -rf build/gds build/lef build/reports build/signoff build/extracted build/cases
+	rm -rf build/gds build/lef build/reports build/signoff build/extracted build/cases build/lib build/characterize build/verilog build/datasheets

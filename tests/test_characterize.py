@@ -178,17 +178,16 @@ def values(**changes):
 FALLING = {"before": VDD, "after": 0.0, "t_high": 0.45e-9, "t_low": 0.6e-9}
 
 
-# Worked by hand at 1.2 V with 40 fC drawn from the input's threshold on. A rising Y passes its 80 % point
-# at 0.55 ns, so the final state's 10 uA is static over the 2.15 ns to the end, 21.5 fC, and 18.5 fC is
-# switching, 22.2 fJ, less the 5 fF load at 1.44 V^2 (7.2 fJ). A falling Y passes its 20 % point at 0.6 ns,
-# which gives 21 fC of static and 22.8 fJ with no load term.
+# Worked by hand at 1.2 V with 40 fC drawn from the input's threshold on. The final state's 10 uA is static
+# from that threshold (0.25 ns) to the end (2.7 ns), 24.5 fC, so 15.5 fC is switching, 18.6 fJ, less the
+# 5 fF load at 1.44 V^2 (7.2 fJ) for a rising Y. A falling Y has no load term.
 @pytest.mark.parametrize("edge, changes, energy, transition", [
-    ("rise", {}, 15.0e-3, 0.1),
-    ("fall", FALLING, 22.8e-3, 0.15),
+    ("rise", {}, 11.4e-3, 0.1),
+    ("fall", FALLING, 18.6e-3, 0.15),
     ("rise", {"static_end": 0.0}, 40.8e-3, 0.1),
-    ("rise", {"t_end": 3.7e-9}, 3.0e-3, 0.1),
-    ("rise", {"load": 0.015e-12}, 0.6e-3, 0.1),
-    ("fall", {**FALLING, "load": 0.015e-12}, 22.8e-3, 0.15),
+    ("rise", {"t_end": 3.7e-9}, -0.6e-3, 0.1),
+    ("rise", {"load": 0.015e-12}, -3.0e-3, 0.1),
+    ("fall", {**FALLING, "load": 0.015e-12}, 18.6e-3, 0.15),
 ])
 def test_point_energy_by_hand(edge, changes, energy, transition):
     point = point_of(values(**changes), "case", edge, VDD)
@@ -215,25 +214,40 @@ def test_good_static():
     assert leakage == pytest.approx({"!CLK&!A0&!A1": 420.0, "!CLK&A0&!A1": 2.04e8, "CLK&A0&!A1": 444.0})
 
 
+def footless_output():
+    """The static case with the falls of A0 and A1 with CLK that a footless cell adds."""
+    return case("static.out") + "with_clock A0 -1.6e-15\nwith_clock A1 -1.5e-15\n"
+
+
 def test_footless_static_needs_the_low_state():
     footless = Static(replace(CELL, footless=True), CORNER, "A0", [0.02, 0.15])
     with pytest.raises(CharacterizeError, match="no leakage printed for the low state"):
-        read_static(case("static.out"), footless, VDD)
-    _, _, leakage = read_static(case("static.out").replace("leak precharged", "leak low"), footless, VDD)
+        read_static(footless_output(), footless, VDD)
+    _, _, leakage = read_static(footless_output().replace("leak precharged", "leak low"), footless, VDD)
     assert leakage == pytest.approx({"!CLK&!A0&!A1": 420.0, "CLK&!A0&!A1": 2.04e8, "CLK&A0&!A1": 444.0})
 
 
-# y_max - y_min against 0.12 V
+def test_footless_fall_capacitance_comes_with_clock():
+    footless = Static(replace(CELL, footless=True), CORNER, "A0", [0.02, 0.15])
+    capacitance, _, _ = read_static(footless_output().replace("leak precharged", "leak low"), footless, VDD)
+    assert capacitance["A0"][1] == pytest.approx(1.6e-3 / VDD)
+    assert capacitance["A1"][1] == pytest.approx(1.5e-3 / VDD)
+    with pytest.raises(CharacterizeError, match="no fall of A1 with CLK"):
+        read_static(without(footless_output(), "with_clock A1").replace("leak precharged", "leak low"),
+                    footless, VDD)
+
+
+# Y held within 0.12 V of its level (VDD for a data pin, 0 for CLK)
 @pytest.mark.parametrize("pin, y_min, y_max, fails", [
-    ("A0", "1.08", "1.201", True),
-    ("A0", "1.08", "1.199", False),
-    ("CLK", "-0.002", "0.119", True),
-    ("CLK", "-0.002", "0.117", False),
+    ("A0", "1.079", "1.2", True),
+    ("A0", "1.081", "1.2", False),
+    ("CLK", "-0.002", "0.121", True),
+    ("CLK", "-0.002", "0.119", False),
 ])
 def test_y_moving_while_a_pin_toggles(pin, y_min, y_max, fails):
     text = with_toggle(case("static.out"), pin, "0.15", y_min=y_min, y_max=y_max)
     if fails:
-        with pytest.raises(CharacterizeError, match=f"Y moved by .* while {pin} toggled"):
+        with pytest.raises(CharacterizeError, match=f"while {pin} toggled, not held"):
             read_static(text, static(), VDD)
     else:
         read_static(text, static(), VDD)
@@ -290,9 +304,6 @@ def test_y_in_the_wrong_leakage_state(state, y, fails):
         read_static(text, static(), VDD)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "read_static checks only how far Y moves during a toggle, not that it sits at the level the toggle's "
-    "state sets, so a data pin measured with Y low passes"))
 def test_data_toggle_with_y_low_fails():
     text = case("static.out")
     for slew in ("0.02", "0.15"):
@@ -301,9 +312,6 @@ def test_data_toggle_with_y_low_fails():
         read_static(text, static(), VDD)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "read_static takes a supply current of either sign, so a leakage state that returns charge to VDD is "
-    "written as a negative leakage power"))
 def test_leakage_into_the_supply_fails():
     text = with_leak(case("static.out"), "idle", current="3.5E-10")
     with pytest.raises(CharacterizeError, match="idle"):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sudyn.characterize.__main__ import LOADS, REFERENCE, SLEWS
+from sudyn.characterize.__main__ import LOADS, REFERENCE, SLEWS, supply_power
 from sudyn.characterize.decks import Static, Sweep
 from sudyn.characterize.run import run_static, run_sweep
 from sudyn.characterize.setup import cells_of, corners_of, load_toml
@@ -28,8 +28,8 @@ END = 6.5e-9
 
 # Our own analyses differ from the package's, so the tolerances below cover solver and quadrature error, and
 # each lies far inside a factor of 2. The energy bound is a quarter of the load's C*VDD^2 (1.8 fJ at typ), since
-# a load term dropped, doubled or put on the fall arc moves an arc by 7.2 fJ, and swapping the two arcs
-# (26 fJ and 18 fJ) moves each by 8 fJ.
+# a load term dropped, doubled or put on the fall arc moves an arc by 7.2 fJ. The two arcs differ by tens of fJ
+# (the CLK-fall arc is below zero once the precharged state's static current is left out), so a swap shows too.
 CAPACITANCE_SHARE = 0.05  # quasi-static and transient CLK charge agree to about 1 %
 LEAKAGE_SHARE = 0.02  # both are operating points of the same circuit
 ENERGY_SHARE_OF_LOAD = 0.25
@@ -115,7 +115,8 @@ def characterised(bench):
     [rise] = run_sweep(Sweep(cell, corner, "clock_rise", cell.clock, SIDE, [SLEW], [LOAD]), bench.netlists, work)
     [fall] = run_sweep(Sweep(cell, corner, "clock_fall", cell.clock, SIDE, [SLEW], [LOAD]), bench.netlists, work)
     capacitance, _, leakage = run_static(Static(cell, corner, SIDE, [SLEW]), bench.netlists, work)
-    return {"rise": rise, "fall": fall, "capacitance": capacitance, "leakage": leakage}
+    fixture = supply_power(f"{cell.name}.fixture", [cell.fixture], corner, bench.netlists, work)
+    return {"rise": rise, "fall": fall, "capacitance": capacitance, "leakage": leakage, "fixture": fixture}
 
 
 # OPERATING POINTS
@@ -144,12 +145,10 @@ def test_leakage_states(characterised, states, bench):
         assert characterised["leakage"][when] == pytest.approx(own, rel=LEAKAGE_SHARE), name
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the deck's fixture sudyn_eccd_ref draws its current (22 pA at typ) from the cell's VDD, so it is in every "
-    "ECCD cell's leakage as well as in the reference's own cell"))
 def test_idle_leakage_leaves_out_the_bias_reference(characterised, states, bench):
+    """The Liberty's leakage is the static run's less the fixture's own current, as characterize() takes it."""
     own = states["cell_idle"] * bench.vdd * 1e12
-    assert characterised["leakage"][IDLE] == pytest.approx(own, rel=LEAKAGE_SHARE)
+    assert characterised["leakage"][IDLE] - characterised["fixture"] == pytest.approx(own, rel=LEAKAGE_SHARE)
 
 
 # CLOCK CAPACITANCE
@@ -210,11 +209,11 @@ def load_energy(bench):
 
 
 def test_clock_arc_energies(characterised, cycle, bench):
-    """Each arc against our cycle cut at the clock's edges, with the final state's own current left out once Y
-    is past its far slew threshold, as the package defines its arcs."""
+    """Each arc against our cycle cut at the clock's edges, with the final state's own current left out from
+    the clock's threshold on, as the package defines its arcs."""
     vdd = bench.vdd
-    rise = vdd * (cycle["drawn_rise"] - cycle["evaluated"] * (FALL_AT - cycle["y_high"])) - load_energy(bench)
-    fall = vdd * (cycle["drawn_fall"] - cycle["precharged"] * (END - cycle["y_low"]))
+    rise = vdd * (cycle["drawn_rise"] - cycle["evaluated"] * (FALL_AT - cycle["clock_rise"])) - load_energy(bench)
+    fall = vdd * (cycle["drawn_fall"] - cycle["precharged"] * (END - cycle["clock_fall"]))
     tolerance = ENERGY_SHARE_OF_LOAD * load_energy(bench) * 1e12
     assert characterised["rise"].energy == pytest.approx(rise * 1e12, abs=tolerance)
     assert characterised["fall"].energy == pytest.approx(fall * 1e12, abs=tolerance)
@@ -222,10 +221,6 @@ def test_clock_arc_energies(characterised, cycle, bench):
     assert characterised["fall"].delay == pytest.approx((cycle["y_fall"] - cycle["clock_fall"]) * 1e9, rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the fall arc counts the supply charge from CLK's threshold to Y's 20 % crossing as switching, while the "
-    "precharged state's leakage (169 uA with A0 high), which a power tool applies from CLK's edge, covers the "
-    "same 0.24 ns again, so arcs and leakage give about 49 fJ more per cycle than the supply delivers"))
 def test_clock_cycle_energy(characterised, cycle, bench):
     """Both clock arcs and the load's C*VDD^2 against the whole cycle less each input state's own current."""
     vdd = bench.vdd

@@ -1,0 +1,283 @@
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# Liberty thresholds, the kit's own
+INPUT_THRESHOLD = 0.5
+OUTPUT_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+SETTLE = 3e-9  # evaluation before a clock fall is measured
+START = 0.2e-9  # first edge of a sweep
+LEAD = 20e-12  # ramp of the edges that only set up a state
+TAIL = 2e-9  # after the edge, plus TAIL_PER_PF times the load
+TAIL_PER_PF = 80e-9
+MAX_STEP = 5e-12
+
+
+def models_folder():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def corner_header(corner):
+    """Model sections of the kit for one corner, as signoff loads them."""
+    process = corner.process
+    diode = {"tt": "tt", "ss": "ss", "ff": "ff"}.get(process, "tt")
+    models = models_folder()
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {models}/cornerHBT.lib hbt_typ",
+        f".lib {models}/cornerDIO.lib dio_{diode}",
+        ".option seed=1",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ])
+
+
+def fixture_cells(cell):
+    return [line.split()[-1] for line in cell.fixture.splitlines() if line.strip()[:1] in "xX"]
+
+
+def circuit(cell, corner, netlists, sources):
+    """The cell, its fixture and its supplies; sources maps each input pin to a SPICE source value."""
+    lines = [corner_header(corner)]
+    for name in [cell.name] + fixture_cells(cell):
+        lines.append(f'.include "{(Path(netlists) / (name + ".spice")).resolve()}"')
+    nodes = " ".join(cell.ports)
+    lines += [
+        f"xdut {nodes} {cell.name}",
+        f"vvdd VDD 0 {corner.vdd:g}",
+        "vvss VSS 0 0",
+    ]
+    lines += [line for line in cell.fixture.splitlines() if line.strip()]
+    for pin in cell.inputs:
+        lines.append(f"v{pin} {pin} 0 {sources[pin]}")
+    lines.append(f"cload {cell.output} 0 1f")
+    return lines
+
+
+@dataclass
+class Sweep:
+    """One timing arc of one cell, swept over input slew and load in one ngspice run."""
+    cell: object
+    corner: object
+    kind: str  # clock_rise, clock_fall or data_rise
+    pin: str  # related pin
+    side: str = ""  # input held high (clock arcs)
+    slews: list = field(default_factory=list)  # ns, 20 to 80 %
+    loads: list = field(default_factory=list)  # pF
+
+    @property
+    def output_edge(self):
+        return "fall" if self.kind == "clock_fall" else "rise"
+
+    @property
+    def input_edge(self):
+        return "fall" if self.kind == "clock_fall" else "rise"
+
+    @property
+    def start(self):
+        return START if self.kind == "clock_rise" else SETTLE
+
+    @property
+    def label(self):
+        side = f"_{self.side}" if self.side else ""
+        return f"{self.cell.name}.{self.corner.name}.{self.kind}_{self.pin}{side}"
+
+    def waveforms(self):
+        """Each input's PWL as a control-section list; t1, the end of the measured edge, is set per point."""
+        cell, kind = self.cell, self.kind
+        v, t0 = f"{self.corner.vdd:g}", f"{self.start:g}"
+        rise = f"[ 0 0 {t0} 0 $&t1 {v} ]"
+        high = f"[ 0 {v} 1 {v} ]"
+        low = "[ 0 0 1 0 ]"
+        waves = {}
+        for pin in cell.inputs:
+            waves[pin] = low
+        if kind == "clock_rise":
+            waves[cell.clock] = rise
+            waves[self.side] = high
+        elif kind == "clock_fall":
+            waves[cell.clock] = f"[ 0 0 {START:g} 0 {START + LEAD:g} {v} {t0} {v} $&t1 0 ]"
+            if cell.footless:
+                # inputs fall with CLK, as the footless rule allows
+                waves[self.side] = f"[ 0 0 {2 * START:g} 0 {2 * START + LEAD:g} {v} {t0} {v} $&t1 0 ]"
+            else:
+                waves[self.side] = high
+        elif kind == "data_rise":
+            # from a precharged state, since an ECCD gate has no DC state with CLK high and every input low
+            waves[cell.clock] = f"[ 0 0 {START:g} 0 {START + LEAD:g} {v} 1 {v} ]"
+            waves[self.pin] = rise
+        else:
+            raise ValueError(f"unknown arc kind {kind}")
+        return waves
+
+    def deck(self, netlists):
+        cell, corner = self.cell, self.corner
+        vdd = corner.vdd
+        start = self.start
+        waves = self.waveforms()
+        lines = [f"* {self.label}"]
+        lines += circuit(cell, corner, netlists, {pin: "pwl(0 0 1 0)" for pin in cell.inputs})
+        lines += [".control", "set noaskquit"]
+        slews = " ".join(f"{s:g}e-9" for s in self.slews)
+        loads = " ".join(f"{c:g}e-12" for c in self.loads)
+        into, out = self.pin, cell.output
+        level = lambda share: f"{share * vdd:.6g}"
+        lines += [
+            f"foreach slew {slews}",
+            f"  foreach load {loads}",
+            f"    let t1 = {start:g} + $slew / {SLEW_HIGH - SLEW_LOW:g}",
+            f"    let tstop = t1 + {TAIL:g} + {TAIL_PER_PF:g} * $load * 1e12",
+            "    let tend = tstop - 1e-12",
+        ]
+        lines += [f"    alter @v{pin}[pwl] = {wave}" for pin, wave in waves.items()]
+        lines += [
+            "    alter cload $load",
+            f"    tran 1p $&tstop 0 {MAX_STEP:g}",
+            f"    meas tran before find v({out}) at={start:g}",
+            f"    meas tran t_in when v({into})={level(INPUT_THRESHOLD)} {self.input_edge}=1",
+            f"    meas tran t_out when v({out})={level(OUTPUT_THRESHOLD)} {self.output_edge}=1",
+            f"    meas tran t_low when v({out})={level(SLEW_LOW)} {self.output_edge}=1",
+            f"    meas tran t_high when v({out})={level(SLEW_HIGH)} {self.output_edge}=1",
+            f"    meas tran after find v({out}) at=$&tend",
+            "    meas tran charge integ i(vvdd) from=$&t_in to=$&tend",
+            "    meas tran static_end find i(vvdd) at=$&tend",
+            f"    meas tran q_pin integ i(v{into}) from={start:g} to=$&tend",
+            "    echo point $slew $load $&before $&after $&t_in $&t_out $&t_low $&t_high $&charge $&static_end "
+            "$&q_pin $&tend",
+            "    destroy all",
+            "  end",
+            "end",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Static:
+    """Pin capacitance and pin energy, and leakage, of one cell at one corner, in one ngspice run.
+
+    With bias set, the run drives that bias pin in place of the fixture and measures only its capacitance.
+    """
+    cell: object
+    corner: object
+    side: str  # data input that sets Y high where another pin must move with Y steady
+    slews: list = field(default_factory=list)  # ns, for the pin energy tables
+    bias: str = ""
+
+    @property
+    def label(self):
+        return f"{self.cell.name}.{self.corner.name}." + (f"bias_{self.bias}" if self.bias else "static")
+
+    def states(self):
+        """Leakage states with a DC operating point, as (name, Liberty condition, CLK, inputs high, Y).
+
+        An ECCD gate with CLK high and every input low has no DC point (M2 mirrors the PDN's leakage and
+        wins over MK1), so it takes the precharged state with one input high, which draws current through
+        MP, the PDN and MDIS, in its place.
+        """
+        cell = self.cell
+        condition = lambda clock, high: "&".join([cell.clock if clock else f"!{cell.clock}"] +
+                                                 [pin if pin in high else f"!{pin}" for pin in cell.data])
+        states = [("idle", condition(False, ()), False, (), 0)]
+        if cell.footless:
+            states.append(("low", condition(True, ()), True, (), 0))
+        else:
+            states.append(("precharged", condition(False, (self.side,)), False, (self.side,), 0))
+        states.append(("high", condition(True, (self.side,)), True, (self.side,), 1))
+        return states
+
+    def toggles(self):
+        """(pin, waveforms): each pin rises at SETTLE and falls 2 ns later while Y stays where it is."""
+        cell, v = self.cell, f"{self.corner.vdd:g}"
+        low = "[ 0 0 1 0 ]"
+        pulse = f"[ 0 0 {SETTLE:g} 0 $&t1 {v} $&t2 {v} $&t3 0 ]"
+        if self.bias:
+            return [(self.bias, {**{p: low for p in cell.inputs}, self.bias: pulse})]
+        runs = []
+        for pin in cell.inputs:
+            waves = {p: low for p in cell.inputs}
+            if pin != cell.clock:
+                # CLK high and another input high hold Y high, a legal state for every domino cell
+                waves[cell.clock] = f"[ 0 0 {START:g} 0 {START + LEAD:g} {v} 1 {v} ]"
+                other = self.side if self.side != pin else next(p for p in cell.data if p != pin)
+                waves[other] = f"[ 0 0 {2 * START:g} 0 {2 * START + LEAD:g} {v} 1 {v} ]"
+            waves[pin] = pulse
+            runs.append((pin, waves))
+        return runs
+
+    def held(self, pin):
+        """Level of Y (0 or 1) while the pin toggles."""
+        return 1 if pin in self.cell.data and not self.bias else 0
+
+    def with_clock(self):
+        """(pin, waveforms): a footless gate's inputs fall with CLK from evaluation, DYN rising under them."""
+        cell, v = self.cell, f"{self.corner.vdd:g}"
+        if not cell.footless or self.bias:
+            return []
+        runs = []
+        for pin in cell.data:
+            waves = {p: "[ 0 0 1 0 ]" for p in cell.inputs}
+            waves[cell.clock] = f"[ 0 0 {START:g} 0 {START + LEAD:g} {v} {SETTLE:g} {v} $&t1 0 ]"
+            waves[pin] = f"[ 0 0 {2 * START:g} 0 {2 * START + LEAD:g} {v} {SETTLE:g} {v} $&t1 0 ]"
+            runs.append((pin, waves))
+        return runs
+
+    def deck(self, netlists):
+        cell, corner = self.cell, self.corner
+        vdd = corner.vdd
+        lines = [f"* {self.label}"]
+        sources = {pin: "pwl(0 0 1 0)" for pin in cell.inputs}
+        if self.bias:
+            from dataclasses import replace
+            lines += circuit(replace(cell, fixture=""), corner, netlists, sources)
+            lines.append(f"v{self.bias} {self.bias} 0 pwl(0 0 1 0)")
+        else:
+            lines += circuit(cell, corner, netlists, sources)
+        # a footless gate with CLK high and every input low is a latch, so its DC point starts from Y low
+        lines += [f".nodeset v({cell.output})=0", ".control", "set noaskquit"]
+        for pin, waves in self.toggles():
+            for slew in self.slews:
+                ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+                t1, t2, t3 = SETTLE + ramp, SETTLE + ramp + 2e-9, SETTLE + 2 * ramp + 2e-9
+                tstop = t3 + 2e-9
+                lines += [f"let t1 = {t1:g}", f"let t2 = {t2:g}", f"let t3 = {t3:g}"]
+                lines += [f"alter @v{p}[pwl] = {w}" for p, w in waves.items()]
+                lines += [
+                    f"tran 1p {tstop:g} 0 {MAX_STEP:g}",
+                    f"meas tran y_min min v({cell.output}) from={SETTLE:g} to={tstop:g}",
+                    f"meas tran y_max max v({cell.output}) from={SETTLE:g} to={tstop:g}",
+                    f"meas tran q_rise integ i(v{pin}) from={SETTLE:g} to={t2:g}",
+                    f"meas tran q_fall integ i(v{pin}) from={t2:g} to={tstop - 1e-12:g}",
+                    f"meas tran q_vdd_rise integ i(vvdd) from={SETTLE:g} to={t2:g}",
+                    f"meas tran q_vdd_fall integ i(vvdd) from={t2:g} to={tstop - 1e-12:g}",
+                    f"meas tran i_before find i(vvdd) at={SETTLE:g}",
+                    f"meas tran i_high find i(vvdd) at={t2:g}",
+                    f"meas tran i_after find i(vvdd) at={tstop - 1e-12:g}",
+                    f"echo toggle {pin} {slew:g} $&y_min $&y_max $&q_rise $&q_fall $&q_vdd_rise $&q_vdd_fall "
+                    f"$&i_before $&i_high $&i_after {SETTLE:g} {t2:g} {tstop - 1e-12:g}",
+                    "destroy all",
+                ]
+        for pin, waves in self.with_clock():
+            ramp = self.slews[0] * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+            tstop = SETTLE + ramp + 2e-9
+            lines.append(f"let t1 = {SETTLE + ramp:g}")
+            lines += [f"alter @v{p}[pwl] = {w}" for p, w in waves.items()]
+            lines += [f"tran 1p {tstop:g} 0 {MAX_STEP:g}",
+                      f"meas tran q_fall integ i(v{pin}) from={SETTLE:g} to={tstop - 1e-12:g}",
+                      f"echo with_clock {pin} $&q_fall", "destroy all"]
+        if not self.bias:
+            for name, _, clock, high, _ in self.states():
+                for pin in cell.inputs:
+                    level = vdd if (pin == cell.clock and clock) or pin in high else 0
+                    lines.append(f"alter @v{pin}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+                lines += ["op", "let i_leak = i(vvdd)", f"let y_end = v({cell.output})",
+                          f"echo leak {name} $&i_leak $&y_end", "destroy all"]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"

@@ -1,0 +1,137 @@
+from .decks import INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_HIGH, SLEW_LOW
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+def table(name, template, slews, loads, points, field, indent):
+    """A slew by load table; points are in slew-major order."""
+    pad = " " * indent
+    grid = [[getattr(points[i * len(loads) + j], field) for j in range(len(loads))] for i in range(len(slews))]
+    lines = [f"{pad}{name} ({template}) {{",
+             f"{pad}  index_1 ({row(slews)});",
+             f"{pad}  index_2 ({row(loads)});",
+             f"{pad}  values ( \\"]
+    lines += [f"{pad}    {row(r)}" + (", \\" if k < len(grid) - 1 else " \\") for k, r in enumerate(grid)]
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def header(name, corner, slews, loads):
+    t = lambda share: f"{share * 100:g}"
+    return [
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        f"  input_threshold_pct_fall : {t(INPUT_THRESHOLD)};",
+        f"  input_threshold_pct_rise : {t(INPUT_THRESHOLD)};",
+        f"  output_threshold_pct_fall : {t(OUTPUT_THRESHOLD)};",
+        f"  output_threshold_pct_rise : {t(OUTPUT_THRESHOLD)};",
+        "  slew_derate_from_library : 1;",
+        f"  slew_lower_threshold_pct_fall : {t(SLEW_LOW)};",
+        f"  slew_lower_threshold_pct_rise : {t(SLEW_LOW)};",
+        f"  slew_upper_threshold_pct_fall : {t(SLEW_HIGH)};",
+        f"  slew_upper_threshold_pct_rise : {t(SLEW_HIGH)};",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  operating_conditions ({corner.name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        "  lu_table_template (delay_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({row(slews)});",
+        f"    index_2 ({row(loads)});",
+        "  }",
+        "  power_lut_template (energy_template) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({row(slews)});",
+        f"    index_2 ({row(loads)});",
+        "  }",
+        "  power_lut_template (pin_energy_template) {",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({row(slews)});",
+        "  }",
+    ]
+
+
+def cell_group(result, slews, loads):
+    """Liberty text of one characterised domino cell."""
+    cell = result.cell
+    lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
+    states = result.leakage
+    lines.append(f"    cell_leakage_power : {number(sum(states.values()) / len(states))};")
+    for when, value in states.items():
+        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+    for pin in cell.inputs:
+        rise, fall = result.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      capacitance : {number((rise + fall) / 2)};",
+                  f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};"]
+        if pin in result.pin_energy:
+            rise_energy, fall_energy = result.pin_energy[pin]
+            lines += ["      internal_power () {",
+                      f"        rise_power (pin_energy_template) {{ index_1 ({row(slews)}); values ({row(rise_energy)}); }}",
+                      f"        fall_power (pin_energy_template) {{ index_1 ({row(slews)}); values ({row(fall_energy)}); }}",
+                      "      }"]
+        lines.append("    }")
+    for pin in cell.bias:
+        rise, fall = result.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      capacitance : {number((rise + fall) / 2)};", "    }"]
+    lines += [f"    pin ({cell.output}) {{", '      direction : "output";',
+              f'      function : "{cell.function}";',
+              f"      max_capacitance : {number(loads[-1])};"]
+    for pin in cell.inputs:
+        arcs = result.arcs.get(pin, {})
+        if not arcs:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{pin}";',
+                  "        timing_sense : positive_unate;", "        timing_type : combinational;"]
+        for edge in ("rise", "fall"):
+            if edge in arcs:
+                lines += table(f"cell_{edge}", "delay_template", slews, loads, arcs[edge], "delay", 8)
+                lines += table(f"{edge}_transition", "delay_template", slews, loads, arcs[edge], "transition", 8)
+        lines.append("      }")
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        for edge in ("rise", "fall"):
+            if edge in arcs:
+                lines += table(f"{edge}_power", "energy_template", slews, loads, arcs[edge], "energy", 8)
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
+
+
+def reference_group(name, area, outputs, leakage):
+    """A bias cell: its output pins have no function and no arc."""
+    lines = [f"  cell ({name}) {{", f"    area : {area:g};", f"    cell_leakage_power : {number(leakage)};"]
+    for pin in outputs:
+        lines += [f"    pin ({pin}) {{", '      direction : "output";', "    }"]
+    return lines + ["  }"]
+
+
+def library_text(name, corner, slews, loads, results, references=()):
+    lines = [f"/* Written by sudyn.characterize from the extracted netlists; do not edit. */"]
+    lines += header(name, corner, slews, loads)
+    for result in results:
+        lines += cell_group(result, slews, loads)
+    for reference in references:
+        lines += reference_group(*reference)
+    lines.append("}")
+    return "\n".join(lines) + "\n"

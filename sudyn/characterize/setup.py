@@ -1,0 +1,132 @@
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..verilog import read_ports
+
+
+class SetupError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list  # logic inputs, clock first
+    output: str
+    clock: str
+    function: str
+    footless: bool
+    bias: dict = field(default_factory=dict)
+    fixture: str = ""
+    area: float = 0.0
+
+    @property
+    def data(self):
+        return [pin for pin in self.inputs if pin != self.clock]
+
+
+def load_toml(path, root="."):
+    """A signoff configuration with its includes (paths from the project's root), lists of tables joined."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SetupError(f"{path}: {error}") from None
+    merged = {}
+    for include in ([data.pop("include")] if isinstance(data.get("include"), str) else data.pop("include", [])):
+        for key, value in load_toml(Path(root) / include, root).items():
+            merged.setdefault(key, [] if isinstance(value, list) else {})
+            if isinstance(value, list):
+                merged[key] = merged[key] + value
+            elif isinstance(value, dict):
+                merged[key] = {**merged[key], **value}
+            else:
+                merged[key] = value
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        else:
+            merged[key] = value
+    return merged
+
+
+def corners_of(config):
+    corners = {}
+    for entry in config.get("corner", []):
+        name = entry["name"]
+        known = corners.get(name, {})
+        corners[name] = {**known, **entry}
+    out = []
+    for name, entry in corners.items():
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SetupError(f"corner {name} lacks {', '.join(missing)}")
+        if entry["process"] not in ("tt", "ss", "ff", "sf", "fs"):
+            raise SetupError(f"corner {name}: unknown process {entry['process']}")
+        out.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                          entry.get("res", "typ"), entry.get("cap", "typ")))
+    return out
+
+
+def lef_area(path):
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", Path(path).read_text(), re.M)
+    if not match:
+        raise SetupError(f"{path}: no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def assigned(path, output):
+    text = re.sub(r"//[^\n]*", "", Path(path).read_text())
+    match = re.search(rf"\bassign\s+{output}\s*=\s*([^;]+);", text)
+    if not match:
+        raise SetupError(f"{path}: no assignment of {output}")
+    return " ".join(match.group(1).split())
+
+
+def cells_of(config, root="."):
+    """The domino cells of a configuration that have logic, in its order."""
+    root = Path(root)
+    library = config.get("library", {})
+    entries = {entry["name"]: entry for entry in config.get("cell", [])}
+    cells = []
+    for name in library.get("cells", []):
+        entry = {**library, **entries.get(name, {})}
+        if entry.get("bench"):
+            continue
+        verilog = root / entry.get("verilog", "cells/{cell}.v").format(cell=name)
+        _, ports, directions = read_ports(verilog, name)
+        if "ports" in entry:
+            ports = entry["ports"].split()
+        bias = dict(entry.get("bias", {}))
+        supplies = {"VDD", "VSS"}
+        outputs = [p for p in ports if directions.get(p) == "OUTPUT"]
+        inputs = [p for p in ports if directions.get(p) == "INPUT" and p not in bias]
+        precharge = entry.get("precharge", "")
+        match = re.fullmatch(r"\s*!\s*(\w+)\s*", precharge)
+        if not match or match.group(1) not in inputs:
+            raise SetupError(f"{name}: precharge must be '!CLOCK' on an input, not '{precharge}'")
+        if len(outputs) != 1:
+            raise SetupError(f"{name}: one output expected, found {outputs}")
+        clock = match.group(1)
+        inputs = [clock] + [p for p in inputs if p != clock]
+        unknown = [p for p in ports if p not in directions and p not in supplies]
+        if unknown:
+            raise SetupError(f"{name}: ports with no direction: {unknown}")
+        lef = root / "lef" / f"{name}.lef"
+        cells.append(Cell(name, ports, inputs, outputs[0], clock, assigned(verilog, outputs[0]),
+                          bool(entry.get("legal")), bias, entry.get("fixture", ""),
+                          lef_area(lef)))
+    return cells
