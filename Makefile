@@ -15,6 +15,7 @@ CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21
 	long_keeper
 CASE_GDS = $(CASES:%=build/cases/gds/%.gds)
 
+GENERATOR = $(filter-out sudyn/characterize/%,$(wildcard sudyn/*.py sudyn/*/*.py)) sudyn/rules/table.json
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 LIBS = $(CORNERS:%=build/lib/sudyn_%.lib)
 
@@ -28,12 +29,12 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)
 
-build/gds/%.gds: cells/%.cdl cells/%.v $(wildcard sudyn/*.py sudyn/*/*.py) sudyn/rules/table.json
+build/gds/%.gds: cells/%.cdl cells/%.v $(GENERATOR)
 	$(SUDYN) build $< --out build --height $(if $(filter $*,$(SINGLE_HEIGHT)),single,double)
 
 cells: $(GDS)
 
-build/cases/gds/%.gds: tests/cases/generator/%.cdl tests/cases/generator/%.v $(wildcard sudyn/*.py sudyn/*/*.py) sudyn/rules/table.json
+build/cases/gds/%.gds: tests/cases/generator/%.cdl tests/cases/generator/%.v $(GENERATOR)
 	$(SUDYN) build $< --height single --out build/cases
 
 # Static test cells of the generator, judged on layout checks only

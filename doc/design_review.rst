@@ -17,7 +17,7 @@ Faults of the plan
    * - A footless gate (SFLD OR8) with every input high when CLK falls never precharges, so Y stays high.
      - high
      - Footless rule: every input is low whenever CLK is low. It is stated in the cell model and given to signoff as ``legal``. ECCD keeps the looser rule only once a bench shows that M_Dis holds B low with every input high.
-     - ``signoff run signoff/central.toml``: logic on sudyn_sfld_or8_1 with ``legal``, and the rows ``precharge_b_*`` and ``precharge_y_*`` of ``benches/precharge.sp`` on both ECCD cells. The CLK-fall arc is pending (``central:arcs``).
+     - ``signoff run signoff/central.toml``: logic on sudyn_sfld_or8_1 with ``legal``, the rows ``precharge_b_*`` and ``precharge_y_*`` of ``benches/precharge.sp`` on both ECCD cells, and arcs on the footless CLK-fall arc, characterised with the input falling with CLK.
    * - A rising-edge flop changes a domino input during evaluation, and a rising-edge capture flop always sees a precharged 0.
      - high
      - Domino inputs launched on the inverted clock and outputs captured by latches open while CLK is high, with hold checked against the precharge delay.
@@ -33,7 +33,7 @@ Faults of the plan
    * - VBIAS driven as a logic input puts M_K1 fully on.
      - high
      - ``bias = {VBIAS = "open"}`` and a fixture with sudyn_eccd_ref, the same in the characteriser.
-     - ``signoff run signoff/central.toml`` logic on sudyn_eccd_or8_1 and sudyn_eccd_or4_1 at both corners. The characteriser is pending (``central:arcs``).
+     - ``signoff run signoff/central.toml`` logic and arcs on sudyn_eccd_or8_1 and sudyn_eccd_or4_1 at both corners, with the characteriser using the configuration's fixture.
    * - Cell Metal2 crossing the middle VDD rail shorts to the platform's via stacks.
      - high
      - No via on the middle rail of a cell (the generator places Via1 only on trunks and diffusion stripes), and the block's own PDN script.
@@ -53,7 +53,7 @@ Faults of the plan
    * - Characterisation at one process per point and two CI stages overrun the 60 minute budget.
      - high
      - One ngspice process per arc sweep, two CI stages, measured times in place of budget lines.
-     - ``.ci/run`` prints the time of each step. The characteriser and stage 2 are pending (``central:liberty``, ``plan:stage2``).
+     - ``.ci/run`` prints the time of each step, the characterisation of stage 1 among them (``doc/budget.rst``). Stage 2 is pending (``plan:stage2``).
    * - The netlist reader as first planned rejects the kit's own CDL and SPICE, which carry m=1.
      - low
      - M and X device lines with m=1 are read. Any other m, and any m on our own subcircuits, is an error.

@@ -33,6 +33,9 @@ END = 6.5e-9
 CAPACITANCE_SHARE = 0.05  # quasi-static and transient CLK charge agree to about 1 %
 LEAKAGE_SHARE = 0.02  # both are operating points of the same circuit
 ENERGY_SHARE_OF_LOAD = 0.25
+# The OR4's CLK edges draw about 0.1 and 4.6 fJ at typ with Y held, so 0.3 fJ catches a swap of the edges or a
+# factor of 2 on the fall
+PIN_ENERGY_FJ = 0.3
 
 
 def kit_folder():
@@ -114,9 +117,10 @@ def characterised(bench):
     cell, corner = bench.cell, bench.corner
     [rise] = run_sweep(Sweep(cell, corner, "clock_rise", cell.clock, SIDE, [SLEW], [LOAD]), bench.netlists, work)
     [fall] = run_sweep(Sweep(cell, corner, "clock_fall", cell.clock, SIDE, [SLEW], [LOAD]), bench.netlists, work)
-    capacitance, _, leakage = run_static(Static(cell, corner, SIDE, [SLEW]), bench.netlists, work)
+    capacitance, pin_energy, leakage = run_static(Static(cell, corner, SIDE, [SLEW]), bench.netlists, work)
     fixture = supply_power(f"{cell.name}.fixture", [cell.fixture], corner, bench.netlists, work)
-    return {"rise": rise, "fall": fall, "capacitance": capacitance, "leakage": leakage, "fixture": fixture}
+    return {"rise": rise, "fall": fall, "capacitance": capacitance, "leakage": leakage, "fixture": fixture,
+            "pin_energy": pin_energy}
 
 
 # OPERATING POINTS
@@ -171,6 +175,30 @@ def test_clock_capacitance(characterised, bench):
     rise, fall = characterised["capacitance"]["CLK"]
     assert rise == pytest.approx(own, rel=CAPACITANCE_SHARE)
     assert fall == pytest.approx(own, rel=CAPACITANCE_SHARE)
+
+
+# CLOCK PIN ENERGY
+
+def test_clock_pin_energy(characterised, bench):
+    """CLK toggling with every input low, Y held low: the supply energy of each edge on its own."""
+    vdd = bench.vdd
+    ramp = SLEW * 1e-9 / 0.6
+    clock = f"pwl(0 0 {RISE_AT:g} 0 {RISE_AT + ramp:g} {vdd:g} {FALL_AT:g} {vdd:g} {FALL_AT + ramp:g} 0)"
+    lines = [bench.header("CLK toggling with Y low"), f"vCLK CLK 0 {clock}"]
+    lines += [f"v{pin} {pin} 0 0" for pin in bench.cell.data]
+    lines += [".control", f"tran 1p {END:g} 0 5p",
+              f"meas tran y_max max v(Y) from={RISE_AT:g} to={END:g}",
+              f"meas tran q_rise integ i(vvdd) from={RISE_AT:g} to={FALL_AT:g}",
+              f"meas tran q_fall integ i(vvdd) from={FALL_AT:g} to={END:g}",
+              "echo value y_max $&y_max", "echo value q_rise $&q_rise", "echo value q_fall $&q_fall",
+              ".endc", ".end"]
+    values = bench.simulate("clock_pin", "\n".join(lines) + "\n")
+    assert values["y_max"] < 0.1 * vdd
+    # the leakage over these few ns is below 1e-5 fJ, far under the tolerance
+    own_rise, own_fall = -values["q_rise"] * vdd * 1e15, -values["q_fall"] * vdd * 1e15
+    [rise], [fall] = characterised["pin_energy"]["CLK"]
+    assert rise * 1e3 == pytest.approx(own_rise, abs=PIN_ENERGY_FJ)
+    assert fall * 1e3 == pytest.approx(own_fall, abs=PIN_ENERGY_FJ)
 
 
 # ONE CLOCK CYCLE

@@ -14,7 +14,7 @@ The Python dependencies (gdstk, numpy, scipy, networkx, liberty-parser and pytes
 
 ## Sign-off
 
-The project is judged by `signoff`, which the project needs on the path. `signoff run signoff/central.toml` runs the kit's DRC and LVS, extraction, the LEF, abutment, originality and logic checks, the benches of `benches/` against the specification's rows (`doc/benches.rst`), and the planted faults of `signoff/central.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is built and lists the rest in `signoff/pending`, one row each with its reason.
+The project is judged by `signoff`, which the project needs on the path. `signoff run signoff/central.toml` runs the kit's DRC and LVS, extraction, the LEF, abutment, originality and logic checks, the Liberty and its arcs against fresh ngspice runs, the benches of `benches/` against the specification's rows (`doc/benches.rst`), and the planted faults of `signoff/central.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is built and lists the rest in `signoff/pending`, one row each with its reason.
 
 The locked specification is copied into `signoff/` with
 
@@ -27,6 +27,13 @@ and `signoff lock` compares the copies.
     python3 -m sudyn.cli build cells/NAME.cdl [--cell NAME] [--height single|double] [--out DIR]
 
 writes `DIR/gds/NAME.gds`, `DIR/lef/NAME.lef`, `DIR/lef/sudyn_dh.lef` and a short report in `DIR/reports/`. The port order comes from the module in `cells/NAME.v` (with `USE_POWER_PINS`). The template, its rules and the channel capacity are fixed in `doc/template.rst`. The design rules come from `sudyn/rules/table.json`, which `python3 -m sudyn.rules.generate` writes from the kit's KLayout deck.
+
+## Characterisation
+
+    make characterize   # Liberty of both corners into build/lib from the extracted netlists
+    make liberty        # and refreshes lib/, verilog/ and doc/datasheets/ from it
+
+The committed Liberty files are `lib/sudyn_typ_1p20V_25C.lib` and `lib/sudyn_slow_1p08V_125C.lib`. `verilog/` holds the cell models with specify blocks and `doc/datasheets/` a sheet per cell, both generated from them. The method is in `doc/characterization.rst`.
 
 ## Cells
 
