@@ -102,3 +102,23 @@ their ``vectors`` leave no input sequence for it, so
 the whole cycle, CLK's capacitance and the three leakage states of
 sudyn_eccd_or4_1 at typical with decks written apart from the package, on
 its schematic.
+
+Run time
+--------
+
+Each cell and corner was characterised on its own with
+``python3 -m sudyn.characterize signoff/central.toml --cell CELL --corner
+CORNER --jobs 8`` at commit 8eaf8a4 on the 8-core machine, one after the
+other. The last run shared the machine with a block flow on up to 4 cores.
+
+==================  ==============  ================  ============
+Cell                typ_1p20V_25C    slow_1p08V_125C   ngspice runs
+==================  ==============  ================  ============
+sudyn_sfld_or8_1    30 s             30 s              18
+sudyn_eccd_or8_1    64 s             71 s              29
+sudyn_eccd_or4_1    41 s             39 s              17
+==================  ==============  ================  ============
+
+The whole library at both corners took 220 s on 8 workers in the run that
+wrote the Liberty of commit 9177a5d, while other work shared the machine. The side-input probes (one run per input and clock arc) come
+first and the tables after them, so a cell waits for its slowest sweep.

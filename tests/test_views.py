@@ -289,7 +289,7 @@ def test_datasheet_figures_of_both_corners(tmp_path, typical, slow):
     assert figures("``CLK&A0&!A1``") == ["0.400", ""]
     assert figures("``CLK&!A0&A1``") == ["", "0.400"]
     assert "Y = CLK & (A0 | A1)" in text
-    assert "An input may stay high through precharge." in text
+    assert "An input may stay high through precharge, and the gate then draws the static current" in text
     assert "footless" not in text
 
 

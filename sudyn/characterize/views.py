@@ -626,7 +626,8 @@ def rules_section(cell, logic):
     if cell.name.startswith("sudyn_sfld_"):
         lines.append(f"- The gate is footless, so every input must be low whenever {clock} is low.")
     elif cell.name.startswith("sudyn_eccd_"):
-        lines.append("- An input may stay high through precharge.")
+        lines.append("- An input may stay high through precharge, and the gate then draws the static current of "
+                     "the precharged state with that input high (see Leakage).")
     for pin in cell.pins.values():
         if pin.direction == "input" and pin.name != clock and pin.name not in inputs:
             lines.append(f"- {pin.name} must come from the ``sudyn_eccd_ref`` of the block, on the same supply.")
