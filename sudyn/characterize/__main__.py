@@ -65,7 +65,7 @@ def characterize(cells, corners, netlists, work, jobs, references=()):
     results = {(corner.name, cell.name): CellResult(cell) for corner in corners for cell in cells}
 
     # SIDE STATES: the slowest single input high, at the reference point
-    probes = [Sweep(cell, corner, kind, cell.clock, side, [reference_slew], [reference_load])
+    probes = [Sweep(cell, corner, kind, cell.clock, side, [reference_slew], [reference_load], probe=True)
               for corner in corners for cell in cells for kind in clock_kinds(cell) for side in cell.data]
     measured = run_all([(run_sweep, (probe, netlists, work)) for probe in probes], jobs)
     delays = {}
@@ -112,6 +112,7 @@ def characterize(cells, corners, netlists, work, jobs, references=()):
         result = results[(sweep.corner.name, sweep.cell.name)]
         point = result.arcs[sweep.pin]["rise"][REFERENCE[0] * len(LOADS) + REFERENCE[1]]
         result.capacitance[sweep.pin] = (point.pin_charge / sweep.corner.vdd, result.capacitance[sweep.pin][1])
+
     # the fixture's own supply current is not the cell's
     fixture_power = done[len(sweeps) + len(statics):len(sweeps) + len(statics) + len(fixtures)]
     for (cell, corner), power in zip(fixtures, fixture_power):

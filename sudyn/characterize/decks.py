@@ -70,6 +70,7 @@ class Sweep:
     side: str = ""  # input held high (clock arcs)
     slews: list = field(default_factory=list)  # ns, 20 to 80 %
     loads: list = field(default_factory=list)  # pF
+    probe: bool = False  # a one-point run that chooses the side input
 
     @property
     def output_edge(self):
@@ -86,7 +87,8 @@ class Sweep:
     @property
     def label(self):
         side = f"_{self.side}" if self.side else ""
-        return f"{self.cell.name}.{self.corner.name}.{self.kind}_{self.pin}{side}"
+        probe = ".probe" if self.probe else ""
+        return f"{self.cell.name}.{self.corner.name}.{self.kind}_{self.pin}{side}{probe}"
 
     def waveforms(self):
         """Each input's PWL as a control-section list; t1, the end of the measured edge, is set per point."""
