@@ -9,7 +9,8 @@ CELLS = $(CENTRAL)
 GDS = $(CELLS:%=build/gds/%.gds)
 STAMP = build/.installed
 
-JOBS ?= $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which is 1 for ngspice, so the count is taken without it
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21 case_xor2 case_mux2 case_buf2 keeper_vdd \
 	long_keeper
