@@ -3,32 +3,40 @@ CI budget
 
 CI runs ``.ci/run``, which installs the Python packages, runs ``make check``
 and prints ``signoff/pending``. ``make check`` runs the unit tests, then
-stage 1 (the central cells built and ``signoff run signoff/central.toml`` with
-its faults), then the generator's cases (built at single height and judged by
-``signoff run signoff/cases.toml --only drc,lvs,lef,original``). Stage 2 does
-not exist yet.
+stage 1 (the central cells built, extracted and characterised, their views
+written, and ``signoff run signoff/central.toml`` with its faults), then the
+generator's cases (built at single height and judged by ``signoff run
+signoff/cases.toml --only drc,lvs,lef,original``). Stage 2 does not exist
+yet.
+
+Until commit c7da5d9, ``make`` took its job count from ``nproc``, which
+follows the ``OMP_NUM_THREADS=1`` that ``.ci/run`` sets, so CI built the cells
+one at a time. The earlier figures below were measured that way.
 
 The figures below are from runs of ``.ci/run`` on a clean clone with an
 empty HOME on an 8-core machine. No run on a 2-core machine has been made, so
 the 2-core column is the plan's budget. The run at b6cb08e shared the machine
-with ``make bench`` on one core.
+with ``make bench`` on one core, and the run at c7da5d9 with a block flow on up
+to 4 cores.
 
-==============================  ==============  ==============  ====================
-Step                            2c8d428         b6cb08e         Budget, 2 cores
-==============================  ==============  ==============  ====================
-install                         12 s            10 s            3 min with the tests
-unit tests                      255 s           197 s           in the line above
-stage 1, build and signoff run  41 s            655 s           15 min
-generator cases                 83 s            51 s            not in the plan
-stage 2                         not built       not built       35 min
-whole run                       391 s           913 s           60 min
-==============================  ==============  ==============  ====================
+==============================  ==============  ==============  ==============  ====================
+Step                            2c8d428         b6cb08e         c7da5d9         Budget, 2 cores
+==============================  ==============  ==============  ==============  ====================
+install                         12 s            10 s            7 s             3 min with the tests
+unit tests                      255 s           197 s           230 s           in the line above
+stage 1                         41 s            655 s           1085 s          15 min
+of which characterisation       not built       not built       337 s           in the line above
+generator cases                 83 s            51 s            39 s            not in the plan
+stage 2                         not built       not built       not built       35 min
+whole run                       391 s           913 s           1361 s          60 min
+==============================  ==============  ==============  ==============  ====================
 
 The unit tests exceed their 3 minute line on 8 cores. Most of their time goes
 to the layouts they build and to the kit's DRC deck on the double-height
-cases. Stage 1 now builds the three ECCD cells, and the single-height OR4
-alone takes about 6 minutes of it (see below); ``signoff run`` takes the rest,
-about 4 minutes of which are its two faults.
+cases. Stage 1 builds the four cells in parallel, and the single-height OR4 alone
+takes about 6 minutes (see below). The characterisation took 337 s on 8
+workers at c7da5d9, and ``signoff run`` takes most of the rest in its four
+faults, two of which rebuild cells.
 
 Build times
 -----------
