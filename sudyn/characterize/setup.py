@@ -46,21 +46,23 @@ def load_toml(path, root="."):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SetupError(f"{path}: {error}") from None
     merged = {}
-    for include in ([data.pop("include")] if isinstance(data.get("include"), str) else data.pop("include", [])):
+    includes = data.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
         for key, value in load_toml(Path(root) / include, root).items():
-            merged.setdefault(key, [] if isinstance(value, list) else {})
-            if isinstance(value, list):
-                merged[key] = merged[key] + value
-            elif isinstance(value, dict):
-                merged[key] = {**merged[key], **value}
-            else:
-                merged[key] = value
+            join(merged, key, value)
     for key, value in data.items():
-        if isinstance(value, list) and isinstance(merged.get(key), list):
-            merged[key] = merged[key] + value
-        else:
-            merged[key] = value
+        join(merged, key, value)
     return merged
+
+
+def join(merged, key, value):
+    known = merged.get(key)
+    if isinstance(value, list) and isinstance(known, list):
+        merged[key] = known + value
+    elif isinstance(value, dict) and isinstance(known, dict):
+        merged[key] = {**known, **value}
+    else:
+        merged[key] = value
 
 
 def corners_of(config):
