@@ -405,3 +405,11 @@ def test_committed_datasheet_is_valid_restructuredtext(name):
     assert sheet.is_file() and picture.is_file(), f"{sheet} or its picture is missing"
     assert len(picture.read_bytes()) <= views.PICTURE_LIMIT
     rst_to_html(sheet)
+
+
+def test_footless_comes_from_legal_not_the_name():
+    config = {"library": {}, "cell": [{"name": "sudyn_sfld_case2"}, {"name": "sudyn_dom_case1", "legal": "CLK"}]}
+    assert not views.footless_in(config, "sudyn_sfld_case2")
+    assert views.footless_in(config, "sudyn_dom_case1")
+    assert views.footless_in({"library": {"legal": "CLK"}}, "sudyn_eccd_case2")
+    assert not views.footless_in(None, "sudyn_sfld_case2")

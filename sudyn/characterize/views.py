@@ -505,11 +505,22 @@ def edge_of(sense, edge):
     return "any edge"
 
 
-def kind_of(cell, logic):
+def footless_in(config, name):
+    """A cell is footless where its configuration gives signoff the footless rule as legal."""
+    entries = {entry["name"]: entry for entry in (config or {}).get("cell", [])}
+    return bool({**(config or {}).get("library", {}), **entries.get(name, {})}.get("legal"))
+
+
+def biased(cell, logic):
+    return any(pin.direction == "input" and pin_use(cell, pin, logic).startswith("keeper")
+               for pin in cell.pins.values())
+
+
+def kind_of(cell, logic, footless):
     gate = f"OR{len(logic[1])}"
-    if cell.name.startswith("sudyn_sfld_"):
+    if footless:
         return f"a footless domino {gate} gate"
-    if cell.name.startswith("sudyn_eccd_"):
+    if biased(cell, logic):
         return f"an enhanced current-comparison domino (ECCD) {gate} gate"
     return f"a domino {gate} gate"
 
@@ -618,14 +629,14 @@ def leakage_section(corners):
     return title("Supply power", "-") + list_table(["State"] + header[1:], rows)
 
 
-def rules_section(cell, logic):
+def rules_section(cell, logic, footless):
     clock, inputs = logic
     lines = title("Input rules", "-")
     lines.append(f"- The inputs are monotonic. While {clock} is high every input is low or rises once, "
                  f"and an input falls only while {clock} is low.")
-    if cell.name.startswith("sudyn_sfld_"):
+    if footless:
         lines.append(f"- The gate is footless, so every input must be low whenever {clock} is low.")
-    elif cell.name.startswith("sudyn_eccd_"):
+    elif biased(cell, logic):
         lines.append("- An input may stay high through precharge, and the gate then draws the static current of "
                      "the precharged state with that input high (see Leakage).")
     for pin in cell.pins.values():
@@ -658,6 +669,7 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
     check_model(cells[0], model, ports, directions)
     typical = cells[0]
     logic = domino(typical)
+    footless = footless_in(config, name)
     corners = [(lib.label, cell) for lib, cell in zip(libraries, cells)]
     if len({label for label, _ in corners}) != len(corners):
         raise ViewError(f"two Liberty files of the corner {corners[0][0]}")
@@ -669,7 +681,7 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
     if logic:
         clock, _ = logic
         output = typical.outputs[0]
-        lines += [f"``{name}`` is {kind_of(typical, logic)} of {typical.area:.2f} um2. Its output follows "
+        lines += [f"``{name}`` is {kind_of(typical, logic, footless)} of {typical.area:.2f} um2. Its output follows "
                   f"``{output.name} = {output.function}``. It precharges while {clock} is low and evaluates "
                   f"while {clock} is high.", ""]
         bias = [pin.name for pin in typical.pins.values() if pin_use(typical, pin, logic).startswith("keeper")]
@@ -696,7 +708,7 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
     # PINS AND RULES
     lines += pins_section(corners, [(port, directions[port]) for port in ports], logic)
     if logic:
-        lines += rules_section(typical, logic)
+        lines += rules_section(typical, logic, footless)
 
     # FIGURES
     lines += title("Figures", "-") + sources(libraries, gds, bool(logic))

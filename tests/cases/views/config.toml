@@ -1,4 +1,8 @@
 [[cell]]
+name = "sudyn_sfld_case2"
+legal = "CLK | !(A0 | A1)"
+
+[[cell]]
 name = "sudyn_eccd_caseref"
 ports = "VBIAS VDD VSS"
 bench = "case_dc"
