@@ -1,4 +1,3 @@
-# Domino timing of the routed block, every corner, written to 6_domino.rpt
 set latches [get_cells -filter "ref_name == sg13g2_dlhq_1"]
 set latch_inputs [get_pins -of_objects $latches -filter "name == D"]
 set domino_inputs [get_pins {u_eccd8/A* u_eccd4/A* footless*.u_and/A}]

@@ -1,4 +1,3 @@
-# Netlist and SDF of one stage of the block, for the gate-level testbench
 foreach lib $::env(SIM_LIBS) {
   read_liberty $lib
 }

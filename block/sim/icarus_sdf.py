@@ -1,5 +1,3 @@
-"""Reduce an OpenSTA SDF file to the IOPATH delays that Icarus Verilog annotates."""
-
 import re
 import sys
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Gate-level simulation of the block after synthesis (synth) or after routing (final).
 set -euo pipefail
 
 stage=${1:-synth}
