@@ -20,7 +20,7 @@ GENERATOR = $(filter-out sudyn/characterize/%,$(wildcard sudyn/*.py sudyn/*/*.py
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 LIBS = $(CORNERS:%=build/lib/sudyn_%.lib)
 
-.PHONY: all install library cells lef extract characterize views liberty cases cases-signoff bench test check stage1 clean
+.PHONY: all install library cells lef extract characterize views liberty block block-sim cases cases-signoff bench test check stage1 clean
 
 all: library
 
@@ -75,6 +75,13 @@ liberty: characterize
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/* doc/datasheets/
 
+# Routed block of the central row cells, and its gate-level run over the routed netlist
+block: cells
+	$(MAKE) --no-print-directory -C block NUM_CORES=$(JOBS)
+
+block-sim: block
+	bash block/sim/run.sh final
+
 library: $(STAMP)
 	$(MAKE) --no-print-directory cells
 
@@ -84,10 +91,10 @@ test: $(STAMP)
 
 stage1: $(STAMP)
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) cells && $(MAKE) --no-print-directory characterize views \
-	  && signoff run signoff/central.toml; \
+	  && $(MAKE) --no-print-directory block-sim && signoff run signoff/central.toml; \
 	  status=$$?; echo "stage 1 took $$(( $$(date +%s) - start )) s"; exit $$status
 
 check: test stage1 cases-signoff
 
 clean:
-	rm -rf build/gds build/lef build/reports build/signoff build/extracted build/cases build/lib build/characterize build/verilog build/datasheets
+	rm -rf build/gds build/lef build/reports build/signoff build/extracted build/cases build/lib build/characterize build/verilog build/datasheets build/block

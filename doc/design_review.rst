@@ -21,7 +21,7 @@ Faults of the plan
    * - A rising-edge flop changes a domino input during evaluation, and a rising-edge capture flop always sees a precharged 0.
      - high
      - Domino inputs launched on the inverted clock and outputs captured by latches open while CLK is high, with hold checked against the precharge delay.
-     - Pending (``central:routed``, ``plan:routed``).
+     - The block in ``block/``: OpenSTA's hold checks of the capture latches through each gate's CLK-to-Y arc (``build/block/reports/6_domino.rpt``), and ``make block-sim``, a gate-level run of the routed netlist over 44 cycles with every mismatch bit going 0 to 1 and 1 to 0. The block of every cell is pending (``plan:routed``).
    * - The tag slice's hold is taken from the wrong edge, and A and B are non-unate to MISS.
      - high
      - Setup to CLK rise, hold to CLK fall, non_unate arcs.
@@ -37,7 +37,7 @@ Faults of the plan
    * - Cell Metal2 crossing the middle VDD rail shorts to the platform's via stacks.
      - high
      - No via on the middle rail of a cell (the generator places Via1 only on trunks and diffusion stripes), and the block's own PDN script.
-     - ``tests/test_build.py`` (no Via1 on the middle rail). The block is pending (``central:routed``).
+     - ``tests/test_build.py`` (no Via1 on the middle rail); signoff routed on the block, whose grid is a TopMetal ring with no power via inside the core.
    * - ``port_swap`` passes every check, because the LEF and the layout follow the netlist's port order.
      - high
      - Port order stated once, by the Verilog module, and given to signoff as ``ports``; LEF pins in that order.
@@ -61,7 +61,7 @@ Faults of the plan
    * - Pins can miss every routing track of the block.
      - low
      - Pins on 0.42 um tracks, at least 0.36 um long and holding one 0.48 um vertical track. The block sets its own MAKE_TRACKS.
-     - ``tests/test_build.py``. The block is pending (``central:routed``).
+     - ``tests/test_build.py``; signoff routed on the block. Its horizontal tracks lie half a pitch off the rows (see the last row of the generator revision).
 
 Second reading
 --------------
@@ -169,3 +169,7 @@ Generator revision
      - high
      - Such a rail crosses the VDD rail on Metal2 from a stripe of the half that has its diffusion, as a signal net does. A build with the rail's diffusion in neither half stops with an overflow that names the rail.
      - lvs of ``sudyn_eccd_ref`` in ``signoff run signoff/central.toml``; ``tests/test_layouts.py`` (the reference cell's VSS crossing on Metal2).
+   * - The landings of A1 to A7 of the ECCD OR8 lie in two rows 0.39 um apart, enclosed by the cell's own Metal2 above and below, so each can leave only by Via2 to Metal3 at its landing. With Metal3 tracks on the row grid, A6 and A7 share one track, and the detailed router needed its stubborn iterations or did not settle.
+     - medium
+     - The block's Metal3 and Metal5 tracks lie half a pitch (0.21 um) off the rows, and the router then ends with no violation in six iterations, though still about 3.5 minutes in detailed routing. The generator does not yet check that every landing has a Metal3 exit of its own; that fix is not built.
+     - ``make block`` (the route check stops the flow on any violation) and signoff routed.

@@ -240,8 +240,10 @@ Via room each side         ``wiring.reach["metal2"]``  0.145       V1.a, V1.c1  
 Least Metal1 wire length   ``wiring.min_length``       0.430       M1.d          M1.d / trunk, up to 10 nm
 =========================  ==========================  ==========  ============  ========================================
 
-The block sets its own MAKE_TRACKS, with vertical tracks every 0.48 and
-horizontal tracks every 0.42, both from the die origin. These are the
-pitches of the kit's technology LEF, and the cell's tracks are measured from
-its own origin. The core area must therefore start on a multiple of 0.48 in
-x and of 0.42 in y, so that the cell's tracks and the router's coincide.
+The block sets its own MAKE_TRACKS, with vertical tracks every 0.48 from
+the die origin and horizontal tracks every 0.42. These are the pitches of the
+kit's technology LEF, and the cell's tracks are measured from its own origin.
+The core area must therefore start on a multiple of 0.48 in x, so that the
+cell's landings and the router's vertical tracks coincide. The Metal3 and
+Metal5 tracks lie half a pitch (0.21) off the rows, because on the row grid
+two landings of the ECCD OR8 compete for one Metal3 track (``block/``).

@@ -101,11 +101,3 @@ def test_missing_database_is_refused(tmp_path):
     result = run("final", out=tmp_path)
     assert result.returncode == 2
     assert f"missing {tmp_path}/6_final.odb" in result.stderr
-
-
-def test_routed_block_captures_every_evaluation():
-    if not (OUT / "6_final.odb").exists():
-        pytest.skip("no routed block in build/block; make -C block builds it")
-    result = run("final")
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    assert "PASS" in result.stdout.splitlines()

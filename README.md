@@ -7,14 +7,14 @@ sudyn is a layout generator and a cell library of wide dynamic gates for the IHP
 A fresh machine needs the tools of the chip image (KLayout, Magic, Netgen, ngspice, Icarus Verilog, OpenROAD) and the IHP SG13G2 kit under `PDK_ROOT`. Two commands do the rest:
 
     make library      # installs the Python dependencies and builds every cell into build/
-    make check        # unit tests, signoff of the central cells, then the layout checks of the generator's cases
+    make check        # unit tests, stage 1 (cells, characterisation, block, signoff of the central cells), then the generator's cases
     make bench        # build time of every cell and case on one core
 
 The Python dependencies (gdstk, numpy, scipy, networkx, liberty-parser and pytest) are all served by PyPI and are installed by the first `make` target that needs them.
 
 ## Sign-off
 
-The project is judged by `signoff`, which the project needs on the path. `signoff run signoff/central.toml` runs the kit's DRC and LVS, extraction, the LEF, abutment, originality and logic checks, the Liberty and its arcs against fresh ngspice runs, the benches of `benches/` against the specification's rows (`doc/benches.rst`), and the planted faults of `signoff/central.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is built and lists the rest in `signoff/pending`, one row each with its reason.
+The project is judged by `signoff`, which the project needs on the path. `signoff run signoff/central.toml` runs the kit's DRC and LVS, extraction, the LEF, abutment, originality and logic checks, the Liberty and its arcs against fresh ngspice runs, the routed block, the benches of `benches/` against the specification's rows (`doc/benches.rst`), and the planted faults of `signoff/central.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is built and lists the rest in `signoff/pending`, one row each with its reason.
 
 The locked specification is copied into `signoff/` with
 
@@ -34,6 +34,13 @@ writes `DIR/gds/NAME.gds`, `DIR/lef/NAME.lef`, `DIR/lef/sudyn_dh.lef` and a shor
     make liberty        # and refreshes lib/, verilog/ and doc/datasheets/ from it
 
 The committed Liberty files are `lib/sudyn_typ_1p20V_25C.lib` and `lib/sudyn_slow_1p08V_125C.lib`. `verilog/` holds the cell models with specify blocks and `doc/datasheets/` a sheet per cell, both generated from them. The method is in `doc/characterization.rst`.
+
+## Block
+
+    make block          # the routed tag comparator of block/ into build/block (OpenROAD-flow-scripts, FLOW_HOME)
+    make block-sim      # gate-level run of its routed netlist over 44 cycles
+
+The block places the central row cells beside sg13g2 flops, latches and a Yosys-mapped comparator, with its own tracks and a power grid that stays off the rows (`block/README.md`). `signoff run signoff/central.toml` judges its DRC and LVS (`routed`).
 
 ## Cells
 
