@@ -19,24 +19,27 @@ the 2-core column is the plan's budget. The run at b6cb08e shared the machine
 with ``make bench`` on one core, and the run at c7da5d9 with a block flow on up
 to 4 cores.
 
-==============================  ==============  ==============  ==============  ====================
-Step                            2c8d428         b6cb08e         c7da5d9         Budget, 2 cores
-==============================  ==============  ==============  ==============  ====================
-install                         12 s            10 s            7 s             3 min with the tests
-unit tests                      255 s           197 s           230 s           in the line above
-stage 1                         41 s            655 s           1085 s          15 min
-of which characterisation       not built       not built       337 s           in the line above
-generator cases                 83 s            51 s            39 s            not in the plan
-stage 2                         not built       not built       not built       35 min
-whole run                       391 s           913 s           1361 s          60 min
-==============================  ==============  ==============  ==============  ====================
+==============================  ==============  ==============  ==============  ==============  ====================
+Step                            2c8d428         b6cb08e         c7da5d9         10cc865         Budget, 2 cores
+==============================  ==============  ==============  ==============  ==============  ====================
+install                         12 s            10 s            7 s             11 s            3 min with the tests
+unit tests                      255 s           197 s           230 s           280 s           in the line above
+stage 1                         41 s            655 s           1085 s          1205 s          15 min
+of which characterisation       not built       not built       337 s           252 s           in the line above
+of which the block flow         not built       not built       not built       252 s           in the line above
+generator cases                 83 s            51 s            39 s            52 s            not in the plan
+stage 2                         not built       not built       not built       not built       35 min
+whole run                       391 s           913 s           1361 s          1548 s          60 min
+==============================  ==============  ==============  ==============  ==============  ====================
 
 The unit tests exceed their 3 minute line on 8 cores. Most of their time goes
 to the layouts they build and to the kit's DRC deck on the double-height
 cases. Stage 1 builds the four cells in parallel, and the single-height OR4 alone
-takes about 6 minutes (see below). The characterisation took 337 s on 8
-workers at c7da5d9, and ``signoff run`` takes most of the rest in its four
-faults, two of which rebuild cells.
+takes about 6 minutes (see below). The characterisation took 252 s on 8
+workers at 10cc865 and the block flow as long, and ``signoff run`` takes most
+of the rest in its four faults, which rebuild cells. Stage 1 is over its
+15 minute line even on 8 cores (``plan:budget:stage1``), and the OR4's build
+is its largest part (``plan:generator:build_time``).
 
 Build times
 -----------
