@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .decks import Static, Sweep, corner_header
+from .decks import Static, Sweep, corner_header, include
 from .liberty import library_text
 from .run import CharacterizeError, run_all, run_deck, run_static, run_sweep
 from ..verilog import VerilogError, read_ports
@@ -44,7 +44,7 @@ def slowest(delays):
 
 def supply_power(label, instances, corner, netlists, work):
     """Power (pW) that VDD gives to cells alone at DC; instances are SPICE lines naming their subcircuit last."""
-    includes = [f'.include "{(Path(netlists) / (line.split()[-1] + ".spice")).resolve()}"' for line in instances]
+    includes = [include(netlists, line.split()[-1]) for line in instances]
     deck = "\n".join([f"* {label} supply current", corner_header(corner), *includes, *instances,
                       f"vvdd VDD 0 {corner.vdd:g}", "vvss VSS 0 0",
                       ".control", "op", "print -i(vvdd)", ".endc", ".end"]) + "\n"

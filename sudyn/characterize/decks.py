@@ -38,6 +38,16 @@ def corner_header(corner):
     ])
 
 
+def raised(at, v, fall=None):
+    """PWL list of an input that rises at `at` over LEAD and stays high, or falls again from fall[0] to fall[1]."""
+    tail = f"{fall[0]} {v} {fall[1]} 0" if fall else f"1 {v}"
+    return f"[ 0 0 {at:g} 0 {at + LEAD:g} {v} {tail} ]"
+
+
+def include(netlists, name):
+    return f'.include "{(Path(netlists) / (name + ".spice")).resolve()}"'
+
+
 def fixture_cells(cell):
     return [line.split()[-1] for line in cell.fixture.splitlines() if line.strip()[:1] in "xX"]
 
@@ -46,7 +56,7 @@ def circuit(cell, corner, netlists, sources):
     """The cell, its fixture and its supplies; sources maps each input pin to a SPICE source value."""
     lines = [corner_header(corner)]
     for name in [cell.name] + fixture_cells(cell):
-        lines.append(f'.include "{(Path(netlists) / (name + ".spice")).resolve()}"')
+        lines.append(include(netlists, name))
     nodes = " ".join(cell.ports)
     lines += [
         f"xdut {nodes} {cell.name}",
@@ -104,15 +114,15 @@ class Sweep:
             waves[cell.clock] = rise
             waves[self.side] = high
         elif kind == "clock_fall":
-            waves[cell.clock] = f"[ 0 0 {START:g} 0 {START + LEAD:g} {v} {t0} {v} $&t1 0 ]"
+            waves[cell.clock] = raised(START, v, (t0, "$&t1"))
             if cell.footless:
                 # inputs fall with CLK, as the footless rule allows
-                waves[self.side] = f"[ 0 0 {2 * START:g} 0 {2 * START + LEAD:g} {v} {t0} {v} $&t1 0 ]"
+                waves[self.side] = raised(2 * START, v, (t0, "$&t1"))
             else:
                 waves[self.side] = high
         elif kind == "data_rise":
             # from a precharged state, since an ECCD gate has no DC state with CLK high and every input low
-            waves[cell.clock] = f"[ 0 0 {START:g} 0 {START + LEAD:g} {v} 1 {v} ]"
+            waves[cell.clock] = raised(START, v)
             waves[self.pin] = rise
         else:
             raise ValueError(f"unknown arc kind {kind}")
@@ -207,9 +217,9 @@ class Static:
             waves = {p: low for p in cell.inputs}
             if pin != cell.clock:
                 # CLK high and another input high hold Y high, a legal state for every domino cell
-                waves[cell.clock] = f"[ 0 0 {START:g} 0 {START + LEAD:g} {v} 1 {v} ]"
+                waves[cell.clock] = raised(START, v)
                 other = self.side if self.side != pin else next(p for p in cell.data if p != pin)
-                waves[other] = f"[ 0 0 {2 * START:g} 0 {2 * START + LEAD:g} {v} 1 {v} ]"
+                waves[other] = raised(2 * START, v)
             waves[pin] = pulse
             runs.append((pin, waves))
         return runs
@@ -226,8 +236,8 @@ class Static:
         runs = []
         for pin in cell.data:
             waves = {p: "[ 0 0 1 0 ]" for p in cell.inputs}
-            waves[cell.clock] = f"[ 0 0 {START:g} 0 {START + LEAD:g} {v} {SETTLE:g} {v} $&t1 0 ]"
-            waves[pin] = f"[ 0 0 {2 * START:g} 0 {2 * START + LEAD:g} {v} {SETTLE:g} {v} $&t1 0 ]"
+            waves[cell.clock] = raised(START, v, (f"{SETTLE:g}", "$&t1"))
+            waves[pin] = raised(2 * START, v, (f"{SETTLE:g}", "$&t1"))
             runs.append((pin, waves))
         return runs
 

@@ -127,7 +127,7 @@ def reference_group(name, area, outputs, leakage):
 
 
 def library_text(name, corner, slews, loads, results, references=()):
-    lines = [f"/* Written by sudyn.characterize from the extracted netlists; do not edit. */"]
+    lines = ["/* Written by sudyn.characterize from the extracted netlists; do not edit. */"]
     lines += header(name, corner, slews, loads)
     for result in results:
         lines += cell_group(result, slews, loads)

@@ -63,11 +63,15 @@ def problems(output):
     return found
 
 
-def read_points(output, label, edge, vdd, count):
-    """Table points of a sweep, checked for a full swing from the right rail."""
+def refuse_problems(output, label):
     trouble = problems(output)
     if trouble:
         raise CharacterizeError(f"{label}: {trouble[0]}" + (f" and {len(trouble) - 1} more" if len(trouble) > 1 else ""))
+
+
+def read_points(output, label, edge, vdd, count):
+    """Table points of a sweep, checked for a full swing from the right rail."""
+    refuse_problems(output, label)
     points = []
     for line in output.splitlines():
         if not line.startswith("point "):
@@ -140,9 +144,7 @@ TOGGLE_FIELDS = ("slew", "y_min", "y_max", "q_rise", "q_fall", "q_vdd_rise", "q_
 def read_static(output, static, vdd):
     """Capacitance (pF) and pin energy (pJ) per pin and slew, and leakage (pW) per state."""
     label = static.label
-    trouble = problems(output)
-    if trouble:
-        raise CharacterizeError(f"{label}: {trouble[0]}" + (f" and {len(trouble) - 1} more" if len(trouble) > 1 else ""))
+    refuse_problems(output, label)
     toggles, leakage, falls_with_clock = {}, {}, {}
     for line in output.splitlines():
         words = line.split()

@@ -613,7 +613,6 @@ def arcs_section(libraries, corners):
 
 
 def leakage_section(corners):
-    typical = corners[0][1]
     header = ["State"] + [f"{label} (nW)" for label, _ in corners]
     states = list(dict.fromkeys(when for _, cell in corners for when in cell.states))
     rows = [[f"``{when}``"] + [figure(cell.states[when] / 1000) if when in cell.states else ""
