@@ -13,8 +13,9 @@ STAMP = build/.installed
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21 case_xor2 case_mux2 case_buf2 keeper_vdd \
-	long_keeper
-CASE_GDS = $(CASES:%=build/cases/gds/%.gds)
+	long_keeper fold_wide fold_grid
+CASES_DOUBLE = inv_dh sfld_wide_pout
+CASE_GDS = $(CASES:%=build/cases/gds/%.gds) $(CASES_DOUBLE:%=build/cases/gds/%.gds)
 
 GENERATOR = $(filter-out sudyn/characterize/% sudyn/template_check.py,$(wildcard sudyn/*.py sudyn/*/*.py)) sudyn/rules/table.json
 TEMPLATE_CHECK = PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.template_check
@@ -37,7 +38,7 @@ build/gds/%.gds: cells/%.cdl cells/%.v $(GENERATOR)
 cells: $(GDS)
 
 build/cases/gds/%.gds: tests/cases/generator/%.cdl tests/cases/generator/%.v $(GENERATOR)
-	$(SUDYN) build $< --height single --out build/cases
+	$(SUDYN) build $< --height $(if $(filter $*,$(CASES_DOUBLE)),double,single) --out build/cases
 
 # Static test cells of the generator, judged on layout checks only
 cases: $(CASE_GDS)
@@ -45,7 +46,7 @@ cases: $(CASE_GDS)
 # A case that does not build leaves no layout, which signoff fails unless signoff/pending holds it
 cases-signoff: $(STAMP)
 	@start=$$(date +%s); $(MAKE) --no-print-directory -k cases || echo "some cases did not build"; \
-	  $(TEMPLATE_CHECK) $(CASE_GDS:%=%:single); checked=$$?; \
+	  $(TEMPLATE_CHECK) $(CASES:%=build/cases/gds/%.gds:single) $(CASES_DOUBLE:%=build/cases/gds/%.gds:double); checked=$$?; \
 	  signoff run signoff/cases.toml --only drc,lvs,lef,original; \
 	  status=$$?; [ $$checked -eq 0 ] || status=1; echo "cases took $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -53,7 +54,8 @@ cases-signoff: $(STAMP)
 bench: $(STAMP)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.bench \
 	  $(foreach c,$(CELLS),cells/$(c).cdl:$(if $(filter $(c),$(SINGLE_HEIGHT)),single,double)) \
-	  $(foreach c,$(CASES),tests/cases/generator/$(c).cdl:single)
+	  $(foreach c,$(CASES),tests/cases/generator/$(c).cdl:single) \
+	  $(foreach c,$(CASES_DOUBLE),tests/cases/generator/$(c).cdl:double)
 
 # Committed abstracts are refreshed from the build, and signoff compares the two
 lef: cells

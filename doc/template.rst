@@ -170,6 +170,34 @@ wn (um)    wp (um)    Trunk centres (um)   Levels  Pad centres (um)     Pads
 The placer counts a pad in its column, so two pads of neighbouring gates
 0.51 apart, each at least 0.43 long for M1.d, lie on two levels.
 
+Folding
+-------
+
+A device is drawn in its ``ng`` fingers when each is at least 0.30 wide (a
+contact and its enclosure, Cnt.a + 2 Cnt.c), at most ``wn_max`` or ``wp_max``
+wide, and on the 5 nm grid. Otherwise it is folded into the fewest equal
+fingers that are, and a device narrower than 0.30 a finger is refused with its
+file and line. The placer then offers foldings of its own. It holds each
+row's fingers to a device's width, half or third, and it folds each half's
+shorter row narrower while that row stays no longer than the other, since a
+narrower finger leaves more pad room in its column (table above).
+
+Every placement is routed at the least width its slots need and at one site
+more, and the tries go in the order of the cell width they would give. So a
+folding is kept only where no placement with fewer folds routes in a narrower
+cell. The build command prints every device drawn in more fingers than its
+``ng``, with its fingers and the cause, and its JSON report lists them under
+``folded``.
+
+A wider finger can cost a site. The footless OR8 with 0.8 um pull-down devices
+and a 1.2 um output pmos (``tests/cases/generator/sfld_wide_pout.cdl``)
+routes in no unfolded placement at 3.36 um, as it does with a 1.1 um pmos,
+and routes at 3.84 um. Before the tries were ordered by cell width, the
+builder tried every placement at its own width before any a site wider, and
+took a 5.28 um one that folds every pull-down device in two.
+``tests/test_cli.py`` holds the case to 3.84 um with no pull-down device
+folded, and ``signoff/cases.toml`` checks its layout.
+
 Row tracks and rail crossings
 -----------------------------
 

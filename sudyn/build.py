@@ -5,7 +5,7 @@ from .layout import primitives
 from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, interchangeable,
                     bisections, narrowed, signature, slot_orders)
 from .route import Channel, Overflow, Stripe, Terminal, Wiring, open_columns, row_tracks
-from .rules import rule
+from .rules import grid, rule
 from .template import Template, nm, up
 
 
@@ -75,17 +75,22 @@ class Builder:
     def build(self):
         """The narrowest placement that routes, over every folding, split and slot order.
 
-        Candidates are taken in the order of the width their slots need, at that width first and
-        one site wider after, and at most limit of them are routed.
+        At most limit candidates are kept, each routed at the least width its slots need and at
+        one site more. The tries are taken in the order of the cell width they would give, so a
+        folded placement that routes at its own width never wins over a narrower one that routes
+        a site wider; at one width the tries at their least width come first.
         """
         failures = []
         queue = self.queue(failures)
-        for extra in (0, 1):
-            for number, (right, caps, slot_lists) in enumerate(queue):
-                result = self.fit(slot_lists, right, extra, failures)
-                if result is not None:
-                    result["caps"], result["tried"] = caps, number + 1 + extra * len(queue)
-                    return self.draw(result)
+        site = self.template.site
+        tries = sorted((up(right + self.spacing.first, site) + extra * site, extra, number)
+                       for extra in (0, 1) for number, (right, _, _) in enumerate(queue))
+        for tried, (_, extra, number) in enumerate(tries, start=1):
+            right, caps, slot_lists = queue[number]
+            result = self.fit(slot_lists, right, extra, failures)
+            if result is not None:
+                result["caps"], result["tried"] = caps, tried
+                return self.draw(result)
         detail = "; ".join(dict.fromkeys(failures[-4:]))
         raise PlacementError(f"{self.cell.name}: no placement routes ({len(queue)} placements tried at two widths): {detail}")
 
@@ -457,12 +462,52 @@ class Builder:
             "caps_um": [c / 1000 for c in placement["caps"]],
             "row_tracks": [track.net for channel in placement["channels"] for track in channel.row_tracks],
             "crossings_um": {net: x / 1000 for net, x in sorted(placement["crossings"].items())},
+            "folded": self.folds(placement),
         }
         self.draw_frame(layout)
         for half, channel in zip(placement["halves"], placement["channels"]):
             self.draw_half(layout, half, channel)
         self.draw_crossings(layout, placement)
         return layout
+
+    def folds(self, placement):
+        """Every device drawn in more fingers than its ng, with the reason for each fold."""
+        counts, widths = {}, {}
+        for half in placement["halves"]:
+            for slot in half.slots:
+                for finger in (slot.n, slot.p):
+                    if finger is not None:
+                        counts[finger.device] = counts.get(finger.device, 0) + 1
+                        widths[finger.device] = finger.w
+        caps = dict(zip(("nmos", "pmos"), placement["caps"]))
+        limits = {"nmos": self.template.wn_max, "pmos": self.template.wp_max}
+        folded = []
+        for device in self.cell.devices:
+            count = counts[device.name]
+            if count <= device.ng:
+                continue
+            row = "N" if device.kind == "nmos" else "P"
+            least = len(fingers_of(device, limits[device.kind]))
+            capped = len(fingers_of(device, caps[device.kind]))
+            reasons = []
+            if least > device.ng and nm(device.w) // device.ng > limits[device.kind]:
+                reasons.append(f"{nm(device.w) / device.ng / 1000:.3f} um a finger is wider than the {row} row's "
+                               f"widest finger ({limits[device.kind] / 1000:.2f} um)")
+            elif least > device.ng:
+                reasons.append(f"w/ng = {nm(device.w) / device.ng:g} nm is no multiple of the {nm(grid())} nm grid")
+            if capped > least:
+                reasons.append(f"the narrowest placement that routes holds {row} fingers to "
+                               f"{caps[device.kind] / 1000:.2f} um")
+            if count > capped:
+                other = "P" if row == "N" else "N"
+                reasons.append(f"the {row} row of its half had slots to spare beside the {other} row, and "
+                               f"narrower fingers leave more of the channel free")
+            if not reasons:
+                raise PlacementError(f"{device.name}: drawn in {count} fingers for no cause the fold report knows")
+            reason = "; then ".join(reasons)
+            folded.append({"device": device.name, "w_um": device.w, "ng": device.ng, "fingers": count,
+                           "finger_um": widths[device.name] / 1000, "reason": reason})
+        return folded
 
     def to_global(self, half, y):
         return y if half == 0 else self.template.cell_height - y

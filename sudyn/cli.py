@@ -4,17 +4,46 @@ import sys
 from pathlib import Path
 
 from .build import Builder
-from .netlist import NetlistError, read_cell
-from .place import PlacementError
+from .netlist import NetlistError, flatten, read_cell, read_netlist
+from .place import PlacementError, fingers_of
 from .verilog import VerilogError, read_ports
 from .writers import write_gds, write_lef, write_site_lef
 
 
+def cell_of(netlist, name):
+    """The cell to build, flattened if it holds instances of other subcircuits."""
+    subckt = read_cell(netlist, name)
+    if subckt.instances:
+        subckt = flatten(read_netlist(netlist), subckt.name)
+    return subckt
+
+
+def check_cell(netlist, subckt, verilog, module, ports):
+    """Errors a designer meets first, each with the file and line it comes from."""
+    lacking = {"netlist": [p for p in ports if p not in subckt.ports],
+               "verilog": [p for p in subckt.ports if p not in ports]}
+    if lacking["netlist"] or lacking["verilog"]:
+        parts = [f"{netlist}:{subckt.line}: .SUBCKT {subckt.name} lacks {lacking['netlist']}"
+                 if lacking["netlist"] else f"{netlist}:{subckt.line}: .SUBCKT {subckt.name} lacks none",
+                 f"{verilog}: module {module} lacks {lacking['verilog']}"
+                 if lacking["verilog"] else f"{verilog}: module {module} lacks none"]
+        hint = ""
+        if set(lacking["verilog"]) <= {"VDD", "VSS"} and not lacking["netlist"]:
+            hint = " (a model states its power pins inside `ifdef USE_POWER_PINS, as cells/*.v do)"
+        raise NetlistError("ports differ between the netlist and the Verilog model; " + "; ".join(parts) + hint)
+    for device in subckt.devices:
+        try:
+            fingers_of(device, 10 ** 6)
+        except PlacementError as error:
+            raise NetlistError(f"{subckt.file}:{device.line}: {error}") from None
+
+
 def build(args):
     netlist = Path(args.netlist)
-    subckt = read_cell(netlist, args.cell)
+    subckt = cell_of(netlist, args.cell)
     verilog = Path(args.verilog) if args.verilog else netlist.with_suffix(".v")
     module, ports, directions = read_ports(verilog, subckt.name)
+    check_cell(netlist, subckt, verilog, module, ports)
     try:
         layout = Builder(subckt, ports, directions, args.height, args.limit).build()
     except PlacementError as error:
@@ -29,6 +58,9 @@ def build(args):
     (out / "reports" / f"{layout.name}.json").write_text(json.dumps(report, indent=1) + "\n")
     print(f"{layout.name}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, "
           f"{report['wires']} wires, {report['tried']} placements tried")
+    for fold in report["folded"]:
+        print(f"  {fold['device']} (w={fold['w_um']:g} um, ng={fold['ng']}) folded into {fold['fingers']} fingers "
+              f"of {fold['finger_um']:.3f} um: {fold['reason']}")
 
 
 def main(argv=None):
@@ -36,7 +68,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="generate GDS and LEF from a netlist")
     command.add_argument("netlist")
-    command.add_argument("--cell")
+    command.add_argument("--cell", help="the subcircuit to build, where the netlist holds more than one")
     command.add_argument("--verilog", help="model that states the port order (default: beside the netlist)")
     command.add_argument("--height", choices=("single", "double"), default="double")
     command.add_argument("--out", default="build")

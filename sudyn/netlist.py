@@ -367,7 +367,11 @@ def read_cell(path, name=None, *, skip_unsupported=False):
         return subckt
     used = {instance.cell.casefold() for subckt in netlist.values() for instance in subckt.instances}
     tops = [subckt for subckt in netlist.values() if subckt.name.casefold() not in used]
-    return tops[-1]
+    if len(tops) > 1:
+        names = ", ".join(f"{subckt.name} (line {subckt.line})" for subckt in tops)
+        raise NetlistError(f"{netlist.file}:0: {len(tops)} subcircuits could be the cell: {names}; "
+                           f"name one of them (--cell NAME in the build command)")
+    return tops[0]
 
 
 # FLATTENING

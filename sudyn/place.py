@@ -468,8 +468,10 @@ def bisection(n_chains, p_chains, flip=False, pad=True):
         middle = (len(row) + 1) // 2
         lower |= set(row[middle:] if flip and name == "pmos" else row[:middle])
     upper = set(graph) - lower
-    found = networkx.algorithms.community.kernighan_lin_bisection(graph, (lower, upper), weight="weight", seed=SEED)
-    lower = set(max(found, key=lambda part: (len(part & lower), sorted(part, key=str))))
+    if lower and upper:
+        # rows of one finger each leave the upper half empty in the constructive order: nothing to cut
+        found = networkx.algorithms.community.kernighan_lin_bisection(graph, (lower, upper), weight="weight", seed=SEED)
+        lower = set(max(found, key=lambda part: (len(part & lower), sorted(part, key=str))))
 
     lower = even_out(graph, lower, kind)
     by_node = {(f.device, f.index): f for f in fingers}

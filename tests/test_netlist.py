@@ -165,12 +165,19 @@ def test_flatten_hand_built_cycle():
         flatten({"a": loop}, "a")
 
 
-def test_read_cell_picks_named_or_last_top():
+def test_read_cell_picks_named_or_only_top():
     assert read_cell(case("and2.cdl")).name == "top"
     assert read_cell(case("and2.cdl"), "Nand2").name == "nand2"
-    assert read_cell(case("widths.cdl")).name == "metres"
+    assert read_cell(case("widths.cdl"), "metres").name == "metres"
     with pytest.raises(NetlistError, match=rf"^{re.escape(str(case('and2.cdl')))}:0: "):
         read_cell(case("and2.cdl"), "nand3")
+
+
+def test_read_cell_refuses_a_choice_of_tops():
+    path = case("widths.cdl")
+    with pytest.raises(NetlistError, match=rf"^{re.escape(str(path))}:0: 2 subcircuits could be the cell: "
+                                           rf"suffix \(line 1\), metres \(line 7\)"):
+        read_cell(path)
 
 
 def test_widths_in_suffix_and_metres_agree():
@@ -274,6 +281,9 @@ def test_fault(name, line, message):
 
 def test_every_fault_case_is_listed():
     good = {"and2.cdl", "widths.cdl", "include.cdl", "flatten_clash.cdl", "foreign.cdl", "foreign_used.spice"}
+    # read here, and refused or built by the build command in test_cli.py
+    good |= {f"{name}.{suffix}" for name in ("two_cells", "narrow_finger", "port_mismatch", "hier_and2")
+             for suffix in ("cdl", "v")}
     listed = {fault[0] for fault in FAULTS}
     assert {path.name for path in CASES.iterdir()} == good | listed
 

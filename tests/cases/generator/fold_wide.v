@@ -1,0 +1,16 @@
+// Static inverter.
+`celldefine
+module fold_wide (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = ~A;
+endmodule
+`endcelldefine

@@ -1,0 +1,12 @@
+module narrow_finger (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~A;
+endmodule

@@ -32,6 +32,33 @@ writes `DIR/gds/NAME.gds`, `DIR/lef/NAME.lef`, `DIR/lef/sudyn_dh.lef` and a shor
 
 checks finished layouts against the template's taps, Via1 spacing, marker layers, middle rail and pin landings, and exits with 1 on any failure or on a layout it cannot read (Cell template, section Checking a finished layout).
 
+## Your own cell
+
+From a new CDL to an extracted delay, on the example `own_or8_1` (the footless OR8 re-sized, in `tests/cases/own/`):
+
+    python3 -m sudyn.cli build tests/cases/own/own_or8_1.cdl --out build/own
+    signoff run signoff/own_cell.toml --only drc,lvs,pex,lef
+    signoff extract signoff/own_cell.toml own_or8_1
+    mkdir -p build/own/sim
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/own/delay.sp build/own/sim/
+    cd build/own/sim && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b delay.sp
+
+1. Write the cell as a `.SUBCKT` in a CDL file, and beside it a Verilog file with a module of the same name that gives the port order and directions, its power pins inside `` `ifdef USE_POWER_PINS `` as in `cells/*.v`. Only sg13_lv_nmos and sg13_lv_pmos are placed, each nmos with its bulk on VSS and each pmos on VDD. A cell that uses other subcircuits of its file is flattened. Where a file holds more than one cell, name the one to build with `--cell`.
+2. `build` writes the GDS, the LEF and `build/own/reports/own_or8_1.json`, and prints the size and every device it drew in more fingers than its `ng`, with the reason.
+3. Copy `signoff/own_cell.toml` for your cell: the cell's name, its ports in the model's order, and the paths of its files. `signoff run ... --only drc,lvs,pex,lef` runs the kit's DRC and LVS, the extraction and the LEF checks; a last line of `SIGNOFF PARTIAL` with every check PASS is what this step asks (only `SIGNOFF PASS` of a full run signs a cell off).
+4. `signoff extract` writes the extracted netlist `build/extracted/own_or8_1.spice`, with the schematic's ports and net names, which the bench includes.
+5. The bench `tests/cases/own/delay.sp` prints the delay from A0 rising to Y rising and from CLK falling to Y falling, at 5 fF and the typical corner.
+
+What the bench needs from the environment: `PDK_ROOT` at the kit's parent folder, and `PDK=ihp-sg13g2` for the ngspice command. The kit's `.spiceinit`, which must sit in the folder ngspice runs in, finds the model files and the OSDI plug-ins under `$PDK_ROOT/$PDK`, so a shell with `PDK` set for another kit stops with `library file cornerMOSlv.lib not found`. `OMP_NUM_THREADS=1` keeps the OSDI models to one core.
+
+Limits a designer must know (Cell template, sections Taps and Device rows):
+
+- A finger is at least 0.30 um wide, a contact and its enclosure (w/ng of 0.295 um is refused with its file and line). Make a device weaker with a longer L.
+- A finger is at most 0.96 um wide in the N row and 1.24 um in the P row, at both heights. A wider device is folded into equal fingers on the 5 nm grid, and the placer may fold further where that gives a narrower cell.
+- `--height single` (3.78 um) or `--height double` (7.56 um, the default). The two heights of one circuit need two cell names, one `.SUBCKT` each, because the layout, the LEF and `signoff extract`'s netlist are all named by the cell.
+
+By hand on this machine at commit 9a1f0c2, the example took 9 s to build, 9 s for the four checks, 1.3 s to extract and 0.9 s to simulate, and printed `a0_rise_y_rise_ps = 79.5` and `clk_fall_y_fall_ps = 155.9`. `tests/test_readme_loop.py` runs the block above as written, with `PDK` set to another value, and fails if any command fails or the bench prints no delay.
+
 ## Characterisation
 
     make characterize   # Liberty of both corners into build/lib from the extracted netlists
