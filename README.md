@@ -57,7 +57,7 @@ Limits a designer must know (Cell template, sections Taps and Device rows):
 - A finger is at most 0.96 um wide in the N row and 1.24 um in the P row, at both heights. A wider device is folded into equal fingers on the 5 nm grid, and the placer may fold further where that gives a narrower cell.
 - `--height single` (3.78 um) or `--height double` (7.56 um, the default). The two heights of one circuit need two cell names, one `.SUBCKT` each, because the layout, the LEF and `signoff extract`'s netlist are all named by the cell.
 
-By hand on this machine (8 cores) at commit b6f03e1, the example took 9.5 s to build, 6.2 s for the four checks, 0.9 s to extract and 0.8 s to simulate, and printed `a0_rise_y_rise_ps = 79.5` and `clk_fall_y_fall_ps = 155.9`. `tests/test_readme_loop.py` runs the block above as written, with `PDK` set to another value, and fails if any command fails or the bench prints no delay.
+By hand on this machine (8 cores) at commit b6f03e1, the example took 9.5 s to build, 6.2 s for the four checks, 0.9 s to extract and 0.8 s to simulate, and printed `a0_rise_y_rise_ps = 79.5` and `clk_fall_y_fall_ps = 155.9`. The same bench on the extracted sudyn_sfld_or8_1 (by hand, same commit) printed 106.2 and 137.5 ps, against 109.8 and 141.6 ps in that cell's typical Liberty at 0.02 ns and 5 fF, whose slew is taken from 20 to 80 % where the bench's 20 ps ramp is from 0 to 100 %. `tests/test_readme_loop.py` runs the block above as written, with `PDK` set to another value, and fails if any command fails or the bench prints no delay.
 
 ## Characterisation
 
