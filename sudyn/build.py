@@ -210,7 +210,7 @@ class Builder:
         for index, slot in enumerate(half.slots):
             x = half.gates[index]
             n, p = slot.n, slot.p
-            if n and p and n.gate == p.gate:
+            if slot.straight:
                 terminals.append(Terminal(n.gate, x, "np", "poly", self.row_span("n", n.w)[1], self.row_span("p", p.w)[0]))
                 continue
             if n:
@@ -545,7 +545,8 @@ class Builder:
         end = nm(rule("Gat.c"))
         for index, slot in enumerate(half.slots):
             x = half.gates[index]
-            straight = slot.n and slot.p and slot.n.gate == slot.p.gate
+            straight = slot.straight
+            padded = set()     # (net, y) of the pads drawn in this column
             for side, finger in (("n", slot.n), ("p", slot.p)):
                 if finger is None:
                     continue
@@ -563,7 +564,10 @@ class Builder:
                     bottom = min(ys) - t.poly_pad // 2 if ys else low - end
                     box("gatpoly_drw", x - finger.l // 2, bottom, x + finger.l // 2, high + end, finger.gate)
                 for y in ys if not straight or side == "n" else ():
-                    pad = max(t.poly_pad, finger.l)
+                    if (finger.gate, y) in padded:
+                        continue    # drawn for the N gate of the net, which the P gate at another L meets too
+                    padded.add((finger.gate, y))
+                    pad = max([t.poly_pad] + [f.l for f in (slot.n, slot.p) if f is not None and f.gate == finger.gate])
                     box("gatpoly_drw", x - pad // 2, y - t.poly_pad // 2, x + pad // 2, y + t.poly_pad // 2, finger.gate)
                     primitives.contact(layout, x, g(y))
 

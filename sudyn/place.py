@@ -126,6 +126,15 @@ class Slot:
     def finger(self, side):
         return self.n if side == "n" else self.p
 
+    @property
+    def straight(self):
+        """One poly line serves both gates: one net at one L."""
+        return straight(self.n, self.p)
+
+
+def straight(n, p):
+    return n is not None and p is not None and n.gate == p.gate and n.l == p.l
+
 
 def row_options(open_net, remaining):
     """Fingers that may take the next slot of a row, each once by shape."""
@@ -190,7 +199,7 @@ def expand(state):
             n.right if n else None,
             p.right if p else None,
             state.mixed + (n is not None and p is not None and n.gate != p.gate),
-            state.paired + (n is not None and p is not None and n.gate == p.gate),
+            state.paired + straight(n, p),
         ))
     return result
 

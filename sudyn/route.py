@@ -224,7 +224,9 @@ class Channel:
             group = sorted(by_net[net], key=lambda t: (t.x, t.side))
             columns = {t.x for t in group}
             pin = net in self.pins
-            if len(columns) < 2 and not pin and not any(t.crossing and t.side != "np" for t in group):
+            # two gates of the net at different L in one column meet on a pad of their own
+            split = len({t.side for t in group if t.layer == "poly"}) > 1
+            if len(columns) < 2 and not pin and not split and not any(t.crossing and t.side != "np" for t in group):
                 continue
             if len(columns) < 2 and all(t.layer == "metal2" and not t.crossing for t in group) and net not in padded:
                 self.deferred.append(net)

@@ -47,3 +47,22 @@ def test_eccd_probe_routes(tmp_path, name, height):
     gds = build(name, height, tmp_path, "--limit", "40")
     log = drc(gds, tmp_path / "drc")
     assert "No DRC violations" in log, log[-1500:]
+
+
+# An N and a P gate of one net at different L: each gate is drawn at its own L over its diffusion
+@pytest.mark.parametrize("name, height", [("mixed_l", "single"), ("mixed_l_dh", "double")])
+def test_gates_of_one_net_keep_their_own_l(tmp_path, name, height):
+    import gdstk
+    from sudyn.rules import layer
+    library = gdstk.read_gds(str(build(name, height, tmp_path)), unit=1e-9)
+    (cell,) = library.top_level()
+    shapes = lambda key: [p.bounding_box() for p in cell.get_polygons() if (p.layer, p.datatype) == layer(key)]
+    gates, actives = shapes("gatpoly_drw"), shapes("activ_drw")
+    nwell = shapes("nwell_drw")
+    lengths = {"n": set(), "p": set()}
+    for (ax0, ay0), (ax1, ay1) in actives:
+        inside = any(wy0 <= ay0 and ay1 <= wy1 for (_, wy0), (_, wy1) in nwell)
+        for (gx0, gy0), (gx1, gy1) in gates:
+            if gx0 > ax0 and gx1 < ax1 and gy0 < ay0 and gy1 > ay1:   # a poly line across this diffusion
+                lengths["p" if inside else "n"].add(round(gx1 - gx0))
+    assert lengths == {"n": {180}, "p": {250}}, lengths

@@ -253,6 +253,16 @@ def test_long_gate_widens_only_its_own_column():
     assert half.gates[1] - half.sds[1] == spacing.sd_to_gate(400) > spacing.sd_to_gate(130)
 
 
+@pytest.mark.parametrize("n_l, p_l, joined", [(130, 130, True), (180, 250, False), (250, 180, False),
+                                               (130, 135, False)])
+def test_one_poly_line_joins_only_gates_of_one_l(n_l, p_l, joined):
+    n = Finger("MN", 0, "nmos", "A", "Y", "VSS", 740, n_l)
+    p = Finger("MP", 0, "pmos", "A", "Y", "VDD", 1120, p_l)
+    assert Slot(n, p).straight is joined
+    assert Slot(n, Finger("MQ", 0, "pmos", "B", "Y", "VDD", 1120, n_l)).straight is False
+    assert Slot(n, None).straight is False and Slot(None, p).straight is False
+
+
 # FOLDING PER HALF
 
 def folded(fingers):

@@ -1,0 +1,16 @@
+// Static inverter, its N and P gates at different L
+`celldefine
+module mixed_l_dh (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+
+  assign Y = ~A;
+endmodule
+`endcelldefine
