@@ -23,19 +23,19 @@ other cores idle but for one clone that stopped in its install, so it is the
 first 2-core figure. The run at b6cb08e shared the machine with ``make bench``
 on one core, and the run at c7da5d9 with a block flow on up to 4 cores.
 
-==============================  ==============  ==============  ==============  ==============  ==================  ====================
-Step                            2c8d428         b6cb08e         c7da5d9         10cc865         758b700, 2 cores    Budget, 2 cores
-==============================  ==============  ==============  ==============  ==============  ==================  ====================
-install                         12 s            10 s            7 s             11 s            5 s                 5 min with the tests
-unit tests                      255 s           197 s           230 s           280 s           149 s               in the line above
-stage 1                         41 s            655 s           1085 s          1205 s          1513 s              20 min
-of which characterisation       not built       not built       337 s           252 s           678 s               in the line above
-of which the cross-checks       not built       not built       not built       not built       348 s               in the line above
-of which the block flow         not built       not built       not built       252 s           54 s                in the line above
-generator cases                 83 s            51 s            39 s            52 s            28 s                1 min
-stage 2                         not built       not built       not built       not built       not built           28 min
-whole run                       391 s           913 s           1361 s          1548 s          1695 s              60 min
-==============================  ==============  ==============  ==============  ==============  ==================  ====================
+==============================  ==============  ==============  ==============  ==============  ==================  ==================  ====================
+Step                            2c8d428         b6cb08e         c7da5d9         10cc865         758b700, 2 cores    cdcacd9, 2 cores    Budget, 2 cores
+==============================  ==============  ==============  ==============  ==============  ==================  ==================  ====================
+install                         12 s            10 s            7 s             11 s            5 s                 6 s                 5 min with the tests
+unit tests                      255 s           197 s           230 s           280 s           149 s               258 s               in the line above
+stage 1                         41 s            655 s           1085 s          1205 s          1513 s              1745 s              20 min
+of which characterisation       not built       not built       337 s           252 s           678 s               734 s               in the line above
+of which the cross-checks       not built       not built       not built       not built       348 s               386 s               in the line above
+of which the block flow         not built       not built       not built       252 s           54 s                64 s                in the line above
+generator cases                 83 s            51 s            39 s            52 s            28 s                78 s                1 min
+stage 2                         not built       not built       not built       not built       not built           not built           28 min
+whole run                       391 s           913 s           1361 s          1548 s          1695 s              2087 s              60 min
+==============================  ==============  ==============  ==============  ==============  ==================  ==================  ====================
 
 The 2-core run at 758b700 ended with SIGNOFF PASS on the central cells in
 28 minutes, inside the 60 minute limit, but stage 1 took 25 minutes against
@@ -45,6 +45,15 @@ cell builds, where the single-height OR4 alone takes about 6 minutes on one
 core (see below), and the faults of ``signoff run``, which rebuild cells. The
 block flow took 54 s, far less than the 252 s at 10cc865, because the
 detailed router now settles in four iterations.
+
+The 2-core run at cdcacd9 also ended with SIGNOFF PASS, in 35 minutes.
+The machine's other six cores were running cell builds and placement probes
+during it, so its figures are upper bounds. The unit tests grew by the
+README's loop for a designer's own cell (about 17 s) and the build of the
+re-sized footless OR8 (about 41 s). The generator cases took 78 s against
+their 1 minute line (``plan:budget:cases``), because five cases were added,
+among them that OR8 at double height. The fault rule_step still rebuilt every
+cell in that run; from 018d473 it rebuilds the reference alone.
 
 The characterisation now also searches the input constraints. Each search is
 22 ngspice processes (both ends of the range, nine probe rounds over every
