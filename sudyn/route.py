@@ -348,23 +348,32 @@ class Channel:
         for key in keys:
             yield "down", list(networkx.lexicographical_topological_sort(reverse, key=key))
 
-    def lowest(self, graph, index, placed, direction="up"):
+    def neighbours(self, graph):
+        """For each wire: the wires below it with their gaps, those above it, and the wires of
+        other nets it must keep apart from, with the height each needs."""
+        space = self.wiring.height + self.wiring.m1_space
+        below = [[(j, graph.edges[j, i]["gap"]) for j in graph.predecessors(i)] for i in range(len(self.wires))]
+        above = [[(j, graph.edges[i, j]["gap"]) for j in graph.successors(i)] for i in range(len(self.wires))]
+        apart = [[(j, space) for j in self.overlapping(i)] for i in range(len(self.wires))]
+        for (a, j), gap in self.apart.items():
+            apart[a].append((j, gap))
+        return below, above, apart
+
+    def lowest(self, near, index, placed, direction="up"):
         """The height nearest its own side at which a wire clears every placed one."""
-        wires, space = self.wires, self.wiring.height + self.wiring.m1_space
-        wire = wires[index]
+        wire = self.wires[index]
+        below, above, apart = near
         if direction == "up":
             y = wire.low
-            for pred in graph.predecessors(index):
+            for pred, gap in below[index]:
                 if pred in placed:
-                    y = max(y, placed[pred] + graph.edges[pred, index]["gap"])
+                    y = max(y, placed[pred] + gap)
         else:
             y = wire.high
-            for succ in graph.successors(index):
+            for succ, gap in above[index]:
                 if succ in placed:
-                    y = min(y, placed[succ] - graph.edges[index, succ]["gap"])
-        others = [(placed[j], space) for j in self.overlapping(index) if j in placed]
-        others += [(placed[j], gap) for (a, j), gap in self.apart.items() if a == index and j in placed]
-        others.sort()
+                    y = min(y, placed[succ] - gap)
+        others = sorted((placed[j], need) for j, need in apart[index] if j in placed)
         moved = True
         while moved:
             moved = False
@@ -384,13 +393,13 @@ class Channel:
                               for wire in self.wires]
         return self._overlap[index]
 
-    def place(self, graph, direction, order):
+    def place(self, near, direction, order):
         placed = {}
         for index in order:
-            placed[index] = self.lowest(graph, index, placed, direction)
+            placed[index] = self.lowest(near, index, placed, direction)
         return placed
 
-    def search(self, graph):
+    def search(self, graph, near):
         """Wires placed bottom up in every order the graph allows, until one fits.
 
         Placing a wire only raises the others, so a branch ends as soon as a wire that is free
@@ -408,7 +417,7 @@ class Channel:
             if count > self.budget:
                 return None
             ready = [i for i in range(len(wires)) if i not in placed and preds[i] <= placed.keys()]
-            heights = {i: self.lowest(graph, i, placed) for i in ready}
+            heights = {i: self.lowest(near, i, placed) for i in ready}
             if any(heights[i] > wires[i].high for i in ready):
                 return None
             for i in sorted(ready, key=lambda i: (wires[i].high - heights[i], wires[i].x0, i)):
@@ -440,8 +449,9 @@ class Channel:
         if bad:
             raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in bad], "has no room for")
         worst = None
+        near = self.neighbours(graph)
         for direction, order in self.orders(graph):
-            placed = self.place(graph, direction, order)
+            placed = self.place(near, direction, order)
             over = [i for i, y in placed.items() if not self.wires[i].low <= y <= self.wires[i].high]
             if not over:
                 for index, y in placed.items():
@@ -449,7 +459,7 @@ class Channel:
                 return graph
             if worst is None or len(over) < len(worst):
                 worst = over
-        placed = self.search(graph)
+        placed = self.search(graph, near)
         if placed is not None:
             for index, y in placed.items():
                 self.wires[index].y = y
