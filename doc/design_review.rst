@@ -173,6 +173,22 @@ Generator revision
      - medium
      - The block's Metal3 and Metal5 tracks lie half a pitch (0.21 um) off the rows, and the router then ends with no violation in six iterations, though still about 3.5 minutes in detailed routing. The generator does not yet check that every landing has a Metal3 exit of its own; that fix is not built.
      - ``make block`` (the route check stops the flow on any violation) and signoff routed.
+   * - The footless OR8 with 0.8 um pull-downs and a 1.2 um output pmos came out 5.28 um wide, with every pull-down device folded in two, because every placement was tried at its least width before any one a site wider, where an unfolded placement routes at 3.84 um.
+     - medium
+     - The tries go in the order of the cell width they give. The build command prints every folded device, its fingers and the cause.
+     - ``tests/test_cli.py`` (the case at 3.84 um with no pull-down folded, and the fold report on fold_wide and fold_grid); signoff/cases.toml on the case.
+   * - An N and a P gate of one net with different L in one column were joined by one straight poly line at the N gate's L, so LVS saw the pmos at the wrong L.
+     - high
+     - A straight line joins only gates of one L. Gates of one net at two L each keep their own poly and meet on a pad.
+     - ``tests/test_place.py`` (unequal L in both orders), ``tests/test_layout_cases.py`` (each gate's poly width over its diffusion), and lvs of mixed_l, mixed_l_buf and mixed_l_dh in signoff/cases.toml.
+   * - A hierarchical cell was built from its top's own devices only, and a cell with one finger in each row crashed the double-height split.
+     - high
+     - The build command flattens a cell that instantiates subcircuits, and the split leaves a constructive order with an empty half to the check that drops it.
+     - ``tests/test_cli.py`` (hier_and2, inv_dh); inv_dh in signoff/cases.toml.
+   * - The ECCD cells are found by trial: the OR8 routes at the 217th placement (about 90 s on one core) and the single-height OR4 at the 363rd (about 3 to 6 minutes), one site wider with M_2 folded into ten 0.415 um fingers, 14.40 um wide. A draft OR16 fails at the default count. The narrow candidates split the inverters and the output stage from their partners, or run B, CLK, CLKB, DYN and Y the whole width of one channel.
+     - high
+     - Split by groups, row tracks over both rows from two columns, and a constructive first placement, as the plan's Generator section gives them. Not built. Keeping an inverter's fingers in one column and one half was tried and did not reduce the OR8's tries. Skipping the other pin-grid offsets after an overflow was tried and made the 1.2 um footless OR8 5.28 um wide again, so it was dropped.
+     - ``plan:generator:build_time``, ``plan:generator:p_row_tracks``, ``plan:generator:split_by_groups``.
 
 Input-rule revision
 -------------------
