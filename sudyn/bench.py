@@ -30,8 +30,9 @@ def main(argv=None):
     with tempfile.TemporaryDirectory() as folder:
         for netlist, height in jobs:
             seconds, ok, lines = time_build(netlist, height, Path(folder))
+            # a build prints its size first and its folds after, a refusal its cause last
             rows.append((Path(netlist).stem, height, count_devices(netlist), seconds, "built" if ok else "failed",
-                         lines[-1] if lines else ""))
+                         (lines[0] if ok else lines[-1]) if lines else ""))
     print(f"{'cell':<20} {'height':<7} {'devices':>7} {'seconds':>8}  result")
     for name, height, devices, seconds, result, last in rows:
         print(f"{name:<20} {height:<7} {devices:>7} {seconds:>8.2f}  {result}: {last[:90]}")
