@@ -189,7 +189,7 @@ Generator revision
      - high
      - Split by groups, row tracks over both rows from two columns, and a constructive first placement, as the plan's Generator section gives them. Not built. Keeping an inverter's fingers in one column and one half was tried and did not reduce the OR8's tries. Skipping the other pin-grid offsets after an overflow was tried and made the 1.2 um footless OR8 5.28 um wide again, so it was dropped.
      - ``plan:generator:build_time``, ``plan:generator:p_row_tracks``, ``plan:generator:split_by_groups``.
-   * - With row tracks over both rows (branch tracks), the footless OR8 routes at an earlier placement of the same width, and on that layout the Liberty's idle cycle (CLK rising and falling with every input low) sums to 1.80 aJ against 1.68 aJ simulated, +7.2 % against the 5 % of the cross-check. On the committed layout it reads +4.1 %. The cycle is three orders of magnitude below the evaluating one, so a few tenths of an attojoule decide it.
+   * - With row tracks over both rows (branch tracks), the footless OR8 routes at an earlier placement of the same width, and on that layout the Liberty's idle cycle (CLK rising and falling with every input low) sums to 1.80 aJ against 1.68 aJ simulated, +7.2 % against the 5 % of the cross-check. On the committed layout it reads +4.1 %. The idle cycle is almost all leakage, about 18,000 times below the evaluating one (31.2 fJ), so a tenth of an attojoule decides it.
      - medium
      - None yet. The tracks are not merged until the idle-cycle energy is understood: whether the CLK pin energies or the end-state leakage carry the error, or the check needs an absolute floor for a cycle this small, which the specification would have to give.
      - ``tests/extracted/test_cycle_energy.py``, run on the merge by hand; ``plan:generator:p_row_tracks``.
