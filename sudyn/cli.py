@@ -23,10 +23,9 @@ def check_cell(netlist, subckt, verilog, module, ports):
     lacking = {"netlist": [p for p in ports if p not in subckt.ports],
                "verilog": [p for p in subckt.ports if p not in ports]}
     if lacking["netlist"] or lacking["verilog"]:
-        parts = [f"{netlist}:{subckt.line}: .SUBCKT {subckt.name} lacks {lacking['netlist']}"
-                 if lacking["netlist"] else f"{netlist}:{subckt.line}: .SUBCKT {subckt.name} lacks none",
-                 f"{verilog}: module {module} lacks {lacking['verilog']}"
-                 if lacking["verilog"] else f"{verilog}: module {module} lacks none"]
+        said = lambda names: names or "none"
+        parts = [f"{netlist}:{subckt.line}: .SUBCKT {subckt.name} lacks {said(lacking['netlist'])}",
+                 f"{verilog}: module {module} lacks {said(lacking['verilog'])}"]
         hint = ""
         if set(lacking["verilog"]) <= {"VDD", "VSS"} and not lacking["netlist"]:
             hint = " (a model states its power pins inside `ifdef USE_POWER_PINS, as cells/*.v do)"
