@@ -201,28 +201,59 @@ folded, and ``signoff/cases.toml`` checks its layout.
 Row tracks and rail crossings
 -----------------------------
 
-A net with three or more N diffusion columns in a half (the B node and A node
-of an ECCD pull-down, DYN of a footless one) can be joined in Metal2 over the N
-row instead of by a trunk. The first such track runs at the rail end of the
-stripes, and a second net may take a track ``track_clear`` above it, on
-stripes that are lengthened to reach it. Every other N column under a track
-takes its Via1 ``track_clear`` above the highest track, and its wire starts
-high enough that the branch needs no Metal2 added below its via for Mn.d. The
-net keeps one terminal in the channel, nearest its other terminals, only if it
-has any there, is a pin, or is used in the other half.
+A net with several diffusion columns in one row of a half (the B node and A
+node of an ECCD pull-down, DYN of a footless one) can be joined in Metal2 over
+that row instead of by a trunk. Each row takes at most two tracks. The first
+runs at the rail end of the stripes, next to VSS over the N row and next to
+VDD over the P row. The second runs ``track_clear`` further into the row, on
+stripes that are lengthened to reach it, and is left out unless the first net
+keeps a column outside it. Every other column under a track takes its Via1
+``track_clear`` past the innermost track of its row, towards the channel, and
+its wire keeps ``lifted_length`` from that via so that the branch needs no
+Metal2 added on the rail side for Mn.d. A branch or pad from the other row
+keeps Mn.b from the track.
+
+The net keeps one terminal in the channel, at an open column nearest its other
+terminals, only if it has any there, is a pin, is used in the other half, or
+has a track over the other row too. A net with a track over both rows joins
+them with one straight Metal2 line where the two tracks share an open column.
+
+The builder tries the tracks in this order at every column offset, and the
+first that routes is kept:
+
+===  =========================  ==========================  ====================
+Try  Rows with tracks           Columns of a net in a row   Crossing
+===  =========================  ==========================  ====================
+1    N                          3 or more                   inside the spans
+2    N                          3 or more                   straight down first
+3    none                                                   inside the spans
+4    N and P                    2 or more                   inside the spans
+5    N and P                    2 or more                   straight down first
+===  =========================  ==========================  ====================
+
+The first three are the tries of the generator before P tracks, so a cell
+that routed then still routes, at the same width or narrower. The tries with
+P tracks only run where those fail, which costs build time on placements that
+do not route at all.
 
 A net used in both halves crosses the VDD rail on a vertical Metal2 line at one
-column. If that column holds the net's own N terminal or one of its track
-columns, the line runs straight down to it and the net takes no wire in that
-half for the crossing. The builder tries the crossing both ways, kept inside
-the net's spans first or taken straight down first.
+column. The line must not pass over a P track of another net in either half.
+If the column holds the net's own N terminal or one of its N track columns,
+the line runs straight down to it and the net takes no wire in that half for
+the crossing. If the column is one of its own P track columns with no other
+track between it and the rail, the line ends on the track without a via, and
+the half keeps a channel terminal for the track only where something else
+needs it. The crossing is tried both ways, kept inside the net's spans first
+or taken straight down first.
 
 ==========================  ========================  ==========  ===========  ====================================
 Quantity                    Attribute                 Value (um)  Rule         Formula
 ==========================  ========================  ==========  ===========  ====================================
-First track centre                                    0.545       V1.c1        stripe rail end + V1.a/2 + V1.c1
+First N track centre                                  0.545       V1.c1        N stripe rail end + V1.a/2 + V1.c1
+First P track centre                                  3.235       V1.c1        P stripe rail end - V1.a/2 - V1.c1
 Track to the next via       ``wiring.track_clear``    0.455       Mn.b, V1.b   max(landing gap, via_apart)
 Least lifted branch         ``wiring.lifted_length``  0.490       Mn.d         shortest branch with no added Metal2
+Branch to a far row track                             0.410       Mn.b         Metal2 width + Mn.b
 ==========================  ========================  ==========  ===========  ====================================
 
 Side keep-outs

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from .layout import primitives
 from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, interchangeable,
                     bisections, narrowed, signature, slot_orders)
-from .route import Channel, Overflow, Stripe, Terminal, Wiring, open_columns, row_tracks
+from .route import LEAST, TRACKED, Channel, Overflow, Stripe, Terminal, Wiring, open_columns, row_tracks
 from .rules import grid, rule
 from .template import Template, nm, up
 
@@ -33,6 +33,17 @@ class Layout:
         self.shapes.append(Shape(layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)), net))
 
 
+@dataclass(frozen=True)
+class Variant:
+    least: int = TRACKED   # diffusion columns of a net in one row that take a track, 0 for none
+    sides: str = "n"       # rows that take tracks
+    down: bool = False     # a crossing goes straight down to its own net first
+
+
+# the first three route every cell that routed before the P tracks
+VARIANTS = (Variant(), Variant(down=True), Variant(0), Variant(LEAST, "np"), Variant(LEAST, "np", True))
+
+
 class Builder:
     def __init__(self, subckt, ports, directions, height="double", limit=200):
         self.cell = subckt
@@ -43,6 +54,7 @@ class Builder:
         self.spacing = Spacing(self.template)
         self.wiring = Wiring(self.template)
         self.limit = limit
+        self.variants = VARIANTS
         self.pairings = 6
         missing = set(subckt.ports) ^ set(ports)
         if missing:
@@ -151,11 +163,11 @@ class Builder:
         width = up(base, template.site) + extra * template.site
         for offset in range(0, width - base + 1, 40):
             halves = [Half(i, slots).lay(spacing, offset) for i, slots in enumerate(slot_lists)]
-            for tracks, down in ((True, False), (True, True), (False, False)):
-                if down and len(halves) == 1:
+            for variant in self.variants:
+                if variant.down and len(halves) == 1:
                     continue
                 try:
-                    return self.route(halves, width, tracks, down)
+                    return self.route(halves, width, variant)
                 except Overflow as error:
                     failures.append(str(error))
         return None
@@ -194,18 +206,24 @@ class Builder:
                     needed.add(rail)
         return needed
 
-    def half_tracks(self, half, channel_rails):
-        """The Metal2 tracks over the N row of a half."""
-        nets = half.sd_nets("n")
-        columns = [(x, net) for x, net in zip(half.sds, nets)
-                   if net is not None and (net not in RAILS or net in channel_rails)]
-        return row_tracks(columns, self.wiring, self.rail_end("n"))
+    def half_tracks(self, half, channel_rails, least=TRACKED, sides="n"):
+        """The Metal2 tracks over the rows of a half named in sides, N row first."""
+        tracks = []
+        for side in ("n", "p"):
+            if side not in sides:
+                continue
+            columns = [(x, net) for x, net in zip(half.sds, half.sd_nets(side))
+                       if net is not None and (net not in RAILS or net in channel_rails)]
+            tracks += row_tracks(columns, self.wiring, self.rail_end(side), least, side)
+        return tracks
 
     def half_terminals(self, half, channel_rails, tracks=(), elsewhere=()):
         """Terminals and stripes of a half. The columns of a track's net join on the track, and
-        the net keeps one terminal nearest its other terminals, if it has any or is needed
-        elsewhere; other columns under a track take their via above the highest track."""
-        on_track = {track.net: track for track in tracks}
+        the net keeps one terminal nearest its other terminals, if it has any, is needed
+        elsewhere or has a track over the other row; other columns under a track take their via
+        past the innermost track of the row."""
+        wiring = self.wiring
+        on_track = {(track.side, track.net): track for track in tracks}
         terminals, stripes = [], []
         for index, slot in enumerate(half.slots):
             x = half.gates[index]
@@ -232,16 +250,18 @@ class Builder:
                     width = primitives.stripe_width(abs(end - rail_y), nm(rule("Cnt.a")))
                     stripes.append(Stripe(net, x, width // 2, side, end, rail_y, None))
                     continue
-                via, lifted = self.via_y(side, w), False
-                joined = side == "n" and net in on_track
+                step = 1 if side == "n" else -1
+                via, lifted = self.via_y(side, w), ""
+                joined = (side, net) in on_track
+                over = [track.y for track in tracks if track.side == side and track.covers(x, wiring)]
                 if joined:
-                    via = on_track[net].y
-                    end = max(end, via + self.wiring.stripe_reach)
-                elif side == "n":
-                    over = [track.y for track in tracks if track.covers(x, self.wiring)]
-                    if over:
-                        via, lifted = max(over) + self.wiring.track_clear, True
-                        end = max(end, via + self.wiring.stripe_reach)
+                    via = on_track[(side, net)].y
+                elif over:
+                    innermost = max(over) if side == "n" else min(over)
+                    via, lifted = innermost + step * wiring.track_clear, side
+                if joined or over:
+                    reach = via + step * wiring.stripe_reach
+                    end = max(end, reach) if side == "n" else min(end, reach)
                 if not joined:
                     ends[side] = (net, via, lifted)
                 # A rail that also reaches the channel runs into its rail; a signal stops M1.b short
@@ -249,28 +269,42 @@ class Builder:
                 width = primitives.stripe_width(abs(end - self.rail_end(side)), self.template.trunk)
                 stripes.append(Stripe(net, x, width // 2, side, end, rail_end, via))
             if "n" in ends and "p" in ends and ends["n"][0] == ends["p"][0]:
-                terminals.append(Terminal(ends["n"][0], x, "np", "metal2", ends["n"][1], ends["p"][1]))
+                terminals.append(Terminal(ends["n"][0], x, "np", "metal2", ends["n"][1], ends["p"][1],
+                                          lifted=ends["n"][2] + ends["p"][2]))
                 continue
             for side, (net, y, lifted) in ends.items():
                 if side == "n":
                     terminals.append(Terminal(net, x, "n", "metal2", n_from=y, lifted=lifted))
                 else:
-                    terminals.append(Terminal(net, x, "p", "metal2", p_from=y))
+                    terminals.append(Terminal(net, x, "p", "metal2", p_from=y, lifted=lifted))
+
+        # KEPT TERMINALS OF TRACKED NETS
         for track in tracks:
+            opposite = "p" if track.side == "n" else "n"
+            other = on_track.get((opposite, track.net))
             others = [t.x for t in terminals if t.net == track.net]
-            if others or track.net in elsewhere or track.net in self.ports:
-                xs = open_columns(track, tracks, self.wiring)
-                middle = sum(others) // len(others) if others else sum(xs) // len(xs)
-                x = min(xs, key=lambda x: (abs(x - middle), x))
-                lifted = track is not tracks[0]
-                facing = next((t for t in terminals if t.net == track.net and t.x == x and t.layer == "metal2"
-                               and t.side == "p"), None)
-                if facing is not None:
-                    # the net's own P stripe above: one straight Metal2 line, as for any facing pair
-                    terminals.remove(facing)
-                    terminals.append(Terminal(track.net, x, "np", "metal2", track.y, facing.p_from, lifted=lifted))
-                else:
-                    terminals.append(Terminal(track.net, x, "n", "metal2", n_from=track.y, lifted=lifted))
+            if not (others or other or track.net in elsewhere or track.net in self.ports):
+                continue
+            xs = open_columns(track, tracks, wiring)
+            if other is not None:
+                # two tracks of one net meet on one straight line where they share an open column
+                shared = [x for x in xs if x in open_columns(other, tracks, wiring)]
+                met = [t.x for t in terminals if t.net == track.net and t.x in shared and t.layer == "metal2"
+                       and t.side == opposite and other.y in (t.n_from, t.p_from)]
+                xs = met[:1] or shared or xs
+            middle = sum(others) // len(others) if others else sum(xs) // len(xs)
+            x = min(xs, key=lambda x: (abs(x - middle), x))
+            lifted = track.side if any(t.inward(track) for t in tracks) else ""
+            own = {"n_from": track.y} if track.side == "n" else {"p_from": track.y}
+            facing = next((t for t in terminals if t.net == track.net and t.x == x and t.layer == "metal2"
+                           and t.side == opposite), None)
+            if facing is not None:
+                # the net's own column or track facing it: one straight Metal2 line, as for any facing pair
+                terminals.remove(facing)
+                ends = {"n_from": facing.n_from, "p_from": facing.p_from, **own}
+                terminals.append(Terminal(track.net, x, "np", "metal2", lifted=facing.lifted + lifted, **ends))
+            else:
+                terminals.append(Terminal(track.net, x, track.side, "metal2", lifted=lifted, **own))
         terminals = self.trim_rails(terminals, channel_rails)
         return terminals, stripes
 
@@ -288,12 +322,13 @@ class Builder:
 
     # ROUTING
 
-    def route(self, halves, width, tracks=True, down=False):
+    def route(self, halves, width, variant=Variant()):
         template, wiring = self.template, self.wiring
         channel_rails = self.channel_rails(halves)
         used = [{net for slot in half.slots for f in (slot.n, slot.p) if f for net in (f.gate, f.left, f.right)}
                 for half in halves]
-        rows = [self.half_tracks(half, channel_rails) if tracks else [] for half in halves]
+        rows = [self.half_tracks(half, channel_rails, variant.least, variant.sides) if variant.least else []
+                for half in halves]
         parts = [self.half_terminals(half, channel_rails, rows[i], set().union(*used[:i], *used[i + 1:]))
                  for i, half in enumerate(halves)]
         # a rail used as a gate in a half with none of its diffusion comes over from the other half
@@ -314,8 +349,10 @@ class Builder:
                 ends = [stripe for stripe in stripes if stripe.net == net and stripe.via is not None]
                 stripe = min(ends, key=lambda stripe: (abs(2 * stripe.x - width), stripe.side, stripe.x))
                 side = {"n_from": stripe.via} if stripe.side == "n" else {"p_from": stripe.via}
-                terminals.append(Terminal(net, stripe.x, stripe.side, "metal2", **side))
-        crossings = self.crossings(halves, parts, width, rows, down, orphans) if len(halves) == 2 else {}
+                lifted = stripe.side if any(track.side == stripe.side and track.net != net and track.covers(stripe.x, wiring)
+                                            for track in rows[index]) else ""
+                terminals.append(Terminal(net, stripe.x, stripe.side, "metal2", lifted=lifted, **side))
+        crossings = self.crossings(halves, parts, width, rows, variant.down, orphans) if len(halves) == 2 else {}
         channels = self.channels(halves, parts, rows, crossings)
         right = width - template.keepout["metal1"]
         for channel in channels:
@@ -345,18 +382,29 @@ class Builder:
 
     def cross(self, terminals, crossings, tracks):
         """Terminals of a half with the rail crossings added. A crossing over a column that
-        holds an N terminal of its own net, or over its row track, goes straight down to it."""
+        holds an N terminal of its own net, or over its N row track, goes straight down to it,
+        and one over an open column of its P row track ends on the track."""
         terminals = list(terminals)
-        on_track = {track.net: track for track in tracks}
+        on_track = {(track.side, track.net): track for track in tracks}
         for net, x in crossings.items():
-            track = on_track.get(net)
+            joined = on_track.get(("p", net))
+            if joined is not None and x in open_columns(joined, tracks, self.wiring, railward=True):
+                # the track's own terminal in the channel goes where nothing else of the net needs it
+                kept = [t for t in terminals if t.net == net and t.layer == "metal2" and t.side == "p"
+                        and t.p_from == joined.y]
+                if net not in self.ports and not any(t.net == net and t not in kept for t in terminals):
+                    terminals = [t for t in terminals if t not in kept]
+                continue
+            track = on_track.get(("n", net))
             # the net's own P stripe in the column needs a wire, so the crossing joins that wire
             above = any(t.net == net and t.x == x and t.layer == "metal2" and t.side in ("p", "np") for t in terminals)
             if track is not None and x in open_columns(track, tracks, self.wiring) and not above:
                 kept = [t for t in terminals if t.net == net and t.layer == "metal2" and t.n_from == track.y]
                 terminals = [t for t in terminals if t not in kept]
-                terminals += [Terminal(net, t.x, "p", "metal2", p_from=t.p_from) for t in kept if t.side == "np"]
-                terminals.append(Terminal(net, x, "n", "metal2", n_from=track.y, lifted=track is not tracks[0]))
+                terminals += [Terminal(net, t.x, "p", "metal2", p_from=t.p_from, lifted=t.lifted.replace("n", ""))
+                              for t in kept if t.side == "np"]
+                lifted = "n" if any(other.inward(track) for other in tracks) else ""
+                terminals.append(Terminal(net, x, "n", "metal2", n_from=track.y, lifted=lifted))
             below = None if above else next((t for t in terminals if t.net == net and t.x == x and t.layer == "metal2"
                                              and t.side == "n"), None)
             if below is not None:
@@ -384,9 +432,10 @@ class Builder:
     def crossings(self, halves, parts, width, rows, down=False, rails=()):
         """x of the Metal2 that carries each net used in both halves over the VDD rail.
 
-        The crossing is kept inside the net's spans and away from other nets' branches, and
-        with down it goes first to a column of the net's own N terminal or row track, where it
-        runs straight down, away from input gates.
+        The crossing is kept inside the net's spans and away from other nets' branches and P
+        row tracks, and with down it goes first to a column of the net's own N terminal or row
+        track, where it runs straight down, or to an open column of its P row track, where it
+        ends on the track, away from input gates.
         """
         wiring = self.wiring
         terminal_lists = [terminals for terminals, _ in parts]
@@ -397,7 +446,9 @@ class Builder:
         clearance = wiring.pad["metal2"] + wiring.space["metal2"]
         blockers = [(t.x, t.net) for terminals in terminal_lists for t in terminals
                     if t.layer == "metal2" and t.side in ("p", "np")]
-        own, below, lows = {}, {}, {}
+        own, below, lows, joins = {}, {}, {}, {}
+        # a crossing passes over the P row of both halves
+        p_tracks = [track for track_list in rows for track in track_list if track.side == "p"]
         for terminals, track_list in zip(terminal_lists, rows):
             half_below = {}
             for t in terminals:
@@ -406,8 +457,11 @@ class Builder:
                 if t.layer == "metal2" and t.side == "n":
                     half_below.setdefault(t.net, set()).add(t.x)
             for track in track_list:
-                half_below.setdefault(track.net, set()).update(open_columns(track, track_list, wiring))
                 own.setdefault(track.net, set()).update(track.xs)
+                if track.side == "n":
+                    half_below.setdefault(track.net, set()).update(open_columns(track, track_list, wiring))
+                else:
+                    joins.setdefault(track.net, set()).update(open_columns(track, track_list, wiring, railward=True))
             # a straight crossing must keep clear of other nets' branches in its own half
             for net, xs in half_below.items():
                 below.setdefault(net, set()).update(xs)
@@ -425,7 +479,7 @@ class Builder:
             centre = sum(lo + hi for lo, hi in spans) // (2 * len(spans))
             best, best_cost = None, None
             for x in pool:
-                straight = x in below.get(net, ())
+                straight = x in below.get(net, ()) or x in joins.get(net, ())
                 crowd = sum(abs(g - x) < clearance + wiring.pad["poly"] for g in gates)
                 # another net's branch from the N row beside a crossing must pass under it
                 under = sum(abs(t.x - x) < clearance for ts in terminal_lists for t in ts
@@ -436,6 +490,8 @@ class Builder:
                 if best_cost is not None and cost >= best_cost:
                     continue
                 if any(abs(bx - x) < clearance and (bnet != net or bx != x) for bx, bnet in blockers):
+                    continue
+                if any(track.net != net and track.covers(x, wiring) for track in p_tracks):
                     continue
                 if any(abs(ox - x) < clearance and ox != x for ox in own.get(net, ()) if not straight):
                     continue
@@ -460,7 +516,8 @@ class Builder:
             "offset_um": placement["halves"][0].offset / 1000,
             "wires": sum(len(c.wires) for c in placement["channels"]),
             "caps_um": [c / 1000 for c in placement["caps"]],
-            "row_tracks": [track.net for channel in placement["channels"] for track in channel.row_tracks],
+            "row_tracks": {side: [track.net for channel in placement["channels"] for track in channel.row_tracks
+                                  if track.side == side] for side in ("n", "p")},
             "crossings_um": {net: x / 1000 for net, x in sorted(placement["crossings"].items())},
             "folded": self.folds(placement),
         }
@@ -645,13 +702,18 @@ class Builder:
         for net, x in placement["crossings"].items():
             ends = []
             for channel in placement["channels"]:
-                terminal = next(t for t in channel.terminals if t.net == net and t.crossing)
+                terminal = next((t for t in channel.terminals if t.net == net and t.crossing), None)
+                if terminal is None:
+                    track = next(t for t in channel.row_tracks if t.net == net and t.side == "p")
+                    ends.append((self.to_global(channel.name, track.y), "open"))
+                    continue
                 if terminal.side == "np":
                     ends.append((self.to_global(channel.name, terminal.n_from), "stripe"))
                     continue
                 wire = next(w for w in channel.wires if w.net == net and terminal in w.terminals)
                 ends.append((self.to_global(channel.name, wire.y), "trunk"))
             ends.sort()
-            for y, _ in ends:
-                self.via(layout, x, y, net)
+            for y, kind in ends:
+                if kind != "open":
+                    self.via(layout, x, y, net)
             primitives.metal2(layout, x, ends[0][0], ends[1][0], net, (ends[0][1], ends[1][1]))

@@ -25,7 +25,7 @@ class Terminal:
     n_from: int = 0  # local y where the wire leaves the N row (via centre or diffusion edge)
     p_from: int = 0
     crossing: bool = False   # Metal2 from the other half, over the VDD rail
-    lifted: bool = False     # its via sits above a row track, so its Metal2 must not grow down
+    lifted: str = ""         # rows ("n", "p") whose via sits past a row track, where Metal2 must not grow railward
 
 
 @dataclass
@@ -57,53 +57,65 @@ class Stripe:
 
 @dataclass(frozen=True)
 class Track:
-    """Metal2 over the N row of a half that joins the diffusion columns of one net."""
+    """Metal2 over the N or P row of a half that joins the diffusion columns of one net."""
     net: str
     xs: tuple
     y: int       # local
+    side: str = "n"
 
     def box(self, wiring):
         cap, half = wiring.stripe_reach, wiring.m2_width // 2
         return (min(self.xs) - cap, self.y - half, max(self.xs) + cap, self.y + half)
 
-    def covers(self, x, wiring):
+    def covers(self, x, wiring, reach=None):
         """True where the Metal2 of another net's column at x would come within Mn.b of it."""
         x0, _, x1, _ = self.box(wiring)
-        reach = wiring.m2_width // 2 + wiring.space["metal2"]
+        reach = wiring.m2_width // 2 + wiring.space["metal2"] if reach is None else reach
         return x + reach > x0 and x - reach < x1
 
+    def inward(self, other):
+        """True where other lies on the same row as this track, nearer the channel."""
+        if other.side != self.side or other is self:
+            return False
+        return other.y > self.y if self.side == "n" else other.y < self.y
 
-TRACKED = 3   # N diffusion columns of one net that take a row track
+
+TRACKED = 3   # N diffusion columns of one net that take a row track in the first tries
+LEAST = 2     # diffusion columns of one net in one row that can take a track
 
 
-def row_tracks(columns, wiring, rail_end, least=TRACKED):
-    """Metal2 tracks over the N row for the nets with the most diffusion columns (least each).
+def row_tracks(columns, wiring, rail_end, least=TRACKED, side="n"):
+    """Metal2 tracks over one row for the nets with the most diffusion columns (least each).
 
-    columns holds (x, net) of every N column that would take a Via1. The lower track runs at
-    the rail end of the stripes, and a second one track_clear higher on stripes that reach up
-    to it. The lower net must keep a column outside the upper track, where its branch or
-    crossing can rise past it, so the pair is stacked the way that allows this, or the second
-    track is left out. Every other column under a track takes its via above the highest one.
+    columns holds (x, net) of every column of the row that would take a Via1. The first track
+    runs at the rail end of the stripes, and a second one track_clear further into the row on
+    stripes that reach it. The first net must keep a column outside the second track, where
+    its branch or crossing can pass it, so the pair is stacked the way that allows this, or
+    the second track is left out. Every other column under a track takes its via past the
+    innermost one.
     """
     counts = {}
     for x, net in columns:
         counts.setdefault(net, []).append(x)
     ranked = [(net, tuple(sorted(xs))) for net, xs in sorted(counts.items(), key=lambda item: (-len(item[1]), item[0]))
               if len(xs) >= least]
-    low = rail_end + wiring.via_m1[1]
+    step = 1 if side == "n" else -1
+    first = rail_end + step * wiring.via_m1[1]
     if not ranked:
         return []
     if len(ranked) > 1:
-        for (first, first_xs), (second, second_xs) in (ranked[:2], ranked[1::-1]):
-            upper = Track(second, second_xs, low + wiring.track_clear)
-            if any(not upper.covers(x, wiring) for x in first_xs):
-                return [Track(first, first_xs, low), upper]
-    return [Track(ranked[0][0], ranked[0][1], low)]
+        for (outer, outer_xs), (inner, inner_xs) in (ranked[:2], ranked[1::-1]):
+            second = Track(inner, inner_xs, first + step * wiring.track_clear, side)
+            if any(not second.covers(x, wiring) for x in outer_xs):
+                return [Track(outer, outer_xs, first, side), second]
+    return [Track(ranked[0][0], ranked[0][1], first, side)]
 
 
-def open_columns(track, tracks, wiring):
-    """Columns of a track that no higher track passes over."""
-    return [x for x in track.xs if not any(other.y > track.y and other.covers(x, wiring) for other in tracks)]
+def open_columns(track, tracks, wiring, railward=False):
+    """Columns of a track that no other track of its row passes over on the channel side, or on
+    the rail side with railward."""
+    between = [other for other in tracks if (track.inward(other) if not railward else other.inward(track))]
+    return [x for x in track.xs if not any(other.covers(x, wiring) for other in between)]
 
 
 @dataclass
@@ -262,9 +274,21 @@ class Channel:
                             high = min(high, edge - wiring.activ_clear)
             else:
                 if terminal.side in ("n", "np"):
-                    low = max(low, terminal.n_from + (wiring.lifted_length if terminal.lifted else wiring.via_step))
+                    low = max(low, terminal.n_from + (wiring.lifted_length if "n" in terminal.lifted else wiring.via_step))
                 if terminal.side in ("p", "np"):
-                    high = min(high, terminal.p_from - wiring.via_step)
+                    high = min(high, terminal.p_from - (wiring.lifted_length if "p" in terminal.lifted else wiring.via_step))
+                if terminal.side == "np":
+                    continue
+                # a branch and its pad stay clear of another net's track over the far row
+                pad = wiring.stripe_reach + wiring.space["metal2"]
+                clear = wiring.m2_width + wiring.space["metal2"]
+                for track in self.row_tracks:
+                    if track.net == wire.net or track.side == terminal.side or not track.covers(terminal.x, wiring, pad):
+                        continue
+                    if track.side == "p":
+                        high = min(high, track.y - clear)
+                    else:
+                        low = max(low, track.y + clear)
         wire.low, wire.high = low, high
 
     # CONSTRAINTS

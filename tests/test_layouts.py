@@ -111,7 +111,7 @@ def report(built, name, height):
 
 def test_row_track_joins_its_net_in_metal2(built):
     cell = layout(built, "rowtrack", "single")
-    assert report(built, "rowtrack", "single")["row_tracks"] == ["B"]
+    assert report(built, "rowtrack", "single")["row_tracks"] == {"n": ["B"], "p": []}
     from sudyn.layout.primitives import metal2_width
     template, width = Template("single"), metal2_width()
     cuts = boxes(cell, "via1_drw")

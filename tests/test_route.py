@@ -3,7 +3,7 @@ import re
 import networkx
 import pytest
 
-from sudyn.route import Channel, Overflow, Stripe, Terminal, Track, Wiring, open_columns, row_tracks
+from sudyn.route import LEAST, Channel, Overflow, Stripe, Terminal, Track, Wiring, open_columns, row_tracks
 from sudyn.template import Template
 
 
@@ -185,6 +185,71 @@ def test_interleaved_nets_keep_one_track(wiring):
     assert [track.net for track in row_tracks(columns, wiring, 400)] == ["A"]
 
 
+# P ROW TRACKS
+
+P_RAIL_END = 3380
+
+
+@pytest.mark.parametrize("side, rail_end, step", [("n", 400, 1), ("p", P_RAIL_END, -1)])
+def test_two_columns_take_a_track_and_one_does_not(wiring, side, rail_end, step):
+    assert row_tracks([(0, "B"), (1000, "C")], wiring, rail_end, LEAST, side) == []
+    (track,) = row_tracks([(0, "B"), (1000, "B"), (2000, "C")], wiring, rail_end, LEAST, side)
+    assert track == Track("B", (0, 1000), rail_end + step * wiring.via_m1[1], side)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_p_tracks_go_to_the_nets_with_most_columns(wiring, order):
+    columns = [(0, "A"), (500, "B"), (1000, "A"), (1500, "B"), (2500, "B"), (3500, "C"), (4000, "C")][::order]
+    first, second = row_tracks(columns, wiring, P_RAIL_END, LEAST, "p")
+    assert (first.net, second.net) == ("B", "A")
+    assert first.y == P_RAIL_END - wiring.via_m1[1] and first.y - second.y == wiring.track_clear
+
+
+def test_third_p_track_is_never_made(wiring):
+    columns = [(x, "A") for x in (0, 1000, 2000)] + [(x, "B") for x in (500, 1500)] + [(x, "C") for x in (5000, 6000)]
+    assert [track.net for track in row_tracks(columns, wiring, P_RAIL_END, LEAST, "p")] == ["A", "B"]
+
+
+def test_p_columns_open_to_the_channel_and_to_the_rail(wiring):
+    first = Track("A", (0, 4000), 3235, "p")
+    second = Track("B", (1500, 2500), 3235 - wiring.track_clear, "p")
+    tracks = [first, second, Track("C", (1000, 2000), 545)]
+    assert open_columns(first, tracks, wiring) == [0, 4000]
+    assert open_columns(first, tracks, wiring, railward=True) == [0, 4000]
+    assert open_columns(second, tracks, wiring) == [1500, 2500]
+    assert open_columns(second, tracks, wiring, railward=True) == []
+
+
+def test_branch_past_a_p_track_starts_low_enough_to_need_no_metal2_above(template, wiring):
+    lifted = Terminal("A", 1000, "p", "metal2", p_from=2800, lifted="p")
+    plain = Terminal("A", 2000, "p", "metal2", p_from=2800)
+    route = channel(template, wiring, [lifted, plain], high=3300)
+    route.make_wires()
+    route.bounds(route.wires[0])
+    assert route.wires[0].high == 2800 - wiring.lifted_length
+
+
+@pytest.mark.parametrize("side", ["n", "p"])
+def test_branch_from_one_row_stops_short_of_another_nets_track_over_the_other(template, wiring, side):
+    pad = wiring.stripe_reach + wiring.space["metal2"]
+    track = Track("B", (3000, 4000), 3235 if side == "n" else 545, "p" if side == "n" else "n")
+    x0 = track.box(wiring)[0]
+    near, far = x0 - pad + 5, x0 - pad
+    ends = {"n_from": 1000} if side == "n" else {"p_from": 2800}
+    results = []
+    for x in (near, far):
+        route = Channel(0, wiring, [], {"n": [], "p": []}, [Terminal("A", x, side, "metal2", **ends), gate("A", x - 1000)],
+                        set(), template.keepout["metal1"], template.pitch_x, 0, 3780, [track])
+        route.make_wires()
+        route.bounds(route.wires[0])
+        results.append((route.wires[0].low, route.wires[0].high))
+    clear = wiring.m2_width + wiring.space["metal2"]
+    if side == "n":
+        assert results[0][1] == track.y - clear and results[1][1] > track.y - clear
+    else:
+        assert results[0][0] == track.y + clear and results[1][0] < track.y + clear
+
+
 def test_track_covers_only_columns_within_metal2_space(wiring):
     track = Track("B", (1000, 2000), 545)
     x0, _, x1, _ = track.box(wiring)
@@ -197,7 +262,7 @@ def test_lifted_branch_starts_high_enough_to_need_no_metal2_below(template, wiri
     from sudyn.layout.primitives import metal2_extension
     assert metal2_extension(wiring.lifted_length) == 0
     assert metal2_extension(wiring.lifted_length - 10) > 0
-    lifted = Terminal("A", 1000, "n", "metal2", n_from=1000, lifted=True)
+    lifted = Terminal("A", 1000, "n", "metal2", n_from=1000, lifted="n")
     plain = Terminal("A", 2000, "n", "metal2", n_from=1000)
     route = channel(template, wiring, [lifted, plain], low=0)
     route.make_wires()
