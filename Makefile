@@ -13,8 +13,8 @@ STAMP = build/.installed
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 CASES = case_inv case_nand2 case_nor2 case_nand3 case_nor3 case_aoi21 case_oai21 case_xor2 case_mux2 case_buf2 keeper_vdd \
-	long_keeper fold_wide fold_grid mixed_l mixed_l_buf
-CASES_DOUBLE = inv_dh sfld_wide_pout mixed_l_dh
+	long_keeper fold_wide fold_grid mixed_l mixed_l_buf prowtrack
+CASES_DOUBLE = inv_dh sfld_wide_pout mixed_l_dh prowtrack_dh
 CASE_GDS = $(CASES:%=build/cases/gds/%.gds) $(CASES_DOUBLE:%=build/cases/gds/%.gds)
 
 GENERATOR = $(filter-out sudyn/characterize/% sudyn/template_check.py,$(wildcard sudyn/*.py sudyn/*/*.py)) sudyn/rules/table.json

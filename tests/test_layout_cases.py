@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases" / "generator"
 DECK = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 
 # Double-height cases that no signoff configuration draws
-BUILDS = [("rowtrack", "double"), ("tiegate", "double"), ("keeper_vdd", "double"), ("long_keeper", "single"),
+BUILDS = [("rowtrack", "double"), ("prowtrack", "double"), ("tiegate", "double"), ("keeper_vdd", "double"), ("long_keeper", "single"),
           ("long_keeper", "double")]
 
 

@@ -21,7 +21,7 @@ STATIC = ["case_inv", "case_nand2", "case_nor2", "case_nand3", "case_nor3", "cas
 BUILDS = ([("sudyn_sfld_or8_1", ROOT / "cells", "double")] + [(name, CASES, "single") for name in STATIC]
           + [("keeper_vdd", CASES, "single"), ("keeper_vdd", CASES, "double"), ("rowtrack", CASES, "double"),
              ("tiegate", CASES, "single"), ("long_keeper", CASES, "single"), ("long_keeper", CASES, "double"),
-             ("rowtrack", CASES, "single"),
+             ("rowtrack", CASES, "single"), ("prowtrack", CASES, "single"), ("prowtrack_dh", CASES, "double"),
              ("sudyn_eccd_ref", ROOT / "cells", "double")])
 RAILS = ("VDD", "VSS")
 
@@ -122,6 +122,40 @@ def test_row_track_joins_its_net_in_metal2(built):
         on = [c for c in cuts if (c[1] + c[3]) // 2 == y and track[0] <= c[0] and c[2] <= track[2]]
         assert len(on) >= 3, f"track at y {y} joins {len(on)} columns"
         assert y < template.n_bottom + template.wn_max, f"track at y {y} is not over the N row"
+
+
+@pytest.mark.parametrize("name, height", [("prowtrack", "single"), ("prowtrack_dh", "double")])
+def test_p_row_track_joins_its_net_in_metal2(built, name, height):
+    cell = layout(built, name, height)
+    nets = report(built, name, height)["row_tracks"]["p"]
+    assert len(nets) == (2 if height == "single" else 4)
+    from sudyn.layout.primitives import metal2_width
+    template, width = Template(height), metal2_width()
+    cuts = boxes(cell, "via1_drw")
+    rows = [(template.p_top - template.wp_max, template.p_top)]
+    if height == "double":
+        rows.append((2 * template.row - template.p_top, 2 * template.row - template.p_top + template.wp_max))
+    tracks = [b for b in boxes(cell, "metal2_drw") if b[3] - b[1] == width and b[2] - b[0] > template.site
+              and any(low < (b[1] + b[3]) // 2 < high for low, high in rows)]
+    assert len(tracks) == len(nets)
+    for track in tracks:
+        y = (track[1] + track[3]) // 2
+        on = [c for c in cuts if (c[1] + c[3]) // 2 == y and track[0] <= c[0] and c[2] <= track[2]]
+        assert len(on) >= 2, f"track at y {y} joins {len(on)} columns"
+
+
+@pytest.mark.parametrize("name, height", [("prowtrack", "single"), ("prowtrack_dh", "double")])
+def test_p_row_tracks_route_the_case_a_site_narrower(built, name, height):
+    from sudyn import build
+    from sudyn.netlist import read_cell
+    from sudyn.verilog import read_ports
+    cell = read_cell(CASES / f"{name}.cdl")
+    _, ports, directions = read_ports(CASES / f"{name}.v")
+    builder = build.Builder(cell, ports, directions, height)
+    builder.variants = build.VARIANTS[:3]
+    without = builder.build()
+    assert without.report["row_tracks"]["p"] == []
+    assert report(built, name, height)["width_um"] * 1000 == without.width - Template().site
 
 
 @pytest.mark.parametrize("name, height", [(n, h) for n, h in BUILT if h == "double"])
