@@ -246,14 +246,14 @@ the half keeps a channel terminal for the track only where something else
 needs it. The crossing is tried both ways, kept inside the net's spans first
 or taken straight down first.
 
-==========================  ========================  ==========  ===========  ====================================
-Quantity                    Attribute                 Value (um)  Rule         Formula
 The pull-up front end of seven inputs (``tests/cases/generator/prowtrack.cdl``)
 holds its A and B nodes in the P row, and routes at 5.28 um with P tracks
 against 5.76 um without. Two copies at double height (``prowtrack_dh``) give
 the same widths. ``tests/test_layouts.py`` holds both cases to the narrower
 width, and ``signoff/cases.toml`` checks their layouts.
 
+==========================  ========================  ==========  ===========  ====================================
+Quantity                    Attribute                 Value (um)  Rule         Formula
 ==========================  ========================  ==========  ===========  ====================================
 First N track centre                                  0.545       V1.c1        N stripe rail end + V1.a/2 + V1.c1
 First P track centre                                  3.235       V1.c1        P stripe rail end - V1.a/2 - V1.c1
