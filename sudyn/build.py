@@ -56,6 +56,7 @@ class Builder:
         self.limit = limit
         self.variants = VARIANTS
         self.pairings = 6
+        self.search = 8
         missing = set(subckt.ports) ^ set(ports)
         if missing:
             raise PlacementError(f"{subckt.name}: ports differ between netlist and port order: {sorted(missing)}")
@@ -85,26 +86,77 @@ class Builder:
         return sorted(set(pairs), key=lambda pair: (n_caps.index(pair[0]) + p_caps.index(pair[1]), -pair[0], -pair[1]))
 
     def build(self):
-        """The narrowest placement that routes, over every folding, split and slot order.
+        """The narrowest placement that an estimate of its channels expects to route, then a
+        bounded search over the narrower ones.
 
-        At most limit candidates are kept, each routed at the least width its slots need and at
-        one site more. The tries are taken in the order of the cell width they would give, so a
-        folded placement that routes at its own width never wins over a narrower one that routes
-        a site wider; at one width the tries at their least width come first.
+        Every candidate is tried at the least width its slots need and at one site more. The
+        estimate places each channel's wires once in each order of its constraint graph, with no
+        pin landed and no dogleg, and counts the wires left outside their bounds (at offset 0, the
+        best of the variants). Candidates are routed in width order among those it expects to
+        route, and then at most search narrower ones follow, fewest misfits first. Where it
+        expects none to route, every candidate is routed, fewest misfits first.
         """
         failures = []
         queue = self.queue(failures)
         site = self.template.site
         tries = sorted((up(right + self.spacing.first, site) + extra * site, extra, number)
                        for extra in (0, 1) for number, (right, _, _) in enumerate(queue))
-        for tried, (_, extra, number) in enumerate(tries, start=1):
-            right, caps, slot_lists = queue[number]
-            result = self.fit(slot_lists, right, extra, failures)
-            if result is not None:
-                result["caps"], result["tried"] = caps, tried
-                return self.draw(result)
-        detail = "; ".join(dict.fromkeys(failures[-4:]))
-        raise PlacementError(f"{self.cell.name}: no placement routes ({len(queue)} placements tried at two widths): {detail}")
+        misfits = {}
+
+        def misfit(item):
+            if item not in misfits:
+                misfits[item] = self.estimate(queue[item[2]][2], item[0])
+            return misfits[item]
+
+        tried, best = 0, None
+        for item in tries:
+            if misfit(item) == 0:
+                tried += 1
+                best = self.attempt(queue, *item, failures)
+                if best is not None:
+                    break
+        if best is None:
+            for item in sorted((item for item in tries if misfit(item) > 0), key=lambda item: (misfit(item), item)):
+                tried += 1
+                best = self.attempt(queue, *item, failures)
+                if best is not None:
+                    break
+        if best is None:
+            detail = "; ".join(dict.fromkeys(failures[-4:]))
+            raise PlacementError(f"{self.cell.name}: no placement routes ({len(queue)} placements tried at two "
+                                 f"widths): {detail}")
+        narrower = sorted((item for item in tries if item[0] < best["width"] and misfit(item) > 0),
+                          key=lambda item: (misfit(item), item))
+        for item in narrower[:self.search]:
+            if item[0] >= best["width"]:
+                continue
+            tried += 1
+            found = self.attempt(queue, *item, failures)
+            if found is not None:
+                best = found
+        best["tried"] = tried
+        return self.draw(best)
+
+    def estimate(self, slot_lists, width):
+        """Least misfits of a candidate over the variants, at offset 0."""
+        halves = [Half(i, slots).lay(self.spacing, 0) for i, slots in enumerate(slot_lists)]
+        least = None
+        for variant in self.variants:
+            if variant.down and len(halves) == 1:
+                continue
+            try:
+                count = self.route(halves, width, variant, estimate=True)
+            except Overflow:
+                continue
+            least = count if least is None else min(least, count)
+        return 10 ** 6 if least is None else least
+
+    def attempt(self, queue, width, extra, number, failures):
+        right, caps, slot_lists = queue[number]
+        result = self.fit(slot_lists, right, extra, failures)
+        if result is not None:
+            result["caps"] = caps
+        return result
 
     def queue(self, failures):
         folds, seen = [], set()
@@ -134,10 +186,18 @@ class Builder:
                 bound = max(max(sum(f.kind == kind for f in half) for kind in ("nmos", "pmos")) for half in halves)
                 groups.append((bound, order, number, caps, halves))
         groups.sort(key=lambda item: (item[1], item[0], item[2]))
-        queue, marks = [], set()
+        queue, marks, known = [], set(), {}
+
+        def orders_of(half, bound):
+            # a mirrored split offers the same two halves again
+            key = (tuple(sorted(half, key=lambda f: (f.device, f.index))), bound)
+            if key not in known:
+                known[key] = slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
+                                         keep=12 if len(halves) == 1 else 6, alias=self.alias, least=bound)
+            return known[key]
+
         for bound, _, _, caps, halves in groups:
-            orders = [slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
-                                  keep=12 if len(halves) == 1 else 6, alias=self.alias, least=bound) for half in halves]
+            orders = [orders_of(half, bound) for half in halves]
             # the best few pairings of the halves' orders, so that more foldings are tried
             picks = sorted(itertools.product(*(range(len(o)) for o in orders)), key=lambda pick: (sum(pick), pick))
             for pick in picks[:self.pairings] if len(halves) == 2 else picks:
@@ -161,15 +221,19 @@ class Builder:
             check_rows(slots)
         base = right + spacing.first
         width = up(base, template.site) + extra * template.site
+        variants = [v for v in self.variants if not (v.down and len(slot_lists) == 1)]
         for offset in range(0, width - base + 1, 40):
             halves = [Half(i, slots).lay(spacing, offset) for i, slots in enumerate(slot_lists)]
-            for variant in self.variants:
-                if variant.down and len(halves) == 1:
-                    continue
+            for variant in list(variants):
                 try:
                     return self.route(halves, width, variant)
                 except Overflow as error:
                     failures.append(str(error))
+                    # a channel too dense for its wires stays so at any offset; pins and crossings move with it
+                    if error.kind == "channel":
+                        variants.remove(variant)
+            if not variants:
+                break
         return None
 
     # TERMINALS AND STRIPES OF A HALF
@@ -322,7 +386,7 @@ class Builder:
 
     # ROUTING
 
-    def route(self, halves, width, variant=Variant()):
+    def route(self, halves, width, variant=Variant(), estimate=False):
         template, wiring = self.template, self.wiring
         channel_rails = self.channel_rails(halves)
         used = [{net for slot in half.slots for f in (slot.n, slot.p) if f for net in (f.gate, f.left, f.right)}
@@ -353,18 +417,21 @@ class Builder:
                                             for track in rows[index]) else ""
                 terminals.append(Terminal(net, stripe.x, stripe.side, "metal2", lifted=lifted, **side))
         crossings = self.crossings(halves, parts, width, rows, variant.down, orphans) if len(halves) == 2 else {}
-        channels = self.channels(halves, parts, rows, crossings)
+        channels = self.channels(halves, parts, rows, crossings, estimate)
         right = width - template.keepout["metal1"]
         for channel in channels:
             for wire in channel.wires:
                 if wire.x1 > right:
                     raise Overflow(channel.name, [(wire.net, wire.x0, wire.x1)], "runs past the cell edge with")
+        if estimate:
+            return sum(channel.misfits for channel in channels)
+        for channel in channels:
             for landing in channel.landings.values():
                 if landing.tab and landing.tab[2] > right:
                     raise Overflow(channel.name, [(landing.net, landing.tab[0], landing.tab[2])], "runs past the cell edge with")
         return {"halves": halves, "channels": channels, "crossings": crossings, "width": width}
 
-    def channels(self, halves, parts, rows, crossings):
+    def channels(self, halves, parts, rows, crossings, estimate=False):
         template, wiring = self.template, self.wiring
         parts = [(self.cross(terminals, crossings, track), stripes) for (terminals, stripes), track in zip(parts, rows)]
         pins = self.pin_homes([terminals for terminals, _ in parts])
@@ -376,7 +443,10 @@ class Builder:
                               template.keepout["metal1"], template.pitch_x,
                               template.n_bottom + wiring.activ_clear, template.p_top - wiring.activ_clear,
                               rows[half.index])
-            channel.route()
+            if estimate:
+                channel.misfits = channel.estimate()
+            else:
+                channel.route()
             channels.append(channel)
         return channels
 

@@ -304,15 +304,27 @@ def density(slots, pending=()):
             for net, at in ((finger.gate, 2 * index + 1), (finger.left, 2 * index), (finger.right, 2 * index + 2)):
                 if net in RAILS:
                     continue
-                low, high = spans.get(net, (at, at))
-                spans[net] = (min(low, at), max(high, at))
+                span = spans.get(net)
+                if span is None:
+                    spans[net] = [at, at]
+                elif at < span[0]:
+                    span[0] = at
+                elif at > span[1]:
+                    span[1] = at
     end = 2 * len(slots)
     for net in pending:
         if net in spans:
-            spans[net] = (spans[net][0], end + 1)
-    peak = 0
-    for at in range(end + 1):
-        peak = max(peak, sum(1 for low, high in spans.values() if low <= at <= high and high > low))
+            spans[net][1] = end + 1
+    # net count over each column point from 0 to end, as a running sum
+    step = [0] * (end + 2)
+    for low, high in spans.values():
+        if high > low:
+            step[low] += 1
+            step[min(high, end) + 1] -= 1
+    peak = count = 0
+    for change in step[:end + 1]:
+        count += change
+        peak = max(peak, count)
     return peak
 
 

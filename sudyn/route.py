@@ -9,9 +9,10 @@ from .template import nm, up
 
 
 class Overflow(ValueError):
-    def __init__(self, channel, nets, reason="overflows"):
+    def __init__(self, channel, nets, reason="overflows", kind="place"):
         self.channel = channel
         self.nets = nets
+        self.kind = kind  # "channel" where the wires do not fit whatever the pins and crossings do
         spans = ", ".join(f"{net} at x {x0 / 1000:.3f}..{x1 / 1000:.3f}" for net, x0, x1 in nets)
         super().__init__(f"channel {channel} {reason}: {spans}")
 
@@ -291,6 +292,55 @@ class Channel:
                         low = max(low, track.y + clear)
         wire.low, wire.high = low, high
 
+    # CAPACITY
+
+    def capacity(self, x):
+        """Wires of other nets that fit over each other at x, between the stripe ends around it."""
+        wiring = self.wiring
+        half = wiring.height // 2
+        low, high = self.floor, self.ceiling
+        for stripe in self.stripes:
+            if abs(stripe.x - x) >= stripe.half_width + wiring.m1_space:
+                continue
+            if stripe.side == "n":
+                low = max(low, stripe.end + wiring.m1_space + half)
+            else:
+                high = min(high, stripe.end - wiring.m1_space - half)
+        if high < low:
+            return 0
+        return (high - low) // (wiring.height + wiring.m1_space) + 1
+
+    def crowded(self):
+        """Columns where more nets run through than the column has room for, with the nets there.
+
+        Every wire that spans a column clears the stripes in it, and wires of other nets keep a
+        pitch apart, so this holds whatever the heights, doglegs and landings turn out to be.
+        """
+        found = []
+        for x in sorted({stripe.x for stripe in self.stripes}):
+            nets = sorted({wire.net for wire in self.wires if wire.x0 <= x <= wire.x1})
+            if len(nets) > self.capacity(x):
+                found.append((x, nets))
+        return found
+
+    def estimate(self):
+        """Wires left outside their bounds by the best first-order placement, with no pin landed
+        and no dogleg; every wire where a bound is empty or the constraints form a cycle.
+
+        No wire is placed, so this is cheap enough to rank every candidate by it.
+        """
+        self.make_wires()
+        for wire in self.wires:
+            self.bounds(wire)
+        if any(wire.low > wire.high for wire in self.wires) or self.crowded():
+            return len(self.wires)
+        graph = self.vertical()
+        if not networkx.is_directed_acyclic_graph(graph):
+            return len(self.wires)
+        near = self.neighbours(graph)
+        return min(sum(not self.wires[i].low <= y <= self.wires[i].high for i, y in self.place(near, direction, order).items())
+                   for direction, order in self.orders(graph))
+
     # CONSTRAINTS
 
     def vertical(self):
@@ -464,14 +514,14 @@ class Channel:
             if not self.dogleg(cycle):
                 members = sorted({n for edge in cycle for n in edge[:2]})
                 raise Overflow(self.name, [(self.wires[i].net, self.wires[i].x0, self.wires[i].x1) for i in members],
-                               "has a constraint cycle that no dogleg breaks")
+                               "has a constraint cycle that no dogleg breaks", "channel")
         else:
-            raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in self.wires], "has too many constraint cycles")
+            raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in self.wires], "has too many constraint cycles", "channel")
         for wire in self.wires:
             self.bounds(wire)
         bad = [w for w in self.wires if w.low > w.high]
         if bad:
-            raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in bad], "has no room for")
+            raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in bad], "has no room for", kind="channel")
         worst = None
         near = self.neighbours(graph)
         for direction, order in self.orders(graph):
@@ -491,7 +541,7 @@ class Channel:
         crowd = set(worst)
         for index in worst:
             crowd |= {j for j, other in enumerate(self.wires) if other.overlaps(self.wires[index], self.wiring.m1_space)}
-        raise Overflow(self.name, sorted((self.wires[i].net, self.wires[i].x0, self.wires[i].x1) for i in crowd))
+        raise Overflow(self.name, sorted((self.wires[i].net, self.wires[i].x0, self.wires[i].x1) for i in crowd), kind="channel")
 
     # METAL2 AND LANDINGS
 
@@ -640,6 +690,10 @@ class Channel:
         padded = set()
         while True:
             self.make_wires(padded)
+            crowded = self.crowded()
+            if crowded:
+                x, nets = crowded[0]
+                raise Overflow(self.name, [(net, x, x) for net in nets], "has too little room at a column for", "channel")
             pins = [i for i, w in enumerate(self.wires) if w.pin]
             bases = {i: (self.wires[i].x0, self.wires[i].x1) for i in pins}
             options = {i: self.landing_options(i) for i in pins}
@@ -679,6 +733,9 @@ class Channel:
                 pick[movable[0]] += 1
             new = {net for net in self.deferred if net in self.pins and net not in self.landings}
             if error is None or not new or new <= padded:
+                if error is not None and any(net in self.pins for net, _, _ in error.nets):
+                    # a pin's wire reaches as far as its landing, and landings move with the offset
+                    error.kind = "place"
                 raise error or Overflow(self.name, [], "does not route")
             padded |= new
 
