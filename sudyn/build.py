@@ -2,8 +2,8 @@ import itertools
 from dataclasses import dataclass, field
 
 from .layout import primitives
-from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, interchangeable,
-                    bisections, narrowed, signature, slot_orders)
+from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, group_splits,
+                    interchangeable, bisections, narrowed, signature, slot_orders)
 from .route import LEAST, TRACKED, Channel, Overflow, Stripe, Terminal, Wiring, open_columns, row_tracks
 from .rules import grid, rule
 from .template import Template, nm, up
@@ -179,7 +179,9 @@ class Builder:
                 parts = [[thin], [whole]] if thin != whole else [[whole]]
             else:
                 parts = []
-                for halves in bisections(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"])):
+                whole = fingers["nmos"] + fingers["pmos"]
+                grouped = group_splits(whole, self.cell.devices, self.ports, self.alias)
+                for halves in bisections(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"]), grouped=grouped):
                     thin = [narrowed(half, self.cell.devices) for half in halves]
                     parts += [thin, halves] if thin != halves else [halves]
             for number, halves in enumerate(parts):

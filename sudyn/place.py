@@ -1,4 +1,5 @@
 import itertools
+import math
 from dataclasses import dataclass, field
 
 import networkx
@@ -413,10 +414,91 @@ def narrowed(fingers, devices):
     return result
 
 
-def bisections(n_chains, p_chains, moves=4):
+def groups(devices, ports=()):
+    """Devices that go to one half together, each group a sorted list of names.
+
+    An N and a P device on one gate that share a signal diffusion net are a dual static pair,
+    and two devices joined by a node that nothing else touches (no gate, no port, no third
+    device) are one series stack.
+    """
+    parent = {d.name: d.name for d in devices}
+
+    def root(name):
+        while parent[name] != name:
+            name = parent[name]
+        return name
+
+    def join(a, b):
+        parent[root(a)] = root(b)
+
+    for n in devices:
+        for p in devices:
+            if n.kind == "nmos" and p.kind == "pmos" and n.gate == p.gate and \
+                    ({n.source, n.drain} & {p.source, p.drain}) - set(RAILS):
+                join(n.name, p.name)
+    gates = {d.gate for d in devices}
+    users = {}
+    for device in devices:
+        for net in {device.source, device.drain}:
+            users.setdefault(net, set()).add(device.name)
+    for net, names in sorted(users.items()):
+        if len(names) == 2 and net not in RAILS and net not in gates and net not in ports:
+            join(*sorted(names))
+    found = {}
+    for device in devices:
+        found.setdefault(root(device.name), []).append(device.name)
+    return sorted(sorted(names) for names in found.values())
+
+
+def group_splits(fingers, devices, ports=(), alias=None, bounds=3, most=4096):
+    """Splits of whole groups between the halves, lower half first: for each of the bounds
+    least row lengths, the split with fewest nets in both halves.
+
+    Groups of one shape (the inputs of an OR with their branches) are counted, not named,
+    so that an OR16 is eight inputs a half and not 12870 splits. Where the splits still number
+    more than most, none is offered and the Kernighan-Lin cuts stand alone.
+    """
+    alias = alias or {}
+    by_device = {d.name: d for d in devices}
+    members = {}
+    for finger in fingers:
+        members.setdefault(finger.device, []).append(finger)
+    classes = {}
+    for names in groups(devices, ports):
+        shape = tuple(sorted((by_device[n].kind, by_device[n].w, by_device[n].l, len(members[n]),
+                              alias.get(by_device[n].gate, by_device[n].gate), by_device[n].source, by_device[n].drain)
+                             for n in names))
+        classes.setdefault(shape, []).append(names)
+    classes = list(classes.values())
+    if math.prod(len(c) + 1 for c in classes) > most:
+        return []
+    rows = lambda names: (sum(f.kind == "nmos" for n in names for f in members[n]),
+                          sum(f.kind == "pmos" for n in names for f in members[n]))
+    nets_of = lambda names: {net for n in names for net in (by_device[n].gate, by_device[n].source,
+                                                            by_device[n].drain)} - set(RAILS)
+    everything = [n for c in classes for g in c for n in g]
+    best = {}
+    for counts in itertools.product(*(range(len(c) + 1) for c in classes)):
+        lower = [n for c, k in zip(classes, counts) for g in c[:k] for n in g]
+        if not lower or len(lower) == len(everything):
+            continue
+        upper = [n for n in everything if n not in lower]
+        bound = max(rows(lower) + rows(upper))
+        shared = len(nets_of(lower) & nets_of(upper))
+        mark = (shared, sorted(lower))
+        if bound not in best or mark < best[bound]:
+            best[bound] = mark
+    result = []
+    for bound in sorted(best)[:bounds]:
+        lower = set(best[bound][1])
+        result.append([[f for f in fingers if f.device in lower], [f for f in fingers if f.device not in lower]])
+    return result
+
+
+def bisections(n_chains, p_chains, moves=4, grouped=()):
     """Ways to share the fingers between the halves, lower half first, each also mirrored.
 
-    First the Kernighan-Lin cuts, with the shorter row padded and with both rows even, from
+    First the splits by groups given in grouped, then the Kernighan-Lin cuts, with the shorter row padded and with both rows even, from
     both starts of the P row (its first half below, or above). Then a bounded local search
     around the first cut: the least-cut splits that gather one signal net's devices into
     either half.
@@ -430,6 +512,8 @@ def bisections(n_chains, p_chains, moves=4):
                 seen.add(mark)
                 found.append(pair)
 
+    for halves in grouped:
+        offer(halves)
     first = None
     for pad, flip in itertools.product((True, False), (False, True)):
         halves = bisection(n_chains, p_chains, flip, pad)

@@ -306,9 +306,7 @@ class Channel:
                 low = max(low, stripe.end + wiring.m1_space + half)
             else:
                 high = min(high, stripe.end - wiring.m1_space - half)
-        if high < low:
-            return 0
-        return (high - low) // (wiring.height + wiring.m1_space) + 1
+        return wiring.template.levels(low, high)
 
     def crowded(self):
         """Columns where more nets run through than the column has room for, with the nets there.

@@ -3,7 +3,8 @@ import pytest
 from sudyn.build import Builder
 from sudyn.netlist import Device, Subckt
 from sudyn.place import (Finger, Half, PlacementError, Slot, Spacing, bisection, bisections, check_rows, cycles, cut,
-                         density, euler_chains, even_out, fingers_of, gathered, narrowed, net_graph, slot_orders)
+                         density, euler_chains, even_out, fingers_of, gathered, group_splits, groups, narrowed, net_graph,
+                         slot_orders)
 from sudyn.template import Template
 
 
@@ -303,3 +304,60 @@ def test_gathered_splits_come_least_cut_first(names):
     graph = net_graph(fingers)
     cuts = [cut(graph, {(f.device, f.index) for f in lower}) for lower, _ in gathered(halves, 8)]
     assert len(cuts) > 1 and cuts == sorted(cuts)
+
+
+# SPLIT BY GROUPS
+
+def pmos(name, drain, gate, source, w=0.5):
+    return Device(name, "pmos", "sg13_lv_pmos", drain, gate, source, "VDD", w, 0.13, 1, 1)
+
+
+def test_dual_pair_and_series_stack_are_groups():
+    devices = [nmos("MNA", "Y", "A", "X"), nmos("MNB", "X", "B", "VSS"), pmos("MPA", "Y", "A", "VDD"),
+               pmos("MPB", "Y", "B", "VDD")]
+    assert groups(devices, ["A", "B", "Y"]) == [["MNA", "MNB", "MPA"], ["MPB"]]
+
+
+@pytest.mark.parametrize("third, ports", [(True, []), (False, ["X"])])
+def test_node_with_a_third_device_or_a_port_is_no_stack(third, ports):
+    devices = [nmos("MN1", "Y", "A", "X"), nmos("MN2", "X", "B", "VSS")]
+    if third:
+        devices.append(nmos("MN3", "X", "C", "VSS"))
+    assert all(len(group) == 1 for group in groups(devices, ports))
+
+
+def or_gate(count):
+    devices = [nmos(f"MN{i}", "DYN", f"A{i}", "VSS") for i in range(count)]
+    devices += [pmos("MPRE", "DYN", "CLK", "VDD"), nmos("MNOUT", "Y", "DYN", "VSS"), pmos("MPOUT", "Y", "DYN", "VDD")]
+    return devices
+
+
+def split_fingers(devices):
+    return [f for d in devices for f in fingers_of(d, 500)]
+
+
+def test_inputs_are_shared_evenly_between_the_halves():
+    devices = or_gate(16)
+    alias = {f"A{i}": "(input)" for i in range(16)}
+    (halves, *_) = group_splits(split_fingers(devices), devices, alias=alias)
+    inputs = [sum(f.device.startswith("MN") and f.device[2:].isdigit() for f in half) for half in halves]
+    assert sorted(inputs) == [8, 9] or sorted(inputs) == [8, 8]
+    together = [{f.device for f in half} >= {"MNOUT", "MPOUT"} or not {f.device for f in half} & {"MNOUT", "MPOUT"}
+                for half in halves]
+    assert all(together)
+
+
+@pytest.mark.parametrize("first", ["MNX", "MNY"])
+def test_split_of_least_row_length_comes_first(first):
+    # two unequal devices: the even split puts them apart whichever is listed first
+    devices = [nmos("MNX", "P", "G", "VSS", w=1.0), nmos("MNY", "Q", "H", "VSS", w=1.0), nmos("MNZ", "P", "H", "VSS")]
+    devices.sort(key=lambda d: d.name != first)
+    (halves, *_) = group_splits(split_fingers(devices), devices)
+    lengths = sorted(len(half) for half in halves)
+    assert lengths == [2, 3]
+
+
+@pytest.mark.parametrize("most, offered", [(2 ** 5, True), (2 ** 5 - 1, False)])
+def test_too_many_splits_offer_none(most, offered):
+    devices = [nmos(f"MN{i}", f"D{i}", f"G{i}", "VSS") for i in range(5)]
+    assert bool(group_splits(split_fingers(devices), devices, most=most)) == offered
