@@ -182,21 +182,50 @@ row's fingers to a device's width, half or third, and it folds each half's
 shorter row narrower while that row stays no longer than the other, since a
 narrower finger leaves more pad room in its column (table above).
 
-Every placement is routed at the least width its slots need and at one site
-more, and the tries go in the order of the cell width they would give. So a
-folding is kept only where no placement with fewer folds routes in a narrower
-cell. The build command prints every device drawn in more fingers than its
-``ng``, with its fingers and the cause, and its JSON report lists them under
+The build command prints every device drawn in more fingers than its ``ng``,
+with its fingers and the cause, and its JSON report lists them under
 ``folded``.
 
 A wider finger can cost a site. The footless OR8 with 0.8 um pull-down devices
 and a 1.2 um output pmos (``tests/cases/generator/sfld_wide_pout.cdl``)
-routes in no unfolded placement at 3.36 um, as it does with a 1.1 um pmos,
-and routes at 3.84 um. Before the tries were ordered by cell width, the
-builder tried every placement at its own width before any a site wider, and
-took a 5.28 um one that folds every pull-down device in two.
-``tests/test_cli.py`` holds the case to 3.84 um with no pull-down device
-folded, and ``signoff/cases.toml`` checks its layout.
+once took a 5.28 um placement that folds every pull-down device in two,
+because the builder tried every placement at its own width before any a site
+wider. ``tests/test_cli.py`` holds the case to 3.84 um or less with no
+pull-down device folded, and ``signoff/cases.toml`` checks its layout.
+
+Halves and search
+-----------------
+
+A double-height cell shares its devices between the halves in three ways,
+and each split is offered mirrored as well:
+
+- by groups. An N and a P device on one gate that share a signal net (a dual
+  static pair) and two devices joined by a node that nothing else touches (a
+  series stack) stay in one half. Groups of one shape, such as the inputs of
+  an OR with their pull-down devices, are counted rather than named, so an
+  OR16 gives eight inputs a half. For each of the three least row lengths the
+  split with the fewest nets in both halves is kept. Where the splits number
+  more than 4096 none is offered.
+- by the Kernighan-Lin min cut of the net graph, from the constructive order.
+- by gathering every device of one net into one half, around the first cut.
+
+Each split, each folding and the best slot orders of each half give the
+candidates, each at the least width its slots need and at one site more. A
+full route of a candidate tries every column offset and every track choice,
+so it is slow. The builder first estimates every candidate at offset 0: each
+channel's wires take their bounds and are placed once in each order of the
+vertical constraint graph, with no pin landed and no dogleg, and the least
+number of wires left outside their bounds over the track choices is the
+estimate. A constraint cycle, an empty bound or a column with more nets than
+levels counts every wire. The column's levels come from the stripes within
+M1.b of it, so a light P row gives its room to the channel.
+
+Candidates are routed in width order among those estimated at zero, and the
+first that routes is kept. At most eight narrower candidates follow, fewest
+misfits first, and a narrower one that routes replaces it. Where no candidate
+is estimated at zero, all are routed, fewest misfits first. The report gives
+``tried`` (full routes) and ``first_routed`` (the number of the try that
+routed first).
 
 Row tracks and rail crossings
 -----------------------------

@@ -35,7 +35,7 @@ def main(argv=None):
                          (lines[0] if ok else lines[-1]) if lines else ""))
     print(f"{'cell':<20} {'height':<7} {'devices':>7} {'seconds':>8}  result")
     for name, height, devices, seconds, result, last in rows:
-        print(f"{name:<20} {height:<7} {devices:>7} {seconds:>8.2f}  {result}: {last[:90]}")
+        print(f"{name:<20} {height:<7} {devices:>7} {seconds:>8.2f}  {result}: {last[:120]}")
     return 0
 
 

@@ -125,6 +125,7 @@ class Builder:
             detail = "; ".join(dict.fromkeys(failures[-4:]))
             raise PlacementError(f"{self.cell.name}: no placement routes ({len(queue)} placements tried at two "
                                  f"widths): {detail}")
+        first = tried
         narrower = sorted((item for item in tries if item[0] < best["width"] and misfit(item) > 0),
                           key=lambda item: (misfit(item), item))
         for item in narrower[:self.search]:
@@ -134,7 +135,7 @@ class Builder:
             found = self.attempt(queue, *item, failures)
             if found is not None:
                 best = found
-        best["tried"] = tried
+        best["tried"], best["first"] = tried, first
         return self.draw(best)
 
     def estimate(self, slot_lists, width):
@@ -584,7 +585,7 @@ class Builder:
         width, height = placement["width"], template.cell_height
         layout = Layout(self.cell.name, width, height, template, list(self.ports), dict(self.directions))
         layout.report = {
-            "tried": placement["tried"], "width_um": width / 1000,
+            "tried": placement["tried"], "first_routed": placement["first"], "width_um": width / 1000,
             "offset_um": placement["halves"][0].offset / 1000,
             "wires": sum(len(c.wires) for c in placement["channels"]),
             "caps_um": [c / 1000 for c in placement["caps"]],

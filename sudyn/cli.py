@@ -56,7 +56,8 @@ def build(args):
     (out / "reports").mkdir(parents=True, exist_ok=True)
     (out / "reports" / f"{layout.name}.json").write_text(json.dumps(report, indent=1) + "\n")
     print(f"{layout.name}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, "
-          f"{report['wires']} wires, {report['tried']} placements tried")
+          f"{report['wires']} wires, {report['tried']} placements tried, the first to route was number "
+          f"{report['first_routed']}")
     for fold in report["folded"]:
         print(f"  {fold['device']} (w={fold['w_um']:g} um, ng={fold['ng']}) folded into {fold['fingers']} fingers "
               f"of {fold['finger_um']:.3f} um: {fold['reason']}")
