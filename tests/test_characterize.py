@@ -297,6 +297,22 @@ def test_failed_operating_point_fails():
         read_static(text, static(), VDD)
 
 
+# ngspice prints no error line when a transient stops short, and its measures still come out
+ABORTED = ('doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1.25e-24: trouble with node '
+           '"va7#branch"\n\ntran simulation(s) aborted\n')
+
+
+def test_aborted_toggle_fails():
+    text = case("static.out").replace("toggle CLK 0.15", ABORTED + "toggle CLK 0.15")
+    with pytest.raises(CharacterizeError, match="Timestep too small"):
+        read_static(text, static(), VDD)
+
+
+def test_aborted_sweep_fails():
+    with pytest.raises(CharacterizeError, match="Timestep too small"):
+        read_points(ABORTED + case("sweep_rise.out"), "case", "rise", VDD, 4)
+
+
 @pytest.mark.parametrize("state", list(POWER))
 def test_missing_leakage_state_fails(state):
     text = without(case("static.out"), f"leak {state} ")

@@ -194,6 +194,8 @@ def test_reads_values():
     "value ref_dc 1E-11",
     "Error: q_vdd: no such vector",
     "meas tran q_vdd integ i(vvdd) failed!",
+    'doAnalyses: TRAN:  Timestep too small; time = 1.1e-09, timestep = 1.25e-24: trouble with node "va7#branch"',
+    "tran simulation(s) aborted",
 ])
 def test_garbled_output_fails(garbled):
     with pytest.raises(CycleError):

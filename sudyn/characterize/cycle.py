@@ -12,6 +12,9 @@ SLEW_VARIABLES = {"input_transition_time", "input_net_transition"}
 LOAD_VARIABLES = {"total_output_net_capacitance"}
 MATCH = 1e-6  # relative, for finding an index point
 
+# an aborted transient prints its measures over the part it ran
+ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+
 
 class CycleError(ValueError):
     pass
@@ -34,9 +37,10 @@ class CellEnergy:
 # NGSPICE OUTPUT
 
 def read_values(output, names, label="ngspice"):
-    """Numbers echoed as 'value NAME NUMBER'; an error line, a garbled or repeated value, or a missing name fails."""
+    """Numbers echoed as 'value NAME NUMBER'; an error line, an aborted run, a garbled or repeated value, or a
+    missing name fails."""
     for line in output.splitlines():
-        if re.match(r"\s*error\b", line, re.I) or re.search(r"\bfailed!?\s*$", line):
+        if re.match(r"\s*error\b", line, re.I) or re.search(r"\bfailed!?\s*$", line) or ABORTED.search(line):
             raise CycleError(f"{label}: {line.strip()}")
     values = {}
     for line in output.splitlines():

@@ -14,6 +14,10 @@ class CharacterizeError(RuntimeError):
     pass
 
 
+# An aborted transient still prints its measures over the part it ran, with no error line
+ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+
+
 POINT_FIELDS = ("slew", "load", "before", "after", "t_in", "t_out", "t_low", "t_high",
                 "charge", "t_start", "q_pin", "t_end")
 
@@ -67,7 +71,7 @@ def run_deck(folder, text):
 def problems(output):
     found = []
     for line in output.splitlines():
-        if re.search(r"\bfailed!?\s*$", line) or re.match(r"\s*Error\b", line, re.I):
+        if re.search(r"\bfailed!?\s*$", line) or re.match(r"\s*Error\b", line, re.I) or ABORTED.search(line):
             found.append(line.strip())
     return found
 
