@@ -313,6 +313,12 @@ def test_aborted_sweep_fails():
         read_points(ABORTED + case("sweep_rise.out"), "case", "rise", VDD, 4)
 
 
+def test_static_deck_tightens_its_tolerances():
+    deck = static().deck("build/extracted")
+    assert deck.index(".option reltol=1e-5 chgtol=1e-18 trtol=1\n") < deck.index(".control\n")
+    assert "method" not in deck
+
+
 @pytest.mark.parametrize("state", list(POWER))
 def test_missing_leakage_state_fails(state):
     text = without(case("static.out"), f"leak {state} ")

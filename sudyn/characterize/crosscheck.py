@@ -13,6 +13,11 @@ REFERENCE_LOAD = 5e-15  # F
 MAX_STEP = 2e-12
 RUN_LIMIT = 600  # s per ngspice process
 
+# The cycle tightens ngspice's tolerances and step, because the idle cycle of the footless OR8 is almost all
+# leakage (about 1.6 aJ), and the defaults leave it about 3 % high
+CYCLE_OPTIONS = "reltol=1e-5 chgtol=1e-18 trtol=1"
+CYCLE_STEP = 1e-12
+
 # evaluating and idle cycles, s
 CLOCK_RISE = 1e-9
 DATA_RISE = 4e-9
@@ -160,9 +165,9 @@ def cycle_deck(cell, corner, netlists, side, evaluating, slew=REFERENCE_SLEW, lo
     lines.append(f"cload {cell.output} 0 {load:.6g}")
 
     half = vdd / 2
-    lines += [".control", "op",
+    lines += [f".option {CYCLE_OPTIONS}", ".control", "op",
               "let ref_dc = -i(vvref)", "echo value ref_dc $&ref_dc", "destroy all",
-              f"tran 1p {CYCLE_END:g} 0 {MAX_STEP:g}",
+              f"tran 1p {CYCLE_END:g} 0 {CYCLE_STEP:g}",
               f"meas tran q_vdd integ i(vvdd) from=0 to={CYCLE_END:g}",
               f"meas tran q_ref integ i(vvref) from=0 to={CYCLE_END:g}",
               f"meas tran y_evaluated find v({cell.output}) at={CLOCK_FALL:g}",

@@ -15,6 +15,11 @@ TAIL = 2e-9  # after the edge, plus TAIL_PER_PF times the load
 TAIL_PER_PF = 80e-9
 MAX_STEP = 5e-12
 
+# The static runs tighten ngspice's tolerances, because CLK's rise and fall energies must cancel over an idle
+# cycle to about 1e-4 of each, and the default chgtol (1e-14 C) lies above the whole charge that CLK couples
+# into VDD. They keep trap, since a trapezoidal integral of gear's currents does not return the charge.
+PIN_ENERGY_OPTIONS = "reltol=1e-5 chgtol=1e-18 trtol=1"
+
 
 def models_folder():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -245,7 +250,7 @@ class Static:
         else:
             lines += circuit(cell, corner, netlists, sources)
         # with CLK high and every input low a domino gate is a latch, so its DC point starts from Y low
-        lines += [f".nodeset v({cell.output})=0", ".control", "set noaskquit"]
+        lines += [f".nodeset v({cell.output})=0", f".option {PIN_ENERGY_OPTIONS}", ".control", "set noaskquit"]
         for pin, waves, _ in self.toggles():
             for slew in self.slews:
                 ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
