@@ -24,6 +24,6 @@ def cycles(tmp_path_factory, config, corner, netlists, energies):
 def test_cycle_energy(name, evaluating, energies, cycles, corner):
     label = f"{name} {'evaluating' if evaluating else 'idle'} cycle"
     measured, expected = cycle_energies(cycles[(name, evaluating)], energies[name], evaluating, corner.vdd, label)
-    print(f"{label}: simulated {measured * 1e15:.4f} fJ, Liberty {expected * 1e15:.4f} fJ "
+    print(f"{label}: simulated {measured * 1e15:.5g} fJ, Liberty {expected * 1e15:.5g} fJ "
           f"({(expected - measured) / measured:+.2%})")
     compare(measured, expected, label=label)

@@ -65,7 +65,7 @@ def test_old_convention_fails_the_cycle_check(name, tmp_path, config, corner, ne
     for evaluating in (True, False):
         label = f"{name} {'evaluating' if evaluating else 'idle'} cycle, old convention"
         measured, expected = cycle_energies(cycles[(name, evaluating)], energy, evaluating, corner.vdd, label)
-        print(f"{label}: simulated {measured * 1e15:.4f} fJ, Liberty {expected * 1e15:.4f} fJ "
+        print(f"{label}: simulated {measured * 1e15:.5g} fJ, Liberty {expected * 1e15:.5g} fJ "
               f"({(expected - measured) / measured:+.2%})")
         try:
             compare(measured, expected, label=label)
