@@ -18,23 +18,23 @@ module sudyn_sfld_or8_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7
   assign Y = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
 
   specify
-    (CLK +=> Y) = 0.159;
-    (A0 +=> Y) = 0.130;
-    (A1 +=> Y) = 0.130;
-    (A2 +=> Y) = 0.130;
-    (A3 +=> Y) = 0.130;
-    (A4 +=> Y) = 0.130;
-    (A5 +=> Y) = 0.130;
-    (A6 +=> Y) = 0.129;
-    (A7 +=> Y) = 0.130;
-    $setup(negedge A0, posedge CLK, 0.65918);
-    $setup(negedge A1, posedge CLK, 0.65918);
-    $setup(negedge A2, posedge CLK, 0.65918);
-    $setup(negedge A3, posedge CLK, 0.65918);
-    $setup(negedge A4, posedge CLK, 0.65918);
-    $setup(negedge A5, posedge CLK, 0.65918);
-    $setup(negedge A6, posedge CLK, 0.65918);
-    $setup(negedge A7, posedge CLK, 0.65918);
+    (CLK +=> Y) = 0.154;
+    (A0 +=> Y) = 0.125;
+    (A1 +=> Y) = 0.126;
+    (A2 +=> Y) = 0.126;
+    (A3 +=> Y) = 0.126;
+    (A4 +=> Y) = 0.126;
+    (A5 +=> Y) = 0.125;
+    (A6 +=> Y) = 0.125;
+    (A7 +=> Y) = 0.125;
+    $setup(negedge A0, posedge CLK, 0.655762);
+    $setup(negedge A1, posedge CLK, 0.655762);
+    $setup(negedge A2, posedge CLK, 0.655762);
+    $setup(negedge A3, posedge CLK, 0.655762);
+    $setup(negedge A4, posedge CLK, 0.655762);
+    $setup(negedge A5, posedge CLK, 0.655762);
+    $setup(negedge A6, posedge CLK, 0.655762);
+    $setup(negedge A7, posedge CLK, 0.655762);
   endspecify
 endmodule
 `endcelldefine
