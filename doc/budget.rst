@@ -74,35 +74,51 @@ Build times
 -----------
 
 ``make bench`` builds every cell and case one after the other, pinned to one
-core. The figures are from one run at commit b6cb08e on the same machine,
-while a ``.ci/run`` of the same commit used the other cores, so they are
-upper bounds. The plan's aim is under 5 s for a cell of up to 40 devices.
+core. The figures are from one run at commit 2acf5f7, while a build of
+another checkout used one other core and a characterisation three, so they
+are upper bounds. Tried
+counts the placements routed in full, and First gives the number of the try
+that routed first. The plan's aim is under 30 s for a library cell and under
+5 s for a cell of up to 40 devices.
 
-=================  ======  =======  ========  ======================
-Cell               Height  Devices  Time (s)  Result
-=================  ======  =======  ========  ======================
-sudyn_sfld_or8_1   double  12       8.67      3.36 um wide
-sudyn_eccd_or8_1   double  19       125.61    6.72 um wide
-sudyn_eccd_or4_1   single  15       382.90    14.40 um wide
-sudyn_eccd_ref     double  3        1.82      3.36 um wide
-case_inv           single  2        0.48      1.44 um wide
-case_nand2         single  4        0.65      1.92 um wide
-case_nor2          single  4        0.67      1.92 um wide
-case_nand3         single  6        0.92      2.40 um wide
-case_nor3          single  6        0.90      2.40 um wide
-case_aoi21         single  6        0.94      2.40 um wide
-case_oai21         single  6        1.35      2.40 um wide
-case_xor2          single  10       5.22      5.76 um wide
-case_mux2          single  12       17.26     7.20 um wide
-case_buf2          single  4        0.77      2.40 um wide
-keeper_vdd         single  6        1.57      2.88 um wide
-long_keeper        single  6        0.54      2.88 um wide
-=================  ======  =======  ========  ======================
+=================  ======  =======  ========  =========  =====  =====
+Cell               Height  Devices  Time (s)  Size (um)  Tried  First
+=================  ======  =======  ========  =========  =====  =====
+sudyn_sfld_or8_1   double  12       1.44      3.36       1      1
+sudyn_eccd_or8_1   double  19       15.06     6.72       9      1
+sudyn_eccd_or4_1   single  15       24.09     11.04      10     2
+sudyn_eccd_ref     double  3        1.53      3.36       1      1
+case_inv           single  2        0.52      1.44       1      1
+case_nand2         single  4        0.52      1.92       1      1
+case_nor2          single  4        0.49      1.92       1      1
+case_nand3         single  6        0.48      2.40       1      1
+case_nor3          single  6        0.48      2.40       1      1
+case_aoi21         single  6        0.48      2.40       1      1
+case_oai21         single  6        0.47      2.40       1      1
+case_xor2          single  10       1.66      5.76       9      1
+case_mux2          single  12       1.56      7.20       9      1
+case_buf2          single  4        0.45      2.40       1      1
+keeper_vdd         single  6        1.46      2.88       9      1
+long_keeper        single  6        0.62      2.88       1      1
+fold_wide          single  2        0.54      2.88       1      1
+fold_grid          single  2        0.53      2.40       1      1
+mixed_l            single  2        0.51      1.44       1      1
+mixed_l_buf        single  4        0.60      1.92       1      1
+prowtrack          single  10       0.86      5.28       1      1
+inv_dh             double  2        0.55      1.44       1      1
+sfld_wide_pout     double  12       2.85      3.36       1      1
+mixed_l_dh         double  2        0.44      1.44       1      1
+prowtrack_dh       double  20       3.40      5.28       1      1
+=================  ======  =======  ========  =========  =====  =====
 
-The ECCD OR8 routes at the 145th placement and the OR4 only at the 363rd, one
-site wider, after every placement at the least width has failed. Each failed
-placement is routed at every column offset, with and without row tracks and
-with both crossing orders, so the time grows with the placements tried.
+Each cell is built from the narrowest placement that the build's estimate
+expects to route (``doc/template.rst``, Halves and search). All but the OR4
+route at that first try. Where narrower placements exist, eight of them are
+routed after it, and none of them routes. The slot orders of every split take about 5 s
+of the ECCD OR8's time. At b6cb08e, when placements were routed in width
+order, the ECCD OR8 took 125.61 s and the single-height OR4, then 14.40 um
+wide, 382.90 s. Built at be6e318 one at a time on one core, every case had
+the same width as here except sfld_wide_pout, which was 3.84 um wide.
 
 The kit's cells of the same functions are as wide as the cases that build
 (inv_1 1.44, nand2_1 and nor2_1 1.92, nand3_1, nor3_1, a21oi_1, o21ai_1 and

@@ -185,14 +185,18 @@ Generator revision
      - high
      - The build command flattens a cell that instantiates subcircuits, and the split leaves a constructive order with an empty half to the check that drops it.
      - ``tests/test_cli.py`` (hier_and2, inv_dh); inv_dh in signoff/cases.toml.
-   * - The ECCD cells are found by trial: the OR8 routes at the 217th placement (about 90 s on one core) and the single-height OR4 at the 363rd (about 3 to 6 minutes), one site wider with M_2 folded into ten 0.415 um fingers, 14.40 um wide. A draft OR16 fails at the default count. The narrow candidates split the inverters and the output stage from their partners, or run B, CLK, CLKB, DYN and Y the whole width of one channel.
+   * - The ECCD cells are found by trial: the OR8 routes at the 217th placement (about 90 s on one core) and the single-height OR4 at the 363rd (about 3 to 6 minutes), one site wider with M_2 folded into ten 0.415 um fingers, 14.40 um wide. A draft OR16 fails at the default count. The narrow candidates split the inverters and the output stage from their partners, or run B, CLK, CLKB, DYN and Y the whole width of one half.
      - high
-     - Split by groups, row tracks over both rows from two columns, and a constructive first placement, as the plan's Generator section gives them. Not built. Keeping an inverter's fingers in one column and one half was tried and did not reduce the OR8's tries. Skipping the other pin-grid offsets after an overflow was tried and made the 1.2 um footless OR8 5.28 um wide again, so it was dropped.
-     - ``plan:generator:build_time``, ``plan:generator:p_row_tracks``, ``plan:generator:split_by_groups``.
-   * - With row tracks over both rows (branch tracks), the footless OR8 routes at an earlier placement of the same width, and on that layout the Liberty's idle cycle (CLK rising and falling with every input low) sums to 1.80 aJ against 1.68 aJ simulated, +7.2 % against the 5 % of the cross-check. On the committed layout it reads +4.1 %. The idle cycle is almost all leakage, about 18,000 times below the evaluating one (31.2 fJ), so a tenth of an attojoule decides it.
+     - Built. Each candidate is estimated before it is routed: its channels' wires are placed once in each order of the constraint graph, with no pin and no dogleg, and the wires left outside their bounds are counted. The narrowest candidate estimated at zero is routed first, then at most eight narrower ones. The split by groups is offered ahead of the min cuts, and a column's capacity comes from the stripes around it. ``make bench`` at 2acf5f7: the OR8 15.1 s and 6.72 um, its first routed try; the OR4 24.1 s and 11.04 um, its second; the footless OR8, the reference and every case at their earlier width or narrower, each routing at its first try. The 8.64 um OR4 and the 5 s line are not met.
+     - ``tests/test_search.py`` (search order in both misfit orders, the search count just past its limit, capacity and estimate just past theirs), ``tests/test_place.py`` (groups, split of least row length in both orders, the split count just past its limit); ``plan:generator:build_time``, ``plan:generator:or4_width``.
+   * - With row tracks over both rows, the footless OR8 routes at an earlier placement of the same width, and on that layout the Liberty's idle cycle (CLK rising and falling with every input low) summed to 1.80 aJ against 1.68 aJ simulated, +7.2 % against the 5 % of the cross-check. The idle cycle is almost all leakage, while its two CLK pin energies of about 1.016 fJ cancel, so it needs them to about 1e-4 of each.
      - medium
-     - None yet. The tracks are not merged until the idle-cycle energy is understood: whether the CLK pin energies or the end-state leakage carry the error, or the check needs an absolute floor for a cycle this small, which the specification would have to give.
-     - ``tests/extracted/test_cycle_energy.py``, run on the merge by hand; ``plan:generator:p_row_tracks``.
+     - The static runs that give the pin energies, and the cross-check's cycle, set reltol 1e-5 and chgtol 1e-18 (the default chgtol, 1e-14 C, is above the whole charge CLK couples into VDD). The relaid cell then reads +0.56 %. The old-convention fault lands inside 5 % on the footless OR8 with these runs, and is a listed miss there. The tracks are merged.
+     - ``tests/extracted/test_cycle_energy.py`` in stage 1; ``tests/misses.txt``.
+   * - The single-height ECCD OR4 does not reach 8.64 um. The best placements 8.16 and 8.64 um wide leave two wires outside their bounds: M_2's five gates (net B) each need a poly pad in the band between the N stripes and the P terminals, about 0.2 um high, where DYN, Y, CLK and VBIAS also run.
+     - medium
+     - Not built. A poly bar joining the gates of a multi-finger device outside its diffusion would leave B one pad. The cell is 11.04 um wide with tracks over both rows.
+     - ``plan:generator:or4_width``.
 
 Input-rule revision
 -------------------
