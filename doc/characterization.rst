@@ -174,6 +174,38 @@ low), and CLK high with the slowest input high. The fixture's own supply
 current is taken away, and ``cell_leakage_power`` is the mean of the three,
 as in the kit's libraries.
 
+The static runs, which give the pin energies, the pin capacitances and the
+leakage states, tighten ngspice's tolerances to ``reltol=1e-5``,
+``chgtol=1e-18`` and ``trtol=1``. The idle cycle of the footless OR8 is
+about 1.6 aJ, almost all leakage, while its CLK pin energies are -0.848 and
++0.848 fJ, so their sum must be right to a few hundredths of an attojoule.
+The default chgtol of 1e-14 C is larger than the whole charge that CLK
+couples into VDD (0.7 fC), and with the defaults the step is held only by its
+5 ps limit. The runs keep the trapezoidal method, because a trapezoidal
+integral of gear's currents does not add up to the charge. The arcs keep the
+defaults, since their energies are tens of femtojoules.
+
+The sum of the two CLK pin energies of the footless OR8 at typical, in aJ:
+
+====================================  ========  ========  ========  ========  ========
+Settings                              0.02 ns   0.06 ns   0.15 ns   0.4 ns    1.0 ns
+====================================  ========  ========  ========  ========  ========
+ngspice defaults                      -3.178    +0.170    +0.055    +0.018    -0.015
+static runs                           +0.003    +0.003    +0.024    +0.006    -0.003
+reltol and chgtol as above, 0.2 ps    -0.003    -0.002    +0.001    -0.002    -0.004
+====================================  ========  ========  ========  ========  ========
+
+The first two rows are from the Liberty of ``make crosscheck`` at commits
+e793b6c and 29dc9a6, on the relaid cell of the branch tracks. The last is the
+static deck run by hand on the same netlist with a 0.2 ps step limit. Gear
+gave -1.04 aJ at 0.06 ns with the defaults and +0.05 aJ with the tighter
+tolerances. With the settings of the static runs the rise and fall
+capacitance of CLK agree to 2e-5, where they differed by up to 1 % before.
+
+A transient that ngspice aborts with too small a step still prints its
+measures over the part it ran, so the characteriser and the cross-checks
+refuse an output that reports one.
+
 Checks
 ------
 
@@ -229,3 +261,9 @@ sudyn_eccd_or4_1    1               22 a corner         192 a corner
 The side-input probes, tables, DC states and supply currents add 18
 processes a corner for the footless OR8, 20 for the ECCD OR8 and 12 for the
 OR4, and one for the reference.
+
+The tighter tolerances of the static runs about double their time, the ECCD
+OR8's at typical from 34 s to 58 s when run by hand. On three workers, with
+other work on the other cores, the typical corner alone took 369 s at commit
+e793b6c and 394 s at 8962e90. ``make crosscheck`` characterised both corners
+in 564 s at e793b6c, and in 641 s and 628 s at 8962e90 and 29dc9a6.

@@ -29,18 +29,31 @@ cycle it is CLK's rise_power and fall_power. Both add the leakage of each
 state from the start of the edge that enters it. The sum must lie within 5 %
 of the simulated energy.
 
+Each cycle runs with ``reltol=1e-5``, ``chgtol=1e-18``, ``trtol=1`` and a
+1 ps step limit. In runs by hand on the netlists of commit e793b6c, the idle
+cycle of the footless OR8 read 1.677 aJ with ngspice's defaults and a 2 ps
+limit. That is 3 % above the 1.624 to 1.627 aJ of runs with the tighter
+tolerances and limits from 1 ps down to 0.2 ps. The other three cycles moved
+by less than 0.02 %.
+
 ==================  ==========  =============  ===========  ==========
 Cell                Cycle       Simulated, fJ  Liberty, fJ  Difference
 ==================  ==========  =============  ===========  ==========
-sudyn_eccd_or8_1    evaluating  60.751         60.752       +0.00 %
-sudyn_eccd_or8_1    idle        4.3405         4.3391       -0.03 %
-sudyn_sfld_or8_1    evaluating  31.219         31.214       -0.02 %
-sudyn_sfld_or8_1    idle        0.00173        0.00180      +4.14 %
+sudyn_eccd_or8_1    evaluating  60.752         60.752       -0.00 %
+sudyn_eccd_or8_1    idle        4.3410         4.3427       +0.04 %
+sudyn_sfld_or8_1    evaluating  31.042         31.037       -0.02 %
+sudyn_sfld_or8_1    idle        0.0016235      0.0016317    +0.50 %
 ==================  ==========  =============  ===========  ==========
 
+The figures are from ``make crosscheck`` at commit 29dc9a6, on the relaid
+footless OR8 of the branch tracks.
+
 The idle cycle of sudyn_sfld_or8_1 is almost all leakage, and its two CLK
-energies (-1.016 and +1.016 fJ) must cancel to about 1e-4 fJ, so it sits
-close to the limit.
+energies (-0.848 and +0.848 fJ) must cancel to within 0.08 aJ, 5 % of the
+cycle. With ngspice's default tolerances in the characteriser's static runs
+their sum was +0.17 aJ, and the check read +7.2 % on this layout
+(``make crosscheck`` at commit e793b6c). The settings of the static runs
+are in ``doc/characterization.rst``.
 
 The old convention is planted by
 ``tests/faults/energy_old_convention.patch`` on a copy of the package. It
@@ -51,8 +64,13 @@ taken with the side input held high through precharge, and the precharged
 state with that input high replaces CLK high with every input low among the
 leakage states.
 
-- On sudyn_sfld_or8_1 it gives -0.90 % for the evaluating cycle and +731 %
-  for the idle one, which fails.
+- On sudyn_sfld_or8_1 it gives -0.87 % for the evaluating cycle and +0.75 %
+  for the idle one in the same run, which passes, so the case is a listed
+  miss in ``tests/misses.txt``. With precise static runs the supply current
+  at the end of a run equals the end state's leakage. Under ngspice's
+  default tolerances that current read 6.2 nA against 0.13 nA of leakage
+  (by hand, at 0.06 ns on the netlist of commit e793b6c), which gave +731 %
+  before.
 - On sudyn_eccd_or8_1 the patched Liberty has the three states of the
   Liberty of commit 9e7169e, with the same values (492 pW idle, 203 uW
   precharged with A0 high, 155 pW evaluated with A0 high). Both cycles
@@ -128,5 +146,5 @@ footless hold let it rise at 1 fF. At 5 fF the four footless setups and the
 footless hold at the slow clock keep Y low outside the limit, and those five
 cases are listed misses.
 
-The figures are from ``python3 -m pytest tests/extracted`` at commit
-2ffd83f, on the Liberty of commit 403a5b1, in 337 s on two workers.
+The constraint figures are from ``python3 -m pytest tests/extracted`` at
+commit 2ffd83f, on the Liberty of commit 403a5b1, in 337 s on two workers.
