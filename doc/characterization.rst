@@ -195,8 +195,9 @@ static runs                           +0.003    +0.003    +0.024    +0.006    -0
 reltol and chgtol as above, 0.2 ps    -0.003    -0.002    +0.001    -0.002    -0.004
 ====================================  ========  ========  ========  ========  ========
 
-The first two rows are from the Liberty of ``make crosscheck`` at commits
-e793b6c and 29dc9a6, on the relaid cell of the branch tracks. The last is the
+The first two rows are from the Liberty of ``make crosscheck`` on the layout
+of commit 77b963d, with ngspice's defaults and with the settings of commit
+53d2548. The last is the
 static deck run by hand on the same netlist with a 0.2 ps step limit. Gear
 gave -1.04 aJ at 0.06 ns with the defaults and +0.05 aJ with the tighter
 tolerances. With the settings of the static runs the rise and fall
@@ -264,6 +265,7 @@ OR4, and one for the reference.
 
 The tighter tolerances of the static runs about double their time, the ECCD
 OR8's at typical from 34 s to 58 s when run by hand. On three workers, with
-other work on the other cores, the typical corner alone took 369 s at commit
-e793b6c and 394 s at 8962e90. ``make crosscheck`` characterised both corners
-in 564 s at e793b6c, and in 641 s and 628 s at 8962e90 and 29dc9a6.
+other work on the other cores, the typical corner of the layouts of commit
+77b963d alone took 369 s with ngspice's defaults and 394 s with the settings
+of commit 53d2548. ``make crosscheck`` characterised both corners in 564 s
+with the defaults, and in 641 s and 628 s in two runs with the new settings.

@@ -30,7 +30,7 @@ state from the start of the edge that enters it. The sum must lie within 5 %
 of the simulated energy.
 
 Each cycle runs with ``reltol=1e-5``, ``chgtol=1e-18``, ``trtol=1`` and a
-1 ps step limit. In runs by hand on the netlists of commit e793b6c, the idle
+1 ps step limit. In runs by hand on the netlists of commit 77b963d, the idle
 cycle of the footless OR8 read 1.677 aJ with ngspice's defaults and a 2 ps
 limit. That is 3 % above the 1.624 to 1.627 aJ of runs with the tighter
 tolerances and limits from 1 ps down to 0.2 ps. The other three cycles moved
@@ -41,18 +41,19 @@ Cell                Cycle       Simulated, fJ  Liberty, fJ  Difference
 ==================  ==========  =============  ===========  ==========
 sudyn_eccd_or8_1    evaluating  60.752         60.752       -0.00 %
 sudyn_eccd_or8_1    idle        4.3410         4.3427       +0.04 %
-sudyn_sfld_or8_1    evaluating  31.042         31.037       -0.02 %
-sudyn_sfld_or8_1    idle        0.0016235      0.0016317    +0.50 %
+sudyn_sfld_or8_1    evaluating  29.833         29.827       -0.02 %
+sudyn_sfld_or8_1    idle        0.0016859      0.0016953    +0.56 %
 ==================  ==========  =============  ===========  ==========
 
-The figures are from ``make crosscheck`` at commit 29dc9a6, on the relaid
-footless OR8 of the branch tracks.
+The figures are from ``tests/extracted/test_cycle_energy.py``, run on the
+netlists and Liberty of ``make lef liberty`` at commit af38a04.
 
 The idle cycle of sudyn_sfld_or8_1 is almost all leakage, and its two CLK
-energies (-0.848 and +0.848 fJ) must cancel to within 0.08 aJ, 5 % of the
-cycle. With ngspice's default tolerances in the characteriser's static runs
-their sum was +0.17 aJ, and the check read +7.2 % on this layout
-(``make crosscheck`` at commit e793b6c). The settings of the static runs
+energies (-0.848 and +0.848 fJ on the layout of commit 77b963d) must cancel
+to within 0.08 aJ, 5 % of the cycle. With ngspice's default tolerances in the
+characteriser's static runs their sum was +0.17 aJ, and the check read +7.2 %
+on that layout (``make crosscheck`` on the layouts of commit 77b963d, with
+the characteriser of that commit). The settings of the static runs
 are in ``doc/characterization.rst``.
 
 The old convention is planted by
@@ -69,7 +70,7 @@ leakage states.
   miss in ``tests/misses.txt``. With precise static runs the supply current
   at the end of a run equals the end state's leakage. Under ngspice's
   default tolerances that current read 6.2 nA against 0.13 nA of leakage
-  (by hand, at 0.06 ns on the netlist of commit e793b6c), which gave +731 %
+  (by hand, at 0.06 ns on the netlist of commit 77b963d), which gave +731 %
   before.
 - On sudyn_eccd_or8_1 the patched Liberty has the three states of the
   Liberty of commit 9e7169e, with the same values (492 pW idle, 203 uW

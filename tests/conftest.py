@@ -2,7 +2,20 @@ from pathlib import Path
 
 import pytest
 
+from sudyn.route import Wiring
+from sudyn.template import Template
+
 MISSES = Path(__file__).with_name("misses.txt")
+
+
+@pytest.fixture(scope="module")
+def template():
+    return Template("single")
+
+
+@pytest.fixture(scope="module")
+def wiring(template):
+    return Wiring(template)
 
 
 def read_misses():

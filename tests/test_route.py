@@ -7,16 +7,6 @@ from sudyn.route import LEAST, Channel, Overflow, Stripe, Terminal, Track, Wirin
 from sudyn.template import Template
 
 
-@pytest.fixture(scope="module")
-def template():
-    return Template("single")
-
-
-@pytest.fixture(scope="module")
-def wiring(template):
-    return Wiring(template)
-
-
 def channel(template, wiring, terminals, pins=(), stripes=(), low=1000, high=2800):
     return Channel(0, wiring, list(stripes), {"n": [], "p": []}, terminals, set(pins),
                    template.keepout["metal1"], template.pitch_x, low, high)

@@ -1,24 +1,16 @@
+from pathlib import Path
+
 import pytest
 
-from sudyn.build import Builder, Variant
-from sudyn.netlist import read_cell
+from sudyn.build import Builder
+from sudyn.cli import cell_of
 from sudyn.place import PlacementError
-from sudyn.route import Channel, Overflow, Stripe, Terminal, Wiring
+from sudyn.route import Channel, Overflow, Stripe, Terminal
 from sudyn.template import Template
-from pathlib import Path
+from sudyn.verilog import read_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 INV = ROOT / "tests" / "cases" / "generator" / "case_inv.cdl"
-
-
-@pytest.fixture(scope="module")
-def template():
-    return Template("single")
-
-
-@pytest.fixture(scope="module")
-def wiring(template):
-    return Wiring(template)
 
 
 def channel(template, wiring, terminals, stripes=(), low=0, high=2800):
@@ -38,7 +30,7 @@ def spanning(count, x):
 
 # CAPACITY OF A COLUMN
 
-def stripe_at(x, end, wiring):
+def stripe_at(x, end):
     return Stripe("s", x, 105, "n", end, 400, None)
 
 
@@ -46,7 +38,7 @@ def stripe_at(x, end, wiring):
 def test_column_one_net_past_its_capacity_is_crowded(template, wiring, extra, crowded):
     end = 1500
     low = end + wiring.m1_space + wiring.height // 2
-    route = channel(template, wiring, spanning(3 + extra, 4000), [stripe_at(4000, end, wiring)],
+    route = channel(template, wiring, spanning(3 + extra, 4000), [stripe_at(4000, end)],
                     high=low + 2 * template.level_pitch)
     route.make_wires()
     assert route.capacity(4000) == 3
@@ -61,7 +53,7 @@ def test_column_one_net_past_its_capacity_is_crowded(template, wiring, extra, cr
 def test_stripe_counts_within_metal1_space_of_the_column(template, wiring, gap, counted):
     end = 1500
     reach = 105 + wiring.m1_space
-    route = channel(template, wiring, [], [stripe_at(4000 + reach + gap, end, wiring)], high=2800)
+    route = channel(template, wiring, [], [stripe_at(4000 + reach + gap, end)], high=2800)
     free = template.levels(0, 2800)
     assert (route.capacity(4000) < free) == counted
 
@@ -153,9 +145,7 @@ def test_no_candidate_routes_fails():
         stub.build()
 
 
-def test_real_cell_routes_its_first_candidate(tmp_path):
-    from sudyn.cli import cell_of
-    from sudyn.verilog import read_ports
+def test_real_cell_routes_its_first_candidate():
     subckt = cell_of(INV, None)
     _, ports, directions = read_ports(INV.with_suffix(".v"), subckt.name)
     layout = Builder(subckt, ports, directions, "single").build()
