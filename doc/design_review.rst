@@ -218,7 +218,7 @@ Measurements on the signed-off central cells showed an illegal leakage state, a 
    * - The Liberty's arcs of one ECCD OR8 cycle added up to 2.13 fJ against 59.98 fJ in a transient. The CLK-fall energy took the precharge current off from CLK's 50 % point, and CLK falling with Y high and every input low had no arc.
      - high
      - Energies over legal sequences only, from the start of the input's edge, less only the leakage of the state each run ends in. CLK rise and fall with every input low are CLK pin energies, and the CLK-fall arc has the input falling with CLK, each with its own ``when``.
-     - ``tests/extracted/test_cycle_energy.py`` (both cycles of the ECCD and footless OR8 within 5 %) and ``tests/extracted/test_energy_convention.py`` (the old convention, planted as a patch on a copy, fails: the footless OR8 on its idle cycle's energy, the ECCD OR8 because its Liberty then lacks the state with CLK high and every input low).
+     - ``tests/extracted/test_cycle_energy.py`` (both cycles of the ECCD and footless OR8 within 5 %) and ``tests/extracted/test_energy_convention.py`` (the old convention, planted as a patch on a copy, fails on the ECCD OR8 because its Liberty then lacks the state with CLK high and every input low; on the footless OR8 it lands inside 5 % since the static runs were made precise, and is a listed miss in ``tests/misses.txt``).
    * - An input high in one cycle and falling after CLK rises in the next is evaluated as a stale 1, and nothing in the Liberty shows it.
      - high
      - A ``setup_rising`` check of every data input, bisected on the extracted netlist at each corner with Y held below 10 % of VDD, on the worst input and given to every input.
