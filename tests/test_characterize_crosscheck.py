@@ -112,8 +112,10 @@ class Bench:
         done = subprocess.run(["ngspice", "-b", "own.sp"], cwd=folder, capture_output=True, text=True,
                               env=env, timeout=120)
         output = done.stdout + done.stderr
+        # an aborted transient still prints its measures over the part it ran
         errors = [line for line in output.splitlines()
-                  if line.lstrip().lower().startswith("error") or line.rstrip().endswith("failed!")]
+                  if line.lstrip().lower().startswith("error") or line.rstrip().endswith("failed!")
+                  or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
         assert done.returncode == 0 and not errors, f"{name}: {errors[:3]} (exit {done.returncode})"
         values = {}
         for line in output.splitlines():
