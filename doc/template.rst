@@ -248,7 +248,9 @@ has a track over the other row too. A net with a track over both rows joins
 them with one straight Metal2 line where the two tracks share an open column.
 
 The builder tries the tracks in this order at every column offset, and the
-first that routes is kept:
+first that routes is kept. A choice whose channel overflows with no pin among
+the nets that overflow is not tried again at the other offsets, because only
+pin landings move with the offset:
 
 ===  =========================  ==========================  ====================
 Try  Rows with tracks           Columns of a net in a row   Crossing
