@@ -193,9 +193,9 @@ Generator revision
      - medium
      - The static runs that give the pin energies, and the cross-check's cycle, set reltol 1e-5 and chgtol 1e-18 (the default chgtol, 1e-14 C, is above the whole charge CLK couples into VDD). The relaid cell then reads +0.56 %. The old-convention fault lands inside 5 % on the footless OR8 with these runs, and is a listed miss there. The tracks are merged.
      - ``tests/extracted/test_cycle_energy.py`` in stage 1; ``tests/misses.txt``.
-   * - The single-height ECCD OR4 does not reach 8.64 um. The best placements 8.16 and 8.64 um wide leave two wires outside their bounds: M_2's five gates (net B) each need a poly pad in the band between the N stripes and the P terminals, about 0.2 um high, where DYN, Y, CLK and VBIAS also run.
+   * - The single-height ECCD OR4 does not reach 8.64 um. In the best placements 8.16 and 8.64 um wide the estimate leaves two wires outside their bounds: the gates of M_2 (net B, 0.83 um fingers) share columns with MP (net Y, 1.0 um), and between diffusions that wide one poly pad fits, not the two that B and Y need.
      - medium
-     - Not built. A poly bar joining the gates of a multi-finger device outside its diffusion would leave B one pad. The cell is 11.04 um wide with tracks over both rows.
+     - Not built. Joining the adjacent gates of M_2 on one pad, tried by hand in the estimate, still leaves two misfits, so the fix lies in the slot order (wide N and wide P gates of two nets kept out of one column) or in folding the P row there. The cell is 11.04 um wide with tracks over both rows.
      - ``plan:generator:or4_width``.
 
 Input-rule revision
