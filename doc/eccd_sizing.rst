@@ -318,5 +318,6 @@ others only in L. Their netlists are ``cells/sudyn_eccd_or8_1.cdl``,
 ``cells/sudyn_eccd_or4_1.cdl`` and ``cells/sudyn_eccd_ref.cdl``, with the
 devices, nets and sizes of ``benches/eccd_sizing/sudyn_eccd.sp``. The
 generator builds all three (``make cells``): the OR8 at 6.72 by 7.56 um, the
-OR4 at 14.40 by 3.78 um and the reference at 3.36 by 7.56 um. The figures
+OR4 at 11.04 by 3.78 um (14.40 um before row tracks over the P row) and the
+reference at 3.36 by 7.56 um. The figures
 above are from the schematic and not from these layouts.
