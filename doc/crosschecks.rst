@@ -149,3 +149,6 @@ cases are listed misses.
 
 The constraint figures are from ``python3 -m pytest tests/extracted`` at
 commit 2ffd83f, on the Liberty of commit 403a5b1, in 337 s on two workers.
+They were not taken again on the relaid footless OR8 of commit af38a04. On
+that layout the footless hold at the fast clock also keeps Y low outside its
+-0.809 ns limit at 5 fF (0.116 V on A6), which makes a sixth listed miss.
