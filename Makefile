@@ -78,7 +78,7 @@ views:
 
 # Committed Liberty, Verilog and datasheets are refreshed from the build, and signoff compares the first two
 liberty: characterize
-	cp $(LIBS) lib/
+	cp $(LIBS) $(LIBS:%.lib=%.inputs_high.csv) lib/
 	$(MAKE) --no-print-directory views
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/* doc/datasheets/
