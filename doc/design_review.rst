@@ -187,8 +187,8 @@ Generator revision
      - ``tests/test_cli.py`` (hier_and2, inv_dh); inv_dh in signoff/cases.toml.
    * - The ECCD cells are found by trial: the OR8 routes at the 217th placement (about 90 s on one core) and the single-height OR4 at the 363rd (about 3 to 6 minutes), one site wider with M_2 folded into ten 0.415 um fingers, 14.40 um wide. A draft OR16 fails at the default count. The narrow candidates split the inverters and the output stage from their partners, or run B, CLK, CLKB, DYN and Y the whole width of one half.
      - high
-     - Built. Each candidate is estimated before it is routed: its channels' wires are placed once in each order of the constraint graph, with no pin and no dogleg, and the wires left outside their bounds are counted. The narrowest candidate estimated at zero is routed first, then at most eight narrower ones. The split by groups is offered ahead of the min cuts, and a column's capacity comes from the stripes around it. ``make bench`` at 2acf5f7: the OR8 15.1 s and 6.72 um, its first routed try; the OR4 24.1 s and 11.04 um, its second; the footless OR8, the reference and every case at their earlier width or narrower, each routing at its first try. The 8.64 um OR4 and the 5 s line are not met.
-     - ``tests/test_search.py`` (search order in both misfit orders, the search count just past its limit, capacity and estimate just past theirs), ``tests/test_place.py`` (groups, split of least row length in both orders, the split count just past its limit); ``plan:generator:build_time``, ``plan:generator:or4_width``.
+     - Built. Each candidate is estimated before it is routed: its channels' wires are placed once in each order of the constraint graph, with no pin and no dogleg, and the wires left outside their bounds are counted. The narrowest candidate estimated at zero is routed first, then at most eight narrower ones. The split by groups is offered ahead of the min cuts where it counts 4096 splits or fewer, which leaves out the OR8 (4608); raised by hand to take the OR8's, it filled the 200 placements of the queue and the OR8 did not route, so it stays open. A column's capacity comes from the stripes around it. ``make bench`` at 2acf5f7: the OR8 15.1 s and 6.72 um, its first routed try; the OR4 24.1 s and 11.04 um, its second; the footless OR8, the reference and every case at their earlier width or narrower, each routing at its first try. The 8.64 um OR4 and the 5 s line are not met.
+     - ``tests/test_search.py`` (search order in both misfit orders, the search count just past its limit, capacity and estimate just past theirs), ``tests/test_place.py`` (groups, split of least row length in both orders, the split count just past its limit); ``plan:generator:build_time``, ``plan:generator:split_by_groups``, ``plan:generator:or4_width``.
    * - With row tracks over both rows, the footless OR8 routes at an earlier placement of the same width, and on that layout the Liberty's idle cycle (CLK rising and falling with every input low) summed to 1.80 aJ against 1.68 aJ simulated, +7.2 % against the 5 % of the cross-check. The idle cycle is almost all leakage, while its two CLK pin energies of about 1.016 fJ cancel, so it needs them to about 1e-4 of each.
      - medium
      - The static runs that give the pin energies, and the cross-check's cycle, set reltol 1e-5 and chgtol 1e-18 (the default chgtol, 1e-14 C, is above the whole charge CLK couples into VDD). The relaid cell then reads +0.56 %. The old-convention fault lands inside 5 % on the footless OR8 with these runs, and is a listed miss there. The tracks are merged.

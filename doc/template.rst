@@ -205,7 +205,7 @@ and each split is offered mirrored as well:
   an OR with their pull-down devices, are counted rather than named, so an
   OR16 gives eight inputs a half. For each of the three least row lengths the
   split with the fewest nets in both halves is kept. Where the splits number
-  more than 4096 none is offered.
+  more than 4096 none is offered, as for the ECCD OR8 (4608).
 - by the Kernighan-Lin min cut of the net graph, from the constructive order.
 - by gathering every device of one net into one half, around the first cut.
 
