@@ -23,19 +23,19 @@ other cores idle but for one clone that stopped in its install, so it is the
 first 2-core figure. The run at b6cb08e shared the machine with ``make bench``
 on one core, and the run at c7da5d9 with a block flow on up to 4 cores.
 
-==============================  ==============  ==============  ==============  ==============  ==================  ==================  ==================  ====================
-Step                            2c8d428         b6cb08e         c7da5d9         10cc865         758b700, 2 cores    cdcacd9, 2 cores    bd68568, 2 cores    Budget, 2 cores
-==============================  ==============  ==============  ==============  ==============  ==================  ==================  ==================  ====================
-install                         12 s            10 s            7 s             11 s            5 s                 6 s                 7 s                 5 min with the tests
-unit tests                      255 s           197 s           230 s           280 s           149 s               258 s               287 s               in the line above
-stage 1                         41 s            655 s           1085 s          1205 s          1513 s              1745 s              1720 s              20 min
-of which characterisation       not built       not built       337 s           252 s           678 s               734 s               818 s               in the line above
-of which the cross-checks       not built       not built       not built       not built       348 s               386 s               410 s               in the line above
-of which the block flow         not built       not built       not built       252 s           54 s                64 s                65 s                in the line above
-generator cases                 83 s            51 s            39 s            52 s            28 s                78 s                75 s                1 min
-stage 2                         not built       not built       not built       not built       not built           not built           not built           28 min
-whole run                       391 s           913 s           1361 s          1548 s          1695 s              2087 s              2089 s              60 min
-==============================  ==============  ==============  ==============  ==============  ==================  ==================  ==================  ====================
+==============================  ==============  ==============  ==============  ==============  ==================  ==================  ==================  ==================  ====================
+Step                            2c8d428         b6cb08e         c7da5d9         10cc865         758b700, 2 cores    cdcacd9, 2 cores    bd68568, 2 cores    421484c, 2 cores    Budget, 2 cores
+==============================  ==============  ==============  ==============  ==============  ==================  ==================  ==================  ==================  ====================
+install                         12 s            10 s            7 s             11 s            5 s                 6 s                 7 s                 6 s                 5 min with the tests
+unit tests                      255 s           197 s           230 s           280 s           149 s               258 s               287 s               162 s               in the line above
+stage 1                         41 s            655 s           1085 s          1205 s          1513 s              1745 s              1720 s              1334 s              20 min
+of which characterisation       not built       not built       337 s           252 s           678 s               734 s               818 s               725 s               in the line above
+of which the cross-checks       not built       not built       not built       not built       348 s               386 s               410 s               407 s               in the line above
+of which the block flow         not built       not built       not built       252 s           54 s                64 s                65 s                61 s                in the line above
+generator cases                 83 s            51 s            39 s            52 s            28 s                78 s                75 s                40 s                1 min
+stage 2                         not built       not built       not built       not built       not built           not built           not built           not built           28 min
+whole run                       391 s           913 s           1361 s          1548 s          1695 s              2087 s              2089 s              1542 s              60 min
+==============================  ==============  ==============  ==============  ==============  ==================  ==================  ==================  ==================  ====================
 
 The 2-core run at 758b700 ended with SIGNOFF PASS on the central cells in
 28 minutes, inside the 60 minute limit, but stage 1 took 25 minutes against
@@ -60,6 +60,15 @@ machine otherwise idle. Its stage 1 is 25 s shorter than at cdcacd9,
 although its characterisation took longer, because the fault rule_step now
 rebuilds only the reference and the faults took 109 s. The unit tests took
 287 s, with the tests of the mixed-L cases added.
+
+The 2-core run at 421484c ended with SIGNOFF PASS in 26 minutes, with the
+machine otherwise idle. Its stage 1 took 1334 s against its 20 minute line
+(``plan:budget:stage1``). The cell builds and the faults' rebuilds, which took
+much of the stage before, are now short (the faults 35 s), because every cell
+builds in seconds. The characterisation took 725 s against 818 s at
+bd68568, although its static runs now use tighter tolerances and take about
+twice as long (``doc/characterization.rst``). The cross-checks took 407 s.
+The generator cases took 40 s, inside their 1 minute line.
 
 The characterisation now also searches the input constraints. Each search is
 22 ngspice processes (both ends of the range, nine probe rounds over every
