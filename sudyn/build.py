@@ -138,13 +138,15 @@ class Builder:
         best["tried"], best["first"] = tried, first
         return self.draw(best)
 
+    def variants_for(self, slot_lists):
+        """Track choices of a candidate: a single-height cell has no crossing to take down."""
+        return [v for v in self.variants if not (v.down and len(slot_lists) == 1)]
+
     def estimate(self, slot_lists, width):
         """Least misfits of a candidate over the variants, at offset 0."""
         halves = [Half(i, slots).lay(self.spacing, 0) for i, slots in enumerate(slot_lists)]
         least = None
-        for variant in self.variants:
-            if variant.down and len(halves) == 1:
-                continue
+        for variant in self.variants_for(slot_lists):
             try:
                 count = self.route(halves, width, variant, estimate=True)
             except Overflow:
@@ -174,13 +176,12 @@ class Builder:
                 folds.append((caps, fingers))
         groups = []
         for order, (caps, fingers) in enumerate(folds):
+            whole = fingers["nmos"] + fingers["pmos"]
             if self.template.height == "single":
-                whole = fingers["nmos"] + fingers["pmos"]
                 thin = narrowed(whole, self.cell.devices)
                 parts = [[thin], [whole]] if thin != whole else [[whole]]
             else:
                 parts = []
-                whole = fingers["nmos"] + fingers["pmos"]
                 grouped = group_splits(whole, self.cell.devices, self.ports, self.alias)
                 for halves in bisections(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"]), grouped=grouped):
                     thin = [narrowed(half, self.cell.devices) for half in halves]
@@ -190,13 +191,14 @@ class Builder:
                 groups.append((bound, order, number, caps, halves))
         groups.sort(key=lambda item: (item[1], item[0], item[2]))
         queue, marks, known = [], set(), {}
+        keep = 12 if self.template.height == "single" else 6
 
         def orders_of(half, bound):
             # a mirrored split offers the same two halves again
             key = (tuple(sorted(half, key=lambda f: (f.device, f.index))), bound)
             if key not in known:
                 known[key] = slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
-                                         keep=12 if len(halves) == 1 else 6, alias=self.alias, least=bound)
+                                         keep=keep, alias=self.alias, least=bound)
             return known[key]
 
         for bound, _, _, caps, halves in groups:
@@ -224,7 +226,7 @@ class Builder:
             check_rows(slots)
         base = right + spacing.first
         width = up(base, template.site) + extra * template.site
-        variants = [v for v in self.variants if not (v.down and len(slot_lists) == 1)]
+        variants = self.variants_for(slot_lists)
         for offset in range(0, width - base + 1, 40):
             halves = [Half(i, slots).lay(spacing, offset) for i, slots in enumerate(slot_lists)]
             for variant in list(variants):

@@ -498,10 +498,10 @@ def group_splits(fingers, devices, ports=(), alias=None, bounds=3, most=4096):
 def bisections(n_chains, p_chains, moves=4, grouped=()):
     """Ways to share the fingers between the halves, lower half first, each also mirrored.
 
-    First the splits by groups given in grouped, then the Kernighan-Lin cuts, with the shorter row padded and with both rows even, from
-    both starts of the P row (its first half below, or above). Then a bounded local search
-    around the first cut: the least-cut splits that gather one signal net's devices into
-    either half.
+    First the splits by groups given in grouped. Then the Kernighan-Lin cuts, with the
+    shorter row padded and with both rows even, from both starts of the P row (its first half
+    below, or above). Then a bounded local search around the first cut: the least-cut splits
+    that gather one signal net's devices into either half.
     """
     found, seen = [], set()
 

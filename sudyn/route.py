@@ -251,18 +251,24 @@ class Channel:
 
     # BOUNDS
 
-    def bounds(self, wire):
+    def stripe_room(self, x0, x1):
+        """Lowest and highest centre of a wire from x0 to x1 that clears the stripes beside it."""
         wiring = self.wiring
         half = wiring.height // 2
         low, high = self.floor, self.ceiling
         # Stripes of the wire's own net count too: the deck's M1.b does not know nets
         for stripe in self.stripes:
-            if stripe.x + stripe.half_width + wiring.m1_space <= wire.x0 or stripe.x - stripe.half_width - wiring.m1_space >= wire.x1:
+            if stripe.x + stripe.half_width + wiring.m1_space <= x0 or stripe.x - stripe.half_width - wiring.m1_space >= x1:
                 continue
             if stripe.side == "n":
                 low = max(low, stripe.end + wiring.m1_space + half)
             else:
                 high = min(high, stripe.end - wiring.m1_space - half)
+        return low, high
+
+    def bounds(self, wire):
+        wiring = self.wiring
+        low, high = self.stripe_room(wire.x0, wire.x1)
         for terminal in wire.terminals:
             if terminal.layer == "poly":
                 for side in ("n", "p"):
@@ -296,17 +302,7 @@ class Channel:
 
     def capacity(self, x):
         """Wires of other nets that fit over each other at x, between the stripe ends around it."""
-        wiring = self.wiring
-        half = wiring.height // 2
-        low, high = self.floor, self.ceiling
-        for stripe in self.stripes:
-            if abs(stripe.x - x) >= stripe.half_width + wiring.m1_space:
-                continue
-            if stripe.side == "n":
-                low = max(low, stripe.end + wiring.m1_space + half)
-            else:
-                high = min(high, stripe.end - wiring.m1_space - half)
-        return wiring.template.levels(low, high)
+        return self.wiring.template.levels(*self.stripe_room(x, x))
 
     def crowded(self):
         """Columns where more nets run through than the column has room for, with the nets there.
@@ -512,9 +508,9 @@ class Channel:
             if not self.dogleg(cycle):
                 members = sorted({n for edge in cycle for n in edge[:2]})
                 raise Overflow(self.name, [(self.wires[i].net, self.wires[i].x0, self.wires[i].x1) for i in members],
-                               "has a constraint cycle that no dogleg breaks", "channel")
+                               "has a constraint cycle that no dogleg breaks", kind="channel")
         else:
-            raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in self.wires], "has too many constraint cycles", "channel")
+            raise Overflow(self.name, [(w.net, w.x0, w.x1) for w in self.wires], "has too many constraint cycles", kind="channel")
         for wire in self.wires:
             self.bounds(wire)
         bad = [w for w in self.wires if w.low > w.high]
@@ -691,7 +687,7 @@ class Channel:
             crowded = self.crowded()
             if crowded:
                 x, nets = crowded[0]
-                raise Overflow(self.name, [(net, x, x) for net in nets], "has too little room at a column for", "channel")
+                raise Overflow(self.name, [(net, x, x) for net in nets], "has too little room at a column for", kind="channel")
             pins = [i for i, w in enumerate(self.wires) if w.pin]
             bases = {i: (self.wires[i].x0, self.wires[i].x1) for i in pins}
             options = {i: self.landing_options(i) for i in pins}
