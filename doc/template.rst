@@ -202,10 +202,18 @@ and each split is offered mirrored as well:
 - by groups. An N and a P device on one gate that share a signal net (a dual
   static pair) and two devices joined by a node that nothing else touches (a
   series stack) stay in one half. Groups of one shape, such as the inputs of
-  an OR with their pull-down devices, are counted rather than named, so an
-  OR16 gives eight inputs a half. For each of the three least row lengths the
-  split with the fewest nets in both halves is kept. Where the splits number
-  more than 4096 none is offered, as for the ECCD OR8 (4608).
+  a PDN with their pull-down devices, are counted rather than named and are
+  shared evenly, so an OR8 puts four inputs in each half and an OR16 eight.
+  For each of the three least row lengths the split whose busier half has the
+  fewest nets is kept, then the one with the fewest nets in both halves. For
+  a draft ECCD OR16 with the OR8's sizes, the second of the three puts M_1,
+  M_Dis, M_Pre and the clock inverter with eight inputs, and M_2, the keepers,
+  M_P and the output stage with the other eight. Where the
+  splits number more than 4096 none is offered. The placements of these
+  splits that no min cut finds have their own count (48), after the 200 of the
+  others, so they never crowd the min cuts out of the queue; both are made in
+  one order and ranked by width, so that the earlier of two equal placements
+  is tried first.
 - by the Kernighan-Lin min cut of the net graph, from the constructive order.
 - by gathering every device of one net into one half, around the first cut.
 

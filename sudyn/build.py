@@ -57,6 +57,7 @@ class Builder:
         self.variants = VARIANTS
         self.pairings = 6
         self.search = 8
+        self.grouped = 48
         missing = set(subckt.ports) ^ set(ports)
         if missing:
             raise PlacementError(f"{subckt.name}: ports differ between netlist and port order: {sorted(missing)}")
@@ -180,18 +181,26 @@ class Builder:
             if self.template.height == "single":
                 thin = narrowed(whole, self.cell.devices)
                 parts = [[thin], [whole]] if thin != whole else [[whole]]
+                kinds = [False] * len(parts)
             else:
-                parts = []
+                parts, kinds = [], []
                 grouped = group_splits(whole, self.cell.devices, self.ports, self.alias)
-                for halves in bisections(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"]), grouped=grouped):
+                cuts = bisections(euler_chains(fingers["nmos"]), euler_chains(fingers["pmos"]))
+                found = {tuple((f.device, f.index) for f in halves[0]) for halves in cuts}
+                for halves in bisections(None, None, grouped=grouped, cuts=cuts):
                     thin = [narrowed(half, self.cell.devices) for half in halves]
-                    parts += [thin, halves] if thin != halves else [halves]
-            for number, halves in enumerate(parts):
+                    by_groups = tuple((f.device, f.index) for f in halves[0]) not in found
+                    for split in ([thin, halves] if thin != halves else [halves]):
+                        parts.append(split)
+                        kinds.append(by_groups)
+            for number, (halves, by_groups) in enumerate(zip(parts, kinds)):
                 bound = max(max(sum(f.kind == kind for f in half) for kind in ("nmos", "pmos")) for half in halves)
-                groups.append((bound, order, number, caps, halves))
+                groups.append((bound, order, number, caps, halves, by_groups))
         groups.sort(key=lambda item: (item[1], item[0], item[2]))
-        queue, marks, known = [], set(), {}
+        marks, known = set(), {}
         keep = 12 if self.template.height == "single" else 6
+        # the splits by groups have a count of their own, so that they never crowd out the others
+        queues, limits = {False: [], True: []}, {False: self.limit, True: self.grouped}
 
         def orders_of(half, bound):
             # a mirrored split offers the same two halves again
@@ -201,7 +210,10 @@ class Builder:
                                          keep=keep, alias=self.alias, least=bound)
             return known[key]
 
-        for bound, _, _, caps, halves in groups:
+        for bound, _, _, caps, halves, by_groups in groups:
+            queue = queues[by_groups]
+            if len(queue) >= limits[by_groups]:
+                continue
             orders = [orders_of(half, bound) for half in halves]
             # the best few pairings of the halves' orders, so that more foldings are tried
             picks = sorted(itertools.product(*(range(len(o)) for o in orders)), key=lambda pick: (sum(pick), pick))
@@ -212,11 +224,10 @@ class Builder:
                     continue
                 marks.add(mark)
                 width = max(Half(i, slots).lay(self.spacing, 0).right for i, slots in enumerate(choice))
-                queue.append((width, caps, list(choice)))
-            if len(queue) >= self.limit:
-                break
-        queue.sort(key=lambda item: item[0])
-        return queue[:self.limit]
+                queue.append((width, len(marks), (width, caps, list(choice))))
+        # narrowest first, and at one width in the order they were made
+        chosen = [entry for kind in (False, True) for entry in sorted(queues[kind])[:limits[kind]]]
+        return [item for *_, item in sorted(chosen)]
 
     def fit(self, slot_lists, right, extra, failures):
         """A column offset at which every half routes and every pin lands, at the least width plus

@@ -175,6 +175,10 @@ class State:
     p_open: str | None
     mixed: int = 0
     paired: int = 0
+    plain: tuple = ()      # signature(slots)
+    aliased: tuple = ()    # signature(slots, alias)
+    facing: frozenset = frozenset()    # pairs of cycles() from the gates and the closed diffusion columns
+    spans: dict = field(default_factory=dict, compare=False)    # (first, last) point of each net, as density()
 
     def pending(self):
         return {net for f in self.n_left + self.p_left for net in (f.gate, f.left, f.right)}
@@ -183,7 +187,10 @@ class State:
         return len(self.slots) + max(len(self.n_left), len(self.p_left))
 
 
-def expand(state):
+def expand(state, alias=None):
+    alias = alias or {}
+    shape = lambda f: f.shape if f else ()
+    named = lambda f: (alias.get(f.gate, f.gate),) + f.shape[1:] if f else ()
     n_options = row_options(state.n_open, state.n_left)
     p_options = row_options(state.p_open, state.p_left)
     moves = [(n, p) for n in n_options for p in p_options]
@@ -192,7 +199,13 @@ def expand(state):
     if not moves:
         moves = [(None, None)]    # both rows end on a net that nothing left continues
     result = []
+    last = state.slots[-1] if state.slots else Slot(None, None)
     for n, p in moves:
+        # the diffusion column left of the new slot is now closed
+        column = facing_pair(last.n.right if last.n else n.left if n else None,
+                             last.p.right if last.p else p.left if p else None)
+        gate = (n.gate, p.gate) if n and p and n.gate != p.gate else None
+        spans = add_spans(dict(state.spans), len(state.slots), (n, p))
         result.append(State(
             state.slots + (Slot(n, p),),
             take(state.n_left, n) if n else state.n_left,
@@ -201,16 +214,49 @@ def expand(state):
             p.right if p else None,
             state.mixed + (n is not None and p is not None and n.gate != p.gate),
             state.paired + straight(n, p),
+            state.plain + ((shape(n), shape(p)),),
+            state.aliased + ((named(n), named(p)),),
+            state.facing | {pair for pair in (column, gate) if pair},
+            spans,
         ))
     return result
 
 
+def add_spans(spans, index, fingers):
+    for finger in fingers:
+        if finger is None:
+            continue
+        for net, at in ((finger.gate, 2 * index + 1), (finger.left, 2 * index), (finger.right, 2 * index + 2)):
+            if net in RAILS:
+                continue
+            span = spans.get(net)
+            spans[net] = (at, at) if span is None else (min(span[0], at), max(span[1], at))
+    return spans
+
+
+def facing_pair(n_net, p_net):
+    if n_net and p_net and n_net != p_net and n_net not in RAILS and p_net not in RAILS:
+        return n_net, p_net
+    return None
+
+
+def state_cycles(state):
+    """cycles(state.slots), from the pairs closed so far and the open column at the right end."""
+    last = state.slots[-1] if state.slots else Slot(None, None)
+    end = facing_pair(last.n.right if last.n else None, last.p.right if last.p else None)
+    return both_ways(state.facing | {end} if end else state.facing)
+
+
+def both_ways(facing):
+    return sum((b, a) in facing for a, b in facing) // 2
+
+
 # two rankings of the beam: fewest columns of two gates first, or fewest nets over a column first
 RANKINGS = {
-    "aligned": lambda s, least: (max(s.bound(), least), cycles(s.slots), s.mixed, -s.paired, len(s.slots),
-                                 density(s.slots)),
-    "dense": lambda s, least: (max(s.bound(), least), cycles(s.slots), density(s.slots, s.pending()), s.mixed,
-                               -s.paired, len(s.slots)),
+    "aligned": lambda s, least: (max(s.bound(), least), state_cycles(s), s.mixed, -s.paired, len(s.slots),
+                                 peak(s.spans, len(s.slots))),
+    "dense": lambda s, least: (max(s.bound(), least), state_cycles(s), peak(s.spans, len(s.slots), s.pending()),
+                               s.mixed, -s.paired, len(s.slots)),
 }
 
 
@@ -229,7 +275,7 @@ def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None, least=0):
     for state in itertools.chain.from_iterable(itertools.zip_longest(*lists)):
         if state is None:
             continue
-        mark = signature(state.slots, alias)
+        mark = state.aliased
         if mark not in seen:
             seen.add(mark)
             result.append(list(state.slots))
@@ -245,18 +291,18 @@ def beam_search(n_fingers, p_fingers, rank, beam, alias):
     while states:
         grown = []
         for state in states:
-            for child in expand(state):
+            for child in expand(state, alias):
                 (done if not child.n_left and not child.p_left else grown).append(child)
-        grown.sort(key=lambda s: (rank(s), signature(s.slots)))
+        grown.sort(key=lambda s: (rank(s), s.plain))
         unique, seen = [], set()
         for state in grown:
-            mark = (signature(state.slots, alias), state.n_open or "", state.p_open or "")
+            mark = (state.aliased, state.n_open or "", state.p_open or "")
             if mark in seen:
                 continue
             seen.add(mark)
             unique.append(state)
         states = unique[:beam]
-    done.sort(key=lambda s: (rank(s), signature(s.slots)))
+    done.sort(key=lambda s: (rank(s), s.plain))
     return done
 
 
@@ -288,10 +334,8 @@ def cycles(slots):
         if slot.n and slot.p and slot.n.gate != slot.p.gate:
             facing.add((slot.n.gate, slot.p.gate))
     half = Half(0, list(slots))
-    for n_net, p_net in zip(half.sd_nets("n"), half.sd_nets("p")):
-        if n_net and p_net and n_net != p_net and n_net not in RAILS and p_net not in RAILS:
-            facing.add((n_net, p_net))
-    return sum((b, a) in facing for a, b in facing) // 2
+    facing |= {facing_pair(n_net, p_net) for n_net, p_net in zip(half.sd_nets("n"), half.sd_nets("p"))} - {None}
+    return both_ways(facing)
 
 
 def density(slots, pending=()):
@@ -299,34 +343,25 @@ def density(slots, pending=()):
     have fingers to place and are counted to the right end."""
     spans = {}
     for index, slot in enumerate(slots):
-        for finger in (slot.n, slot.p):
-            if finger is None:
-                continue
-            for net, at in ((finger.gate, 2 * index + 1), (finger.left, 2 * index), (finger.right, 2 * index + 2)):
-                if net in RAILS:
-                    continue
-                span = spans.get(net)
-                if span is None:
-                    spans[net] = [at, at]
-                elif at < span[0]:
-                    span[0] = at
-                elif at > span[1]:
-                    span[1] = at
-    end = 2 * len(slots)
-    for net in pending:
-        if net in spans:
-            spans[net][1] = end + 1
+        add_spans(spans, index, (slot.n, slot.p))
+    return peak(spans, len(slots), pending)
+
+
+def peak(spans, length, pending=()):
+    end = 2 * length
     # net count over each column point from 0 to end, as a running sum
     step = [0] * (end + 2)
-    for low, high in spans.values():
+    for net, (low, high) in spans.items():
+        if net in pending:
+            high = end + 1
         if high > low:
             step[low] += 1
             step[min(high, end) + 1] -= 1
-    peak = count = 0
+    most = count = 0
     for change in step[:end + 1]:
         count += change
-        peak = max(peak, count)
-    return peak
+        most = max(most, count)
+    return most
 
 
 # HALVES OF A DOUBLE-HEIGHT CELL
@@ -365,7 +400,11 @@ def net_graph(fingers):
 
 
 def cut(graph, lower):
-    return sum(data["weight"] for a, b, data in graph.edges(data=True) if (a in lower) != (b in lower))
+    # the edge list is read once per graph, because the bisection asks for thousands of cuts
+    edges = graph.graph.get("edges")
+    if edges is None:
+        edges = graph.graph["edges"] = [(a, b, data["weight"]) for a, b, data in graph.edges(data=True)]
+    return sum(weight for a, b, weight in edges if (a in lower) != (b in lower))
 
 
 def even_out(graph, lower, kind):
@@ -452,11 +491,13 @@ def groups(devices, ports=()):
 
 def group_splits(fingers, devices, ports=(), alias=None, bounds=3, most=4096):
     """Splits of whole groups between the halves, lower half first: for each of the bounds
-    least row lengths, the split with fewest nets in both halves.
+    least row lengths, the split whose busier half has the fewest nets, then the one with the
+    fewest nets in both halves.
 
-    Groups of one shape (the inputs of an OR with their branches) are counted, not named,
-    so that an OR16 is eight inputs a half and not 12870 splits. Where the splits still number
-    more than most, none is offered and the Kernighan-Lin cuts stand alone.
+    Groups of one shape (the inputs of a PDN with their branches) are counted, not named, and
+    shared evenly between the halves, so that an OR16 puts eight inputs in each half. Where
+    the splits still number more than most, none is offered and the Kernighan-Lin cuts stand
+    alone.
     """
     alias = alias or {}
     by_device = {d.name: d for d in devices}
@@ -470,7 +511,9 @@ def group_splits(fingers, devices, ports=(), alias=None, bounds=3, most=4096):
                              for n in names))
         classes.setdefault(shape, []).append(names)
     classes = list(classes.values())
-    if math.prod(len(c) + 1 for c in classes) > most:
+    # a class of several groups of one shape (a PDN's inputs with their branches) is shared evenly
+    choices = [sorted({len(c) // 2, (len(c) + 1) // 2}) if len(c) > 1 else [0, 1] for c in classes]
+    if math.prod(len(c) for c in choices) > most:
         return []
     rows = lambda names: (sum(f.kind == "nmos" for n in names for f in members[n]),
                           sum(f.kind == "pmos" for n in names for f in members[n]))
@@ -478,30 +521,31 @@ def group_splits(fingers, devices, ports=(), alias=None, bounds=3, most=4096):
                                                             by_device[n].drain)} - set(RAILS)
     everything = [n for c in classes for g in c for n in g]
     best = {}
-    for counts in itertools.product(*(range(len(c) + 1) for c in classes)):
+    for counts in itertools.product(*choices):
         lower = [n for c, k in zip(classes, counts) for g in c[:k] for n in g]
         if not lower or len(lower) == len(everything):
             continue
         upper = [n for n in everything if n not in lower]
         bound = max(rows(lower) + rows(upper))
         shared = len(nets_of(lower) & nets_of(upper))
-        mark = (shared, sorted(lower))
+        mark = (max(len(nets_of(lower)), len(nets_of(upper))), shared, sorted(lower))
         if bound not in best or mark < best[bound]:
             best[bound] = mark
     result = []
     for bound in sorted(best)[:bounds]:
-        lower = set(best[bound][1])
+        lower = set(best[bound][-1])
         result.append([[f for f in fingers if f.device in lower], [f for f in fingers if f.device not in lower]])
     return result
 
 
-def bisections(n_chains, p_chains, moves=4, grouped=()):
+def bisections(n_chains, p_chains, moves=4, grouped=(), cuts=None):
     """Ways to share the fingers between the halves, lower half first, each also mirrored.
 
     First the splits by groups given in grouped. Then the Kernighan-Lin cuts, with the
     shorter row padded and with both rows even, from both starts of the P row (its first half
     below, or above). Then a bounded local search around the first cut: the least-cut splits
-    that gather one signal net's devices into either half.
+    that gather one signal net's devices into either half. A caller that has the cuts of the
+    same chains already (the result with no grouped) passes them in cuts.
     """
     found, seen = [], set()
 
@@ -514,6 +558,10 @@ def bisections(n_chains, p_chains, moves=4, grouped=()):
 
     for halves in grouped:
         offer(halves)
+    if cuts is not None:
+        for halves in cuts:
+            offer(halves)
+        return found
     first = None
     for pad, flip in itertools.product((True, False), (False, True)):
         halves = bisection(n_chains, p_chains, flip, pad)

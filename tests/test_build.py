@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -66,13 +67,27 @@ def test_lef_frame(built, lef):
 
 # SIGNOFF LIST
 
-def test_signoff_port_order_matches_models():
-    central = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())
-    model = central["library"]["verilog"]
-    assert central["cell"]
-    for cell in central["cell"]:
+@pytest.mark.parametrize("config", ["central", "sudyn"])
+def test_signoff_port_order_matches_models(config):
+    read = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    model = read["library"]["verilog"]
+    assert read["cell"]
+    for cell in read["cell"]:
         _, ports, _ = read_ports(ROOT / model.format(cell=cell["name"]), cell["name"])
         assert cell["ports"].split() == ports, cell["name"]
+
+
+def make_list(name):
+    match = re.search(rf"^{name} = (.*)$", (ROOT / "Makefile").read_text(), re.M)
+    assert match, f"no {name} in the Makefile"
+    return match.group(1).split()
+
+
+def test_stages_share_out_the_cells_of_the_configurations():
+    central = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())
+    library = tomllib.loads((ROOT / "signoff" / "sudyn.toml").read_text())
+    assert central["library"]["cells"] == make_list("CENTRAL")
+    assert [cell["name"] for cell in library["cell"]] == make_list("CENTRAL") + make_list("EXTENSION")
 
 
 # REFUSED NETLISTS

@@ -2,9 +2,9 @@ import pytest
 
 from sudyn.build import Builder
 from sudyn.netlist import Device, Subckt
-from sudyn.place import (Finger, Half, PlacementError, Slot, Spacing, bisection, bisections, check_rows, cycles, cut,
-                         density, euler_chains, even_out, fingers_of, gathered, group_splits, groups, narrowed, net_graph,
-                         slot_orders)
+from sudyn.place import (Finger, Half, PlacementError, Slot, Spacing, State, bisection, bisections, check_rows, cut,
+                         cycles, density, euler_chains, even_out, expand, fingers_of, gathered, group_splits, groups,
+                         narrowed, net_graph, peak, signature, slot_orders, state_cycles)
 from sudyn.template import Template
 
 
@@ -361,3 +361,67 @@ def test_split_of_least_row_length_comes_first(first):
 def test_too_many_splits_offer_none(most, offered):
     devices = [nmos(f"MN{i}", f"D{i}", f"G{i}", "VSS") for i in range(5)]
     assert bool(group_splits(split_fingers(devices), devices, most=most)) == offered
+
+
+def input_counts(halves, prefix):
+    return sorted(sum(f.device.startswith(prefix) and f.device[len(prefix):].isdigit() for f in half)
+                  for half in halves)
+
+
+@pytest.mark.parametrize("most, offered", [(4, True), (3, False)])
+def test_balanced_splits_past_most_offer_none(most, offered):
+    # 16 inputs shared 8 and 8, MPRE and the output pair either way: 1 * 2 * 2 splits
+    devices = or_gate(16)
+    alias = {f"A{i}": "(input)" for i in range(16)}
+    found = group_splits(split_fingers(devices), devices, alias=alias, most=most)
+    assert bool(found) == offered
+    assert all(input_counts(halves, "MN") == [8, 8] for halves in found)
+
+
+@pytest.mark.parametrize("first", ["six", "three"])
+def test_every_pdn_is_balanced(first):
+    # six inputs on D go 3 and 3, three on E go 1 and 2, whichever is listed first
+    six = [nmos(f"MX{i}", "D", f"A{i}", "VSS") for i in range(6)]
+    three = [nmos(f"MY{i}", "E", f"B{i}", "VSS") for i in range(3)]
+    devices = six + three if first == "six" else three + six
+    alias = {**{f"A{i}": "(a)" for i in range(6)}, **{f"B{i}": "(b)" for i in range(3)}}
+    found = group_splits(split_fingers(devices), devices, alias=alias, bounds=10)
+    assert found
+    assert all(input_counts(halves, "MX") == [3, 3] and input_counts(halves, "MY") == [1, 2] for halves in found)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_split_with_the_lighter_busier_channel_comes_first(reverse):
+    # {M0, M1, M2} shares one net but leaves six nets in its half; {M0, M1, M3} shares two and
+    # leaves five and four, so it comes first at the least row length
+    devices = [nmos("M0", "F", "C", "VSS"), nmos("M1", "B", "G", "VSS"), nmos("M2", "E", "D", "VSS"),
+               nmos("M3", "A", "C", "VSS"), nmos("M4", "A", "C", "VSS"), nmos("M5", "C", "A", "VSS")]
+    if reverse:
+        devices.reverse()
+    (halves, *_) = group_splits(split_fingers(devices), devices)
+    lower = {f.device for f in halves[0]}
+    assert lower in ({"M0", "M1", "M3"}, {"M2", "M4", "M5"})
+
+
+# INCREMENTAL RANKING OF THE BEAM
+
+def test_beam_states_keep_cycles_density_and_signature_of_their_slots():
+    # an XOR-like half: two nets face each other both ways round, and pins span columns
+    devices = [nmos("MNA", "X", "A", "VSS"), nmos("MNB", "Y", "B", "X"), nmos("MNC", "Y", "A", "VSS"),
+               pmos("MPA", "Y", "B", "VDD"), pmos("MPB", "Z", "A", "Y"), pmos("MPC", "VDD", "B", "Z")]
+    fingers = [f for d in devices for f in fingers_of(d, 500)]
+    n = [f for f in fingers if f.kind == "nmos"]
+    p = [f for f in fingers if f.kind == "pmos"]
+    alias = {"A": "(input)"}
+    states, seen, crossed = [State((), tuple(n), tuple(p), None, None)], 0, 0
+    while states:
+        grown = [child for state in states for child in expand(state, alias)]
+        for state in grown:
+            seen += 1
+            crossed += cycles(state.slots) > 0
+            assert state_cycles(state) == cycles(state.slots)
+            assert peak(state.spans, len(state.slots)) == density(state.slots)
+            assert peak(state.spans, len(state.slots), state.pending()) == density(state.slots, state.pending())
+            assert state.plain == signature(state.slots) and state.aliased == signature(state.slots, alias)
+        states = [state for state in grown if state.n_left or state.p_left][:40]
+    assert seen > 100 and crossed > 0

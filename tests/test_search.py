@@ -150,3 +150,33 @@ def test_real_cell_routes_its_first_candidate():
     _, ports, directions = read_ports(INV.with_suffix(".v"), subckt.name)
     layout = Builder(subckt, ports, directions, "single").build()
     assert layout.report["tried"] == 1
+
+
+# SPLITS BY GROUPS ON A COUNT OF THEIR OWN
+
+ECCD = ROOT / "cells" / "sudyn_eccd_or8_1.cdl"
+
+
+def marks(queue):
+    from sudyn.place import signature
+    return [tuple(signature(slots) for slots in slot_lists) for _, _, slot_lists in queue]
+
+
+@pytest.fixture(scope="module")
+def eccd_queue():
+    # the ECCD OR8 has splits by groups (its inputs four a half) that no Kernighan-Lin cut finds
+    subckt = cell_of(ECCD, None)
+    _, ports, directions = read_ports(ECCD.with_suffix(".v"), subckt.name)
+    builder = Builder(subckt, ports, directions, "double", limit=12)
+    builder.grouped = 0
+    return builder, marks(builder.queue([]))
+
+
+@pytest.mark.parametrize("grouped", [1, 4])
+def test_balanced_splits_never_crowd_out_the_cuts(eccd_queue, grouped):
+    builder, cuts = eccd_queue
+    builder.grouped = grouped
+    both = marks(builder.queue([]))
+    assert len(cuts) == builder.limit
+    assert [m for m in both if m in cuts] == cuts
+    assert len(both) == len(cuts) + grouped

@@ -1,3 +1,4 @@
+import functools
 import json
 import math
 from importlib import resources
@@ -8,6 +9,7 @@ RULES = _TABLE["rules"]
 LAYERS = {name: tuple(entry["number"]) for name, entry in _TABLE["layers"].items()}
 
 
+@functools.cache
 def rule(name):
     try:
         value = RULES[name]["value"]
