@@ -3,10 +3,14 @@ SUDYN = PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.cli
 export OMP_NUM_THREADS = 1
 
 CENTRAL = sudyn_sfld_or8_1 sudyn_eccd_or8_1 sudyn_eccd_or4_1 sudyn_eccd_ref
+EXTENSION = sudyn_sfld_or16_1 sudyn_eccd_or16_1
 SINGLE_HEIGHT = sudyn_eccd_or4_1
-CELLS = $(CENTRAL)
+CELLS = $(CENTRAL) $(EXTENSION)
 
 GDS = $(CELLS:%=build/gds/%.gds)
+CENTRAL_GDS = $(CENTRAL:%=build/gds/%.gds)
+EXTENSION_GDS = $(EXTENSION:%=build/gds/%.gds)
+placed = $(foreach c,$(1),build/gds/$(c).gds:$(if $(filter $(c),$(SINGLE_HEIGHT)),single,double))
 STAMP = build/.installed
 
 # nproc follows OMP_NUM_THREADS, which is 1 for ngspice, so the count is taken without it
@@ -21,8 +25,10 @@ GENERATOR = $(filter-out sudyn/characterize/% sudyn/template_check.py,$(wildcard
 TEMPLATE_CHECK = PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.template_check
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 LIBS = $(CORNERS:%=build/lib/sudyn_%.lib)
+EXTENSION_LIBS = $(CORNERS:%=build/lib/sudyn_ext_%.lib)
 
-.PHONY: all install library cells lef extract characterize views liberty block block-check block-sim crosscheck cases cases-signoff bench test check stage1 clean
+.PHONY: all install library cells lef extract characterize views liberty block block-check block-sim crosscheck cases cases-signoff bench test check stage1 \
+	extract-extension characterize-extension views-extension liberty-extension stage2 clean
 
 all: library
 
@@ -62,7 +68,7 @@ lef: cells
 	cp $(CELLS:%=build/lef/%.lef) build/lef/sudyn_dh.lef lef/
 
 # Extracted netlists, the ones signoff simulates
-extract: cells
+extract: $(CENTRAL_GDS)
 	signoff extract signoff/central.toml
 
 characterize: extract
@@ -84,7 +90,7 @@ liberty: characterize
 	cp build/datasheets/* doc/datasheets/
 
 # Routed block of the central row cells, and its gate-level run over the routed netlist
-block: cells
+block: $(CENTRAL_GDS)
 	$(MAKE) --no-print-directory -C block NUM_CORES=$(JOBS)
 
 block-sim: block
@@ -94,6 +100,24 @@ block-sim: block
 block-check: block
 	$(PYTHON) block/check_domino.py build/block/reports/6_domino.rpt --after build/block/6_final.odb
 
+# The other library cells, in their own Liberty sudyn_ext_CORNER.lib beside the central cells' one
+extract-extension: $(EXTENSION_GDS)
+	signoff extract signoff/sudyn.toml $(EXTENSION)
+
+characterize-extension: extract-extension
+	@start=$$(date +%s); $(PYTHON) -m sudyn.characterize signoff/sudyn.toml --library sudyn_ext $(EXTENSION:%=--cell %) \
+	  --out build/lib --jobs $(JOBS); status=$$?; echo "characterisation took $$(( $$(date +%s) - start )) s"; exit $$status
+
+views-extension:
+	$(PYTHON) -m sudyn.characterize.views --config signoff/sudyn.toml --library sudyn_ext --lib lib --models cells \
+	  --verilog build/verilog --datasheets build/datasheets
+
+liberty-extension: characterize-extension
+	cp $(EXTENSION_LIBS) $(EXTENSION_LIBS:%.lib=%.inputs_high.csv) lib/
+	$(MAKE) --no-print-directory views-extension
+	cp $(EXTENSION:%=build/verilog/%.v) verilog/
+	cp $(EXTENSION:%=build/datasheets/%.rst) $(EXTENSION:%=build/datasheets/%.png) doc/datasheets/
+
 library: $(STAMP)
 	$(MAKE) --no-print-directory cells
 
@@ -102,13 +126,20 @@ test: $(STAMP)
 	  status=$$?; echo "unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 stage1: $(STAMP)
-	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) cells \
-	  && $(TEMPLATE_CHECK) $(foreach c,$(CELLS),build/gds/$(c).gds:$(if $(filter $(c),$(SINGLE_HEIGHT)),single,double)) \
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) $(CENTRAL_GDS) \
+	  && $(TEMPLATE_CHECK) $(call placed,$(CENTRAL)) \
 	  && $(MAKE) --no-print-directory characterize views crosscheck \
 	  && $(MAKE) --no-print-directory block-check block-sim && signoff run signoff/central.toml; \
 	  status=$$?; echo "stage 1 took $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test stage1 cases-signoff
+# Every other library cell on stage 1's builds, and the whole library's signoff
+stage2: $(STAMP)
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) $(EXTENSION_GDS) \
+	  && $(TEMPLATE_CHECK) $(call placed,$(EXTENSION)) \
+	  && $(MAKE) --no-print-directory characterize-extension views-extension && signoff run signoff/sudyn.toml; \
+	  status=$$?; echo "stage 2 took $$(( $$(date +%s) - start )) s"; exit $$status
+
+check: test stage1 stage2 cases-signoff
 
 clean:
 	rm -rf build/gds build/lef build/reports build/signoff build/extracted build/cases build/lib build/characterize build/verilog build/datasheets build/block

@@ -1,8 +1,9 @@
-Benches of the central cells
-============================
+Benches
+=======
 
 The benches in ``benches/`` are plain ngspice decks that ``signoff run
-signoff/central.toml`` simulates on the extracted netlists at both corners,
+signoff/central.toml`` and ``signoff run signoff/sudyn.toml`` simulate on the
+extracted netlists at both corners,
 with the kit's models and the cells supplied by signoff. Every ECCD gate in
 them takes VBIAS from one ``sudyn_eccd_ref`` on the same supply, as in a
 block. Outputs carry 5 fF.
@@ -24,6 +25,13 @@ hold Y high with A0 high from the start. The time step is at most 20 ns, so
 the 10 us run takes seconds, and the 10 ps first step keeps the clock edge
 resolved. Y is judged from 2 ns (low) and 3 ns (high) on. No M_K3 was needed.
 
+``signoff/sudyn.toml`` runs ``hold_library.sp`` as its bench ``hold``. It is
+the same deck with every built cell outside the central four added: the
+footless OR16 with every input low (``y_low_max_v_sfld_or16``), and the ECCD
+OR16 with every input low and with A0 high (``y_low_max_v_eccd_or16``,
+``y_high_min_v_eccd_or16``). The central configuration keeps ``hold.sp``,
+because signoff supplies only the cells that a configuration lists.
+
 Precharge with every input high
 -------------------------------
 
@@ -40,7 +48,9 @@ start, evaluates with CLK high from 1 ns to 3 ns and then holds CLK low for
 - the highest Y from 2 ns after CLK falls to the end (``y_pre_max_v_*``).
 
 The margin must be at least 0.05 V and Y at most 0.12 V, the limit of the
-hold-low rows.
+hold-low rows. ``signoff/sudyn.toml`` runs ``precharge_library.sp``, the same
+deck with the ECCD OR16 added. Its M2 is the OR8's, so one threshold serves
+all three gates.
 
 Results
 -------
@@ -76,11 +86,23 @@ worst of both corners
      - at most 0.12 V
      - 2.6e-4 V
      - slow
+   * - ``hold_low_sfld_or16``
+     - at most 0.12 V
+     - 1.1e-6 V
+     - slow
+   * - ``hold_low_eccd_or16``
+     - at most 0.12 V
+     - 3.2e-5 V
+     - slow
    * - ``hold_high_eccd_or8``
      - at least 0.9 V
      - 1.076 V
      - slow
    * - ``hold_high_eccd_or4``
+     - at least 0.9 V
+     - 1.058 V
+     - slow
+   * - ``hold_high_eccd_or16``
      - at least 0.9 V
      - 1.058 V
      - slow
@@ -92,6 +114,10 @@ worst of both corners
      - at least 0.05 V
      - 0.102 V
      - slow
+   * - ``precharge_b_eccd_or16``
+     - at least 0.05 V
+     - 0.126 V
+     - slow
    * - ``precharge_y_eccd_or8``
      - at most 0.12 V
      - 0.0030 V
@@ -100,7 +126,40 @@ worst of both corners
      - at most 0.12 V
      - 0.0031 V
      - typical
+   * - ``precharge_y_eccd_or16``
+     - at most 0.12 V
+     - 0.0060 V
+     - slow
+
+The row of the footless OR16 is from ``signoff run signoff/sudyn.toml`` in
+``make stage2`` at commit 96e2d2b, and the rows of the ECCD OR16 from the same
+command run by hand at commit deff2d2.
 
 M2's threshold came out at 0.382 V (typical) and 0.369 V (slow). A copy of
 the slow hold deck with more probes had Y of the held-high OR8 at 1.080 V at
 1 us, 5 us and 10 us, so its lowest value lies near the clock edge.
+
+Fan-in 16 against the kit's static tree
+---------------------------------------
+
+``study/or16_tree.sp`` drives A0 of the extracted OR16 pair and of the kit's
+static OR16 (four sg13g2_nor4_1 into an sg13g2_nand4_1, its schematic
+netlists) from the same 20 ps ramp, 1 ns after CLK rises, with 5 fF on each Y
+at the typical corner. Run by hand at commit deff2d2:
+
+==================  ============  ====================  =================
+Gate                Area (um2)    A0 rise to Y rise     Liberty, 0.02 ns
+==================  ============  ====================  =================
+sudyn_eccd_or16_1   68.95         398.1 ps              401.5 ps
+sudyn_sfld_or16_1   39.92         139.1 ps              142.6 ps
+kit static tree     54.43         76.5 ps               76.1 ps
+==================  ============  ====================  =================
+
+The last column is the cells' typical Liberty at 0.02 ns and 5 fF, and for
+the tree the kit's typical Liberty, the nor4's fall at its least tabled
+transition (0.0186 ns) into the nand4's A pin (2.87 fF) and the nand4's rise
+at the nor4's output transition. The kit's cells carry no wiring parasitics
+here, while ours are extracted. The ECCD gate is sized for low switching
+activity on its wide PDN, not for speed, and the study that sizes every gate
+to a common delay is not built yet (``plan:spec:study_or16_*``).
+

@@ -13,6 +13,18 @@ same VDD.
     make characterize     # build/lib/sudyn_CORNER.lib from the extracted netlists
     make views            # build/verilog/ and build/datasheets/ from lib/ and the models
     make liberty          # both, copied into lib/, verilog/ and doc/datasheets/
+    make liberty-extension   # the same for the cells outside the central four
+
+The first three cover the cells of ``signoff/central.toml``. The other cells
+of the library (``EXTENSION`` in the Makefile) are characterised from
+``signoff/sudyn.toml`` into a library of their own, ``sudyn_ext``, in
+``lib/sudyn_ext_CORNER.lib``, so the central cells are not characterised a
+second time. The footless OR16 is treated exactly as the footless OR8 below,
+because the characteriser reads its footing from the schematic. The ports
+and function are read from the configuration's Verilog path,
+``verilog/NAME.v``, so for a new cell its model is copied there from
+``cells/`` before the first run, and ``make liberty-extension`` then replaces
+it with the generated view.
 
 ``python3 -m sudyn.characterize signoff/central.toml`` reads the cells, ports,
 precharge key, fixtures and corners from the configuration and its locked
@@ -114,6 +126,17 @@ falls one and2 delay after CLK.
 To keep the count of runs down, each check is first searched at the
 reference transition on every data input to 8 ps, and its table is then
 found on the most demanding input only and given to every data input.
+Where no single input flips Y in ``hold_rising``, the check is searched
+again with every data input rising together, which is the worst case of the
+input rule, and that table is given to every input. This is the case in the
+footless OR16, whose MPRE (0.8 um) and keeper hold DYN above the output
+inverter's threshold against one pull-down branch for as long as CLK stays
+low, while two branches pull Y high within about 0.15 ns.
+Where one input does flip Y, as in the footless OR8, its limit is searched
+with that input alone, so several inputs rising early together, which flip Y
+sooner, are not covered by it (``plan:liberty:hold_rising_together``).
+At the fast corner of the tables, the Liberty of commit 96e2d2b gives the
+OR16 a ``hold_rising`` limit of -0.027 ns (typical) and -0.037 ns (slow).
 Every trial runs at the lightest and the heaviest load of the tables (1 and
 70 fF) and passes only where Y stays low at both, because a heavy load slows
 the footless gate's fall from Y high, and a light one speeds a stale

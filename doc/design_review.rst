@@ -187,8 +187,8 @@ Generator revision
      - ``tests/test_cli.py`` (hier_and2, inv_dh); inv_dh in signoff/cases.toml.
    * - The ECCD cells are found by trial: the OR8 routes at the 217th placement (about 90 s on one core) and the single-height OR4 at the 363rd (about 3 to 6 minutes), one site wider with M_2 folded into ten 0.415 um fingers, 14.40 um wide. A draft OR16 fails at the default count. The narrow candidates split the inverters and the output stage from their partners, or run B, CLK, CLKB, DYN and Y the whole width of one half.
      - high
-     - Built. Each candidate is estimated before it is routed: its channels' wires are placed once in each order of the constraint graph, with no pin and no dogleg, and the wires left outside their bounds are counted. The narrowest candidate estimated at zero is routed first, then at most eight narrower ones. The split by groups is offered ahead of the min cuts where it counts 4096 splits or fewer, which leaves out the OR8 (4608); raised by hand to take the OR8's, it filled the 200 placements of the queue and the OR8 did not route, so it stays open. A column's capacity comes from the stripes around it. ``make bench`` at 2acf5f7: the OR8 15.1 s and 6.72 um, its first routed try; the OR4 24.1 s and 11.04 um, its second; the footless OR8, the reference and every case at their earlier width or narrower, each routing at its first try. The 8.64 um OR4 and the 5 s line are not met.
-     - ``tests/test_search.py`` (search order in both misfit orders, the search count just past its limit, capacity and estimate just past theirs), ``tests/test_place.py`` (groups, split of least row length in both orders, the split count just past its limit); ``plan:generator:build_time``, ``plan:generator:split_by_groups``, ``plan:generator:or4_width``.
+     - Built. Each candidate is estimated before it is routed: its channels' wires are placed once in each order of the constraint graph, with no pin and no dogleg, and the wires left outside their bounds are counted. The narrowest candidate estimated at zero is routed first, then at most eight narrower ones. The split by groups shares a PDN's inputs evenly between the halves and keeps, for each of the three least row lengths, the split whose busier half has the fewest nets. Its placements that no min cut finds have a count of their own (48) after the 200 of the others: offered ahead of the cuts in the one queue, the OR8's filled it and the OR8 did not route. With the own count, every cell and case built on 331011b is identical in every layer to 2efee0c. A column's capacity comes from the stripes around it. ``make bench`` at 2acf5f7: the OR8 15.1 s and 6.72 um, its first routed try; the OR4 24.1 s and 11.04 um, its second; the footless OR8, the reference and every case at their earlier width or narrower, each routing at its first try. The 8.64 um OR4 and the 5 s line are not met. The ECCD OR16, sized as the OR4 with sixteen inputs, builds at 9.12 um from a min cut that puts three inputs with M_2 and the output stage, at its third routed try; a draft with M_P of two 1.0 um fingers and M_PRE of 0.4 um routes in none of its 248 placements. Beam states that carry their own signature, facing pairs and net spans, a cut that reads its edge list once and a cached rule table took the OR8 to about 7 s and the OR16 to about 15 s on one core, with every queue and layout unchanged.
+     - ``tests/test_search.py`` (search order in both misfit orders, the search count just past its limit, capacity and estimate just past theirs), ``tests/test_place.py`` (groups, split of least row length and of the lighter busier half in both orders, both PDN orders balanced, the split count just past its limit), ``tests/test_search.py`` (the own count just past its limit leaves the cuts' placements unchanged); ``plan:generator:build_time``, ``plan:generator:or4_width``, ``plan:cell:sudyn_eccd_or16_1``.
    * - With row tracks over both rows, the footless OR8 routes at an earlier placement of the same width, and on that layout the Liberty's idle cycle (CLK rising and falling with every input low) summed to 1.80 aJ against 1.68 aJ simulated, +7.2 % against the 5 % of the cross-check. The idle cycle is almost all leakage, while its two CLK pin energies of about 1.016 fJ cancel, so it needs them to about 1e-4 of each.
      - medium
      - The static runs that give the pin energies, and the cross-check's cycle, set reltol 1e-5 and chgtol 1e-18 (the default chgtol, 1e-14 C, is above the whole charge CLK couples into VDD). The relaid cell then reads +0.56 %. The old-convention fault lands inside 5 % on the footless OR8 with these runs, and is a listed miss there. The tracks are merged.
@@ -196,6 +196,10 @@ Generator revision
    * - The single-height ECCD OR4 does not reach 8.64 um. In the best placements 8.16 and 8.64 um wide the estimate leaves two wires outside their bounds: the gates of M_2 (net B, 0.83 um fingers) share columns with MP (net Y, 1.0 um), and between diffusions that wide one poly pad fits, not the two that B and Y need.
      - medium
      - Not built. Joining the adjacent gates of M_2 on one pad, tried by hand in the estimate, still leaves two misfits, so the fix lies in the slot order (wide N and wide P gates of two nets kept out of one column) or in folding the P row there. The cell is 11.04 um wide with tracks over both rows.
+     - ``plan:generator:or4_width``.
+   * - A wider search does not help the OR4 either: with four times the slot orders (keep 48, beam 96) the queue holds 768 placements, and the narrowest that the estimate expects to route is still 11.04 um.
+     - low
+     - None. The limit is in the columns that M_2 shares with MP, as in the row above, not in the count of orders.
      - ``plan:generator:or4_width``.
 
 Input-rule revision
@@ -255,3 +259,11 @@ Measurements on the signed-off central cells showed an illegal leakage state, a 
      - low
      - The pictures are drawn at a scale that gives every label readable text.
      - ``tests/test_views.py``.
+   * - The footless OR16 (M_PRE 0.8 um) never lets one input flip Y while CLK is low, so its ``hold_rising`` search found no limit, while two inputs flip Y within about 0.15 ns. The footless OR8's limit comes from one input alone, and several inputs rising early together flip Y sooner.
+     - medium
+     - Where no single input flips Y, the check is searched with every input rising together and that table is given to every input. The case of several inputs on a cell where one input flips Y is not built.
+     - ``tests/test_constraints.py`` (the fallback); ``plan:liberty:hold_rising_together``.
+   * - Row 20 of the input-rule review: CI on 2 cores. Stage 1 alone needs more than its line on 2 cores, and stage 2 adds the library's cells, their characterisation, the full block and a whole signoff run whose faults rebuild cells.
+     - high
+     - Stage 2 reuses stage 1's builds, extractions and Liberty, and characterises only the cells outside the central four into their own Liberty. rule_step rebuilds one cell, and every cell builds in seconds. The 2-core run at 94aa0d1 took 3477 s with both OR16 cells, inside 60 minutes, but stage 1 (1402 s) and stage 2 (1816 s) are over their lines, and the projection with the remaining cells and the full block is about 85 minutes, so the characterisation must shrink.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone at 94aa0d1, in doc/budget.rst; ``plan:budget:stage1``, ``plan:budget:stage2``, ``plan:budget:library``.

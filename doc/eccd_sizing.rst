@@ -84,11 +84,17 @@ Search
 ------
 
 ``python3 benches/eccd_sizing/search.py`` runs the whole study with at most
-four ngspice processes of one thread each (one folder per run under
+three ngspice processes of one thread each (one folder per run under
 ``build/eccd_sizing``). The defaults are 64 random samples, 6 refinement
-rounds and seed 13, so a rerun gives the same tables. The run behind this
-note took 18 minutes of wall time on an 8-core machine shared with other
-jobs, at commit 4955b58.
+rounds and seed 13, so a rerun gives the same tables. The OR8 and OR4 run
+behind this note took 18 minutes of wall time on an 8-core machine shared
+with other jobs, at commit 4955b58, with four processes.
+
+``--reuse or8 or4`` takes those gates from ``trials_or8.csv`` and
+``trials_or4.csv`` instead of simulating them again, chooses them by the
+same rule, and stops if either would change its netlist. The OR16 was
+sized this way at commit 22736a6 in 4.4 minutes of wall time, and that run
+gave the OR8 and OR4 netlists and result columns again unchanged.
 
 Each OR8 trial runs ``delay.sp`` at tt and ``hold.sp`` at tt and ss. A trial
 passes when, at both corners:
@@ -163,6 +169,25 @@ MPOUT 2.0                286.2           slow precharge at ss (Y 0.100 V at 0.5 
 We kept the single-finger PDN, because a wider one fails the precharge check
 at ss.
 
+The OR16 was refined in the same way: the chosen OR8 is its first trial, and
+each round tries one grid step up and down on MP, M, MDIS, MPRE, MK1, MK2 and
+MPOUT. It ran 51 trials in five rounds, and 37 passed. The OR8's own sizes
+pass as an OR16 at 346.6 ps. Every failure was in the all-high precharge:
+
+- MDIS 0.5 um (5 trials) leaves B at 0.54 V at tt, above M2's threshold;
+- MP 1.24 um (5 trials) holds B at 0.36 V at tt, within 0.1 V of M2's
+  threshold;
+- MPRE 0.30 um with M = 20 (4 trials) passes at tt, but at ss Y is still
+  at 0.098 V 0.5 ns after the CLK fall.
+
+Hold low at ss, where MK1 and MK2 face the leakage of sixteen PDN branches
+mirrored onto DYN, gave a highest Y of 2.2 to 3.7 mV in every trial.
+
+The first round found M = 20. In the other four the fastest trial moved only
+in MK1's length, from 0.2 um down to 0.13 um at the end of its grid, on delay
+differences under 1 fs. We left that in place, because a tolerance on ties
+would change how the OR8 and OR4 are chosen.
+
 Chosen sizes
 ------------
 
@@ -193,6 +218,31 @@ M is 16 (15.96 after folding). sudyn_eccd_or4_1 (total width N 9.99 um,
 P 3.80 um) has the same devices and sizes, with four PDN devices MN0 .. MN3
 and MPRE 0.30 um.
 
+The fastest OR16 trial (333.4 ps) has M = 20, so M2 takes six fingers. The
+chosen OR16 is the narrowest within 5 % of it, 3.5 % slower, and comes back
+to M = 16 and MPRE 0.30 um, which are the sizes of the OR4 with sixteen PDN
+devices. Its N row holds 25 fingers (16 inputs, M1, MDIS, five of M2, MNOUT
+and MNCK).
+
+sudyn_eccd_or16_1 (total width N 21.51 um, P 3.80 um):
+
+============  ====  ========  ========  =======
+Device        Type  W (um)    L (um)    Fingers
+============  ====  ========  ========  =======
+MP            pmos  1.00      0.13      1
+MN0 .. MN15   nmos  0.96      0.13      1
+M1            nmos  0.30      0.15      1
+MDIS          nmos  0.80      0.13      1
+M2            nmos  4.15      0.13      5
+MPRE          pmos  0.30      0.13      1
+MK1           pmos  0.30      0.20      1
+MK2           pmos  0.30      0.40      1
+MNOUT         nmos  0.40      0.13      1
+MPOUT         pmos  1.60      0.13      2
+MNCK          nmos  0.50      0.13      1
+MPCK          pmos  0.30      0.13      1
+============  ====  ========  ========  =======
+
 sudyn_eccd_ref (total width N 7.98 um, P 0.30 um):
 
 ======  ====  ========  ========  =======
@@ -206,57 +256,80 @@ MNR2    nmos  0.30      0.15      1
 Results
 -------
 
-Every figure below comes from ``python3 benches/eccd_sizing/search.py`` at
-commit 4955b58, which writes them to ``benches/eccd_sizing/results.csv``. The
-source column names the bench deck and its measurement. The footless OR8 is
+Every figure below comes from ``python3 benches/eccd_sizing/search.py``,
+which writes them to ``benches/eccd_sizing/results.csv``. The OR8, OR4 and
+footless columns are from the run at commit 4955b58, and the OR16 column is
+from the run at commit 22736a6, which gave the other columns again digit for
+digit. The source column names the bench deck and its measurement. The footless OR8 is
 ``cells/sudyn_sfld_or8_1.cdl`` as it stands, in the same delay bench. Its
 CLK-rise case is left out, because an input high through precharge breaks the
 footless rule.
 
 Typical (tt, 1.2 V, 25 C):
 
-=========================================  =========  =========  ==========  ======================
-Figure                                     ECCD OR8   ECCD OR4   SFLD OR8    Source
-=========================================  =========  =========  ==========  ======================
-CLK rise to Y rise, A0 high before (ps)    299.1      273.7                  ``delay.sp`` d_clk
-A0 rise to Y rise, CLK high (ps)           294.1      268.6      93.6        ``delay.sp`` d_in
-CLK fall to Y fall (ps)                    165.9      188.3      120.5       ``delay.sp`` d_pre
-Hold low, highest Y (V)                    0.0025     0.0019                 ``hold.sp`` yl_max
-Hold high, lowest Y (V)                    1.196      1.200                  ``hold.sp`` yh_min
-All-high precharge, B at CLK fall (V)      0.474      0.442                  ``hold.sp`` bp_fall
-All-high precharge, highest B (V)          0.252      0.256                  ``hold.sp`` bp_max
-M2 threshold (V)                           0.382      0.382                  ``hold.sp`` sweep
-All-high precharge, highest Y (V)          0.002      0.008                  ``hold.sp`` yp_max
-Reference current (nA)                     0.022      0.022                  ``hold.sp`` iref
-VDD - VBIAS (V)                            0.071      0.071                  ``hold.sp`` drop
-Energy per cycle, Y switching (fJ)         51.6       45.9       25.6        ``delay.sp`` q_switch
-Energy per cycle, inputs low (fJ)          3.4        3.4        0.0         ``delay.sp`` q_idle
-=========================================  =========  =========  ==========  ======================
+=========================================  =========  =========  =========  ==========  ======================
+Figure                                     ECCD OR8   ECCD OR4   ECCD OR16  SFLD OR8    Source
+=========================================  =========  =========  =========  ==========  ======================
+CLK rise to Y rise, A0 high before (ps)    299.1      273.7      345.1                  ``delay.sp`` d_clk
+A0 rise to Y rise, CLK high (ps)           294.1      268.6      341.9      93.6        ``delay.sp`` d_in
+CLK fall to Y fall (ps)                    165.9      188.3      208.8      120.5       ``delay.sp`` d_pre
+Hold low, highest Y (V)                    0.0025     0.0019     0.0020                 ``hold.sp`` yl_max
+Hold high, lowest Y (V)                    1.196      1.200      1.200                  ``hold.sp`` yh_min
+All-high precharge, B at CLK fall (V)      0.474      0.442      0.516                  ``hold.sp`` bp_fall
+All-high precharge, highest B (V)          0.252      0.256      0.255                  ``hold.sp`` bp_max
+M2 threshold (V)                           0.382      0.382      0.382                  ``hold.sp`` sweep
+All-high precharge, highest Y (V)          0.002      0.008      0.009                  ``hold.sp`` yp_max
+Reference current (nA)                     0.022      0.022      0.022                  ``hold.sp`` iref
+VDD - VBIAS (V)                            0.071      0.071      0.071                  ``hold.sp`` drop
+Energy per cycle, Y switching (fJ)         51.6       45.9       60.4       25.6        ``delay.sp`` q_switch
+Energy per cycle, inputs low (fJ)          3.4        3.4        3.4        0.0         ``delay.sp`` q_idle
+=========================================  =========  =========  =========  ==========  ======================
 
 Slow (ss, 1.08 V, 125 C):
 
-=========================================  =========  =========  ==========  ======================
-Figure                                     ECCD OR8   ECCD OR4   SFLD OR8    Source
-=========================================  =========  =========  ==========  ======================
-CLK rise to Y rise, A0 high before (ps)    559.2      508.1                  ``delay.sp`` d_clk
-A0 rise to Y rise, CLK high (ps)           551.2      499.7      150.5       ``delay.sp`` d_in
-CLK fall to Y fall (ps)                    275.4      315.7      190.2       ``delay.sp`` d_pre
-Hold low, highest Y (V)                    0.0030     0.0023                 ``hold.sp`` yl_max
-Hold high, lowest Y (V)                    1.072      1.080                  ``hold.sp`` yh_min
-All-high precharge, B at CLK fall (V)      0.495      0.456                  ``hold.sp`` bp_fall
-All-high precharge, highest B (V)          0.239      0.241                  ``hold.sp`` bp_max
-M2 threshold (V)                           0.369      0.369                  ``hold.sp`` sweep
-All-high precharge, highest Y (V)          0.003      0.016                  ``hold.sp`` yp_max
-Reference current (nA)                     0.139      0.139                  ``hold.sp`` iref
-VDD - VBIAS (V)                            0.060      0.060                  ``hold.sp`` drop
-Energy per cycle, Y switching (fJ)         40.8       37.4       21.0        ``delay.sp`` q_switch
-Energy per cycle, inputs low (fJ)          2.7        2.7        0.0         ``delay.sp`` q_idle
-=========================================  =========  =========  ==========  ======================
+=========================================  =========  =========  =========  ==========  ======================
+Figure                                     ECCD OR8   ECCD OR4   ECCD OR16  SFLD OR8    Source
+=========================================  =========  =========  =========  ==========  ======================
+CLK rise to Y rise, A0 high before (ps)    559.2      508.1      652.2                  ``delay.sp`` d_clk
+A0 rise to Y rise, CLK high (ps)           551.2      499.7      648.3      150.5       ``delay.sp`` d_in
+CLK fall to Y fall (ps)                    275.4      315.7      333.7      190.2       ``delay.sp`` d_pre
+Hold low, highest Y (V)                    0.0030     0.0023     0.0023                 ``hold.sp`` yl_max
+Hold high, lowest Y (V)                    1.072      1.080      1.074                  ``hold.sp`` yh_min
+All-high precharge, B at CLK fall (V)      0.495      0.456      0.557                  ``hold.sp`` bp_fall
+All-high precharge, highest B (V)          0.239      0.241      0.242                  ``hold.sp`` bp_max
+M2 threshold (V)                           0.369      0.369      0.369                  ``hold.sp`` sweep
+All-high precharge, highest Y (V)          0.003      0.016      0.047                  ``hold.sp`` yp_max
+Reference current (nA)                     0.139      0.139      0.139                  ``hold.sp`` iref
+VDD - VBIAS (V)                            0.060      0.060      0.060                  ``hold.sp`` drop
+Energy per cycle, Y switching (fJ)         40.8       37.4       45.4       21.0        ``delay.sp`` q_switch
+Energy per cycle, inputs low (fJ)          2.7        2.7        2.8        0.0         ``delay.sp`` q_idle
+=========================================  =========  =========  =========  ==========  ======================
 
 B at the CLK fall is the charge left from evaluation, which MDIS clears
 within the precharge. The highest B once Y has fallen stays about 0.13 V
 below M2's threshold at both corners. The OR4 precharges more slowly than the
-OR8 because its MPRE is 0.30 um.
+OR8 because its MPRE is 0.30 um. The OR16 has the same MPRE, and with sixteen
+inputs high it starts the precharge with more charge on B (0.56 V at ss), so
+its highest Y from 0.5 ns after the CLK fall on (0.047 V at ss) is the
+nearest any figure of the chosen gates comes to its pass rule.
+
+One reference for three gates
+-----------------------------
+
+The OR4, OR8 and OR16 share MN (0.96 um), M1 (L = 0.15 um) and MPR
+(L = 0.18 um), so one ``sudyn_eccd_ref`` biases all three, unchanged. Its
+MNR1 replicates the PDN of an OR8, and in the OR16 MK1 sources the same
+current against twice that PDN width. The search checks this in hold low at
+ss, where the leakage is highest. The OR16 holds Y at 2.3 mV there (the
+OR8 3.0 mV), with the reference at 0.139 nA and VDD - VBIAS at 0.060 V for
+all three gates.
+
+MK2 does most of that work. We ran ``hold.sp`` once more at the chosen OR8
+and OR16 sizes with MK2 taken out of the netlist (commit 22736a6, not part of
+the search). MK1 alone holds both gates at tt (highest Y 2.0 mV for the OR8,
+1.6 mV for the OR16), and neither at ss, where Y reaches 1.08 V for both.
+So at ss the OR16 relies on MK2 exactly as the OR8 does, and asks nothing
+more of the reference.
 
 Cross-check
 -----------
@@ -304,7 +377,9 @@ margins above, without MK3. The speed is the weak point:
   its source. A wider PDN is the only lever found that gains more than a few
   percent, and at 1.44 um it fails the precharge check at ss;
 - VDD - VBIAS is 0.060 V at ss, only 10 mV above the search's margin (the
-  limit is 0.03 V), and it shrinks with a shorter MNR2.
+  limit is 0.03 V), and it shrinks with a shorter MNR2;
+- the OR16 is 16 % slower than the OR8 (342 ps against 294 ps for an input
+  rise at tt) and needs 17 % more energy in a switching cycle.
 
 This is a schematic study. It has no wiring capacitance, no mismatch and no
 noise checks, and the inputs are ideal ramps.
@@ -312,12 +387,20 @@ noise checks, and the inputs are ideal ramps.
 Layout
 ------
 
-Every device of the three cells is now at least 0.30 um wide per finger, so
-the generator can draw each one as sized, and the weak devices differ from the
+Every device of the four cells is at least 0.30 um wide per finger, so the
+generator can draw each one as sized, and the weak devices differ from the
 others only in L. Their netlists are ``cells/sudyn_eccd_or8_1.cdl``,
-``cells/sudyn_eccd_or4_1.cdl`` and ``cells/sudyn_eccd_ref.cdl``, with the
-devices, nets and sizes of ``benches/eccd_sizing/sudyn_eccd.sp``. The
-generator builds all three (``make cells``): the OR8 at 6.72 by 7.56 um, the
+``cells/sudyn_eccd_or4_1.cdl``, ``cells/sudyn_eccd_or16_1.cdl`` and
+``cells/sudyn_eccd_ref.cdl``, written by the search with the devices, nets
+and sizes of ``benches/eccd_sizing/sudyn_eccd.sp``. The generator builds the
+OR8, OR4 and reference (``make cells``): the OR8 at 6.72 by 7.56 um, the
 OR4 at 11.04 by 3.78 um (14.40 um before row tracks over the P row) and the
 reference at 3.36 by 7.56 um. The figures
 above are from the schematic and not from these layouts.
+
+The OR16 must fit in 10.56 um at double height. The generator of commit
+252b4a5 built it by hand at 9.12 by 7.56 um (the third of 11 placements,
+32 s on one core), and ``signoff run`` with ``--only drc,lvs,lef`` passed on
+that layout. It is not yet among the cells that ``make cells`` builds. The passing OR16 trial with M = 12 has four M2
+fingers (N 20.48 um) if a narrower N row is ever needed, at 370.7 ps, which
+is outside the 5 % window.

@@ -7,7 +7,8 @@ import pytest
 from sudyn.characterize.decks import Static
 from sudyn.characterize.run import (POINT_FIELDS, TOGGLE_FIELDS, CharacterizeError, greatest, point_of, read_points,
                                     read_static, run_deck, spiceinit)
-from sudyn.characterize.setup import Cell, Corner, SetupError, cells_of, corners_of, footless, load_toml
+from sudyn.characterize import __main__ as characterize_command
+from sudyn.characterize.setup import Cell, Corner, SetupError, cell_names, cells_of, corners_of, footless, load_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "characterize"
@@ -413,6 +414,35 @@ def test_central_configuration():
     assert cells["sudyn_eccd_or4_1"].inputs == ["CLK", "A0", "A1", "A2", "A3"]
 
 
+def test_library_configuration():
+    config = load_toml(ROOT / "signoff" / "sudyn.toml", ROOT)
+    assert [c.name for c in corners_of(config)] == ["typ_1p20V_25C", "slow_1p08V_125C"]
+    assert cell_names(config) == ["sudyn_sfld_or8_1", "sudyn_eccd_or8_1", "sudyn_eccd_or4_1", "sudyn_eccd_ref",
+                                  "sudyn_sfld_or16_1", "sudyn_eccd_or16_1"]
+    cells = {c.name: c for c in cells_of(config, ROOT)}
+    wide = cells["sudyn_sfld_or16_1"]
+    assert wide.footless and wide.data == [f"A{i}" for i in range(16)]
+    biased = cells["sudyn_eccd_or16_1"]
+    assert not biased.footless and biased.data == [f"A{i}" for i in range(16)] and biased.bias == {"VBIAS": "open"}
+    assert wide.area == pytest.approx(5.28 * 7.56)
+
+
+@pytest.mark.parametrize("library, cells, names", [
+    (["b", "a"], ["a", "c", "d"], ["b", "a", "c", "d"]),
+    ([], ["c", "a"], ["c", "a"]),
+    (["a", "b"], ["b", "a"], ["a", "b"]),
+    ([], [], []),
+])
+def test_cell_names_take_the_library_then_each_added_cell(library, cells, names):
+    config = {"library": {"cells": library}, "cell": [{"name": name} for name in cells]}
+    assert cell_names(config) == names
+
+
+def test_cell_without_a_name_fails():
+    with pytest.raises(SetupError, match="without a name"):
+        cell_names({"cell": [{"name": "a"}, {"ports": "Y A"}]})
+
+
 FOOTLESS = CASES / "footless"
 
 
@@ -474,6 +504,59 @@ def test_precharge_naming_no_input_fails(precharge, tmp_path):
     (tmp_path / "case.toml").write_text(text)
     with pytest.raises(SetupError, match="precharge must be"):
         cells_of(load_toml(tmp_path / "case.toml", SETUP), SETUP)
+
+
+# COMMAND LINE
+
+def fake_characterize(calls):
+    def characterize(cells, corners, netlists, work, jobs, references=(), library="sudyn"):
+        calls.append(([cell.name for cell in cells], [corner.name for corner in corners], references, library))
+        return {corner.name: (f"library ({library}_{corner.name}) {{}}\n", "cell,inputs_high,current_ua\n")
+                for corner in corners}, {}
+    return characterize
+
+
+def test_command_names_the_files_by_the_library(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(characterize_command, "characterize", fake_characterize(calls))
+    assert characterize_command.main(["signoff/sudyn.toml", "--library", "sudyn_ext", "--cell", "sudyn_sfld_or16_1",
+                                      "--out", str(tmp_path)]) == 0
+    assert calls == [(["sudyn_sfld_or16_1"], ["typ_1p20V_25C", "slow_1p08V_125C"], [], "sudyn_ext")]
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "sudyn_ext_slow_1p08V_125C.inputs_high.csv", "sudyn_ext_slow_1p08V_125C.lib",
+        "sudyn_ext_typ_1p20V_25C.inputs_high.csv", "sudyn_ext_typ_1p20V_25C.lib"]
+    assert (tmp_path / "sudyn_ext_typ_1p20V_25C.lib").read_text().startswith("library (sudyn_ext_typ_1p20V_25C)")
+
+
+def test_command_takes_the_reference_of_a_library_without_a_cell_list(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(characterize_command, "characterize", fake_characterize(calls))
+    assert characterize_command.main(["signoff/sudyn.toml", "--out", str(tmp_path)]) == 0
+    [(cells, _, references, library)] = calls
+    assert cells == ["sudyn_sfld_or8_1", "sudyn_eccd_or8_1", "sudyn_eccd_or4_1", "sudyn_sfld_or16_1", "sudyn_eccd_or16_1"]
+    assert [reference[0] for reference in references] == ["sudyn_eccd_ref"] and library == "sudyn"
+    assert (tmp_path / "sudyn_typ_1p20V_25C.lib").is_file()
+
+
+@pytest.mark.parametrize("library", ["", "1sudyn", "sudyn ext", "sudyn/ext", "sudyn-ext"])
+def test_command_refuses_a_library_name_liberty_cannot_hold(tmp_path, monkeypatch, capsys, library):
+    calls = []
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(characterize_command, "characterize", fake_characterize(calls))
+    assert characterize_command.main(["signoff/sudyn.toml", "--library", library, "--out", str(tmp_path)]) == 1
+    assert "no Liberty identifier" in capsys.readouterr().err
+    assert not calls and not any(tmp_path.iterdir())
+
+
+def test_command_refuses_a_cell_the_configuration_lacks(tmp_path, monkeypatch, capsys):
+    calls = []
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(characterize_command, "characterize", fake_characterize(calls))
+    assert characterize_command.main(["signoff/central.toml", "--cell", "sudyn_sfld_or16_1",
+                                      "--out", str(tmp_path)]) == 1
+    assert "unknown cell" in capsys.readouterr().err and not calls
 
 
 # SIMULATOR AND KIT

@@ -2,8 +2,9 @@ from dataclasses import replace
 
 import pytest
 
-from sudyn.characterize.constraints import (EDGE, FALL, KINDS, PRECHARGE, Constraint, Trial, bisect,
-                                            kinds_of, read_trials)
+from sudyn.characterize import constraints
+from sudyn.characterize.constraints import (EDGE, FALL, KINDS, PRECHARGE, Constraint, NoFlip, Trial, bisect,
+                                            kinds_of, read_trials, search)
 from sudyn.characterize.run import CharacterizeError, greatest
 from sudyn.characterize.setup import Cell, Corner
 
@@ -147,6 +148,71 @@ def test_edges_of_a_trial(kind, value, clock, data):
     assert waves["CLK"][-1][0] - waves["CLK"][-2][0] == pytest.approx(0.4 / 0.6)
     assert waves["A1"][-1][0] - waves["A1"][-2][0] == pytest.approx(0.06 / 0.6)
     assert begin < end <= stop
+
+
+def test_inputs_rising_together_share_the_trial_edge():
+    cell = replace(CELL, footless=True)
+    together = Constraint(cell, CORNER, KINDS["hold_rising"], together=True)
+    waves, _, _, _ = together.plan(Trial("A0", 0.06, 0.4, -0.2))
+    assert waves["A0"] == waves["A1"] and middle(waves["A1"]) == pytest.approx(EDGE - 0.2)
+    assert together.label.endswith("hold_rising.together")
+    alone = Constraint(cell, CORNER, KINDS["hold_rising"])
+    assert alone.plan(Trial("A0", 0.06, 0.4, -0.2))[0]["A1"] == [(1.0, 0.0)]
+
+
+def fake_runs(limits, log):
+    """An evaluator per constraint whose trials pass at or above the limit of its mode, alone or together."""
+    def evaluator(constraint, netlists, work):
+        limit = limits[constraint.together]
+        def evaluate(trials):
+            log.append((constraint.together, [point[0] for point, _ in trials]))
+            return [value >= limit for _, value in trials]
+        return evaluate
+    return evaluator
+
+
+def run_search(monkeypatch, kind, limits, log):
+    monkeypatch.setattr(constraints, "evaluator", fake_runs(limits, log))
+    constraint = Constraint(replace(CELL, footless=True), CORNER, KINDS[kind])
+    return search(constraint, "netlists", "work", 0.06, [0.02, 1.0])
+
+
+def test_hold_that_no_input_alone_reaches_is_searched_with_every_input(monkeypatch):
+    log = []
+    pin, table = run_search(monkeypatch, "hold_rising", {False: -2.5, True: -0.3}, log)
+    assert pin == "A0" and len(table) == 4
+    assert all(-0.3 <= value < -0.298 for value in table.values())
+    assert log[0] == (False, ["A0", "A1", "A0", "A1"])
+    assert all(together and set(pins) == {"A0"} for together, pins in log[1:])
+
+
+@pytest.mark.parametrize("limit", [-1.999, -0.3])
+def test_hold_that_one_input_reaches_stays_with_that_input(monkeypatch, limit):
+    log = []
+    _, table = run_search(monkeypatch, "hold_rising", {False: limit, True: -0.1}, log)
+    assert all(limit <= value < limit + 0.002 for value in table.values())
+    assert not any(together for together, _ in log)
+
+
+@pytest.mark.parametrize("limits", [{False: -2.0, True: -2.0}, {False: -2.5, True: -3.0}])
+def test_hold_that_no_run_reaches_fails(monkeypatch, limits):
+    with pytest.raises(NoFlip, match="no flip lies within the range"):
+        run_search(monkeypatch, "hold_rising", limits, [])
+
+
+@pytest.mark.parametrize("kind", ["setup_rising", "setup_falling"])
+def test_setup_without_a_flip_fails_and_is_not_retried(monkeypatch, kind):
+    log = []
+    with pytest.raises(NoFlip):
+        run_search(monkeypatch, kind, {False: -5.0, True: 0.0}, log)
+    assert not any(together for together, _ in log)
+
+
+def test_hold_failing_at_its_loose_end_is_not_retried(monkeypatch):
+    log = []
+    with pytest.raises(CharacterizeError, match="fails at 0 ns") as error:
+        run_search(monkeypatch, "hold_rising", {False: 0.1, True: -0.3}, log)
+    assert not isinstance(error.value, NoFlip) and len(log) == 1
 
 
 @pytest.mark.parametrize("kind", list(KINDS))

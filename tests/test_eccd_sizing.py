@@ -71,7 +71,8 @@ def test_cost_is_the_slower_delay_and_missing_delay_is_infinite():
     assert bench.cost({"d_clk_tt": 310e-12, "d_in_tt": -1e-12}) == math.inf
 
 
-def test_choice_takes_the_narrowest_trial_within_slack_in_either_order():
+@pytest.mark.parametrize("fanin", [4, 8, 16])
+def test_choice_takes_the_narrowest_trial_within_slack_in_either_order(fanin):
     rows = {
         "fast": row(300e-12, mn=0.96, mp=1.24, mpout=1.6),
         "near": row(314e-12),
@@ -80,7 +81,7 @@ def test_choice_takes_the_narrowest_trial_within_slack_in_either_order():
     }
     for order in (list(rows), list(reversed(rows))):
         table = {label: rows[label] for label in order}
-        assert bench.choose(table, 8) is rows["near"]
+        assert bench.choose(table, fanin) is rows["near"]
 
 
 def test_choice_without_a_passing_trial_is_none():
@@ -576,9 +577,174 @@ def test_crossing_sample_and_integral_on_a_ramp():
     assert extreme(time, wave, 1.5, min) == pytest.approx(0.5)
 
 
+# TRIALS TABLES
+
+def trials():
+    rows = [
+        row(300e-12, mn=0.96, mp=1.24, mpout=1.6),
+        row(314e-12),
+        row(math.inf, ["hold low ss", "reference ss"], mn=0.4, ratio=20),
+    ]
+    for number, entry in enumerate(rows):
+        entry["figures"] = {column: 0.1 * number for column in bench.COLUMNS}
+    return {bench.label_of(entry["sizes"]): entry for entry in rows}
+
+
+def written(tmp_path, table=None):
+    path = tmp_path / "trials.csv"
+    bench.write_table(path, trials() if table is None else table)
+    return path
+
+
+def test_trials_table_reads_back_as_written(tmp_path):
+    table = trials()
+    again = bench.read_table(written(tmp_path, table))
+    assert set(again) == set(table)
+    for label, entry in table.items():
+        assert again[label]["sizes"] == entry["sizes"]
+        assert again[label]["problems"] == entry["problems"]
+        assert again[label]["cost"] == pytest.approx(entry["cost"])
+        assert again[label]["figures"] == pytest.approx(entry["figures"])
+    assert bench.choose(again, 16)["sizes"] == bench.choose(table, 16)["sizes"]
+
+
+def test_missing_trials_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        bench.read_table(tmp_path / "absent.csv")
+
+
+def edit(path, column, value, line=1):
+    rows = list(csv.reader(path.open(newline="")))
+    rows[line][rows[0].index(column)] = value
+    with open(path, "w", newline="") as handle:
+        csv.writer(handle).writerows(rows)
+
+
+@pytest.mark.parametrize("column, value", [
+    ("mp", "x"), ("mp", ""), ("mp", "1.25"), ("mn", "0.961"), ("ratio", "16.5"), ("ratio", "24"),
+    ("cost_ps", "nan"), ("cost_ps", "fast"), ("bp_max_ss", "low"),
+])
+def test_garbled_trials_table_fails(tmp_path, column, value):
+    path = written(tmp_path)
+    edit(path, column, value)
+    with pytest.raises(ValueError):
+        bench.read_table(path)
+
+
+def test_grid_ends_still_read(tmp_path):
+    path = written(tmp_path)
+    edit(path, "mp", "1.24")
+    edit(path, "ratio", "6", line=2)
+    assert bench.read_table(path)
+
+
+@pytest.mark.parametrize("text", ["", "mn,mp\n0.96,1.0\n"])
+def test_trials_table_without_trials_or_columns_fails(tmp_path, text):
+    path = tmp_path / "trials.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        bench.read_table(path)
+
+
+def test_trials_table_with_header_only_fails(tmp_path):
+    path = written(tmp_path, {})
+    with pytest.raises(ValueError, match="no trials"):
+        bench.read_table(path)
+
+
+def chosen(fanin):
+    return bench.choose(bench.read_table(BENCHES / f"trials_or{fanin}.csv"), fanin)["sizes"]
+
+
+def test_tables_give_the_committed_netlists(tmp_path):
+    gates = [(fanin, chosen(fanin)) for fanin in (8, 4, 16)]
+    (tmp_path / "cells").mkdir()
+    bench.write_netlists(gates, chosen(8), tmp_path / "cells", tmp_path / "sudyn_eccd.sp")
+    assert (tmp_path / "sudyn_eccd.sp").read_text() == (BENCHES / "sudyn_eccd.sp").read_text()
+    for path in (tmp_path / "cells").iterdir():
+        assert path.read_bytes() == (CELLS / path.name).read_bytes(), path.name
+    assert len(list((tmp_path / "cells").iterdir())) == 4
+    assert all(bench.same_as_committed(fanin, sizes) for fanin, sizes in gates)
+
+
+def test_another_trial_is_not_the_committed_netlist():
+    sizes = chosen(16)
+    other = next(value for value in bench.GRID["mpre"] if value != sizes["mpre"])
+    assert not bench.same_as_committed(16, {**sizes, "mpre": other})
+    assert not bench.same_as_committed(32, sizes)
+
+
+def test_function_lists_up_to_four_inputs():
+    assert bench.function_of(4) == "Y = CLK & (A0 | A1 | A2 | A3)"
+    assert bench.function_of(5) == "Y = CLK & (A0 | ... | A4)"
+    assert bench.function_of(16) == "Y = CLK & (A0 | ... | A15)"
+
+
 # CELL NETLISTS AND MODELS
 
-@pytest.mark.parametrize("name", [GATE, "sudyn_eccd_or4_1", "sudyn_eccd_ref"])
+ECCD = [GATE, "sudyn_eccd_or4_1", "sudyn_eccd_or16_1", "sudyn_eccd_ref"]
+WEAK = {"MK1", "MK2", "M1", "MNR2", "MPR"}
+
+
+def layout_faults(text):
+    """Devices of a CDL that the generator cannot draw as sized."""
+    faults = []
+    for name, model, width, length, count, rest in re.findall(
+            r"^(\w+)(?: \S+){4} sg13_lv_(\w+) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)(.*)$", text, re.MULTILINE):
+        finger = round(float(width) * 1000) / int(count)
+        cap = 960 if model == "nmos" else 1240
+        if not 300 <= finger <= cap or finger % 5 or rest.strip():
+            faults.append(name)
+        elif name in WEAK and (finger != 300 or int(count) != 1):
+            faults.append(name)
+    return faults
+
+
+@pytest.mark.parametrize("line, fault", [
+    ("MN0 A A0 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1", False),
+    ("MN0 A A0 B VSS sg13_lv_nmos w=0.965u l=0.13u ng=1", True),
+    ("MN0 A A0 B VSS sg13_lv_nmos w=0.3u l=0.13u ng=1", False),
+    ("MN0 A A0 B VSS sg13_lv_nmos w=0.295u l=0.13u ng=1", True),
+    ("MN0 A A0 B VSS sg13_lv_nmos w=0.302u l=0.13u ng=1", True),
+    ("M2 DYN B VSS VSS sg13_lv_nmos w=4.15u l=0.13u ng=5", False),
+    ("M2 DYN B VSS VSS sg13_lv_nmos w=4.15u l=0.13u ng=4", True),
+    ("MPOUT Y DYN VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1", False),
+    ("MPOUT Y DYN VDD VDD sg13_lv_pmos w=1.245u l=0.13u ng=1", True),
+    ("MPOUT Y DYN VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=2 m=1", True),
+    ("MK1 DYN VBIAS VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1", False),
+    ("MK1 DYN VBIAS VDD VDD sg13_lv_pmos w=0.305u l=0.2u ng=1", True),
+    ("M1 B B VSS VSS sg13_lv_nmos w=0.6u l=0.15u ng=2", True),
+])
+def test_layout_fault_just_past_each_limit(line, fault):
+    assert layout_faults(line) == ([line.split()[0]] if fault else [])
+
+
+@pytest.mark.parametrize("name", ECCD)
+def test_every_device_can_be_drawn_as_sized(name):
+    text = (CELLS / f"{name}.cdl").read_text()
+    assert layout_faults(text) == []
+    assert len(re.findall(r" w=", text)) == len(re.findall(r"^M", text, re.MULTILINE))
+
+
+def sizes_of(name):
+    text = (CELLS / f"{name}.cdl").read_text()
+    return {device: size for device, size in re.findall(r"^(\w+)(?: \S+){5} (w=.*)$", text, re.MULTILINE)}
+
+
+def test_or16_has_the_or8_devices_with_sixteen_inputs():
+    or8, or16 = sizes_of(GATE), sizes_of("sudyn_eccd_or16_1")
+    inputs = [f"MN{index}" for index in range(16)]
+    assert set(or16) == set(or8) - {f"MN{index}" for index in range(8)} | set(inputs)
+    assert {or16[device] for device in inputs} == {or8["MN0"]}
+
+
+@pytest.mark.parametrize("name", ["sudyn_eccd_or4_1", "sudyn_eccd_or16_1"])
+def test_gate_shares_the_reference_sizing_of_the_or8(name):
+    or8, gate = sizes_of(GATE), sizes_of(name)
+    assert gate["MN0"] == or8["MN0"] and gate["M1"] == or8["M1"]
+
+
+@pytest.mark.parametrize("name", ECCD)
 def test_cell_netlist_is_the_searched_one(name):
     searched = (BENCHES / "sudyn_eccd.sp").read_text()
     body = re.search(rf"^\.subckt {name} (.*?)\n(.*?)^\.ends", searched, re.MULTILINE | re.DOTALL)

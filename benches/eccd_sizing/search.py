@@ -241,7 +241,7 @@ def threshold(path, corner):
 
 # EVALUATION
 
-POOL = ThreadPoolExecutor(max_workers=4)
+POOL = ThreadPoolExecutor(max_workers=3)  # ngspice processes at once, one thread each
 
 
 def evaluate(trials, fanin, work, benches=(("delay", "tt"), ("hold", "tt"), ("hold", "ss"))):
@@ -352,6 +352,32 @@ COLUMNS = ["d_clk_tt", "d_in_tt", "yl_max_tt", "yl_max_ss", "yh_min_tt", "yh_min
            "bp_max_ss", "vth_m2_tt", "vth_m2_ss", "iref_tt", "iref_ss", "drop_tt", "drop_ss"]
 
 
+def read_table(path):
+    """Trials as write_table left them, so that a gate can be chosen again without simulating it."""
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in list(GRID) + ["cost_ps"] + COLUMNS + ["problems"]
+                   if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ValueError(f"{path}: no column {', '.join(missing)}")
+        table = {}
+        for number, line in enumerate(reader, start=2):
+            try:
+                sizes = {key: type(GRID[key][0])(line[key]) for key in GRID}
+                figures = {column: float(line[column]) for column in COLUMNS}
+                value = float(line["cost_ps"]) * 1e-12
+            except (TypeError, ValueError) as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            outside = [key for key in GRID if sizes[key] not in GRID[key]]
+            if outside or math.isnan(value):
+                raise ValueError(f"{path}:{number}: {', '.join(outside) or 'cost'} off the grid")
+            problems = [problem for problem in line["problems"].split("; ") if problem]
+            table[label_of(sizes)] = {"sizes": sizes, "figures": figures, "problems": problems, "cost": value}
+    if not table:
+        raise ValueError(f"{path}: no trials")
+    return table
+
+
 def write_table(path, table):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -382,12 +408,39 @@ RESULTS = [
 ]
 
 
-def write_netlists(or8, or4):
+def function_of(fanin):
+    inputs = [f"A{index}" for index in range(fanin)]
+    shown = inputs if fanin <= 4 else [inputs[0], "...", inputs[-1]]
+    return f"Y = CLK & ({' | '.join(shown)})"
+
+
+def cell_text(header, name, ports, rows):
+    """Cell CDL with the kit's devices as M lines."""
+    lines = [f"* {header}", f".SUBCKT {name} {' '.join(ports)}"]
+    lines += [device(*row, prefix="") for row in rows]
+    return "\n".join(lines + [".ENDS"]) + "\n"
+
+
+def write_netlists(gates, reference, cells=ROOT / "cells", netlist=HERE / "sudyn_eccd.sp"):
+    """Bench netlist of every gate and the reference, and the cell CDL of each."""
     text = [f"* ECCD OR gates and their reference, sized by {Path(__file__).name}"]
-    text.append(subckt("sudyn_eccd_or8_1", gate_ports(8), gate_devices(or8, 8)))
-    text.append(subckt("sudyn_eccd_or4_1", gate_ports(4), gate_devices(or4, 4)))
-    text.append(subckt("sudyn_eccd_ref", ["VBIAS", "VDD", "VSS"], ref_devices(or8)))
-    (HERE / "sudyn_eccd.sp").write_text("\n".join(text))
+    for fanin, sizes in gates:
+        name = gate_name(fanin)
+        text.append(subckt(name, gate_ports(fanin), gate_devices(sizes, fanin)))
+        header = f"ECCD OR{fanin}, {function_of(fanin)}, keeper MK1 biased from VBIAS"
+        (cells / f"{name}.cdl").write_text(cell_text(header, name, gate_ports(fanin), gate_devices(sizes, fanin)))
+    ports, rows = ["VBIAS", "VDD", "VSS"], ref_devices(reference)
+    text.append(subckt("sudyn_eccd_ref", ports, rows))
+    header = "ECCD keeper bias reference, VBIAS for MK1 of every ECCD gate"
+    (cells / "sudyn_eccd_ref.cdl").write_text(cell_text(header, "sudyn_eccd_ref", ports, rows))
+    netlist.write_text("\n".join(text))
+
+
+def same_as_committed(fanin, sizes, path=HERE / "sudyn_eccd.sp"):
+    """Whether a gate taken from its trials table gives the netlist already written."""
+    name = gate_name(fanin)
+    committed = re.search(rf"^\.subckt {name} .*?^\.ends\n", path.read_text(), re.MULTILINE | re.DOTALL)
+    return committed is not None and committed.group(0) == subckt(name, gate_ports(fanin), gate_devices(sizes, fanin))
 
 
 def write_results(path, columns):
@@ -406,50 +459,69 @@ def main():
     parser.add_argument("--samples", type=int, default=64, help="random trials of the OR8")
     parser.add_argument("--rounds", type=int, default=6, help="refinement rounds of each gate")
     parser.add_argument("--seed", type=int, default=13)
+    parser.add_argument("--reuse", nargs="+", default=[], choices=["or8", "or4", "or16"],
+                        help="choose these gates again from their trials tables instead of searching them")
     arguments = parser.parse_args()
+    reused = {int(gate[2:]) for gate in arguments.reuse}
 
     # OR8 SEARCH
-    table, _ = search(8, arguments.work, arguments.samples, arguments.rounds, arguments.seed, list(GRID), START)
-    write_table(HERE / "trials_or8.csv", table)
+    if 8 in reused:
+        table = read_table(HERE / "trials_or8.csv")
+    else:
+        table, _ = search(8, arguments.work, arguments.samples, arguments.rounds, arguments.seed, list(GRID), START)
+        write_table(HERE / "trials_or8.csv", table)
     or8 = choose(table, 8)
     print(f"OR8: {len(table)} trials, {sum(not row['problems'] for row in table.values())} pass")
     if or8 is None:
         return 1
-    fastest = min((row for row in table.values() if not row["problems"]), key=lambda row: row["cost"])
-    edges = [(label_of({**fastest["sizes"], **change}), {**fastest["sizes"], **change}) for change in EDGES]
-    measured = evaluate(edges, 8, arguments.work)
-    spots = {label: {"sizes": sizes, "figures": measured[label], "problems": failures(measured[label]),
-                     "cost": cost(measured[label])} for label, sizes in edges}
-    write_table(HERE / "trials_edges.csv", {"fastest": fastest, **spots})
+    if 8 not in reused:
+        fastest = min((row for row in table.values() if not row["problems"]), key=lambda row: row["cost"])
+        edges = [(label_of({**fastest["sizes"], **change}), {**fastest["sizes"], **change}) for change in EDGES]
+        measured = evaluate(edges, 8, arguments.work)
+        spots = {label: {"sizes": sizes, "figures": measured[label], "problems": failures(measured[label]),
+                         "cost": cost(measured[label])} for label, sizes in edges}
+        write_table(HERE / "trials_edges.csv", {"fastest": fastest, **spots})
     print("OR8 chosen:", or8["sizes"], f"{or8['cost'] * 1e12:.1f} ps")
 
-    # OR4 REFINEMENT, SHARING THE PDN, MIRROR INPUT AND REFERENCE
+    # OR4 AND OR16 REFINEMENT, SHARING THE PDN, MIRROR INPUT AND REFERENCE
     shared = ("mn", "l1", "lpr")
     free = [key for key in GRID if key not in shared]
-    table4, _ = search(4, arguments.work, 0, arguments.rounds, arguments.seed, free, or8["sizes"])
-    write_table(HERE / "trials_or4.csv", table4)
-    or4 = choose(table4, 4)
-    print(f"OR4: {len(table4)} trials, {sum(not row['problems'] for row in table4.values())} pass")
-    if or4 is None:
+    chosen = {8: or8}
+    for fanin in (4, 16):
+        path = HERE / f"trials_or{fanin}.csv"
+        if fanin in reused:
+            refined = read_table(path)
+        else:
+            refined, _ = search(fanin, arguments.work, 0, arguments.rounds, arguments.seed, free, or8["sizes"])
+            write_table(path, refined)
+        chosen[fanin] = choose(refined, fanin)
+        print(f"OR{fanin}: {len(refined)} trials, {sum(not row['problems'] for row in refined.values())} pass")
+        if chosen[fanin] is None:
+            return 1
+        print(f"OR{fanin} chosen:", chosen[fanin]["sizes"], f"{chosen[fanin]['cost'] * 1e12:.1f} ps")
+
+    # A tie in the choice could pick another trial from a table than the search did
+    changed = [fanin for fanin in reused if not same_as_committed(fanin, chosen[fanin]["sizes"])]
+    if changed:
+        print("taken from a trials table but not the committed netlist:", ", ".join(f"OR{fanin}" for fanin in changed))
         return 1
-    print("OR4 chosen:", or4["sizes"], f"{or4['cost'] * 1e12:.1f} ps")
 
     # FINAL FIGURES AT BOTH CORNERS
     every = tuple((bench, corner) for bench in ("delay", "hold") for corner in CORNERS)
-    final8 = evaluate([("chosen", or8["sizes"])], 8, arguments.work, every)["chosen"]
-    final4 = evaluate([("chosen", or4["sizes"])], 4, arguments.work, every)["chosen"]
+    final = {fanin: evaluate([("chosen", chosen[fanin]["sizes"])], fanin, arguments.work, every)["chosen"]
+             for fanin in (8, 4, 16)}
     footless = {}
     for corner in CORNERS:
         folder = arguments.work / "sfld_or8" / f"delay_{corner}"
         figures = run_footless(folder, corner, or8["sizes"])
         footless.update({f"{key}_{corner}": value for key, value in figures.items()})
-    write_netlists(or8["sizes"], or4["sizes"])
-    write_results(HERE / "results.csv", [("sudyn_eccd_or8_1", final8), ("sudyn_eccd_or4_1", final4),
-                                         ("sudyn_sfld_or8_1", footless)])
-    for name, sizes, fanin in (("OR8", or8["sizes"], 8), ("OR4", or4["sizes"], 4)):
-        print(name, "width", {kind: round(value, 3) for kind, value in total_width(sizes, fanin).items()})
-    print("OR8 problems at both corners:", failures(final8) or "none")
-    print("OR4 problems at both corners:", failures(final4) or "none")
+    write_netlists([(fanin, chosen[fanin]["sizes"]) for fanin in (8, 4, 16)], or8["sizes"])
+    write_results(HERE / "results.csv", [(gate_name(fanin), final[fanin]) for fanin in (8, 4, 16)]
+                  + [("sudyn_sfld_or8_1", footless)])
+    for fanin in (8, 4, 16):
+        widths = total_width(chosen[fanin]["sizes"], fanin)
+        print(f"OR{fanin} width", {kind: round(value, 3) for kind, value in widths.items()})
+        print(f"OR{fanin} problems at both corners:", failures(final[fanin]) or "none")
     return 0
 
 

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -10,7 +11,7 @@ from .decks import Static, Sweep, corner_header, include
 from .liberty import inputs_high_text, library_text
 from .run import CharacterizeError, greatest, run_all, run_deck, run_static, run_sweep
 from ..verilog import VerilogError, read_ports
-from .setup import SetupError, cells_of, corners_of, lef_area, load_toml
+from .setup import SetupError, cell_names, cells_of, corners_of, lef_area, load_toml
 
 SLEWS = [0.02, 0.06, 0.15, 0.4, 1.0]  # ns, 20 to 80 %
 LOADS = [0.001, 0.005, 0.015, 0.035, 0.07]  # pF
@@ -48,7 +49,7 @@ def supply_power(label, instances, corner, netlists, work):
     raise CharacterizeError(f"{label} at {corner.name}: no supply current printed")
 
 
-def characterize(cells, corners, netlists, work, jobs, references=()):
+def characterize(cells, corners, netlists, work, jobs, references=(), library="sudyn"):
     """Liberty text per corner name."""
     reference_slew, reference_load = SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]]
     results = {(corner.name, cell.name): CellResult(cell) for corner in corners for cell in cells}
@@ -133,7 +134,7 @@ def characterize(cells, corners, netlists, work, jobs, references=()):
         refs = [(name, area, [p for p in ports if directions[p] == "OUTPUT"], next(reference_power))
                 for name, area, ports, directions in references]
         corner_results = [results[(corner.name, cell.name)] for cell in cells]
-        texts[corner.name] = (library_text(f"sudyn_{corner.name}", corner, SLEWS, LOADS, CONSTRAINT_SLEWS,
+        texts[corner.name] = (library_text(f"{library}_{corner.name}", corner, SLEWS, LOADS, CONSTRAINT_SLEWS,
                                            corner_results, refs),
                               inputs_high_text(corner_results))
     return texts, results
@@ -148,6 +149,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--work", default="build/characterize")
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--library", default="sudyn", help="library name, also of the files LIBRARY_CORNER.lib")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     try:
@@ -158,19 +160,21 @@ def main(argv=None):
             raise SetupError(f"unknown corner among {args.corner}")
         if args.cell and len(cells) != len(args.cell):
             raise SetupError(f"unknown cell, or one with no logic, among {args.cell}")
-        library = config.get("library", {})
+        if not re.fullmatch(r"[A-Za-z]\w*", args.library):
+            raise SetupError(f"library name '{args.library}' is no Liberty identifier")
         entries = {entry["name"]: entry for entry in config.get("cell", [])}
         references = []
-        for name in library.get("cells", []) if not args.cell else []:
+        for name in cell_names(config) if not args.cell else []:
             if entries.get(name, {}).get("bench"):
                 _, ports, directions = read_ports(Path("cells") / f"{name}.v", name)
                 references.append((name, lef_area(Path("lef") / f"{name}.lef"), ports, directions))
         start = time.perf_counter()
-        texts, _ = characterize(cells, corners, args.netlists, args.work, args.jobs, references)
+        texts, _ = characterize(cells, corners, args.netlists, args.work, args.jobs, references, args.library)
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for corner, (text, currents) in texts.items():
-            for path, content in ((out / f"sudyn_{corner}.lib", text), (out / f"sudyn_{corner}.inputs_high.csv", currents)):
+            for path, content in ((out / f"{args.library}_{corner}.lib", text),
+                                  (out / f"{args.library}_{corner}.inputs_high.csv", currents)):
                 path.write_text(content)
                 print(f"wrote {path}")
         print(f"characterised {len(cells)} cells at {len(corners)} corners in {time.perf_counter() - start:.0f} s "

@@ -1,6 +1,6 @@
 import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .decks import MAX_STEP, SLEW_HIGH, SLEW_LOW, circuit
@@ -17,6 +17,10 @@ WATCH = 3.0  # evaluation watched after CLK rises
 
 PROBE_RESOLUTION = 0.008  # ns, choosing the worst pin
 RESOLUTION = 0.002  # ns, the tables
+
+
+class NoFlip(CharacterizeError):
+    """A point that still passes at the strict end of its range."""
 
 
 @dataclass(frozen=True)
@@ -79,10 +83,11 @@ class Constraint:
     corner: object
     kind: Kind
     loads: tuple = (0.001,)  # pF on Y
+    together: bool = False  # every data input takes the trial's edge, not its pin alone
 
     @property
     def label(self):
-        return f"{self.cell.name}.{self.corner.name}.{self.kind.name}"
+        return f"{self.cell.name}.{self.corner.name}.{self.kind.name}" + (".together" if self.together else "")
 
     def plan(self, trial):
         """(waveforms as 0..1 PWL points per input, Y at the start, watch window in ns, stop time in ns)."""
@@ -99,7 +104,8 @@ class Constraint:
             return waves, 1, (rise, rise + WATCH), rise + WATCH
         if kind == "hold_rising":
             waves[cell.clock] = edge(EDGE, trial.clock_slew, 0, 1)
-            waves[trial.pin] = edge(EDGE + trial.value, trial.data_slew, 0, 1)
+            for pin in cell.data if self.together else [trial.pin]:
+                waves[pin] = edge(EDGE + trial.value, trial.data_slew, 0, 1)
             return waves, 0, (0.0, EDGE), EDGE + 1.0
         raise ValueError(f"unknown constraint {kind}")
 
@@ -161,7 +167,7 @@ def bisect(evaluate, points, low, high, resolution):
             raise CharacterizeError(f"{point}: fails at {high:g} ns, the loose end of its range")
     for point, passed in zip(points, ends[len(points):]):
         if passed:
-            raise CharacterizeError(f"{point}: passes at {low:g} ns, so no flip lies within the range")
+            raise NoFlip(f"{point}: passes at {low:g} ns, so no flip lies within the range")
     bounds = {point: [low, high] for point in points}
     for _ in range(math.ceil(math.log2((high - low) / resolution))):
         trials = [(point, (lower + upper) / 2) for point, (lower, upper) in bounds.items()]
@@ -186,9 +192,22 @@ def evaluator(constraint, netlists, work):
 def search(constraint, netlists, work, reference, slews):
     """(worst pin, {(data slew, clock slew): limit}): the worst pin is chosen at the reference slew,
     and its table is found at every pair of the given slews."""
+    try:
+        return search_pins(constraint, netlists, work, reference, slews, constraint.cell.data)
+    except NoFlip:
+        if constraint.kind.name != "hold_rising" or constraint.together:
+            raise
+
+    # Where MPRE and the keeper hold DYN against any one input (the footless OR16), an early rise needs
+    # a second input to flip Y, so every input rises together, the worst case of the rule
+    together = replace(constraint, together=True)
+    return search_pins(together, netlists, work, reference, slews, constraint.cell.data[:1])
+
+
+def search_pins(constraint, netlists, work, reference, slews, pins):
     evaluate = evaluator(constraint, netlists, work)
-    kind, cell = constraint.kind, constraint.cell
-    probes = bisect(evaluate, [(pin, reference, reference) for pin in cell.data], kind.low, kind.high,
+    kind = constraint.kind
+    probes = bisect(evaluate, [(pin, reference, reference) for pin in pins], kind.low, kind.high,
                     PROBE_RESOLUTION)
     # the most demanding pin has the greatest limit
     pin = greatest({point[0]: limit for point, limit in probes.items()}, "pin")

@@ -127,13 +127,25 @@ def footless(path, name, clock, data):
     return False
 
 
+def cell_names(config):
+    """Every cell of a configuration: those of [library] in their order, then each [[cell]] that adds one."""
+    names = list(config.get("library", {}).get("cells", []))
+    for entry in config.get("cell", []):
+        if "name" not in entry:
+            raise SetupError("a [[cell]] without a name")
+        if entry["name"] not in names:
+            names.append(entry["name"])
+    return names
+
+
 def cells_of(config, root="."):
     """The domino cells of a configuration that have logic, in its order."""
     root = Path(root)
+    names = cell_names(config)
     library = config.get("library", {})
     entries = {entry["name"]: entry for entry in config.get("cell", [])}
     cells = []
-    for name in library.get("cells", []):
+    for name in names:
         entry = {**library, **entries.get(name, {})}
         if entry.get("bench"):
             continue

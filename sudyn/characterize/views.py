@@ -586,7 +586,9 @@ def verilog_view(library, model):
 # PICTURE
 
 RENDER = """
+import struct
 import sys
+import zlib
 import klayout.db as db
 import klayout.lay as lay
 
@@ -637,7 +639,25 @@ if box.empty():
     sys.exit(f"{gds}: cell {name} is empty")
 box = box.enlarged(0.05 * max(box.width(), box.height()))
 width, height = max(1, round(box.width() * float(scale))), max(1, round(box.height() * float(scale)))
-view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
+pixels = view.get_pixels_with_options(width, height, 0, 0, 0, box)
+
+# A layout picture has a few flat colours, so an indexed PNG holds it in far fewer bytes than RGB
+raw = pixels.to_bytes()[8:]
+colours, rows = {}, []
+for y in range(height):
+    row = bytearray(1)
+    for x in range(4 * y * width, 4 * (y + 1) * width, 4):
+        row.append(colours.setdefault(raw[x:x + 4], len(colours)) if len(colours) < 257 else 0)
+    rows.append(bytes(row))
+if len(colours) > 256:
+    pixels.write_png(png)
+else:
+    def chunk(kind, data):
+        return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data))
+    palette = b"".join(bytes((value[2], value[1], value[0])) for value in colours)
+    with open(png, "wb") as out:
+        out.write(b"\\x89PNG\\r\\n\\x1a\\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", width, height, 8, 3, 0, 0, 0))
+                  + chunk(b"PLTE", palette) + chunk(b"IDAT", zlib.compress(b"".join(rows), 9)) + chunk(b"IEND", b""))
 """
 
 
@@ -1140,8 +1160,8 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
 
 # COMMAND LINE
 
-def libraries_of(config, folder):
-    """Liberty of every corner of the configuration, the typical one first."""
+def libraries_of(config, folder, library="sudyn"):
+    """Liberty of every corner of the configuration, LIBRARY_CORNER.lib, the typical one first."""
     corners = corners_of(config)
     typical = [corner for corner in corners if corner.process == "tt"]
     if len(typical) != 1:
@@ -1149,11 +1169,11 @@ def libraries_of(config, folder):
     ordered = typical + [corner for corner in corners if corner is not typical[0]]
     libraries = []
     for corner in ordered:
-        library = read_library(Path(folder) / f"sudyn_{corner.name}.lib")
-        if library.corner != corner.name or not math.isclose(library.voltage, corner.vdd, abs_tol=1e-6):
-            raise ViewError(f"{library.path}: corner {library.corner} at {library.voltage:g} V, "
+        read = read_library(Path(folder) / f"{library}_{corner.name}.lib")
+        if read.corner != corner.name or not math.isclose(read.voltage, corner.vdd, abs_tol=1e-6):
+            raise ViewError(f"{read.path}: corner {read.corner} at {read.voltage:g} V, "
                             f"not {corner.name} at {corner.vdd:g} V")
-        libraries.append(library)
+        libraries.append(read)
     return libraries
 
 
@@ -1161,7 +1181,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND,
                                      description="Verilog views with specify blocks, and datasheets, from the Liberty")
     parser.add_argument("--config", default="signoff/central.toml", help="configuration naming the corners and benches")
-    parser.add_argument("--lib", default="lib", help="folder of the Liberty files, sudyn_CORNER.lib")
+    parser.add_argument("--lib", default="lib", help="folder of the Liberty files, LIBRARY_CORNER.lib")
+    parser.add_argument("--library", default="sudyn", help="library whose Liberty files are read")
     parser.add_argument("--cell", action="append", help="cell name (default: every cell of the typical Liberty)")
     parser.add_argument("--models", default="cells")
     parser.add_argument("--gds", default="build/gds")
@@ -1172,7 +1193,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         config = load_toml(args.config)
-        libraries = libraries_of(config, args.lib)
+        libraries = libraries_of(config, args.lib, args.library)
         names = args.cell or list(libraries[0].cells)
         views, sheets = {}, {}
         for name in names:

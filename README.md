@@ -7,7 +7,8 @@ sudyn is a layout generator and a cell library of wide dynamic gates for the IHP
 A fresh machine needs the tools of the chip image (KLayout, Magic, Netgen, ngspice, Icarus Verilog, OpenROAD) and the IHP SG13G2 kit under `PDK_ROOT`. Two commands do the rest:
 
     make library      # installs the Python dependencies and builds every cell into build/
-    make check        # unit tests, stage 1 (cells, characterisation, block, signoff of the central cells), then the generator's cases
+    make check        # unit tests, stage 1 (cells, characterisation, block, signoff of the central cells), stage 2, then the generator's cases
+    make stage2       # after stage 1: the other library cells built, extracted and characterised, then signoff of the whole library
     make bench        # build time of every cell and case on one core
 
 The Python dependencies (gdstk, numpy, scipy, networkx, liberty-parser and pytest) are all served by PyPI and are installed by the first `make` target that needs them.
@@ -15,6 +16,10 @@ The Python dependencies (gdstk, numpy, scipy, networkx, liberty-parser and pytes
 ## Sign-off
 
 The project is judged by `signoff`, which the project needs on the path. `signoff run signoff/central.toml` runs the kit's DRC and LVS, extraction, the LEF, abutment, originality and logic checks, the Liberty and its arcs against fresh ngspice runs, the routed block, the benches of `benches/` against the specification's rows (`doc/benches.rst`), and the planted faults of `signoff/central.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is built and lists the rest in `signoff/pending`, one row each with its reason.
+
+    signoff run signoff/sudyn.toml
+
+judges the whole library in the same way: every built cell, both Liberty files of each corner, the faults and the benches, with `benches/hold_library.sp` in place of `hold.sp` because it holds the cells outside the central four as well. Its rows for cells that are not built yet, and the block of every row cell, stand in `signoff/pending`, so the run ends `SIGNOFF OPEN` until they are built. Stage 2 of `make check` runs it on stage 1's builds.
 
 The locked specification is copied into `signoff/` with
 
@@ -63,8 +68,9 @@ By hand on this machine (8 cores) at commit b6f03e1, the example took 9.5 s to b
 
     make characterize   # Liberty of both corners into build/lib from the extracted netlists
     make liberty        # and refreshes lib/, verilog/ and doc/datasheets/ from it
+    make liberty-extension   # the same for the cells outside the central four (EXTENSION in the Makefile)
 
-The committed Liberty files are `lib/sudyn_typ_1p20V_25C.lib` and `lib/sudyn_slow_1p08V_125C.lib`, each with its input checks (setup of an input's fall to CLK rise, and for footless cells how late an input may fall after CLK falls and how early it may rise before CLK rises). Beside each, `lib/sudyn_CORNER.inputs_high.csv` gives the supply current of an ECCD gate with inputs held high through precharge. `verilog/` holds the cell models with specify blocks and `doc/datasheets/` a sheet per cell, both generated from them. The method is in `doc/characterization.rst`.
+The committed Liberty files of the central cells are `lib/sudyn_typ_1p20V_25C.lib` and `lib/sudyn_slow_1p08V_125C.lib`, and those of the other cells `lib/sudyn_ext_typ_1p20V_25C.lib` and `lib/sudyn_ext_slow_1p08V_125C.lib`, so a design that uses the whole library reads both files of its corner. Each cell has its input checks (setup of an input's fall to CLK rise, and for footless cells how late an input may fall after CLK falls and how early it may rise before CLK rises). Beside each Liberty file, a CSV of the same name ending in `.inputs_high.csv` gives the supply current of an ECCD gate with inputs held high through precharge, and holds only its header where the library has no ECCD gate. `verilog/` holds the cell models with specify blocks and `doc/datasheets/` a sheet per cell, both generated from them. The method is in `doc/characterization.rst`.
 
 ## Block
 
@@ -79,10 +85,12 @@ The block places the central row cells beside sg13g2 flops, latches and a Yosys-
 |---|---|---|---|
 | sudyn_sfld_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless | 25.40 |
 | sudyn_eccd_or8_1 | double | Y = CLK & (A0 \| ... \| A7), current comparison, MK1 biased by VBIAS | 50.80 |
-| sudyn_eccd_or4_1 | single | Y = CLK & (A0 \| ... \| A3), current comparison, MK1 biased by VBIAS | 54.43 |
+| sudyn_eccd_or4_1 | single | Y = CLK & (A0 \| ... \| A3), current comparison, MK1 biased by VBIAS | 41.73 |
 | sudyn_eccd_ref | double | VBIAS for every MK1 of a block, no logic | 25.40 |
+| sudyn_sfld_or16_1 | double | Y = CLK & (A0 \| ... \| A15), footless | 39.92 |
+| sudyn_eccd_or16_1 | double | Y = CLK & (A0 \| ... \| A15), current comparison, MK1 biased by VBIAS | 68.95 |
 
-The areas are the figures `NAME.area_um2` of `signoff run signoff/central.toml` at commit b6cb08e. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew sudyn_sfld_or8_1 in the same 3.36 by 7.56 um.
+The areas are the figures `NAME.area_um2` of `signoff run signoff/central.toml` at commit b6cb08e, and that of sudyn_eccd_or4_1 of the same run at commit b788140, after the OR4 was re-laid. That of sudyn_sfld_or16_1 is from `signoff run signoff/sudyn.toml` in `make stage2` at commit 96e2d2b, and that of sudyn_eccd_or16_1 from the same command at commit deff2d2. The kit's static OR16 (four sg13g2_nor4_1 into an sg13g2_nand4_1) takes 54.43 um2; `doc/benches.rst` compares its delay with the OR16 pair. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew sudyn_sfld_or8_1 in the same 3.36 by 7.56 um.
 
 The generator's own test cells (static CMOS at the kit's widths, in `tests/cases/generator/`) are judged by `signoff run signoff/cases.toml --only drc,lvs,lef,original`.
 
