@@ -4,7 +4,7 @@ import pytest
 
 from sudyn.characterize import constraints
 from sudyn.characterize.constraints import (EDGE, FALL, KINDS, PRECHARGE, Constraint, NoFlip, Trial, bisect,
-                                            kinds_of, read_trials, search)
+                                            kinds_of, read_trials, search, worst)
 from sudyn.characterize.run import CharacterizeError, greatest
 from sudyn.characterize.setup import Cell, Corner
 
@@ -75,6 +75,64 @@ def test_bisect_refuses_a_bad_range(low, high, resolution):
 ])
 def test_worst_pin_is_the_most_demanding(limits, pin):
     assert greatest(limits, "pin") == pin
+
+
+# The pruned search picks what a bisection of every point would pick, at the same value
+@pytest.mark.parametrize("limits", [
+    {"A0": -0.25, "A1": -0.21},
+    {"A1": -0.21, "A0": -0.25},
+    {"A0": 0.10, "A1": 0.05},
+    {"A1": 0.05, "A0": 0.10},
+    {"A0": 0.1, "A1": 0.1, "A2": 0.1},
+    {"A0": 0.1, "A1": 0.1002, "A2": 0.1},  # within one step of the grid: A0 and A1 end on one value
+    {"A0": 0.1, "A1": 0.1002, "A2": 0.1071},  # A2 one step above them
+    {"A0": -1.0, "A1": -0.5, "A2": 0.0, "A3": 0.5, "A4": 1.0},  # each pin beats the one before
+    {"A0": 1.0, "A1": 0.5, "A2": 0.0, "A3": -0.5, "A4": -1.0},
+    {"A3": -1.0},
+])
+def test_worst_matches_the_bisection_of_every_point(limits):
+    expected = bisect(threshold(limits), list(limits), -2.0, 1.5, 0.008)
+    pin = greatest(expected, "pin")
+    assert worst(threshold(limits), list(limits), -2.0, 1.5, 0.008) == (pin, expected[pin])
+
+
+def test_worst_matches_the_bisection_on_random_limits():
+    import random
+    draw = random.Random(20261224)
+    for _ in range(200):
+        count = draw.randint(1, 16)
+        limits = {f"A{i}": round(draw.uniform(-1.94, 1.44), draw.choice([1, 2, 4])) for i in range(count)}
+        expected = bisect(threshold(limits), list(limits), -2.0, 1.5, 0.008)
+        pin = greatest(expected, "pin")
+        assert worst(threshold(limits), list(limits), -2.0, 1.5, 0.008) == (pin, expected[pin])
+
+
+def test_worst_of_alike_points_costs_one_bisection_and_one_round():
+    log = []
+    limits = {f"A{i}": -0.2 for i in range(16)}
+    assert worst(threshold(limits, log), list(limits), -2.0, 1.5, 0.008)[0] == "A0"
+    # both ends of every pin, nine rounds of the leader alone, one round of the other fifteen
+    assert log == [32] + [1] * 9 + [15]
+
+
+@pytest.mark.parametrize("limit", [1.5001, 1.6])
+def test_worst_just_past_the_loose_end_fails(limit):
+    with pytest.raises(CharacterizeError, match="fails at 1.5 ns"):
+        worst(threshold({"p": -0.2, "q": limit}), ["p", "q"], -2.0, 1.5, 0.008)
+
+
+@pytest.mark.parametrize("limit", [-2.0, -2.0001])
+def test_worst_without_a_flip_fails(limit):
+    with pytest.raises(NoFlip, match="no flip lies within the range"):
+        worst(threshold({"p": -0.2, "q": limit}), ["p", "q"], -2.0, 1.5, 0.008)
+
+
+@pytest.mark.parametrize("low, high, resolution", [(1.0, 1.0, 0.002), (1.0, -1.0, 0.002), (-1.0, 1.0, 0.0)])
+def test_worst_refuses_a_bad_range(low, high, resolution):
+    with pytest.raises(ValueError):
+        worst(threshold({"p": 0.0}), ["p"], low, high, resolution)
+    with pytest.raises(ValueError):
+        worst(threshold({}), [], -2.0, 1.5, 0.008)
 
 
 def test_worst_of_nothing_fails():

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .decks import MAX_STEP, SLEW_HIGH, SLEW_LOW, circuit
-from .run import CharacterizeError, greatest, refuse_problems, run_deck
+from .run import CharacterizeError, refuse_problems, run_deck
 
 # Y must stay below this share of VDD where the check matters
 MARGIN = 0.1
@@ -176,6 +176,51 @@ def bisect(evaluate, points, low, high, resolution):
     return {point: upper for point, (_, upper) in bounds.items()}
 
 
+def worst(evaluate, points, low, high, resolution):
+    """(point, least passing value) of the point whose least passing value is greatest, the first in
+    order among equals; for an evaluator that passes at and above a limit, exactly what `greatest` picks
+    from `bisect` over the same points, range and resolution.
+
+    Both ends are run for every point, as in `bisect`. Then a leader, the first of the candidates, is
+    bisected alone on bisect's grid, and every other candidate is run once at the leader's value: one
+    that passes there has a limit no greater, so it cannot be picked, and one that fails there becomes a
+    candidate for the next round, with its search starting from that value. Inputs that are alike cost
+    one bisection and one round, not a bisection each.
+    """
+    if not points or not low < high or resolution <= 0:
+        raise ValueError("worst needs points, low < high and a positive resolution")
+    points = list(points)
+    ends = evaluate([(point, high) for point in points] + [(point, low) for point in points])
+    for point, passed in zip(points, ends[:len(points)]):
+        if not passed:
+            raise CharacterizeError(f"{point}: fails at {high:g} ns, the loose end of its range")
+    for point, passed in zip(points, ends[len(points):]):
+        if passed:
+            raise NoFlip(f"{point}: passes at {low:g} ns, so no flip lies within the range")
+    steps = 2 ** math.ceil(math.log2((high - low) / resolution))
+
+    def value(step):
+        return low + (high - low) * step / steps
+
+    candidates, floor = points, 0  # every candidate fails at value(floor) and passes at value(steps)
+    while True:
+        leader, others = candidates[0], candidates[1:]
+        lower, upper = floor, steps
+        while upper - lower > 1:
+            middle = (lower + upper) // 2
+            if evaluate([(leader, value(middle))])[0]:
+                upper = middle
+            else:
+                lower = middle
+        if not others:
+            return leader, value(upper)
+        passed = evaluate([(point, value(upper)) for point in others])
+        beaten = [point for point, ok in zip(others, passed) if not ok]
+        if not beaten:
+            return leader, value(upper)
+        candidates, floor = beaten, upper
+
+
 def evaluator(constraint, netlists, work):
     rounds = itertools.count()
 
@@ -207,10 +252,9 @@ def search(constraint, netlists, work, reference, slews):
 def search_pins(constraint, netlists, work, reference, slews, pins):
     evaluate = evaluator(constraint, netlists, work)
     kind = constraint.kind
-    probes = bisect(evaluate, [(pin, reference, reference) for pin in pins], kind.low, kind.high,
-                    PROBE_RESOLUTION)
     # the most demanding pin has the greatest limit
-    pin = greatest({point[0]: limit for point, limit in probes.items()}, "pin")
+    (pin, _, _), _ = worst(evaluate, [(pin, reference, reference) for pin in pins], kind.low, kind.high,
+                           PROBE_RESOLUTION)
     points = [(pin, data, clock) for data in slews for clock in slews]
     table = bisect(evaluate, points, kind.low, kind.high, RESOLUTION)
     return pin, {(data, clock): table[(pin, data, clock)] for _, data, clock in points}
