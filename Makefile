@@ -3,7 +3,7 @@ SUDYN = PYTHONPATH=$(CURDIR) $(PYTHON) -m sudyn.cli
 export OMP_NUM_THREADS = 1
 
 CENTRAL = sudyn_sfld_or8_1 sudyn_eccd_or8_1 sudyn_eccd_or4_1 sudyn_eccd_ref
-EXTENSION = sudyn_sfld_or16_1 sudyn_eccd_or16_1
+EXTENSION = sudyn_sfld_or16_1 sudyn_eccd_or16_1 sudyn_ckd_or8_1
 SINGLE_HEIGHT = sudyn_eccd_or4_1
 CELLS = $(CENTRAL) $(EXTENSION)
 
@@ -28,7 +28,7 @@ LIBS = $(CORNERS:%=build/lib/sudyn_%.lib)
 EXTENSION_LIBS = $(CORNERS:%=build/lib/sudyn_ext_%.lib)
 
 .PHONY: all install library cells lef extract characterize views liberty block block-check block-sim crosscheck cases cases-signoff bench test check stage1 \
-	extract-extension characterize-extension views-extension liberty-extension stage2 clean
+	extract-extension characterize-extension crosscheck-extension views-extension liberty-extension stage2 clean
 
 all: library
 
@@ -108,12 +108,16 @@ characterize-extension: extract-extension
 	@start=$$(date +%s); $(PYTHON) -m sudyn.characterize signoff/sudyn.toml --library sudyn_ext $(EXTENSION:%=--cell %) \
 	  --out build/lib --jobs $(JOBS); status=$$?; echo "characterisation took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# Our own second simulations of the extension cells on the fresh Liberty
+crosscheck-extension: characterize-extension
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests/extension
+
 views-extension:
 	$(PYTHON) -m sudyn.characterize.views --config signoff/sudyn.toml --library sudyn_ext --lib lib --models cells \
 	  --verilog build/verilog --datasheets build/datasheets
 
 liberty-extension: characterize-extension
-	cp $(EXTENSION_LIBS) $(EXTENSION_LIBS:%.lib=%.inputs_high.csv) lib/
+	cp $(EXTENSION_LIBS) $(EXTENSION_LIBS:%.lib=%.inputs_high.csv) $(EXTENSION_LIBS:%.lib=%.late_input.csv) lib/
 	$(MAKE) --no-print-directory views-extension
 	cp $(EXTENSION:%=build/verilog/%.v) verilog/
 	cp $(EXTENSION:%=build/datasheets/%.rst) $(EXTENSION:%=build/datasheets/%.png) doc/datasheets/
@@ -122,7 +126,7 @@ library: $(STAMP)
 	$(MAKE) --no-print-directory cells
 
 test: $(STAMP)
-	@start=$$(date +%s); PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests --ignore=tests/extracted; \
+	@start=$$(date +%s); PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q tests --ignore=tests/extracted --ignore=tests/extension; \
 	  status=$$?; echo "unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 stage1: $(STAMP)
@@ -136,7 +140,8 @@ stage1: $(STAMP)
 stage2: $(STAMP)
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) $(EXTENSION_GDS) \
 	  && $(TEMPLATE_CHECK) $(call placed,$(EXTENSION)) \
-	  && $(MAKE) --no-print-directory characterize-extension views-extension && signoff run signoff/sudyn.toml; \
+	  && $(MAKE) --no-print-directory characterize-extension views-extension crosscheck-extension \
+	  && signoff run signoff/sudyn.toml; \
 	  status=$$?; echo "stage 2 took $$(( $$(date +%s) - start )) s"; exit $$status
 
 check: test stage1 stage2 cases-signoff

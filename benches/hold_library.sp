@@ -17,6 +17,8 @@ XSFLD16 y_sfld16 clk low low low low low low low low low low low low low low low
 CSFLD16 y_sfld16 0 5f
 XLOW16 y_low16 clk low low low low low low low low low low low low low low low low vbias vdd vss sudyn_eccd_or16_1
 CLOW16 y_low16 0 5f
+XCKD y_ckd clk low low low low low low low low vdd vss sudyn_ckd_or8_1
+CCKD y_ckd 0 5f
 
 * A0 HIGH THROUGH PRECHARGE AND EVALUATION
 XHIGH8 y_high8 clk high low low low low low low low vbias vdd vss sudyn_eccd_or8_1
@@ -33,6 +35,7 @@ CHIGH16 y_high16 0 5f
 .meas tran y_low_max_v_eccd_or4 MAX v(y_low4) FROM=2n TO=10.002u
 .meas tran y_low_max_v_sfld_or16 MAX v(y_sfld16) FROM=2n TO=10.002u
 .meas tran y_low_max_v_eccd_or16 MAX v(y_low16) FROM=2n TO=10.002u
+.meas tran y_low_max_v_ckd_or8 MAX v(y_ckd) FROM=2n TO=10.002u
 .meas tran y_high_min_v_eccd_or8 MIN v(y_high8) FROM=3n TO=10.002u
 .meas tran y_high_min_v_eccd_or4 MIN v(y_high4) FROM=3n TO=10.002u
 .meas tran y_high_min_v_eccd_or16 MIN v(y_high16) FROM=3n TO=10.002u

@@ -114,7 +114,22 @@ Liberty check      Cells       Meaning                             Run
                                                                    after that rise
 ``hold_rising``    footless    An rises at the earliest this long  precharge with every input low, An rises, then
                                after CLK rises (negative: before)  CLK; Y stays low until CLK's 50 % rise
+``setup_rising``,  CKD         An rises at the latest this long    CLK rises with every input low, then An; Y
+rise constraint                before CLK rises (negative: after)  reaches 90 % of VDD and the large keeper's gate
+                                                                   stays above 90 % of VDD for 5 ns after CLK
 =================  ==========  ==================================  ================================================
+
+The last check, the late rise, belongs to a gate with a conditional keeper: a pmos from VDD to the
+precharged node whose gate is an inner net of the schematic, not a port, as MK2 of the CKD OR8
+(Conditional-keeper domino OR8). The characteriser reads such keepers from the schematic and watches their gates, so
+the limit is the latest rise at which the keeper never turns on, with a margin of 10 % of VDD on its
+gate as on Y. That gate's An-rise arc is then swept with the input at that latest arrival for each
+input transition, read from the table at the fastest clock transition and interpolated linearly over the
+data transition, as static timing reads it; CLK's 50 % rise comes first, and the supply charge is taken
+from the input's start or from the end of CLK's edge, whichever is later, because CLK's own switching
+belongs to its pin energy. One input rising 2 ns after CLK, once the keeper is on, is run at the
+reference point, and its highest Y and delay go to ``lib/sudyn_ext_CORNER.late_input.csv`` for the
+datasheet.
 
 An input that was high in one cycle and falls late in the next is evaluated
 as a stale 1, and the keeper then holds Y high for the rest of the cycle, so
@@ -124,8 +139,14 @@ a shorter precharge is bounded by ``setup_rising``. In the block a gated input
 falls one and2 delay after CLK.
 
 To keep the count of runs down, each check is first searched at the
-reference transition on every data input to 8 ps, and its table is then
-found on the most demanding input only and given to every data input.
+reference transition to 8 ps for the most demanding data input, and its table
+is then found on that input only and given to every data input. The most
+demanding input is found without a bisection of every input: the first
+input is bisected alone, every other input is run once at its limit, and
+only the inputs that fail there are searched further, from that limit up, in
+the same way. For inputs that are alike this costs one bisection and one
+round, and it picks the same input, at the same value, as a bisection of
+every input (``tests/test_constraints.py``).
 Where no single input flips Y in ``hold_rising``, the check is searched
 again with every data input rising together, which is the worst case of the
 input rule, and that table is given to every input. This is the case in the

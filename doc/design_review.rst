@@ -263,6 +263,10 @@ Measurements on the signed-off central cells showed an illegal leakage state, a 
      - medium
      - Where no single input flips Y, the check is searched with every input rising together and that table is given to every input. The case of several inputs on a cell where one input flips Y is not built.
      - ``tests/test_constraints.py`` (the fallback); ``plan:liberty:hold_rising_together``.
+   * - Row 17 of the input-rule review: the CKD OR8 with A0 rising after the delayed clock has turned on the large keeper K2, where signoff's vectors apply an input a whole step after CLK. The branch then fights K2, so Y rises late or not at all, and the Liberty's delay no longer holds.
+     - high
+     - The CKD has a window. Its Liberty carries a late-rise check, the ``rise_constraint`` of ``setup_rising`` (a negative setup), bisected on the extracted netlist with Y reaching 90 % of VDD and K2's gate staying above 90 % of VDD, so K2 never turns on. The An-rise arc is characterised with the input at the latest arrival that this check allows, and the characteriser runs one input 2 ns after CLK, once K2 is on, for the datasheet's statement of whether one branch still switches Y. The signoff vectors of the CKD raise each input with CLK. The enabling delay (CLK's rise to K2's gate at 90 % of VDD) is a bench against one input from the block's and2.
+     - ``benches/ckd_enable.sp`` at both corners (``enable_margin_ckd_or8``); ``signoff run signoff/sudyn.toml`` logic and arcs on ``sudyn_ckd_or8_1``; ``tests/extension/test_ckd_window.py`` (20 ps inside and outside the late-rise limit, the limit's sign flipped, the enabling delay against the schematic); ``tests/test_constraints.py`` (the late-rise runs).
    * - Row 20 of the input-rule review: CI on 2 cores. Stage 1 alone needs more than its line on 2 cores, and stage 2 adds the library's cells, their characterisation, the full block and a whole signoff run whose faults rebuild cells.
      - high
      - Stage 2 reuses stage 1's builds, extractions and Liberty, and characterises only the cells outside the central four into their own Liberty. rule_step rebuilds one cell, and every cell builds in seconds. The 2-core run at 94aa0d1 took 3477 s with both OR16 cells, inside 60 minutes, but stage 1 (1402 s) and stage 2 (1816 s) are over their lines, and the projection with the remaining cells and the full block is about 85 minutes, so the characterisation must shrink.

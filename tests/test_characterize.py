@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from sudyn.characterize.decks import Static
+from sudyn.characterize.decks import LEAD, SETTLE, Static, Sweep
 from sudyn.characterize.run import (POINT_FIELDS, TOGGLE_FIELDS, CharacterizeError, greatest, point_of, read_points,
                                     read_static, run_deck, spiceinit)
 from sudyn.characterize import __main__ as characterize_command
-from sudyn.characterize.setup import Cell, Corner, SetupError, cell_names, cells_of, corners_of, footless, load_toml
+from sudyn.characterize.setup import (Cell, Corner, SetupError, cell_names, cells_of, conditional_keepers, corners_of,
+                                     footless, load_toml)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "characterize"
@@ -418,8 +419,11 @@ def test_library_configuration():
     config = load_toml(ROOT / "signoff" / "sudyn.toml", ROOT)
     assert [c.name for c in corners_of(config)] == ["typ_1p20V_25C", "slow_1p08V_125C"]
     assert cell_names(config) == ["sudyn_sfld_or8_1", "sudyn_eccd_or8_1", "sudyn_eccd_or4_1", "sudyn_eccd_ref",
-                                  "sudyn_sfld_or16_1", "sudyn_eccd_or16_1"]
+                                  "sudyn_sfld_or16_1", "sudyn_eccd_or16_1", "sudyn_ckd_or8_1"]
     cells = {c.name: c for c in cells_of(config, ROOT)}
+    keeper = cells["sudyn_ckd_or8_1"]
+    assert keeper.footless and keeper.keepers == ("KB",) and keeper.data == [f"A{i}" for i in range(8)]
+    assert all(not c.keepers for name, c in cells.items() if name != "sudyn_ckd_or8_1")
     wide = cells["sudyn_sfld_or16_1"]
     assert wide.footless and wide.data == [f"A{i}" for i in range(16)]
     biased = cells["sudyn_eccd_or16_1"]
@@ -455,6 +459,23 @@ FOOTLESS = CASES / "footless"
 ])
 def test_footless_by_its_pull_down(name, data, expected):
     assert footless(FOOTLESS / f"{name}.cdl", name, "CLK", data) is expected
+
+
+@pytest.mark.parametrize("path, name, keepers", [
+    (FOOTLESS / "keeper_or2.cdl", "keeper_or2", ("KB",)),  # K2 drawn with VDD as its drain; MPX pulls up X, no precharged node
+    (FOOTLESS / "footless_or2.cdl", "footless_or2", ()),
+    (SETUP / "cells" / "case_or2.cdl", "case_or2", ()),
+    (ROOT / "cells" / "sudyn_ckd_or8_1.cdl", "sudyn_ckd_or8_1", ("KB",)),
+    (ROOT / "cells" / "sudyn_sfld_or8_1.cdl", "sudyn_sfld_or8_1", ()),
+    (ROOT / "cells" / "sudyn_eccd_or8_1.cdl", "sudyn_eccd_or8_1", ()),
+])
+def test_conditional_keepers_are_read_from_the_schematic(path, name, keepers):
+    assert conditional_keepers(path, name, "CLK") == keepers
+
+
+def test_keepers_of_a_garbled_schematic_fail():
+    with pytest.raises(SetupError, match="garbled"):
+        conditional_keepers(FOOTLESS / "garbled_or2.cdl", "garbled_or2", "CLK")
 
 
 def test_eccd_is_not_footless():
@@ -511,7 +532,8 @@ def test_precharge_naming_no_input_fails(precharge, tmp_path):
 def fake_characterize(calls):
     def characterize(cells, corners, netlists, work, jobs, references=(), library="sudyn"):
         calls.append(([cell.name for cell in cells], [corner.name for corner in corners], references, library))
-        return {corner.name: (f"library ({library}_{corner.name}) {{}}\n", "cell,inputs_high,current_ua\n")
+        late = "cell,pin,y_highest_v,delay_ns\n" if any(cell.keepers for cell in cells) else None
+        return {corner.name: (f"library ({library}_{corner.name}) {{}}\n", "cell,inputs_high,current_ua\n", late)
                 for corner in corners}, {}
     return characterize
 
@@ -529,13 +551,23 @@ def test_command_names_the_files_by_the_library(tmp_path, monkeypatch):
     assert (tmp_path / "sudyn_ext_typ_1p20V_25C.lib").read_text().startswith("library (sudyn_ext_typ_1p20V_25C)")
 
 
+def test_command_writes_the_late_input_of_a_conditional_keeper(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(characterize_command, "characterize", fake_characterize([]))
+    assert characterize_command.main(["signoff/sudyn.toml", "--library", "sudyn_ext", "--cell", "sudyn_ckd_or8_1",
+                                      "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir() if "late_input" in path.name) == [
+        "sudyn_ext_slow_1p08V_125C.late_input.csv", "sudyn_ext_typ_1p20V_25C.late_input.csv"]
+
+
 def test_command_takes_the_reference_of_a_library_without_a_cell_list(tmp_path, monkeypatch):
     calls = []
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(characterize_command, "characterize", fake_characterize(calls))
     assert characterize_command.main(["signoff/sudyn.toml", "--out", str(tmp_path)]) == 0
     [(cells, _, references, library)] = calls
-    assert cells == ["sudyn_sfld_or8_1", "sudyn_eccd_or8_1", "sudyn_eccd_or4_1", "sudyn_sfld_or16_1", "sudyn_eccd_or16_1"]
+    assert cells == ["sudyn_sfld_or8_1", "sudyn_eccd_or8_1", "sudyn_eccd_or4_1", "sudyn_sfld_or16_1", "sudyn_eccd_or16_1",
+                     "sudyn_ckd_or8_1"]
     assert [reference[0] for reference in references] == ["sudyn_eccd_ref"] and library == "sudyn"
     assert (tmp_path / "sudyn_typ_1p20V_25C.lib").is_file()
 
@@ -571,3 +603,85 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(CharacterizeError, match="spiceinit not readable"):
         spiceinit()
+
+
+# INPUTS AT THEIR LATEST ARRIVAL
+
+@pytest.mark.parametrize("fast, slow", [(-0.4, -0.2), (-0.2, -0.4)])
+def test_latest_arrival_follows_the_late_rise_table(fast, slow):
+    table = {(0.02, 0.02): fast, (1.0, 0.02): slow, (0.02, 1.0): 5.0, (1.0, 1.0): 5.0}
+    arrivals = characterize_command.latest_arrivals(table, [0.02, 0.51, 1.0], [0.02, 1.0])
+    # read at the fastest clock slew; a negative setup lets the input come that long after CLK
+    assert arrivals[0.02] == pytest.approx(-fast) and arrivals[1.0] == pytest.approx(-slow)
+    assert arrivals[0.51] == pytest.approx(-(fast + slow) / 2)
+
+
+def test_latest_arrival_is_held_beyond_the_table():
+    table = {(0.06, 0.02): -0.3, (0.4, 0.02): -0.1}
+    arrivals = characterize_command.latest_arrivals(table, [0.02, 1.0], [0.02, 1.0])
+    assert arrivals == {0.02: pytest.approx(0.3), 1.0: pytest.approx(0.1)}
+
+
+def test_latest_arrival_without_the_clock_column_fails():
+    with pytest.raises(CharacterizeError, match="1 data slews"):
+        characterize_command.latest_arrivals({(0.02, 0.02): -0.3, (1.0, 1.0): -0.1}, [0.02], [0.02, 1.0])
+
+
+def arrival_sweep(arrivals, slews=(0.02, 1.0)):
+    return Sweep(replace(CELL, footless=True, keepers=("KB",)), CORNER, "data_rise", "A1", "", list(slews),
+                 [0.001, 0.07], arrivals=arrivals)
+
+
+def test_arrival_sweep_puts_each_input_at_its_latest_arrival(tmp_path):
+    deck = arrival_sweep({0.02: 0.4, 1.0: 0.25}).deck(tmp_path)
+    ramps = {0.02: 0.02 / 0.6, 1.0: 1.0 / 0.6}
+    for slew, arrival in ((0.02, 0.4), (1.0, 0.25)):
+        t0 = SETTLE * 1e9 + arrival - ramps[slew] / 2
+        # the input's 50 % point lies the arrival after CLK's, which is at SETTLE
+        assert f"alter @vA1[pwl] = [ 0 0 {t0 * 1e-9:.9g} 0 {(t0 + ramps[slew]) * 1e-9:.9g} 1.2 ]" in deck
+    assert f"alter @vCLK[pwl] = [ 0 0 {SETTLE - LEAD / 2:g} 0 {SETTLE + LEAD / 2:g} 1.2 1 1.2 ]" in deck
+    # the charge is taken from the input's start, or from the end of CLK's edge where the input starts sooner
+    assert f"integ i(vvdd) from={SETTLE + 0.4e-9 - 0.01e-9 / 0.6:.9g}" in deck
+    assert f"integ i(vvdd) from={SETTLE + LEAD / 2:.9g}" in deck
+    assert deck.count("\n  tran ") == 2 and deck.count("echo point") == 2
+
+
+def test_arrival_too_early_for_its_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="starts the input before its run"):
+        arrival_sweep({0.02: -2.7, 1.0: 0.2}).deck(tmp_path)
+
+
+def test_arrivals_for_other_slews_fail(tmp_path):
+    with pytest.raises(ValueError, match="arrivals for"):
+        arrival_sweep({0.02: 0.4}).deck(tmp_path)
+
+
+@pytest.mark.parametrize("output, expected", [
+    ("late 1.2\ndelay 2.4e-10\n", (1.2, pytest.approx(0.24))),
+    ("late 0.01\n", (0.01, None)),
+])
+def test_late_input_run_is_read(output, expected):
+    assert characterize_command.read_late(output, "case", 1.2) == expected
+
+
+@pytest.mark.parametrize("output, message", [
+    ("", "no highest Y"),
+    ("late 1.2\n", "a delay was not printed"),
+    ("late 0.5\ndelay 2.4e-10\n", "a delay was printed"),
+    ("late high\n", "cannot read"),
+    ("late 1.2\nlate 1.1\ndelay 1e-10\n", "cannot read"),
+    ("late 1.2\ndelay 1e-10\nError: measure t_out failed\n", "measure t_out"),
+])
+def test_late_input_run_missing_or_garbled_fails(output, message):
+    with pytest.raises(CharacterizeError, match=message):
+        characterize_command.read_late(output, "case", 1.2)
+
+
+def test_late_input_table_only_where_a_keeper_was_run():
+    from sudyn.characterize.liberty import late_input_text
+    plain = characterize_command.CellResult(CELL)
+    keeper = characterize_command.CellResult(replace(CELL, name="ckd"), late=("A0", 1.2, 0.24))
+    assert late_input_text([plain], 2.0, 0.06, 0.005) is None
+    text = late_input_text([plain, keeper], 2.0, 0.06, 0.005)
+    assert text.splitlines()[-2:] == ["cell,pin,y_highest_v,delay_ns", "ckd,A0,1.2,0.24"]
+    assert "2 ns after CLK, at 0.06 ns and 5 fF" in text

@@ -180,6 +180,22 @@ def test_kinds_by_footing():
     assert [k.name for k in kinds_of(CELL)] == ["setup_rising"]
     assert [k.name for k in kinds_of(replace(CELL, footless=True))] == ["setup_rising", "setup_falling",
                                                                           "hold_rising"]
+    assert [k.name for k in kinds_of(replace(CELL, footless=True, keepers=("KB",)))] == [
+        "setup_rising", "setup_falling", "hold_rising", "late_rise"]
+    # the late rise is a setup to CLK rise of the input's rise, beside the setup of its fall
+    assert (KINDS["late_rise"].timing_type, KINDS["late_rise"].data_edge) == ("setup_rising", "rise")
+    assert (KINDS["setup_rising"].timing_type, KINDS["setup_rising"].data_edge) == ("setup_rising", "fall")
+
+
+def test_late_rise_runs_watch_y_and_every_keeper_gate(tmp_path):
+    cell = replace(CELL, footless=True, keepers=("KB", "KC"))
+    constraint = Constraint(cell, CORNER, KINDS["late_rise"], (0.001, 0.07))
+    assert constraint.values == 6
+    deck = constraint.deck(tmp_path, [Trial("A0", 0.02, 0.02, -0.3)])
+    assert "meas tran k_low1_1 min v(xdut.KC)" in deck and "let y_gap0 = 1.2 - y_top0" in deck
+    assert "echo trial 0 $y_high0 $y_high1 $k_drop0_0 $k_drop0_1 $k_drop1_0 $k_drop1_1" in deck
+    # Y must rise, so the run starts from Y low
+    assert ".nodeset v(Y)=0" in deck
 
 
 def middle(points):
@@ -190,6 +206,8 @@ def middle(points):
 # The value's sense: a larger setup moves the input's fall earlier, a larger hold its rise later, so the
 # least passing value is the limit
 @pytest.mark.parametrize("kind, value, clock, data", [
+    ("late_rise", -0.3, EDGE, EDGE + 0.3),
+    ("late_rise", 0.0, EDGE, EDGE),
     ("setup_rising", 0.3, EDGE, EDGE - 0.3),
     ("setup_rising", -0.3, EDGE, EDGE + 0.3),
     ("setup_falling", -0.5, FALL + PRECHARGE, FALL + 0.5),
@@ -200,7 +218,7 @@ def test_edges_of_a_trial(kind, value, clock, data):
     waves, _, (begin, end), stop = constraint.plan(Trial("A1", 0.06, 0.4, value))
     assert middle(waves["CLK"]) == pytest.approx(clock)
     assert middle(waves["A1"]) == pytest.approx(data)
-    assert waves["A1"][-1][1] == (1 if kind == "hold_rising" else 0)
+    assert waves["A1"][-1][1] == (1 if kind in ("hold_rising", "late_rise") else 0)
     assert waves["A0"] == [(1.0, 0.0)]
     # the clock's slew sets its ramp, the data slew the input's, 20 to 80 %
     assert waves["CLK"][-1][0] - waves["CLK"][-2][0] == pytest.approx(0.4 / 0.6)
@@ -280,7 +298,7 @@ def test_every_trial_of_the_range_fits_its_run(kind, tmp_path):
               for value in (KINDS[kind].low, KINDS[kind].high)]
     deck = constraint.deck(tmp_path, trials)
     assert deck.count("\ntran ") == len(trials)
-    assert "meas tran y_max0 max v(Y)" in deck
+    assert ("meas tran y_top0 max v(Y)" if kind == "late_rise" else "meas tran y_max0 max v(Y)") in deck
 
 
 def test_trial_outside_its_run_fails(tmp_path):
@@ -291,9 +309,9 @@ def test_trial_outside_its_run_fails(tmp_path):
 
 def test_trial_passes_only_at_every_load():
     text = "trial 0 0.01 0.2\ntrial 1 0.3 0.02\ntrial 2 0.05 0.06\n"
-    assert read_trials(text, "case", 3, loads=2) == [0.2, 0.3, 0.06]
+    assert read_trials(text, "case", 3, per_trial=2) == [0.2, 0.3, 0.06]
     with pytest.raises(CharacterizeError, match="cannot read"):
-        read_trials(text.replace("trial 1 0.3 0.02", "trial 1 0.3"), "case", 3, loads=2)
+        read_trials(text.replace("trial 1 0.3 0.02", "trial 1 0.3"), "case", 3, per_trial=2)
 
 
 def test_every_load_runs_in_each_trial(tmp_path):

@@ -831,3 +831,58 @@ def test_committed_datasheet_is_valid_restructuredtext(name):
     assert sheet.is_file() and picture.is_file(), f"{sheet} or its picture is missing"
     assert len(picture.read_bytes()) <= views.PICTURE_LIMIT
     rst_to_html(sheet)
+
+
+# AN INPUT ONCE THE LARGE KEEPER IS ON
+
+class Stub:
+    def __init__(self, path):
+        self.path = Path(path)
+
+
+LATE_HEADER = "# comment\ncell,pin,y_highest_v,delay_ns\n"
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ("sudyn_ckd_or8_1,A0,1.2,0.24\n", ("A0", 1.2, 0.24)),
+    ("other,A1,1.1,0.3\nsudyn_ckd_or8_1,A0,0.004,\n", ("A0", 0.004, None)),
+])
+def test_late_input_is_read(tmp_path, rows, expected):
+    (tmp_path / "lib_typ.late_input.csv").write_text(LATE_HEADER + rows)
+    assert views.late_input(Stub(tmp_path / "lib_typ.lib"), "sudyn_ckd_or8_1") == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ("cell,pin,delay_ns\nsudyn_ckd_or8_1,A0,0.2\n", "header"),
+    (LATE_HEADER + "sudyn_ckd_or8_1,A0,1.2\n", "fields"),
+    (LATE_HEADER + "sudyn_ckd_or8_1,A0,high,0.2\n", "cannot read"),
+    (LATE_HEADER + "sudyn_ckd_or8_1,A0,1.2,0.2\nsudyn_ckd_or8_1,A1,1.2,0.2\n", "two rows"),
+    (LATE_HEADER + "other,A0,1.2,0.2\n", "no row of sudyn_ckd_or8_1"),
+])
+def test_late_input_missing_or_garbled_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "lib_typ.late_input.csv").write_text(text)
+    with pytest.raises(ViewError, match=message):
+        views.late_input(Stub(tmp_path / "lib_typ.lib"), "sudyn_ckd_or8_1")
+
+
+class Output:
+    name = "Y"
+
+
+class Gate:
+    outputs = [Output()]
+    pins = {}
+
+
+@pytest.mark.parametrize("late, words", [
+    ([("typ", ("A0", 1.2, 0.24)), ("slow", ("A0", 1.08, 0.426))], "still switches Y, more slowly"),
+    ([("typ", ("A0", 1.2, 0.24)), ("slow", ("A0", 0.01, None))], "does not switch Y"),
+])
+def test_datasheet_states_whether_one_input_beats_the_large_keeper(late, words):
+    text = "\n".join(views.rules_section(Gate(), ("CLK", ["A0", "A1"]), True, [], late))
+    assert words in text and "latest arrival" in text
+    assert ("240 ps (typ) and 426 ps (slow)" in text) == (words.startswith("still"))
+    if words.startswith("does"):
+        assert "5 fF, Y reaches only 1.20 V (typ) and 0.0100 V (slow)." in text

@@ -7,9 +7,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .constraints import Constraint, kinds_of, search
-from .decks import Static, Sweep, corner_header, include
-from .liberty import inputs_high_text, library_text
-from .run import CharacterizeError, greatest, run_all, run_deck, run_static, run_sweep
+import math
+
+from .decks import LEAD, MAX_STEP, SETTLE, SLEW_HIGH, SLEW_LOW, Static, Sweep, circuit, corner_header, include
+from .liberty import inputs_high_text, late_input_text, library_text
+from .run import CharacterizeError, greatest, refuse_problems, run_all, run_deck, run_static, run_sweep
 from ..verilog import VerilogError, read_ports
 from .setup import SetupError, cell_names, cells_of, corners_of, lef_area, load_toml
 
@@ -29,7 +31,82 @@ class CellResult:
     states: dict = field(default_factory=dict)  # DC state name: power (pW) with the fixture
     leakage: dict = field(default_factory=dict)  # Liberty condition: power (pW) of the cell alone
     inputs_high: dict = field(default_factory=dict)  # one, every: VDD current (uA) through precharge
-    constraints: dict = field(default_factory=dict)  # timing type: (searched pin, {(data, clock): ns})
+    constraints: dict = field(default_factory=dict)  # kind: (searched pin, {(data, clock): ns})
+    late: tuple = ()  # (pin, Y's highest V, delay ns or None) of one input rising once the keepers are on
+
+
+def latest_arrivals(table, slews, constraint_slews):
+    """{slew: ns from CLK's rise to the input's} at the limit of a late_rise table, read at the fastest
+    clock slew and interpolated linearly over the data slew as static timing reads it, held at the ends."""
+    clock = constraint_slews[0]
+    points = sorted((data, limit) for (data, slew), limit in table.items() if slew == clock)
+    if len(points) < 2:
+        raise CharacterizeError(f"late_rise table has {len(points)} data slews at clock slew {clock:g} ns")
+    arrivals = {}
+    for slew in slews:
+        if slew <= points[0][0]:
+            limit = points[0][1]
+        elif slew >= points[-1][0]:
+            limit = points[-1][1]
+        else:
+            (x0, y0), (x1, y1) = next((a, b) for a, b in zip(points, points[1:]) if a[0] <= slew <= b[0])
+            limit = y0 + (y1 - y0) * (slew - x0) / (x1 - x0)
+        # the limit is CLK's rise less the input's, so the input may come that much after CLK
+        arrivals[slew] = -limit
+    return arrivals
+
+
+LATE_INPUT = 2.0  # ns after CLK's rise, when the large keeper of a conditional-keeper gate is long on
+
+
+def late_input(cell, corner, pin, slew, load, netlists, work):
+    """(Y's highest in V, delay in ns or None) of one input rising LATE_INPUT after CLK, alone, once every
+    conditional keeper has turned on: whether one branch still switches Y, and how slowly."""
+    vdd = corner.vdd
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    t0 = SETTLE * 1e9 + LATE_INPUT - ramp / 2
+    stop = t0 + ramp + 3.0
+    waves = {p: "pwl(0 0 1 0)" for p in cell.inputs}
+    waves[cell.clock] = f"pwl(0 0 {SETTLE - LEAD / 2:g} 0 {SETTLE + LEAD / 2:g} {vdd:g})"
+    waves[pin] = f"pwl(0 0 {t0:.6g}n 0 {t0 + ramp:.6g}n {vdd:g})"
+    lines = [f"* {cell.name} at {corner.name}: {pin} rises {LATE_INPUT:g} ns after CLK"]
+    lines += circuit(cell, corner, netlists, waves)
+    lines = [line.replace("cload Y 0 1f", f"cload {cell.output} 0 {load:g}p") if line.startswith("cload") else line
+             for line in lines]
+    lines += [".control", "set noaskquit", f"tran 1p {stop:.6g}n 0 {MAX_STEP:g}",
+              f"meas tran t_in when v({pin})={vdd / 2:g} rise=1",
+              f"meas tran y_top max v({cell.output}) from={t0:.6g}n to={stop:.6g}n",
+              "echo late $&y_top",
+              f"if y_top > {0.9 * vdd:g}",
+              f"  meas tran t_out when v({cell.output})={vdd / 2:g} rise=1",
+              "  let delay = t_out - t_in",
+              "  echo delay $&delay",
+              "end", ".endc", ".end"]
+    label = f"{cell.name}.{corner.name}.late_{pin}"
+    return read_late(run_deck(Path(work) / label, "\n".join(lines) + "\n"), label, vdd)
+
+
+def read_late(output, label, vdd):
+    """(Y's highest in V, delay in ns or None) printed by a late_input run."""
+    refuse_problems(output, label)
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] in ("late", "delay"):
+            try:
+                if len(words) != 2 or words[0] in found:
+                    raise ValueError
+                found[words[0]] = float(words[1])
+                if not math.isfinite(found[words[0]]):
+                    raise ValueError
+            except ValueError:
+                raise CharacterizeError(f"{label}: cannot read '{line.strip()}'") from None
+    if "late" not in found:
+        raise CharacterizeError(f"{label}: no highest Y printed")
+    rises = found["late"] > 0.9 * vdd
+    if rises != ("delay" in found):
+        raise CharacterizeError(f"{label}: Y reached {found['late']:.3g} V, and a delay was {'not ' if rises else ''}printed")
+    return found["late"], (found["delay"] * 1e9 if rises else None)
 
 
 def supply_power(label, instances, corner, netlists, work):
@@ -70,7 +147,8 @@ def characterize(cells, corners, netlists, work, jobs, references=(), library="s
         for cell in cells:
             result = results[(corner.name, cell.name)]
             sweeps.append(Sweep(cell, corner, "clock_fall", cell.clock, result.side, SLEWS, LOADS))
-            for pin in cell.data:
+            # a gate with a window times its inputs at their latest arrival, once the window is known
+            for pin in cell.data if not cell.keepers else ():
                 sweeps.append(Sweep(cell, corner, "data_rise", pin, "", SLEWS, LOADS))
             statics.append(Static(cell, corner, result.side, SLEWS))
             statics += [Static(cell, corner, result.side, SLEWS[:1], bias=pin) for pin in cell.bias]
@@ -99,6 +177,23 @@ def characterize(cells, corners, netlists, work, jobs, references=(), library="s
             result.states = states
     fixture_power = {(cell.name, corner.name): next(done) for cell, corner in fixtures}
     reference_power = done
+
+    # INPUTS AT THEIR LATEST ARRIVAL, where a late_rise check bounds it
+    late, beyond = [], []
+    for corner in corners:
+        for cell in [c for c in cells if c.keepers]:
+            _, table = results[(corner.name, cell.name)].constraints["late_rise"]
+            arrivals = latest_arrivals(table, SLEWS, CONSTRAINT_SLEWS)
+            late += [Sweep(cell, corner, "data_rise", pin, "", SLEWS, LOADS, arrivals=arrivals) for pin in cell.data]
+            beyond.append((cell, corner, cell.data[0]))
+    jobs_list = [(run_sweep, (sweep, netlists, work)) for sweep in late]
+    jobs_list += [(late_input, (cell, corner, pin, reference_slew, reference_load, netlists, work))
+                  for cell, corner, pin in beyond]
+    done_late = iter(run_all(jobs_list, jobs))
+    for sweep in late:
+        results[(sweep.corner.name, sweep.cell.name)].arcs.setdefault(sweep.pin, {})["rise"] = next(done_late)
+    for cell, corner, pin in beyond:
+        results[(corner.name, cell.name)].late = (pin, *next(done_late))
 
     for corner in corners:
         for cell in cells:
@@ -136,7 +231,8 @@ def characterize(cells, corners, netlists, work, jobs, references=(), library="s
         corner_results = [results[(corner.name, cell.name)] for cell in cells]
         texts[corner.name] = (library_text(f"{library}_{corner.name}", corner, SLEWS, LOADS, CONSTRAINT_SLEWS,
                                            corner_results, refs),
-                              inputs_high_text(corner_results))
+                              inputs_high_text(corner_results),
+                              late_input_text(corner_results, LATE_INPUT, reference_slew, reference_load))
     return texts, results
 
 
@@ -172,9 +268,12 @@ def main(argv=None):
         texts, _ = characterize(cells, corners, args.netlists, args.work, args.jobs, references, args.library)
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
-        for corner, (text, currents) in texts.items():
-            for path, content in ((out / f"{args.library}_{corner}.lib", text),
-                                  (out / f"{args.library}_{corner}.inputs_high.csv", currents)):
+        for corner, (text, currents, late) in texts.items():
+            files = [(out / f"{args.library}_{corner}.lib", text),
+                     (out / f"{args.library}_{corner}.inputs_high.csv", currents)]
+            # only a library with a conditional-keeper gate has a late input to report
+            files += [(out / f"{args.library}_{corner}.late_input.csv", late)] if late else []
+            for path, content in files:
                 path.write_text(content)
                 print(f"wrote {path}")
         print(f"characterised {len(cells)} cells at {len(corners)} corners in {time.perf_counter() - start:.0f} s "

@@ -14,6 +14,7 @@ EDGE = 3.0  # CLK rises here in setup_rising and hold_rising runs
 FALL = 1.0  # CLK falls here in setup_falling runs
 PRECHARGE = 2.0  # CLK low before the next rise in setup_falling runs, between 50 % points
 WATCH = 3.0  # evaluation watched after CLK rises
+LATE = 2.0  # latest rise of an input after CLK rises that a late_rise run tries
 
 PROBE_RESOLUTION = 0.008  # ns, choosing the worst pin
 RESOLUTION = 0.002  # ns, the tables
@@ -25,26 +26,35 @@ class NoFlip(CharacterizeError):
 
 @dataclass(frozen=True)
 class Kind:
-    name: str  # Liberty timing_type
+    name: str
     data_edge: str  # edge of the constrained input
     low: float  # range of the value searched, ns; the limit is the least value that passes
     high: float
     about: str
+    timing: str = ""  # Liberty timing_type, the name where empty
+
+    @property
+    def timing_type(self):
+        return self.timing or self.name
 
 
 # setup_rising: CLK rise less the input's fall; setup_falling: CLK fall less the input's fall;
-# hold_rising: the input's rise less CLK rise
+# hold_rising: the input's rise less CLK rise; late_rise, a setup_rising of the rise: CLK rise less the
+# input's rise, so a negative limit lets the input rise that long after CLK
 KINDS = {
     "setup_rising": Kind("setup_rising", "fall", -2.0, 1.5, "input falls before CLK rises"),
     "setup_falling": Kind("setup_falling", "fall", -PRECHARGE - 1.5, 0.0, "input falls after CLK falls"),
     "hold_rising": Kind("hold_rising", "rise", -2.0, 0.0, "input rises before CLK rises"),
+    "late_rise": Kind("late_rise", "rise", -LATE, 0.0, "input rises after CLK rises", "setup_rising"),
 }
 
 
 def kinds_of(cell):
     """Every domino input has a setup of its fall to CLK rise; a footless one also the bounds of its
-    fall after CLK falls and its rise before CLK rises, since nothing cuts its branch from DYN."""
+    fall after CLK falls and its rise before CLK rises, since nothing cuts its branch from DYN; a gate with
+    a conditional keeper also bounds how late an input may rise, before that keeper turns on."""
     names = ["setup_rising"] + (["setup_falling", "hold_rising"] if cell.footless else [])
+    names += ["late_rise"] if cell.keepers else []
     return [KINDS[name] for name in names]
 
 
@@ -107,7 +117,21 @@ class Constraint:
             for pin in cell.data if self.together else [trial.pin]:
                 waves[pin] = edge(EDGE + trial.value, trial.data_slew, 0, 1)
             return waves, 0, (0.0, EDGE), EDGE + 1.0
+        if kind == "late_rise":
+            waves[cell.clock] = edge(EDGE, trial.clock_slew, 0, 1)
+            waves[trial.pin] = edge(EDGE - trial.value, trial.data_slew, 0, 1)
+            return waves, 0, (EDGE, EDGE + LATE + WATCH), EDGE + LATE + WATCH
         raise ValueError(f"unknown constraint {kind}")
+
+    @property
+    def values(self):
+        """Numbers printed per trial."""
+        return len(self.loads) * (1 + (len(self.cell.keepers) if self.rising else 0))
+
+    @property
+    def rising(self):
+        """Whether a trial passes on Y rising, with every conditional keeper kept off, not on Y staying low."""
+        return self.kind.name == "late_rise"
 
     def deck(self, netlists, trials):
         cell, vdd = self.cell, self.corner.vdd
@@ -123,16 +147,31 @@ class Constraint:
                     raise CharacterizeError(f"{self.label}: trial {trial} puts an edge outside its run")
             lines += [f"alter @v{pin}[pwl] = {pwl(points, vdd)}" for pin, points in waves.items()]
             for index, load in enumerate(self.loads):
-                lines += [f"alter cload {load:g}e-12", f"tran 1p {stop:g}n 0 {MAX_STEP:g}",
-                          f"meas tran y_max{index} max v({cell.output}) from={begin:g}n to={end:g}n",
-                          f"set y_high{index} = $&y_max{index}", "destroy all"]
-            lines.append(f"echo trial {number} " + " ".join(f"$y_high{i}" for i in range(len(self.loads))))
+                lines += [f"alter cload {load:g}e-12", f"tran 1p {stop:g}n 0 {MAX_STEP:g}"]
+                if self.rising:
+                    # how far Y stays short of VDD, and how far each keeper's gate drops below it
+                    lines += [f"meas tran y_top{index} max v({cell.output}) from={begin:g}n to={end:g}n",
+                              f"let y_gap{index} = {vdd:g} - y_top{index}",
+                              f"set y_high{index} = $&y_gap{index}"]
+                    for gate, net in enumerate(cell.keepers):
+                        lines += [f"meas tran k_low{index}_{gate} min v(xdut.{net}) from={begin:g}n to={end:g}n",
+                                  f"let k_gap{index}_{gate} = {vdd:g} - k_low{index}_{gate}",
+                                  f"set k_drop{index}_{gate} = $&k_gap{index}_{gate}"]
+                else:
+                    lines += [f"meas tran y_max{index} max v({cell.output}) from={begin:g}n to={end:g}n",
+                              f"set y_high{index} = $&y_max{index}"]
+                lines.append("destroy all")
+            words = [f"$y_high{i}" for i in range(len(self.loads))]
+            if self.rising:
+                words += [f"$k_drop{i}_{g}" for i in range(len(self.loads)) for g in range(len(cell.keepers))]
+            lines.append(f"echo trial {number} " + " ".join(words))
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
 
-def read_trials(output, label, count, loads=1):
-    """Highest Y of each trial over its loads, in order."""
+def read_trials(output, label, count, per_trial=1):
+    """Greatest level of each trial over its loads (and keeper gates), in order: Y's highest where Y must
+    stay low, or the most that Y stays short of VDD or a keeper's gate drops below it where Y must rise."""
     refuse_problems(output, label)
     found = {}
     for line in output.splitlines():
@@ -140,7 +179,7 @@ def read_trials(output, label, count, loads=1):
         if not words or words[0] != "trial":
             continue
         try:
-            if len(words) != 2 + loads:
+            if len(words) != 2 + per_trial:
                 raise ValueError
             number, value = int(words[1]), max(float(word) for word in words[2:])
             if number in found or not 0 <= number < count or not all(math.isfinite(float(w)) for w in words[2:]):
@@ -228,7 +267,7 @@ def evaluator(constraint, netlists, work):
         folder = Path(work) / constraint.label / f"round{next(rounds)}"
         runs = [Trial(*point, value) for point, value in trials]
         output = run_deck(folder, constraint.deck(netlists, runs))
-        levels = read_trials(output, constraint.label, len(runs), len(constraint.loads))
+        levels = read_trials(output, constraint.label, len(runs), constraint.values)
         return [level < MARGIN * constraint.corner.vdd for level in levels]
 
     return evaluate

@@ -86,6 +86,9 @@ class Sweep:
     slews: list = field(default_factory=list)  # ns, 20 to 80 %
     loads: list = field(default_factory=list)  # pF
     probe: bool = False  # a one-point run that chooses the side input
+    # data_rise only: {slew: ns from CLK's 50 % rise to the input's 50 % rise}, the latest arrival that a
+    # window allows; where empty, CLK rises at START and the input long after it
+    arrivals: dict = field(default_factory=dict)
 
     @property
     def output_edge(self):
@@ -122,7 +125,59 @@ class Sweep:
             raise ValueError(f"unknown arc kind {kind}")
         return waves
 
+    def arrival_deck(self, netlists):
+        """A data_rise sweep with the input at its latest arrival for each slew: CLK's 50 % rise at SETTLE.
+
+        The supply charge is taken from the start of the input's edge, or from the end of CLK's edge where
+        the input's edge starts before it, because CLK's own switching belongs to its pin energy."""
+        cell, corner = self.cell, self.corner
+        vdd, v = corner.vdd, f"{corner.vdd:g}"
+        if sorted(self.arrivals) != sorted(self.slews):
+            raise ValueError(f"{self.label}: arrivals for {sorted(self.arrivals)}, slews {sorted(self.slews)}")
+        waves = {pin: "[ 0 0 1 0 ]" for pin in cell.inputs}
+        waves[cell.clock] = raised(SETTLE - LEAD / 2, v)
+        clock_end = SETTLE + LEAD / 2
+        lines = [f"* {self.label}, each input at its latest arrival"]
+        lines += circuit(cell, corner, netlists, {pin: "pwl(0 0 1 0)" for pin in cell.inputs})
+        lines += [".control", "set noaskquit"]
+        loads = " ".join(f"{c:g}e-12" for c in self.loads)
+        into, out = self.pin, cell.output
+        level = lambda share: f"{share * vdd:.6g}"
+        for slew in self.slews:
+            ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+            t0 = SETTLE + self.arrivals[slew] * 1e-9 - ramp / 2
+            if t0 < 2 * START:
+                raise ValueError(f"{self.label}: an arrival of {self.arrivals[slew]:g} ns at slew {slew:g} ns "
+                                 "starts the input before its run")
+            start = max(t0, clock_end)
+            input_wave = f"[ 0 0 {t0:.9g} 0 {t0 + ramp:.9g} {v} ]"
+            lines += [f"foreach load {loads}",
+                      f"  let tstop = {t0 + ramp:.9g} + {TAIL:g} + {TAIL_PER_PF:g} * $load * 1e12",
+                      "  let tend = tstop - 1e-12"]
+            lines += [f"  alter @v{pin}[pwl] = {wave}" for pin, wave in waves.items() if pin != into]
+            lines += [
+                f"  alter @v{into}[pwl] = {input_wave}",
+                "  alter cload $load",
+                f"  tran 1p $&tstop 0 {MAX_STEP:g}",
+                f"  meas tran before find v({out}) at={t0:.9g}",
+                f"  meas tran t_in when v({into})={level(INPUT_THRESHOLD)} rise=1",
+                f"  meas tran t_out when v({out})={level(OUTPUT_THRESHOLD)} rise=1",
+                f"  meas tran t_low when v({out})={level(SLEW_LOW)} rise=1",
+                f"  meas tran t_high when v({out})={level(SLEW_HIGH)} rise=1",
+                "  meas tran after find v({out}) at=$&tend".replace("{out}", out),
+                f"  meas tran charge integ i(vvdd) from={start:.9g} to=$&tend",
+                f"  meas tran q_pin integ i(v{into}) from={t0:.9g} to=$&tend",
+                f"  echo point {slew:g}e-9 $load $&before $&after $&t_in $&t_out $&t_low $&t_high $&charge "
+                f"{start:.9g} $&q_pin $&tend",
+                "  destroy all",
+                "end",
+            ]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
     def deck(self, netlists):
+        if self.arrivals:
+            return self.arrival_deck(netlists)
         cell, corner = self.cell, self.corner
         vdd = corner.vdd
         start = self.start

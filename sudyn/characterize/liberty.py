@@ -1,3 +1,4 @@
+from .constraints import KINDS
 from .decks import INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_HIGH, SLEW_LOW
 
 
@@ -120,10 +121,16 @@ def cell_group(result, slews, loads, constraint_slews):
                     lines.append(f"        {edge}_power (pin_energy_template) {{ index_1 ({row(slews)}); "
                                  f"values ({row(energy)}); }}")
             lines.append("      }")
-        for kind, (_, values) in result.constraints.items() if pin in data else ():
-            edge = "rise" if kind == "hold_rising" else "fall"
-            lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind};"]
-            lines += constraint_table(f"{edge}_constraint", constraint_slews, values, 8)
+        # one group per timing type, so a late rise and a late fall share their setup_rising group
+        groups = {}
+        for name, (_, values) in result.constraints.items() if pin in data else ():
+            kind = KINDS[name]
+            groups.setdefault(kind.timing_type, {})[kind.data_edge] = values
+        for timing_type, tables in groups.items():
+            lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {timing_type};"]
+            for edge in ("rise", "fall"):
+                if edge in tables:
+                    lines += constraint_table(f"{edge}_constraint", constraint_slews, tables[edge], 8)
             lines.append("      }")
         lines.append("    }")
     for pin in cell.bias:
@@ -182,4 +189,20 @@ def inputs_high_text(results):
              "cell,inputs_high,current_ua"]
     for result in results:
         lines += [f"{result.cell.name},{count},{number(current)}" for count, current in result.inputs_high.items()]
+    return "\n".join(lines) + "\n"
+
+
+def late_input_text(results, arrival, slew, load):
+    """Whether one input still switches Y once the conditional keepers are on, and how slowly; None where
+    no cell has a conditional keeper."""
+    if not any(result.late for result in results):
+        return None
+    lines = ["# Written by python3 -m sudyn.characterize from the extracted netlists; do not edit.",
+             f"# One input rises {arrival:g} ns after CLK, at {slew:g} ns and {load * 1000:g} fF; delay_ns is "
+             "empty where Y stays below 90 % of VDD.",
+             "cell,pin,y_highest_v,delay_ns"]
+    for result in results:
+        if result.late:
+            pin, highest, delay = result.late
+            lines.append(f"{result.cell.name},{pin},{number(highest)},{'' if delay is None else number(delay)}")
     return "\n".join(lines) + "\n"

@@ -33,6 +33,7 @@ class Cell:
     bias: dict = field(default_factory=dict)
     fixture: str = ""
     area: float = 0.0
+    keepers: tuple = ()  # gates of the conditional keepers, inner nets of the schematic
 
     @property
     def data(self):
@@ -109,8 +110,7 @@ def footless(path, name, clock, data):
     except (OSError, NetlistError) as error:
         raise SetupError(f"{name}: {error}") from None
     nmos = [d for d in subckt.devices if d.kind == "nmos"]
-    precharged = {d.drain if d.source == "VDD" else d.source
-                  for d in subckt.devices if d.kind == "pmos" and d.gate == clock and "VDD" in (d.drain, d.source)}
+    precharged = precharged_nodes(subckt, clock)
     if not precharged:
         raise SetupError(f"{name}: no pmos gated by {clock} precharges a node")
     reached, frontier = set(precharged), list(precharged)
@@ -125,6 +125,25 @@ def footless(path, name, clock, data):
                     reached.add(other)
                     frontier.append(other)
     return False
+
+
+def precharged_nodes(subckt, clock):
+    return {d.drain if d.source == "VDD" else d.source
+            for d in subckt.devices if d.kind == "pmos" and d.gate == clock and "VDD" in (d.drain, d.source)}
+
+
+def conditional_keepers(path, name, clock):
+    """Gates of the conditional keepers: pmos devices from VDD to a precharged node whose gate is an inner
+    net, so that logic inside the cell, not a port, turns them on (the delayed-clock keeper of a
+    conditional-keeper gate). A feedback keeper's gate is the output, a port, and is not one."""
+    try:
+        subckt = read_cell(path, name)
+    except (OSError, NetlistError) as error:
+        raise SetupError(f"{name}: {error}") from None
+    precharged = precharged_nodes(subckt, clock)
+    return tuple(sorted({d.gate for d in subckt.devices
+                         if d.kind == "pmos" and d.gate != clock and d.gate not in subckt.ports
+                         and {d.drain, d.source} & {"VDD"} and {d.drain, d.source} & precharged}))
 
 
 def cell_names(config):
@@ -172,5 +191,5 @@ def cells_of(config, root="."):
         schematic = root / entry.get("schematic", "cells/{cell}.cdl").format(cell=name)
         cells.append(Cell(name, ports, inputs, outputs[0], clock, assigned(verilog, outputs[0]),
                           footless(schematic, name, clock, inputs[1:]), bias, entry.get("fixture", ""),
-                          lef_area(lef)))
+                          lef_area(lef), conditional_keepers(schematic, name, clock)))
     return cells

@@ -16,6 +16,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 from ..verilog import VerilogError, read_ports
 from .__main__ import LOADS, REFERENCE, SLEWS
 from .setup import SetupError, corners_of, load_toml
+from .setup import conditional_keepers
 from .setup import footless as schematic_footless
 
 COMMAND = "python3 -m sudyn.characterize.views"
@@ -34,6 +35,8 @@ CHECKS = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
 CONSTRAINTS = {"rise_constraint": "rise", "fall_constraint": "fall"}
 INPUTS_HIGH_HEADER = ["cell", "inputs_high", "current_ua"]
 INPUTS_HIGH = ("one", "every")
+LATE_INPUT_HEADER = ["cell", "pin", "y_highest_v", "delay_ns"]
+LATE_WORDS = "2 ns after CLK, at an input transition of 0.06 ns and a load of 5 fF,"
 LEAKAGE_KINDS = ("precharge", "low", "high")  # CLK low; CLK high with Y low; CLK high with Y high
 DELAYS = ("cell_rise", "cell_fall")
 TRANSITIONS = {"rise": "rise_transition", "fall": "fall_transition"}
@@ -776,8 +779,53 @@ def footless_cell(config, name, logic):
         raise ViewError(f"{schematic}: {error}") from None
 
 
-def kind_of(cell, logic, footless):
+def keepers_of(config, name, logic):
+    """Gates of the conditional keepers, read from the schematic of the configuration as the characteriser
+    reads them."""
+    entries = {entry["name"]: entry for entry in (config or {}).get("cell", [])}
+    entry = {**(config or {}).get("library", {}), **entries.get(name, {})}
+    schematic = Path(entry.get("schematic", "cells/{cell}.cdl").format(cell=name))
+    try:
+        return conditional_keepers(schematic, name, logic[0])
+    except SetupError as error:
+        raise ViewError(f"{schematic}: {error}") from None
+
+
+def late_input_path(library):
+    return library.path.with_name(f"{library.path.stem}.late_input.csv")
+
+
+def late_input(library, name):
+    """(pin, Y's highest in V, delay in ns or None) of one input rising once a gate's keepers are on."""
+    path = late_input_path(library)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise ViewError(f"{path}: {error.strerror}") from None
+    rows = [[item.strip() for item in row] for row in csv.reader(lines)]
+    if not rows or rows[0] != LATE_INPUT_HEADER:
+        raise ViewError(f"{path}: the header is not {','.join(LATE_INPUT_HEADER)}")
+    found = {}
+    for row in rows[1:]:
+        if len(row) != len(LATE_INPUT_HEADER):
+            raise ViewError(f"{path}: row '{','.join(row)}' has {len(row)} fields, {len(LATE_INPUT_HEADER)} expected")
+        cell, pin, highest, delay = row
+        if cell in found:
+            raise ViewError(f"{path}: two rows of {cell}")
+        highest = numbers(highest, f"{path} {cell} y_highest_v")
+        delay = numbers(delay, f"{path} {cell} delay_ns") if delay else None
+        if len(highest) != 1 or (delay is not None and len(delay) != 1):
+            raise ViewError(f"{path}: {cell} holds more than one number in a field")
+        found[cell] = (pin, highest[0], None if delay is None else delay[0])
+    if name not in found:
+        raise ViewError(f"{path}: no row of {name}")
+    return found[name]
+
+
+def kind_of(cell, logic, footless, keepers=()):
     gate = f"OR{len(logic[1])}"
+    if keepers:
+        return f"a conditional-keeper domino {gate} gate"
     if footless:
         return f"a footless domino {gate} gate"
     if biased(cell, logic):
@@ -828,12 +876,15 @@ def inputs_high(library, name):
     return {count: currents[(name, count)] for count in INPUTS_HIGH}
 
 
-def sources(libraries, gds, tables, currents=()):
+def sources(libraries, gds, tables, currents=(), late=()):
     point = (f", read at an input transition of {REFERENCE_SLEW:g} ns and a load of "
              f"{figure(REFERENCE_LOAD * 1000)} fF" if tables else "")
     if currents:
         point += (", and the currents with inputs high through precharge from "
                   f"{' and '.join(f'``{shown(path)}``' for path in currents)}")
+    if late:
+        point += (", and the input that rises once the large keeper is on from "
+                  f"{' and '.join(f'``{shown(path)}``' for path in late)}")
     lines = [f"The figures come from {' and '.join(f'``{shown(lib.path)}``' for lib in libraries)}{point}. "
              f"The picture is drawn from ``{shown(gds)}``.", ""]
     rows = [[lib.label, f"``{lib.corner}``", f"{lib.voltage:g}", f"{lib.temperature:g}", f"``{lib.name}``"]
@@ -902,10 +953,11 @@ def check_words(pins, check, inputs):
     return f"{pin_list(pins, inputs)} {verb}, {bound} {check.clock} {clock_edge}"
 
 
-def constraints_section(corners, logic, footless):
+def constraints_section(corners, logic, footless, keepers=()):
     clock, inputs = logic
     typical = corners[0][1]
     needed = [("setup_rising", "fall")] + ([("setup_falling", "fall"), ("hold_rising", "rise")] if footless else [])
+    needed += [("setup_rising", "rise")] if keepers else []
     for pin in inputs:
         found = {(check.kind, check.edge) for check in typical.pins[pin].checks if check.clock == clock}
         missing = [f"{kind} {edge}_constraint" for kind, edge in needed if (kind, edge) not in found]
@@ -1057,17 +1109,32 @@ def leakage_section(corners, logic=None):
     return lines + list_table([header[0], output] + header[1:], rows)
 
 
-def rules_section(cell, logic, footless, currents):
+def rules_section(cell, logic, footless, currents, late=()):
     clock, inputs = logic
     lines = title("Input rules", "-")
     lines += [f"- Every input must be low whenever {clock} is low.",
               f"- While {clock} is high an input stays low or rises once.",
               f"- An input falls only at the end of evaluation, at the latest together with {clock}."]
+    if late:
+        lines.append(f"- An input rises early enough to pull the dynamic node down before the large keeper turns "
+                     f"on: the setup of its rise to {clock} rising under Constraints, a negative figure, gives "
+                     f"how long after {clock} it may rise, and its delay under Timing is taken at that latest "
+                     "arrival.")
     for pin in cell.pins.values():
         if pin.direction == "input" and pin.name != clock and pin.name not in inputs:
             lines.append(f"- {pin.name} must come from the ``sudyn_eccd_ref`` of the block, on the same supply.")
     lines += ["", "The constraints under Figures give how far each edge may move against "
               f"{clock}." + (" The gate has no foot, so these rules must hold." if footless else ""), ""]
+    if late:
+        pin = late[0][1][0]
+        if all(delay is not None for _, (_, _, delay) in late):
+            delays = " and ".join(f"{figure(delay * 1000)} ps ({label})" for label, (_, _, delay) in late)
+            lines += [f"One input that rises once the large keeper is on still switches {cell.outputs[0].name}, more "
+                      f"slowly: {pin} rising {LATE_WORDS} has a delay of {delays}.", ""]
+        else:
+            highest = " and ".join(f"{figure(top)} V ({label})" for label, (_, top, _) in late)
+            lines += [f"One input that rises once the large keeper is on does not switch {cell.outputs[0].name}: "
+                      f"with {pin} rising {LATE_WORDS} {cell.outputs[0].name} reaches only {highest}.", ""]
     if currents:
         fixture = ", less the reference's own current" if biased(cell, logic) else ""
         lines += [f"An input that stays high through precharge is tolerated. The gate then draws the current below "
@@ -1107,9 +1174,13 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
     if len({label for label, _ in corners}) != len(corners):
         raise ViewError(f"two Liberty files of the corner {corners[0][0]}")
     footed = bool(logic) and not footless
+    keepers = keepers_of(config, name, logic) if logic else ()
     currents = [(label, inputs_high(lib, name)) for lib, (label, _) in zip(libraries, corners)] if footed else []
+    late = [(label, late_input(lib, name)) for lib, (label, _) in zip(libraries, corners)] if keepers else []
     tables = [inputs_high_path(lib) for lib in libraries] if footed else []
-    inputs = [shown(lib.path) for lib in libraries] + [shown(path) for path in tables] + [shown(gds)]
+    late_tables = [late_input_path(lib) for lib in libraries] if keepers else []
+    inputs = ([shown(lib.path) for lib in libraries] + [shown(path) for path in tables + late_tables]
+              + [shown(gds)])
     lines = [f".. Generated by {COMMAND} from {', '.join(inputs[:-1])} and {inputs[-1]}; do not edit.", ""]
     lines += title(name, "=")
 
@@ -1117,7 +1188,7 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
     if logic:
         clock, _ = logic
         output = typical.outputs[0]
-        lines += [f"``{name}`` is {kind_of(typical, logic, footless)} of {typical.area:.2f} um2. Its output follows "
+        lines += [f"``{name}`` is {kind_of(typical, logic, footless, keepers)} of {typical.area:.2f} um2. Its output follows "
                   f"``{output.name} = {output.function}``. It precharges while {clock} is low and evaluates "
                   f"while {clock} is high.", ""]
         bias = [pin.name for pin in typical.pins.values() if pin_use(typical, pin, logic).startswith("keeper")]
@@ -1144,13 +1215,13 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
     # PINS AND RULES
     lines += pins_section(corners, [(port, directions[port]) for port in ports], logic)
     if logic:
-        lines += rules_section(typical, logic, footless, currents)
+        lines += rules_section(typical, logic, footless, currents, late)
 
     # FIGURES
-    lines += title("Figures", "-") + sources(libraries, gds, bool(logic), tables)
+    lines += title("Figures", "-") + sources(libraries, gds, bool(logic), tables, late_tables)
     if logic:
         lines += timing_section(libraries, corners)
-        lines += constraints_section(corners, logic, footless)
+        lines += constraints_section(corners, logic, footless, keepers)
         lines += energy_section(libraries, corners, logic)
     lines += leakage_section(corners, logic)
     while lines[-1] == "":

@@ -89,8 +89,9 @@ The block places the central row cells beside sg13g2 flops, latches and a Yosys-
 | sudyn_eccd_ref | double | VBIAS for every MK1 of a block, no logic | 25.40 |
 | sudyn_sfld_or16_1 | double | Y = CLK & (A0 \| ... \| A15), footless | 39.92 |
 | sudyn_eccd_or16_1 | double | Y = CLK & (A0 \| ... \| A15), current comparison, MK1 biased by VBIAS | 68.95 |
+| sudyn_ckd_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless, conditional keeper; each input rises within its window after CLK | 47.17 |
 
-The areas are the figures `NAME.area_um2` of `signoff run signoff/central.toml` at commit b6cb08e, and that of sudyn_eccd_or4_1 of the same run at commit b788140, after the OR4 was re-laid. That of sudyn_sfld_or16_1 is from `signoff run signoff/sudyn.toml` in `make stage2` at commit 96e2d2b, and that of sudyn_eccd_or16_1 from the same command at commit deff2d2. The kit's static OR16 (four sg13g2_nor4_1 into an sg13g2_nand4_1) takes 54.43 um2; `doc/benches.rst` compares its delay with the OR16 pair. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew sudyn_sfld_or8_1 in the same 3.36 by 7.56 um.
+The areas are the figures `NAME.area_um2` of `signoff run signoff/central.toml` at commit b6cb08e, and that of sudyn_eccd_or4_1 of the same run at commit b788140, after the OR4 was re-laid. That of sudyn_sfld_or16_1 is from `signoff run signoff/sudyn.toml` in `make stage2` at commit 96e2d2b, and that of sudyn_eccd_or16_1 from the same command at commit deff2d2. That of sudyn_ckd_or8_1 is from `signoff run signoff/sudyn.toml --only drc,lvs,lef,original,abutment` on the working tree over commit 22d1330, when the cell was added. The kit's static OR16 (four sg13g2_nor4_1 into an sg13g2_nand4_1) takes 54.43 um2; `doc/benches.rst` compares its delay with the OR16 pair. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew sudyn_sfld_or8_1 in the same 3.36 by 7.56 um.
 
 The generator's own test cells (static CMOS at the kit's widths, in `tests/cases/generator/`) are judged by `signoff run signoff/cases.toml --only drc,lvs,lef,original`.
 
