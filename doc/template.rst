@@ -139,6 +139,16 @@ Two vias on one net   ``wiring.via_step``              0.410       V1.b         
 Two vias of two nets  ``wiring.via_apart``             0.415       V1.b          V1.a + V1.b + one grid step
 ====================  ===============================  ==========  ============  ========================================
 
+A series stack's inner node, a net that joins the diffusion of exactly two
+fingers of two devices and nothing else (no gate, no port, no rail, no third
+finger), is one diffusion column shared by those two fingers. The slot
+orders never break a row there and never start a row on it, so the two
+fingers always stand side by side, and the column takes no contact, no
+stripe and no wire. A node of a folded device, which meets more fingers, is
+contacted as before. The static XOR2 case (two series pairs in each row)
+builds at 3.84 um instead of 5.76, and every other case and library cell at
+its earlier width; the NAND of the CKD OR8 (node NX) loses its stripe.
+
 A branch ends on its wire in a Metal2 pad with its M2.c1 endcaps at the
 sides. Where a branch from the N row and a branch of another net from the P
 row share a column, their wires lie one above the other by the larger of the

@@ -137,7 +137,6 @@ MACRO sudyn_ckd_or8_1
       RECT 0.205 6.8 0.455 7.16 ;
       RECT 0.205 4.18 0.455 4.54 ;
       RECT 2.095 6.8 2.345 7.16 ;
-      RECT 3.115 6.8 3.365 7.16 ;
       RECT 3.115 4.18 3.365 4.54 ;
       RECT 3.625 6.8 3.875 7.16 ;
       RECT 4.135 4.18 4.385 4.54 ;

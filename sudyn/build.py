@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from .layout import primitives
 from .place import (RAILS, Half, PlacementError, Spacing, check_rows, euler_chains, fingers_of, group_splits,
-                    interchangeable, bisections, narrowed, signature, slot_orders)
+                    interchangeable, bisections, inner_nets, narrowed, signature, slot_orders)
 from .route import LEAST, TRACKED, Channel, Overflow, Stripe, Terminal, Wiring, open_columns, row_tracks
 from .rules import grid, rule
 from .template import Template, nm, up
@@ -207,10 +207,11 @@ class Builder:
             key = (tuple(sorted(half, key=lambda f: (f.device, f.index))), bound)
             if key not in known:
                 known[key] = slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
-                                         keep=keep, alias=self.alias, least=bound)
+                                         keep=keep, alias=self.alias, least=bound, inner=inner)
             return known[key]
 
         for bound, _, _, caps, halves, by_groups in groups:
+            inner = inner_nets([f for half in halves for f in half], self.ports)
             queue = queues[by_groups]
             if len(queue) >= limits[by_groups]:
                 continue
@@ -297,7 +298,13 @@ class Builder:
             tracks += row_tracks(columns, self.wiring, self.rail_end(side), least, side)
         return tracks
 
-    def half_terminals(self, half, channel_rails, tracks=(), elsewhere=()):
+    @staticmethod
+    def shared(half, side, index, inner):
+        """Whether a diffusion column is the inner node of a stack between its two fingers: no contact
+        and no stripe."""
+        return half.sd_nets(side)[index] in inner and len(half.neighbours(side, index)) == 2
+
+    def half_terminals(self, half, channel_rails, tracks=(), elsewhere=(), inner=frozenset()):
         """Terminals and stripes of a half. The columns of a track's net join on the track, and
         the net keeps one terminal nearest its other terminals, if it has any, is needed
         elsewhere or has a track over the other row; other columns under a track take their via
@@ -321,7 +328,7 @@ class Builder:
             ends = {}
             for side in ("n", "p"):
                 net = nets[side][index]
-                if net is None:
+                if net is None or self.shared(half, side, index, inner):
                     continue
                 w = half.sd_width(side, index)
                 end = self.stripe_end(side, w)
@@ -409,7 +416,8 @@ class Builder:
                 for half in halves]
         rows = [self.half_tracks(half, channel_rails, variant.least, variant.sides) if variant.least else []
                 for half in halves]
-        parts = [self.half_terminals(half, channel_rails, rows[i], set().union(*used[:i], *used[i + 1:]))
+        inner = inner_nets([f for half in halves for slot in half.slots for f in (slot.n, slot.p) if f], self.ports)
+        parts = [self.half_terminals(half, channel_rails, rows[i], set().union(*used[:i], *used[i + 1:]), inner)
                  for i, half in enumerate(halves)]
         # a rail used as a gate in a half with none of its diffusion comes over from the other half
         orphans = set()
@@ -445,7 +453,7 @@ class Builder:
             for landing in channel.landings.values():
                 if landing.tab and landing.tab[2] > right:
                     raise Overflow(channel.name, [(landing.net, landing.tab[0], landing.tab[2])], "runs past the cell edge with")
-        return {"halves": halves, "channels": channels, "crossings": crossings, "width": width}
+        return {"halves": halves, "channels": channels, "crossings": crossings, "width": width, "inner": inner}
 
     def channels(self, halves, parts, rows, crossings, estimate=False):
         template, wiring = self.template, self.wiring
@@ -609,7 +617,7 @@ class Builder:
         }
         self.draw_frame(layout)
         for half, channel in zip(placement["halves"], placement["channels"]):
-            self.draw_half(layout, half, channel)
+            self.draw_half(layout, half, channel, placement.get("inner", frozenset()))
         self.draw_crossings(layout, placement)
         return layout
 
@@ -671,7 +679,7 @@ class Builder:
             layout.add("psd_drw", 0, 2 * t.row - t.psd_top, w, 2 * t.row - t.psd_bottom)
         layout.add("prboundary", 0, 0, w, h)
 
-    def draw_half(self, layout, half, channel):
+    def draw_half(self, layout, half, channel, inner=frozenset()):
         t = self.template
         g = lambda y: self.to_global(half.index, y)
         box = lambda layer, x0, y0, x1, y1, net="": layout.add(layer, x0, g(y0), x1, g(y1), net)
@@ -718,7 +726,7 @@ class Builder:
         stripes = {(s.side, s.x): s for s in channel.stripes}
         for index, x in enumerate(half.sds):
             for side, net in (("n", half.sd_nets("n")[index]), ("p", half.sd_nets("p")[index])):
-                if net is None:
+                if net is None or self.shared(half, side, index, inner):
                     continue
                 w = half.sd_width(side, index)
                 for y in primitives.contact_ys(*self.contact_range(side, w)):

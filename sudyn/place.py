@@ -137,8 +137,25 @@ def straight(n, p):
     return n is not None and p is not None and n.gate == p.gate and n.l == p.l
 
 
-def row_options(open_net, remaining):
-    """Fingers that may take the next slot of a row, each once by shape."""
+def inner_nets(fingers, ports=()):
+    """Inner nodes of series stacks: nets that join the diffusion of exactly two fingers of two
+    devices and nothing else, no gate, no port, no rail and no third finger.
+
+    The two fingers of such a node are placed side by side, so that the node is one diffusion
+    column that they share, with no contact and no wire."""
+    ends = {}
+    for finger in fingers:
+        for net in (finger.left, finger.right):
+            ends.setdefault(net, []).append(finger.device)
+    gates = {finger.gate for finger in fingers}
+    return frozenset(net for net, devices in ends.items()
+                     if len(devices) == 2 and devices[0] != devices[1]
+                     and net not in gates and net not in ports and net not in RAILS)
+
+
+def row_options(open_net, remaining, inner=frozenset()):
+    """Fingers that may take the next slot of a row, each once by shape; a row starts on no inner
+    node of a stack, so that a stack is never entered at its middle."""
     if not remaining:
         return []
     seen, options = set(), []
@@ -151,7 +168,8 @@ def row_options(open_net, remaining):
             for net in (f.left, f.right):
                 degree[net] = degree.get(net, 0) + 1
         ends = {net for net, count in degree.items() if count % 2}
-        candidates = [g for f in remaining for g in (f, f.flipped()) if not ends or g.left in ends]
+        candidates = [g for f in remaining for g in (f, f.flipped())
+                      if (not ends or g.left in ends) and g.left not in inner]
     for finger in candidates:
         if finger.shape not in seen:
             seen.add(finger.shape)
@@ -187,16 +205,18 @@ class State:
         return len(self.slots) + max(len(self.n_left), len(self.p_left))
 
 
-def expand(state, alias=None):
+def expand(state, alias=None, inner=frozenset()):
     alias = alias or {}
     shape = lambda f: f.shape if f else ()
     named = lambda f: (alias.get(f.gate, f.gate),) + f.shape[1:] if f else ()
-    n_options = row_options(state.n_open, state.n_left)
-    p_options = row_options(state.p_open, state.p_left)
+    n_options = row_options(state.n_open, state.n_left, inner)
+    p_options = row_options(state.p_open, state.p_left, inner)
     moves = [(n, p) for n in n_options for p in p_options]
-    # an empty slot in a row is where its diffusion breaks
-    moves += [(n, None) for n in n_options] + [(None, p) for p in p_options]
-    if not moves:
+    # an empty slot in a row is where its diffusion breaks, which it never does on an inner node
+    n_held, p_held = state.n_open in inner, state.p_open in inner
+    moves += [(n, None) for n in n_options] if not p_held else []
+    moves += [(None, p) for p in p_options] if not n_held else []
+    if not moves and not (n_held or p_held):
         moves = [(None, None)]    # both rows end on a net that nothing left continues
     result = []
     last = state.slots[-1] if state.slots else Slot(None, None)
@@ -260,7 +280,7 @@ RANKINGS = {
 }
 
 
-def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None, least=0):
+def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None, least=0, inner=frozenset()):
     """Slot sequences of one half, best first, taken in turn from two beam searches.
 
     Each beam search runs over the slots from left to right and keeps the states that rank
@@ -269,7 +289,13 @@ def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None, least=0):
     since every aligned pair extends both rows. Orders of up to least slots count as equally
     short, because the other half of the cell is that long anyway.
     """
-    lists = [beam_search(n_fingers, p_fingers, lambda state: rank(state, least), beam, alias)
+    # an inner node whose two fingers are both in this half keeps them side by side
+    present = {}
+    for finger in list(n_fingers) + list(p_fingers):
+        for net in (finger.left, finger.right):
+            present[net] = present.get(net, 0) + 1
+    held = frozenset(net for net in inner if present.get(net) == 2)
+    lists = [beam_search(n_fingers, p_fingers, lambda state: rank(state, least), beam, alias, held)
              for rank in RANKINGS.values()]
     result, seen = [], set()
     for state in itertools.chain.from_iterable(itertools.zip_longest(*lists)):
@@ -284,14 +310,14 @@ def slot_orders(n_fingers, p_fingers, beam=24, keep=12, alias=None, least=0):
     return result
 
 
-def beam_search(n_fingers, p_fingers, rank, beam, alias):
+def beam_search(n_fingers, p_fingers, rank, beam, alias, inner=frozenset()):
     order = lambda fingers: tuple(sorted(fingers, key=lambda f: (f.device, f.index)))
     states = [State((), order(n_fingers), order(p_fingers), None, None)]
     done = []
     while states:
         grown = []
         for state in states:
-            for child in expand(state, alias):
+            for child in expand(state, alias, inner):
                 (done if not child.n_left and not child.p_left else grown).append(child)
         grown.sort(key=lambda s: (rank(s), s.plain))
         unique, seen = [], set()

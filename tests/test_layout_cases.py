@@ -42,7 +42,8 @@ def test_double_height_cases_pass_the_kit_deck(tmp_path):
 
 # ECCD netlists with first-guess sizes, as the plan's cells need them routed. The limit keeps a
 # failing probe under a minute; the default limit takes minutes to fail on the OR8.
-@pytest.mark.parametrize("name, height", [("eccd_or8_probe", "double"), ("eccd_or4_probe", "single")])
+@pytest.mark.parametrize("name, height", [("eccd_or8_probe", "double"), ("eccd_or4_probe", "single"),
+                                          ("eccd_ao24_probe", "double")])
 def test_eccd_probe_routes(tmp_path, name, height):
     gds = build(name, height, tmp_path, "--limit", "40")
     log = drc(gds, tmp_path / "drc")

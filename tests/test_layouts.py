@@ -229,3 +229,10 @@ def test_inverter_output_is_one_straight_metal2_line(built):
     x = (lines[0][0] + lines[0][2]) // 2
     cuts = [b for b in boxes(cell, "via1_drw") if (b[0] + b[2]) // 2 == x]
     assert len(cuts) >= 2 and min(c[1] for c in cuts) < template.n_bottom + 400 < template.p_top - 400 < max(c[3] for c in cuts)
+
+
+# SERIES STACKS
+
+def test_series_stacks_share_their_inner_diffusion(built):
+    """Each row of the XOR2 case has two series pairs, whose inner nodes are one uncontacted column."""
+    assert report(built, "case_xor2", "single")["width_um"] <= 3.84

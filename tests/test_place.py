@@ -4,7 +4,7 @@ from sudyn.build import Builder
 from sudyn.netlist import Device, Subckt
 from sudyn.place import (Finger, Half, PlacementError, Slot, Spacing, State, bisection, bisections, check_rows, cut,
                          cycles, density, euler_chains, even_out, expand, fingers_of, gathered, group_splits, groups,
-                         narrowed, net_graph, peak, signature, slot_orders, state_cycles)
+                         inner_nets, narrowed, net_graph, peak, signature, slot_orders, state_cycles)
 from sudyn.template import Template
 
 
@@ -425,3 +425,58 @@ def test_beam_states_keep_cycles_density_and_signature_of_their_slots():
             assert state.plain == signature(state.slots) and state.aliased == signature(state.slots, alias)
         states = [state for state in grown if state.n_left or state.p_left][:40]
     assert seen > 100 and crossed > 0
+
+
+
+# SERIES STACKS
+
+def stack_fingers():
+    """Two branches of two series nmos each between A and B, a pmos on A and a diode on B."""
+    fingers = []
+    for i in range(2):
+        fingers.append(Finger(f"MA{i}", 0, "nmos", f"A{i}", "A", f"S{i}", 500, 130))
+        fingers.append(Finger(f"MB{i}", 0, "nmos", f"B{i}", f"S{i}", "B", 500, 130))
+    fingers.append(Finger("MP", 0, "pmos", "Y", "A", "VDD", 500, 130))
+    fingers.append(Finger("M1", 0, "nmos", "B", "B", "VSS", 500, 130))
+    return fingers
+
+
+def test_inner_node_of_a_stack():
+    assert inner_nets(stack_fingers(), ports=("A0", "A1", "B0", "B1", "Y")) == {"S0", "S1"}
+
+
+@pytest.mark.parametrize("extra, ports, gone", [
+    # a third device on the node
+    (Finger("MC", 0, "nmos", "C", "S0", "VSS", 500, 130), (), "S0"),
+    # a gate on the node
+    (Finger("MC", 0, "pmos", "S0", "VDD", "Q", 500, 130), (), "S0"),
+    # the node is a port
+    (None, ("S0",), "S0"),
+])
+def test_node_with_more_than_two_fingers_is_no_inner_node(extra, ports, gone):
+    fingers = stack_fingers() + ([extra] if extra else [])
+    found = inner_nets(fingers, ports)
+    assert gone not in found and "S1" in found
+
+
+def test_folded_device_node_and_rails_are_no_inner_nodes():
+    # two fingers of one device meet on D; a series pair meets on VSS
+    fingers = [Finger("MN", 0, "nmos", "G", "D", "Q", 500, 130), Finger("MN", 1, "nmos", "G", "Q", "D", 500, 130),
+               Finger("MX", 0, "nmos", "H", "R", "VSS", 500, 130), Finger("MY", 0, "nmos", "H", "VSS", "T", 500, 130)]
+    assert inner_nets(fingers) == frozenset()
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stacks_stay_whole_in_every_order(reverse):
+    fingers = stack_fingers()
+    inner = inner_nets(fingers, ("A0", "A1", "B0", "B1", "Y"))
+    n = [f for f in fingers if f.kind == "nmos"]
+    orders = slot_orders(list(reversed(n)) if reverse else n, [f for f in fingers if f.kind == "pmos"], inner=inner)
+    assert orders
+    for slots in orders:
+        half = Half(0, slots)
+        nets = half.sd_nets("n")
+        for net in inner:
+            # each inner node is one column, shared by the two fingers of its stack
+            columns = [index for index, found in enumerate(nets) if found == net]
+            assert len(columns) == 1 and len(half.neighbours("n", columns[0])) == 2, (net, nets)
