@@ -29,8 +29,42 @@ resolved. Y is judged from 2 ns (low) and 3 ns (high) on. No M_K3 was needed.
 the same deck with every built cell outside the central four added: the
 footless OR16 with every input low (``y_low_max_v_sfld_or16``), and the ECCD
 OR16 with every input low and with A0 high (``y_low_max_v_eccd_or16``,
-``y_high_min_v_eccd_or16``). The central configuration keeps ``hold.sp``,
+``y_high_min_v_eccd_or16``), and the conditional-keeper OR8 with every input
+low (``y_low_max_v_ckd_or8``). The central configuration keeps ``hold.sp``,
 because signoff supplies only the cells that a configuration lists.
+
+Enabling delay of the conditional keeper
+----------------------------------------
+
+``ckd_enable.sp`` (bench ``ckd_enable`` of ``signoff/sudyn.toml``) raises CLK
+at 1 ns over 20 ps. One ``sudyn_ckd_or8_1`` has every input low, so DYN stays
+high and the delayed clock turns its large keeper MK2 on; the time from CLK's
+50 % rise to MK2's gate KB at 90 % of VDD is the enabling delay
+(``enable_ps_ckd_or8``). A second one takes A0 from a kit ``sg13g2_and2_1``
+gated by CLK, as the block delivers every domino input, and the time from
+CLK's rise to its DYN below the switching threshold of the output inverter is
+``discharge_ps_ckd_or8``. The threshold is taken on a replica of MNOUT and
+MPOUT under a 10 ns ramp, where its output crosses its input. The row
+``enable_margin_ckd_or8`` asks the difference to be positive, and
+``kb_one_min_v_ckd_or8`` gives the lowest KB of the second gate, which
+stays above 90 % of VDD when MK2 never turns on.
+
+From ``signoff run signoff/sudyn.toml`` in the 2-core CI run at commit
+20712e7:
+
+==================  ===============  ================
+Figure              typ_1p20V_25C    slow_1p08V_125C
+==================  ===============  ================
+enabling delay      655 ps           1128 ps
+margin              545 ps           949 ps
+lowest KB, one in   1.117 V          1.014 V
+Y low, 10 us hold   0.51 mV          0.90 mV
+==================  ===============  ================
+
+A run of the schematic (``tests/extension/test_ckd_window.py``) gives the
+enabling delay 494 ps at typical, and 841 ps for the opposite edges (CLK's
+fall to KB back at 90 %); the extracted figure lies 25 % above the first,
+inside the 35 % that test allows.
 
 Precharge with every input high
 -------------------------------

@@ -27,20 +27,20 @@ other cores idle but for one clone that stopped in its install, so it is the
 first 2-core figure. The run at b6cb08e shared the machine with ``make bench``
 on one core, and the run at c7da5d9 with a block flow on up to 4 cores.
 
-=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ====================
-Step                       2c8d428    b6cb08e    c7da5d9    10cc865    758b700, 2 cores  cdcacd9, 2 cores  bd68568, 2 cores  421484c, 2 cores  94aa0d1  94aa0d1, 2 cores  Budget, 2 cores
-=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ====================
-install                    12 s       10 s       7 s        11 s       5 s               6 s               7 s               6 s               5 s      7 s               5 min with the tests
-unit tests                 255 s      197 s      230 s      280 s      149 s             258 s             287 s             162 s             135 s    213 s             in the line above
-stage 1                    41 s       655 s      1085 s     1205 s     1513 s            1745 s            1720 s            1334 s            845 s    1402 s            20 min
-of which characterisation  not built  not built  337 s      252 s      678 s             734 s             818 s             725 s             224 s    776 s             in the line above
-of which the cross-checks  not built  not built  not built  not built  348 s             386 s             410 s             407 s             475 s    427 s             in the line above
-of which the block flow    not built  not built  not built  252 s      54 s              64 s              65 s              61 s              69 s     62 s              in the line above
-generator cases            83 s       51 s       39 s       52 s       28 s              78 s              75 s              40 s              30 s     39 s              1 min
-stage 2                    not built  not built  not built  not built  not built         not built         not built         not built         570 s    1816 s            28 min
-of which characterisation  not built  not built  not built  not built  not built         not built         not built         not built         418 s    1455 s            in the line above
-whole run                  391 s      913 s      1361 s     1548 s     1695 s            2087 s            2089 s            1542 s            1585 s   3477 s            60 min
-=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ====================
+=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  ====================
+Step                       2c8d428    b6cb08e    c7da5d9    10cc865    758b700, 2 cores  cdcacd9, 2 cores  bd68568, 2 cores  421484c, 2 cores  94aa0d1  94aa0d1, 2 cores  20712e7, 2 cores  Budget, 2 cores
+=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  ====================
+install                    12 s       10 s       7 s        11 s       5 s               6 s               7 s               6 s               5 s      7 s               5 s               5 min with the tests
+unit tests                 255 s      197 s      230 s      280 s      149 s             258 s             287 s             162 s             135 s    213 s             153 s             in the line above
+stage 1                    41 s       655 s      1085 s     1205 s     1513 s            1745 s            1720 s            1334 s            845 s    1402 s            844 s             20 min
+of which characterisation  not built  not built  337 s      252 s      678 s             734 s             818 s             725 s             224 s    776 s             455 s             in the line above
+of which the cross-checks  not built  not built  not built  not built  348 s             386 s             410 s             407 s             475 s    427 s             261 s             in the line above
+of which the block flow    not built  not built  not built  252 s      54 s              64 s              65 s              61 s              69 s     62 s              41 s              in the line above
+generator cases            83 s       51 s       39 s       52 s       28 s              78 s              75 s              40 s              30 s     39 s              31 s              1 min
+stage 2                    not built  not built  not built  not built  not built         not built         not built         not built         570 s    1816 s            1408 s            28 min
+of which characterisation  not built  not built  not built  not built  not built         not built         not built         not built         418 s    1455 s            1068 s            in the line above
+whole run                  391 s      913 s      1361 s     1548 s     1695 s            2087 s            2089 s            1542 s            1585 s   3477 s            2441 s            60 min
+=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  ====================
 
 The 2-core run at 758b700 ended with SIGNOFF PASS on the central cells in
 28 minutes, inside the 60 minute limit, but stage 1 took 25 minutes against
@@ -72,7 +72,7 @@ machine otherwise idle. Its stage 1 took 1334 s against its 20 minute line
 much of the stage before, are now short (the faults 35 s), because every cell
 builds in seconds. The characterisation took 725 s against 818 s at
 bd68568, although its static runs now use tighter tolerances and take about
-twice as long (``doc/characterization.rst``). The cross-checks took 407 s.
+twice as long (Characterisation). The cross-checks took 407 s.
 The generator cases took 40 s, inside their 1 minute line.
 
 Stage 2 was first run at commit 96e2d2b with ``make stage2 JOBS=4``, right
@@ -95,74 +95,93 @@ minutes by about two minutes. Stage 1 took 1402 s against its 20 minutes
 extraction, views and ``signoff run signoff/sudyn.toml`` with its faults)
 361 s.
 
-The library is not complete. The core cells still to come are the CKD OR8,
-the ECCD AO24 and the tag slice, with 8, 8 and 16 data inputs, and the block
-of every row cell. The characterisation cost grows with the data inputs,
-because every constraint is first probed on every data input. The OR16 pair
-took 1455 s for 32 data inputs on 2 cores, about 45 s an input, so the three
-cells would add about 32 x 45 s = 1440 s, an upper bound, because the tag
-slice's tables are planned on its worst A and B pin only. A block twice the present one
-would add about 60 s to its 62 s flow, and three more cells in the library's
-signoff and views about 150 s. The 2-core run would then take about
-3477 + 1440 + 60 + 150 = 5127 s, or 85 minutes, against 60
-(``plan:budget:library``). The step that must shrink is the characterisation
-(776 s in stage 1, 1455 s in stage 2). Its searches probe every data input
-of a cell whose inputs are alike, and stage 1's cross-checks (427 s) run one
-ngspice at a time while the second core waits.
+The run at 20712e7, on a clean clone pinned to two cores with the machine
+otherwise doing cell builds and a characterisation on its other six cores,
+added the conditional-keeper OR8 to stage 2 and ended with SIGNOFF PASS on the
+central cells and SIGNOFF OPEN on the library, whose open items are all in
+``signoff/pending``, in 2441 s. Stage 1 took 844 s, inside its 20 minutes:
+its characterisation took 455 s against 776 s at 94aa0d1, because the worst
+input of each constraint is now found by one bisection and one round of the
+other inputs instead of a bisection of every input (Characterisation, section
+Constraints), which gives the same input and the same limit; the Liberty of
+the OR16 pair came out identical. The cross-checks took 261 s. Stage 2 took
+1408 s, inside its 28 minutes, for three cells (the OR16 pair and the CKD OR8,
+40 data inputs), 1068 s of it their characterisation, about 27 s a data input
+against 45 s at 94aa0d1.
 
-The characterisation now also searches the input constraints. Each search is
-22 ngspice processes (both ends of the range, nine probe rounds over every
-data input, eleven table rounds), each trial at two loads. At both corners
-that is 220 processes and 2,624 transients for the three logic cells, on top
-of the 102 processes of the tables, side-input probes, DC states and supply currents
-(``doc/characterization.rst``). The cross-checks run their own decks on the
-two OR8 cells at typical: two whole cycles each, and each constraint kind 20 ps
+The library is not complete. The core cells still to come are the ECCD
+AO24 and the tag slice, with 8 and 16 data inputs, and the block of every row
+cell. At about 27 s a data input on 2 cores, the two cells would add about
+24 x 27 s = 650 s, an upper bound, because the tag slice's tables are
+planned on its worst A and B pin only. A block twice the present one would
+add about 40 s to its 41 s flow, and two more cells in the library's signoff
+and views about 100 s. The 2-core run would then take about
+2441 + 650 + 40 + 100 = 3231 s, or 54 minutes, against 60, with stage 2 at
+about 2200 s against its 28 minutes. The step that must shrink next is still
+the characterisation: its tables and side states are run on every input of a
+cell whose inputs are alike.
+
+The characterisation now also searches the input constraints. Each search
+runs both ends of its range on every data input, then bisects the first input
+alone in nine rounds, runs every other input once at that input's limit, and
+goes on only with the inputs that fail there; eleven table rounds follow on
+the worst input. Each trial runs at two loads. Where the first input is the
+worst, as for inputs that are alike, a search is 23 ngspice processes, and for
+the three central logic cells at both corners 230 processes and 1,632
+transients (2,624 at 94aa0d1, when every input was bisected), on top of the
+102 processes of the tables, side-input probes, DC states and supply currents
+(Characterisation). The cross-checks run their own decks on the two OR8
+cells at typical: two whole cycles each, and each constraint kind 20 ps
 inside and outside its limit at the slowest data transition and three loads.
 
 Build times
 -----------
 
 ``make bench`` builds every cell and case one after the other, pinned to one
-core. The figures are from one run at commit 0fc41f3, while the unit tests
-ran on six other cores, so they are upper bounds. Tried counts the
-placements routed in full, and First gives the number of the try that routed
-first. The plan's aim is under 30 s for a library cell and under 5 s for a
+core. The figures are from one run at commit 1592921, pinned to core 7 while
+a 2-core CI run used two other cores. Times on this machine vary a good deal
+between runs: single builds of the ECCD OR16 on core 7 at the same commit took
+12.8 s (with that CI run beside it) and 19.1 s and 19.6 s (machine otherwise
+idle), against 25.4 s in the table, and the ECCD OR8 6.0 s against 13.1 s.
+Tried counts the placements routed in full, and First gives the number of the
+try that routed first. The plan's aim is under 30 s for a library cell and under 5 s for a
 cell of up to 40 devices.
 
 =================  ======  =======  ========  =========  =====  =====
 Cell               Height  Devices  Time (s)  Size (um)  Tried  First
 =================  ======  =======  ========  =========  =====  =====
-sudyn_sfld_or8_1   double  12       0.83      3.36       1      1
-sudyn_eccd_or8_1   double  19       9.73      6.72       9      1
-sudyn_eccd_or4_1   single  15       8.97      11.04      10     2
-sudyn_eccd_ref     double  3        0.64      3.36       1      1
-sudyn_sfld_or16_1  double  20       2.40      5.28       1      1
-sudyn_eccd_or16_1  double  27       18.67     9.12       11     3
-case_inv           single  2        0.44      1.44       1      1
-case_nand2         single  4        0.50      1.92       1      1
-case_nor2          single  4        0.33      1.92       1      1
-case_nand3         single  6        0.42      2.40       1      1
-case_nor3          single  6        0.55      2.40       1      1
-case_aoi21         single  6        0.54      2.40       1      1
-case_oai21         single  6        0.58      2.40       1      1
-case_xor2          single  10       2.12      5.76       9      1
-case_mux2          single  12       1.16      7.20       9      1
-case_buf2          single  4        0.33      2.40       1      1
-keeper_vdd         single  6        1.21      2.88       9      1
-long_keeper        single  6        0.33      2.88       1      1
-fold_wide          single  2        0.31      2.88       1      1
-fold_grid          single  2        0.34      2.40       1      1
-mixed_l            single  2        0.32      1.44       1      1
-mixed_l_buf        single  4        0.43      1.92       1      1
-prowtrack          single  10       0.40      5.28       1      1
-inv_dh             double  2        0.32      1.44       1      1
-sfld_wide_pout     double  12       1.71      3.36       1      1
-mixed_l_dh         double  2        0.31      1.44       1      1
-prowtrack_dh       double  20       1.22      5.28       1      1
+sudyn_sfld_or8_1   double  12       1.55      3.36       1      1
+sudyn_eccd_or8_1   double  19       13.08     6.72       9      1
+sudyn_eccd_or4_1   single  15       12.04     11.04      10     2
+sudyn_eccd_ref     double  3        0.78      3.36       1      1
+sudyn_sfld_or16_1  double  20       2.84      5.28       1      1
+sudyn_eccd_or16_1  double  27       25.37     9.12       11     3
+sudyn_ckd_or8_1    double  21       4.43      6.24       1      1
+case_inv           single  2        0.74      1.44       1      1
+case_nand2         single  4        0.70      1.92       1      1
+case_nor2          single  4        0.65      1.92       1      1
+case_nand3         single  6        0.79      2.40       1      1
+case_nor3          single  6        0.86      2.40       1      1
+case_aoi21         single  6        0.81      2.40       1      1
+case_oai21         single  6        1.02      2.40       1      1
+case_xor2          single  10       1.28      3.84       1      1
+case_mux2          single  12       2.53      7.20       9      1
+case_buf2          single  4        0.93      2.40       1      1
+keeper_vdd         single  6        2.88      2.88       9      1
+long_keeper        single  6        0.96      2.88       1      1
+fold_wide          single  2        0.83      2.88       1      1
+fold_grid          single  2        0.81      2.40       1      1
+mixed_l            single  2        0.64      1.44       1      1
+mixed_l_buf        single  4        0.72      1.92       1      1
+prowtrack          single  10       0.79      5.28       1      1
+inv_dh             double  2        0.83      1.44       1      1
+sfld_wide_pout     double  12       3.28      3.36       1      1
+mixed_l_dh         double  2        0.64      1.44       1      1
+prowtrack_dh       double  20       1.97      5.28       1      1
 =================  ======  =======  ========  =========  =====  =====
 
 Each cell is built from the narrowest placement that the build's estimate
-expects to route (``doc/template.rst``, Halves and search). All but the OR4
+expects to route (Cell template, section Halves and search). All but the OR4
 and the ECCD OR16 route at that first try. Where narrower placements exist,
 eight of them are routed after it, and none of them routes. At b6cb08e, when
 placements were routed in width order, the ECCD OR8 took 125.61 s and the
@@ -170,8 +189,9 @@ single-height OR4, then 14.40 um wide, 382.90 s. The ECCD OR8 took 15.06 s
 at 2acf5f7, before the beam states kept their own signatures, facing pairs
 and net spans (8ff0563) and the rule table was cached (5d01fa3). Built at
 be6e318 one at a time on one core, every case had the same width as here
-except sfld_wide_pout, which was 3.84 um wide.
+except sfld_wide_pout, which was 3.84 um wide, and case_xor2 was 5.76 um wide
+until the series stacks of 1592921 (Cell template, section Wires).
 
 The kit's cells of the same functions are as wide as the cases that build
 (inv_1 1.44, nand2_1 and nor2_1 1.92, nand3_1, nor3_1, a21oi_1, o21ai_1 and
-buf_2 2.40, from the kit's LEF), except xor2_1 at 3.84.
+buf_2 2.40, and xor2_1 3.84, from the kit's LEF).

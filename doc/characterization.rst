@@ -129,7 +129,9 @@ data transition, as static timing reads it; CLK's 50 % rise comes first, and the
 from the input's start or from the end of CLK's edge, whichever is later, because CLK's own switching
 belongs to its pin energy. One input rising 2 ns after CLK, once the keeper is on, is run at the
 reference point, and its highest Y and delay go to ``lib/sudyn_ext_CORNER.late_input.csv`` for the
-datasheet.
+datasheet. In the Liberty of commit 1592921 the CKD OR8's inputs may rise up to 461 ps (typical) and 801 ps
+(slow) after CLK at 0.02 ns on both, and 330 ps and 662 ps at a 1.0 ns input transition; one input 2 ns
+after CLK, once MK2 is on, still switches Y, in 240 ps and 425 ps.
 
 An input that was high in one cycle and falls late in the next is evaluated
 as a stale 1, and the keeper then holds Y high for the rest of the cycle, so
@@ -153,7 +155,7 @@ input rule, and that table is given to every input. This is the case in the
 footless OR16, whose MPRE (0.8 um) and keeper hold DYN above the output
 inverter's threshold against one pull-down branch for as long as CLK stays
 low, while two branches pull Y high within about 0.15 ns.
-Where one input does flip Y, as in the footless OR8, its limit is searched
+Where one input does flip Y, as in the footless OR8 and the CKD OR8, its limit is searched
 with that input alone, so several inputs rising early together, which flip Y
 sooner, are not covered by it (``plan:liberty:hold_rising_together``).
 At the fast corner of the tables, the Liberty of commit 96e2d2b gives the

@@ -109,3 +109,28 @@ characterised with the input at that latest arrival, read from the table at the 
 interpolated over the input's transition. signoff's vectors for the CKD raise each input together with
 CLK, and its arcs check then compares the Liberty's delays with those runs.
 
+Figures
+-------
+
+Beside the footless OR8, from the committed Liberty of commit 1592921 (the
+CKD OR8) and of the central cells, the bench rows of the 2-core CI run at
+20712e7 and ``signoff run signoff/sudyn.toml --only drc,lvs,lef,original,abutment``
+(areas); delays at 0.06 ns and 5 fF, windows at 0.02 ns on both edges:
+
+================================  ===============  ===============
+Figure                            sudyn_ckd_or8_1  sudyn_sfld_or8_1
+================================  ===============  ===============
+area                              47.17 um2        25.40 um2
+A0 rise to Y rise, typical        129 ps           125 ps
+A0 rise to Y rise, slow           198 ps           194 ps
+enabling delay, typical           655 ps
+enabling delay, slow              1128 ps
+latest rise after CLK, typical    461 ps
+latest rise after CLK, slow       801 ps
+one input once K2 is on, typical  240 ps
+one input once K2 is on, slow     425 ps
+================================  ===============  ===============
+
+The CKD's A0 delay is taken at the latest arrival its window allows, the
+footless OR8's with A0 rising long after CLK. Neither gate is sized to the
+common delay of the study yet.

@@ -270,4 +270,4 @@ Measurements on the signed-off central cells showed an illegal leakage state, a 
    * - Row 20 of the input-rule review: CI on 2 cores. Stage 1 alone needs more than its line on 2 cores, and stage 2 adds the library's cells, their characterisation, the full block and a whole signoff run whose faults rebuild cells.
      - high
      - Stage 2 reuses stage 1's builds, extractions and Liberty, and characterises only the cells outside the central four into their own Liberty. rule_step rebuilds one cell, and every cell builds in seconds. The 2-core run at 94aa0d1 took 3477 s with both OR16 cells, inside 60 minutes, but stage 1 (1402 s) and stage 2 (1816 s) are over their lines, and the projection with the remaining cells and the full block is about 85 minutes, so the characterisation must shrink.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone at 94aa0d1, in doc/budget.rst; ``plan:budget:stage1``, ``plan:budget:stage2``, ``plan:budget:library``.
+     - ``taskset -c 0,1 bash .ci/run`` on clean clones at 94aa0d1 (3477 s) and at 20712e7 (2441 s, stage 1 in 844 s and stage 2 in 1408 s, inside their lines once the worst input of a constraint was found without a bisection of every input), in the CI budget document.

@@ -95,4 +95,4 @@ The areas are the figures `NAME.area_um2` of `signoff run signoff/central.toml` 
 
 The generator's own test cells (static CMOS at the kit's widths, in `tests/cases/generator/`) are judged by `signoff run signoff/cases.toml --only drc,lvs,lef,original`.
 
-Every domino cell expects its inputs low whenever CLK is low, rising at most once during evaluation and falling at the latest with CLK. An ECCD gate still evaluates correctly with an input held high through precharge, but then draws about 0.2 mA (the CSV above), so a block should gate its inputs with CLK as `block/` does. The ECCD cells take VBIAS from one `sudyn_eccd_ref`; their sizes come from the search in `doc/eccd_sizing.rst`.
+Every domino cell expects its inputs low whenever CLK is low, rising at most once during evaluation and falling at the latest with CLK. An ECCD gate still evaluates correctly with an input held high through precharge, but then draws about 0.2 mA (the CSV above), so a block should gate its inputs with CLK as `block/` does. The ECCD cells take VBIAS from one `sudyn_eccd_ref`; their sizes come from the search in `doc/eccd_sizing.rst`. The conditional-keeper OR8 also asks each input to rise within its window after CLK, before its large keeper turns on: the Liberty gives it as the `rise_constraint` of each input's `setup_rising` group, a negative setup (`doc/ckd.rst`).
