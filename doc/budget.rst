@@ -117,7 +117,7 @@ planned on its worst A and B pin only. A block twice the present one would
 add about 40 s to its 41 s flow, and two more cells in the library's signoff
 and views about 100 s. The 2-core run would then take about
 2441 + 650 + 40 + 100 = 3231 s, or 54 minutes, against 60, with stage 2 at
-about 2200 s against its 28 minutes. The step that must shrink next is still
+about 2200 s against its 28 minutes (``plan:budget:stage2``). The step that must shrink next is still
 the characterisation: its tables and side states are run on every input of a
 cell whose inputs are alike.
 

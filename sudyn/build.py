@@ -202,8 +202,9 @@ class Builder:
         # the splits by groups have a count of their own, so that they never crowd out the others
         queues, limits = {False: [], True: []}, {False: self.limit, True: self.grouped}
 
-        def orders_of(half, bound):
-            # a mirrored split offers the same two halves again
+        def orders_of(half, bound, inner):
+            # a mirrored split offers the same two halves again; inner follows from the folding, which the
+            # fingers of the half name
             key = (tuple(sorted(half, key=lambda f: (f.device, f.index))), bound)
             if key not in known:
                 known[key] = slot_orders([f for f in half if f.kind == "nmos"], [f for f in half if f.kind == "pmos"],
@@ -215,7 +216,7 @@ class Builder:
             queue = queues[by_groups]
             if len(queue) >= limits[by_groups]:
                 continue
-            orders = [orders_of(half, bound) for half in halves]
+            orders = [orders_of(half, bound, inner) for half in halves]
             # the best few pairings of the halves' orders, so that more foldings are tried
             picks = sorted(itertools.product(*(range(len(o)) for o in orders)), key=lambda pick: (sum(pick), pick))
             for pick in picks[:self.pairings] if len(halves) == 2 else picks:

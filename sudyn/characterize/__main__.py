@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -7,8 +8,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .constraints import Constraint, kinds_of, search
-import math
-
 from .decks import LEAD, MAX_STEP, SETTLE, SLEW_HIGH, SLEW_LOW, Static, Sweep, circuit, corner_header, include
 from .liberty import inputs_high_text, late_input_text, library_text
 from .run import CharacterizeError, greatest, refuse_problems, run_all, run_deck, run_static, run_sweep
@@ -71,8 +70,10 @@ def late_input(cell, corner, pin, slew, load, netlists, work):
     waves[pin] = f"pwl(0 0 {t0:.6g}n 0 {t0 + ramp:.6g}n {vdd:g})"
     lines = [f"* {cell.name} at {corner.name}: {pin} rises {LATE_INPUT:g} ns after CLK"]
     lines += circuit(cell, corner, netlists, waves)
-    lines = [line.replace("cload Y 0 1f", f"cload {cell.output} 0 {load:g}p") if line.startswith("cload") else line
-             for line in lines]
+    # circuit() loads the output with 1 fF; this run takes the reference load
+    lines = [f"cload {cell.output} 0 {load:g}p" if line == f"cload {cell.output} 0 1f" else line for line in lines]
+    if f"cload {cell.output} 0 {load:g}p" not in lines:
+        raise CharacterizeError(f"{cell.name}: no load line on {cell.output} to set")
     lines += [".control", "set noaskquit", f"tran 1p {stop:.6g}n 0 {MAX_STEP:g}",
               f"meas tran t_in when v({pin})={vdd / 2:g} rise=1",
               f"meas tran y_top max v({cell.output}) from={t0:.6g}n to={stop:.6g}n",

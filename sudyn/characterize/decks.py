@@ -164,7 +164,7 @@ class Sweep:
                 f"  meas tran t_out when v({out})={level(OUTPUT_THRESHOLD)} rise=1",
                 f"  meas tran t_low when v({out})={level(SLEW_LOW)} rise=1",
                 f"  meas tran t_high when v({out})={level(SLEW_HIGH)} rise=1",
-                "  meas tran after find v({out}) at=$&tend".replace("{out}", out),
+                f"  meas tran after find v({out}) at=$&tend",
                 f"  meas tran charge integ i(vvdd) from={start:.9g} to=$&tend",
                 f"  meas tran q_pin integ i(v{into}) from={t0:.9g} to=$&tend",
                 f"  echo point {slew:g}e-9 $load $&before $&after $&t_in $&t_out $&t_low $&t_high $&charge "
