@@ -27,20 +27,20 @@ other cores idle but for one clone that stopped in its install, so it is the
 first 2-core figure. The run at b6cb08e shared the machine with ``make bench``
 on one core, and the run at c7da5d9 with a block flow on up to 4 cores.
 
-=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  ====================
-Step                       2c8d428    b6cb08e    c7da5d9    10cc865    758b700, 2 cores  cdcacd9, 2 cores  bd68568, 2 cores  421484c, 2 cores  94aa0d1  94aa0d1, 2 cores  20712e7, 2 cores  Budget, 2 cores
-=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  ====================
-install                    12 s       10 s       7 s        11 s       5 s               6 s               7 s               6 s               5 s      7 s               5 s               5 min with the tests
-unit tests                 255 s      197 s      230 s      280 s      149 s             258 s             287 s             162 s             135 s    213 s             153 s             in the line above
-stage 1                    41 s       655 s      1085 s     1205 s     1513 s            1745 s            1720 s            1334 s            845 s    1402 s            844 s             20 min
-of which characterisation  not built  not built  337 s      252 s      678 s             734 s             818 s             725 s             224 s    776 s             455 s             in the line above
-of which the cross-checks  not built  not built  not built  not built  348 s             386 s             410 s             407 s             475 s    427 s             261 s             in the line above
-of which the block flow    not built  not built  not built  252 s      54 s              64 s              65 s              61 s              69 s     62 s              41 s              in the line above
-generator cases            83 s       51 s       39 s       52 s       28 s              78 s              75 s              40 s              30 s     39 s              31 s              1 min
-stage 2                    not built  not built  not built  not built  not built         not built         not built         not built         570 s    1816 s            1408 s            28 min
-of which characterisation  not built  not built  not built  not built  not built         not built         not built         not built         418 s    1455 s            1068 s            in the line above
-whole run                  391 s      913 s      1361 s     1548 s     1695 s            2087 s            2089 s            1542 s            1585 s   3477 s            2441 s            60 min
-=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  ====================
+=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  =======  ====================
+Step                       2c8d428    b6cb08e    c7da5d9    10cc865    758b700, 2 cores  cdcacd9, 2 cores  bd68568, 2 cores  421484c, 2 cores  94aa0d1  94aa0d1, 2 cores  20712e7, 2 cores  6e9e198  Budget, 2 cores
+=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  =======  ====================
+install                    12 s       10 s       7 s        11 s       5 s               6 s               7 s               6 s               5 s      7 s               5 s               7 s      5 min with the tests
+unit tests                 255 s      197 s      230 s      280 s      149 s             258 s             287 s             162 s             135 s    213 s             153 s             176 s    in the line above
+stage 1                    41 s       655 s      1085 s     1205 s     1513 s            1745 s            1720 s            1334 s            845 s    1402 s            844 s             599 s    20 min
+of which characterisation  not built  not built  337 s      252 s      678 s             734 s             818 s             725 s             224 s    776 s             455 s             174 s    in the line above
+of which the cross-checks  not built  not built  not built  not built  348 s             386 s             410 s             407 s             475 s    427 s             261 s             312 s    in the line above
+of which the block flow    not built  not built  not built  252 s      54 s              64 s              65 s              61 s              69 s     62 s              41 s              50 s     in the line above
+generator cases            83 s       51 s       39 s       52 s       28 s              78 s              75 s              40 s              30 s     39 s              31 s              19 s     1 min
+stage 2                    not built  not built  not built  not built  not built         not built         not built         not built         570 s    1816 s            1408 s            493 s    28 min
+of which characterisation  not built  not built  not built  not built  not built         not built         not built         not built         418 s    1455 s            1068 s            338 s    in the line above
+whole run                  391 s      913 s      1361 s     1548 s     1695 s            2087 s            2089 s            1542 s            1585 s   3477 s            2441 s            1294 s   60 min
+=========================  =========  =========  =========  =========  ================  ================  ================  ================  =======  ================  ================  =======  ====================
 
 The 2-core run at 758b700 ended with SIGNOFF PASS on the central cells in
 28 minutes, inside the 60 minute limit, but stage 1 took 25 minutes against
@@ -108,6 +108,11 @@ the OR16 pair came out identical. The cross-checks took 261 s. Stage 2 took
 1408 s, inside its 28 minutes, for three cells (the OR16 pair and the CKD OR8,
 40 data inputs), 1068 s of it their characterisation, about 27 s a data input
 against 45 s at 94aa0d1.
+
+The run at 6e9e198 on all 8 cores, with the machine otherwise idle, ended
+the same way in 1294 s: stage 1 599 s (characterisation 174 s, cross-checks
+312 s, which run at most two ngspice processes at a time) and stage 2 493 s
+(characterisation 338 s).
 
 The library is not complete. The core cells still to come are the ECCD
 AO24 and the tag slice, with 8 and 16 data inputs, and the block of every row
