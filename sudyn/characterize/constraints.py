@@ -192,6 +192,17 @@ def read_trials(output, label, count, per_trial=1):
     return [found[number] for number in range(count)]
 
 
+def check_ends(evaluate, points, low, high):
+    """Both ends of the range in one round: each point must pass at high and fail at low."""
+    ends = evaluate([(point, high) for point in points] + [(point, low) for point in points])
+    for point, passed in zip(points, ends[:len(points)]):
+        if not passed:
+            raise CharacterizeError(f"{point}: fails at {high:g} ns, the loose end of its range")
+    for point, passed in zip(points, ends[len(points):]):
+        if passed:
+            raise NoFlip(f"{point}: passes at {low:g} ns, so no flip lies within the range")
+
+
 def bisect(evaluate, points, low, high, resolution):
     """Least passing value of each point within [low, high], to `resolution`.
 
@@ -200,13 +211,7 @@ def bisect(evaluate, points, low, high, resolution):
     """
     if not points or not low < high or resolution <= 0:
         raise ValueError("bisect needs points, low < high and a positive resolution")
-    ends = evaluate([(point, high) for point in points] + [(point, low) for point in points])
-    for point, passed in zip(points, ends[:len(points)]):
-        if not passed:
-            raise CharacterizeError(f"{point}: fails at {high:g} ns, the loose end of its range")
-    for point, passed in zip(points, ends[len(points):]):
-        if passed:
-            raise NoFlip(f"{point}: passes at {low:g} ns, so no flip lies within the range")
+    check_ends(evaluate, points, low, high)
     bounds = {point: [low, high] for point in points}
     for _ in range(math.ceil(math.log2((high - low) / resolution))):
         trials = [(point, (lower + upper) / 2) for point, (lower, upper) in bounds.items()]
@@ -229,13 +234,7 @@ def worst(evaluate, points, low, high, resolution):
     if not points or not low < high or resolution <= 0:
         raise ValueError("worst needs points, low < high and a positive resolution")
     points = list(points)
-    ends = evaluate([(point, high) for point in points] + [(point, low) for point in points])
-    for point, passed in zip(points, ends[:len(points)]):
-        if not passed:
-            raise CharacterizeError(f"{point}: fails at {high:g} ns, the loose end of its range")
-    for point, passed in zip(points, ends[len(points):]):
-        if passed:
-            raise NoFlip(f"{point}: passes at {low:g} ns, so no flip lies within the range")
+    check_ends(evaluate, points, low, high)
     steps = 2 ** math.ceil(math.log2((high - low) / resolution))
 
     def value(step):

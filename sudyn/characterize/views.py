@@ -768,11 +768,15 @@ def biased(cell, logic):
                for pin in cell.pins.values())
 
 
-def footless_cell(config, name, logic):
-    """Read from the schematic of the configuration, as the characteriser reads it."""
+def schematic_of(config, name):
     entries = {entry["name"]: entry for entry in (config or {}).get("cell", [])}
     entry = {**(config or {}).get("library", {}), **entries.get(name, {})}
-    schematic = Path(entry.get("schematic", "cells/{cell}.cdl").format(cell=name))
+    return Path(entry.get("schematic", "cells/{cell}.cdl").format(cell=name))
+
+
+def footless_cell(config, name, logic):
+    """Read from the schematic of the configuration, as the characteriser reads it."""
+    schematic = schematic_of(config, name)
     try:
         return schematic_footless(schematic, name, *logic)
     except SetupError as error:
@@ -782,9 +786,7 @@ def footless_cell(config, name, logic):
 def keepers_of(config, name, logic):
     """Gates of the conditional keepers, read from the schematic of the configuration as the characteriser
     reads them."""
-    entries = {entry["name"]: entry for entry in (config or {}).get("cell", [])}
-    entry = {**(config or {}).get("library", {}), **entries.get(name, {})}
-    schematic = Path(entry.get("schematic", "cells/{cell}.cdl").format(cell=name))
+    schematic = schematic_of(config, name)
     try:
         return conditional_keepers(schematic, name, logic[0])
     except SetupError as error:
