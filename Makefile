@@ -28,7 +28,7 @@ LIBS = $(CORNERS:%=build/lib/sudyn_%.lib)
 EXTENSION_LIBS = $(CORNERS:%=build/lib/sudyn_ext_%.lib)
 
 .PHONY: all install library cells lef extract characterize views liberty block block-check block-sim crosscheck cases cases-signoff bench test check stage1 \
-	extract-extension characterize-extension crosscheck-extension views-extension liberty-extension stage2 clean
+	extract-extension characterize-extension crosscheck-extension views-extension liberty-extension evaluation stage2 clean
 
 all: library
 
@@ -121,6 +121,12 @@ liberty-extension: characterize-extension
 	$(MAKE) --no-print-directory views-extension
 	cp $(EXTENSION:%=build/verilog/%.v) verilog/
 	cp $(EXTENSION:%=build/datasheets/%.rst) $(EXTENSION:%=build/datasheets/%.png) doc/datasheets/
+
+# Extracted evaluation of every ECCD gate over the library's supply and temperature range, which the
+# datasheets quote where it is slower than the slow corner
+evaluation: $(STAMP)
+	signoff sim signoff/sudyn.toml eccd_eval --at temp=25,125 --at vdd=1.08,1.2
+	cp build/signoff/sudyn.sim.eccd_eval/spec/values.csv lib/sudyn_eccd_eval.csv
 
 library: $(STAMP)
 	$(MAKE) --no-print-directory cells

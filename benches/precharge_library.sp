@@ -15,13 +15,13 @@ CPRE16 y16 0 5f
 * M2 OF EVERY CELL ON ITS OWN, DRAIN AT VDD
 VTHD thd 0 {vdd}
 VTHG thg 0 0
-XTH thd thg vss vss sg13_lv_nmos w=4.15u l=0.13u ng=5
+XTH thd thg vss vss sg13_lv_nmos w=4.8u l=0.25u ng=5
 
 .control
 * Threshold at 100 nA times W/L of M2
 dc vthg 0 0.8 1m
 let idrain = -i(vthd)
-meas dc vth_m2_v find v(thg) when idrain=3.1923e-6
+meas dc vth_m2_v find v(thg) when idrain=1.92e-6
 
 * A 10 us precharge after one evaluation, fine steps only around the clock edges
 tran 10p 10.003u 0 20n

@@ -1,27 +1,27 @@
 * ECCD OR16, Y = CLK & (A0 | ... | A15), keeper MK1 biased from VBIAS
 .SUBCKT sudyn_eccd_or16_1 Y CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 VBIAS VDD VSS
-MP A Y VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-MN0 A A0 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN1 A A1 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN2 A A2 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN3 A A3 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN4 A A4 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN5 A A5 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN6 A A6 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN7 A A7 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN8 A A8 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN9 A A9 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN10 A A10 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN11 A A11 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN12 A A12 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN13 A A13 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN14 A A14 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN15 A A15 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-M1 B B VSS VSS sg13_lv_nmos w=0.3u l=0.15u ng=1
+MP A Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MN0 A A0 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN1 A A1 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN2 A A2 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN3 A A3 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN4 A A4 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN5 A A5 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN6 A A6 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN7 A A7 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN8 A A8 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN9 A A9 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN10 A A10 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN11 A A11 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN12 A A12 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN13 A A13 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN14 A A14 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN15 A A15 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+M1 B B VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
 MDIS B CLKB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-M2 DYN B VSS VSS sg13_lv_nmos w=4.15u l=0.13u ng=5
-MPRE DYN CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-MK1 DYN VBIAS VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1
+M2 DYN B VSS VSS sg13_lv_nmos w=3.6u l=0.25u ng=4
+MPRE DYN CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+MK1 DYN VBIAS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 MK2 DYN Y VDD VDD sg13_lv_pmos w=0.3u l=0.4u ng=1
 MNOUT Y DYN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 MPOUT Y DYN VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=2

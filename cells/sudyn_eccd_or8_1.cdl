@@ -1,17 +1,17 @@
 * ECCD OR8, Y = CLK & (A0 | ... | A7), keeper MK1 biased from VBIAS
 .SUBCKT sudyn_eccd_or8_1 Y CLK A0 A1 A2 A3 A4 A5 A6 A7 VBIAS VDD VSS
-MP A Y VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-MN0 A A0 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN1 A A1 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN2 A A2 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN3 A A3 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN4 A A4 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN5 A A5 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN6 A A6 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-MN7 A A7 B VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
-M1 B B VSS VSS sg13_lv_nmos w=0.3u l=0.15u ng=1
+MP A Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MN0 A A0 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN1 A A1 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN2 A A2 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN3 A A3 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN4 A A4 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN5 A A5 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN6 A A6 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+MN7 A A7 B VSS sg13_lv_nmos w=0.8u l=0.25u ng=1
+M1 B B VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
 MDIS B CLKB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-M2 DYN B VSS VSS sg13_lv_nmos w=4.15u l=0.13u ng=5
+M2 DYN B VSS VSS sg13_lv_nmos w=4.8u l=0.25u ng=5
 MPRE DYN CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 MK1 DYN VBIAS VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1
 MK2 DYN Y VDD VDD sg13_lv_pmos w=0.3u l=0.4u ng=1

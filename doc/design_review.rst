@@ -271,3 +271,7 @@ Measurements on the signed-off central cells showed an illegal leakage state, a 
      - high
      - Stage 2 reuses stage 1's builds, extractions and Liberty, and characterises only the cells outside the central four into their own Liberty. rule_step rebuilds one cell, and every cell builds in seconds. The 2-core run at 94aa0d1 took 3477 s with both OR16 cells, inside 60 minutes, but stage 1 (1402 s) and stage 2 (1816 s) are over their lines, and the projection with the remaining cells and the full block is about 85 minutes, so the characterisation must shrink.
      - ``taskset -c 0,1 bash .ci/run`` on clean clones at 94aa0d1 (3477 s) and at 20712e7 (2441 s, stage 1 in 844 s and stage 2 in 1408 s, inside their lines once the worst input of a constraint was found without a bisection of every input), in the CI budget document.
+   * - ECCD gates at ss, 1.08 V and 25 C stalled: a source follower and a diode stacked two minimum-length thresholds under VDD.
+     - high
+     - PDN, M1, M2 and the reference's nmos at 0.25 um; the sizing adds a cold corner.
+     - ``eval_eccd_*``, ``block_latch_wrong``, ``tests/extension/test_fast_transistors.py``.

@@ -22,23 +22,29 @@ VDD, VSS    supply
 ==========  =========  ===========================================
 
 The reference cell ``sudyn_eccd_ref`` (ports VBIAS, VDD, VSS) holds the pmos
-diode MPR, the off device MNR1 with the total PDN width of an OR8, and MNR2,
-a replica of M1. MPR carries the leakage of MNR1. MK1 and MPR have the same
-width, so MK1 sources about (L_MPR / L_MK1) times the leakage of an OR8 PDN.
+diode MPR, the off device MNR1 with the total PDN width of an OR8 at the
+PDN's length, and MNR2, a replica of M1. MPR carries the leakage of MNR1.
+MK1 and MPR have the same width, so MK1 sources about (L_MPR / L_MK1) times
+the leakage of an OR8 PDN.
 
 Every finger is at least 0.30 um wide, the generator's narrowest finger with
 one contact (Cnt.a plus twice Cnt.c), and at most 0.96 um for nmos and
 1.24 um for pmos. Widths are on the 5 nm grid. The weak devices MK1, MK2, M1,
 MNR2 and MPR are 0.30 um wide and get their weakness from L, as the kit's own
-cells do. Every other device has L = 0.13 um.
+cells do.
 
-M2 also keeps L = 0.13 um, so W_M2 = M x 0.30 um x 0.13 / L_M1, folded into
-equal fingers on the grid (M then moves by less than 1 %). An M2 as long as
-M1 would need M x 0.30 um of width at any L_M1, and its gate area, and so the
-load on B, would grow with L_M1. The price of a short M2 is that M is a
-nominal ratio, because M1 and M2 differ in threshold. The benches simulate the
-real mirror, and the precharge check uses the threshold measured on M2 itself,
-so no pass or fail depends on the nominal value.
+The evaluation current runs from VDD through MP, then through a PDN device
+that works as a source follower into B, and then through the diode M1, so two
+nmos thresholds sit in series under VDD. The kit's lv nmos has its highest
+threshold at the minimum length: at ss, 25 C and V_GS = V_DS = 0.5 V, a
+0.30 um long device carries 12 times the current per square of a 0.13 um one.
+With the PDN, M1 and M2 at 0.13 to 0.15 um, B stalled near 0.53 V at ss,
+1.08 V and 25 C, and M2's current barely beat MK2, so DYN never crossed the
+output inverter's threshold. The PDN therefore takes its own length (``ln``),
+and M1, M2 and MNR2 share one length (``l1``). M2 at the length of M1 makes
+W_M2 = M x 0.30 um exactly, folded into equal fingers on the grid, so the
+mirror is matched and M is its real ratio. Every other device has
+L = 0.13 um.
 
 Benches
 -------
@@ -55,7 +61,12 @@ Corner   Model  Section      VDD     Temp
 =======  =====  ===========  ======  =======
 tt       tt     ``mos_tt``   1.2 V   25 C
 ss       ss     ``mos_ss``   1.08 V  125 C
+cold     ss     ``mos_ss``   1.08 V  25 C
 =======  =====  ===========  ======  =======
+
+The cold corner is the slow end of the ECCD stack: thresholds rise as the
+temperature falls, so slow transistors at 1.08 V are slowest at 25 C, not at
+125 C.
 
 ``delay.sp`` runs 9 ns with a 4 ns clock (CLK rises at 1 ns). One gate has
 A0 high from the start and gives the CLK-rise delay, a second gets A0 rising
@@ -83,21 +94,27 @@ ngspice starts two OpenMP threads, whatever ``OMP_NUM_THREADS`` says.
 Search
 ------
 
-``python3 benches/eccd_sizing/search.py`` runs the whole study with at most
-three ngspice processes of one thread each (one folder per run under
-``build/eccd_sizing``). The defaults are 64 random samples, 6 refinement
-rounds and seed 13, so a rerun gives the same tables. The OR8 and OR4 run
-behind this note took 18 minutes of wall time on an 8-core machine shared
-with other jobs, at commit 4955b58, with four processes.
+``python3 benches/eccd_sizing/search.py`` runs the whole study with
+``SIZING_JOBS`` ngspice processes of one thread each (three by default, one
+folder per run under ``build/eccd_sizing``). The first trial is a hand sizing,
+the next ``--samples`` are drawn from the grid below with ``--seed``, and then
+each of at most ``--rounds`` rounds tries one grid step up and down on every
+variable around the fastest passing trial, stopping when that trial no longer
+changes. Among the passing trials within 5 % of the fastest, we keep the one
+with the least total width.
 
-``--reuse or8 or4`` takes those gates from ``trials_or8.csv`` and
-``trials_or4.csv`` instead of simulating them again, chooses them by the
-same rule, and stops if either would change its netlist. The OR16 was
-sized this way at commit 22736a6 in 4.4 minutes of wall time, and that run
-gave the OR8 and OR4 netlists and result columns again unchanged.
+The run behind this note was
+``SIZING_JOBS=5 python3 benches/eccd_sizing/search.py --samples 0 --rounds 4``,
+13.5 minutes of wall time on an 8-core machine shared with one other
+simulation job. The hand start has the PDN at 0.96/0.20 um, M1 and M2 at
+0.30 um with M = 16, and MP at 0.50 um, the sizing that first evaluated at
+the cold corner in a probe of the lengths. No random samples were drawn, so
+the tables hold the start and its neighbours only. ``--reuse or8 or4 or16``
+takes the gates from the trials tables instead of simulating them again,
+chooses them by the same rule, and stops if any would change its netlist.
 
-Each OR8 trial runs ``delay.sp`` at tt and ``hold.sp`` at tt and ss. A trial
-passes when, at both corners:
+Each trial runs ``delay.sp`` at tt and cold and ``hold.sp`` at tt, ss and
+cold. A trial passes when, at every corner:
 
 - hold low, highest Y is below 0.06 V (limit 0.12 V);
 - hold high, lowest Y is above 1.0 V (limit 0.9 V);
@@ -106,21 +123,21 @@ passes when, at both corners:
   fall on;
 - the reference draws less than 50 nA (limit 100 nA) and VDD - VBIAS lies
   between 0.05 V and 0.45 V (limits 0.03 V and 0.5 V);
-- at tt, the gate with every input low stays below 0.06 V, and Y is back low
-  before the second CLK rise.
 
-The cost is the larger of the two typical delays. The first trial is a hand
-sizing, the next 64 are drawn from the grid below, and then each round tries
-one grid step up and down on every variable around the fastest passing trial,
-stopping when that trial no longer changes. Among the passing trials within
-5 % of the fastest, we keep the one with the least total width.
+and when, at tt, the gate with every input low stays below 0.06 V and Y is
+back low before the second CLK rise, and at cold the A0-rise delay is at most
+0.7 ns and the CLK-rise case evaluates. The extracted cells must evaluate
+within 1 ns at every supply and temperature of the library
+(``benches/eccd_eval.sp``), and at the cold corner the layouts of this note
+add 20 % (OR16) to 85 % (OR4) to the schematic A0-rise delay. The cost is the larger of the two typical delays.
 
 =========  ==================================  ========================================
 Variable   Device                              Values (W or L in um, or ratio)
 =========  ==================================  ========================================
 mn         W of MN0 .. MN7                     0.4, 0.5, 0.6, 0.8, 0.96
 mp         W of MP                             0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.24
-l1         L of M1 and MNR2                    0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4
+ln         L of MN0 .. MN7 and MNR1            0.13, 0.15, 0.18, 0.2, 0.25, 0.3
+l1         L of M1, M2 and MNR2                0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4
 ratio      M of the mirror                     6, 8, 10, 12, 16, 20
 mdis       W of MDIS                           0.5, 0.8, 0.96, 1.5, 1.92
 mpre       W of MPRE                           0.3, 0.4, 0.5, 0.6
@@ -130,81 +147,50 @@ mpout      W of MPOUT                          0.6, 0.8, 1.0, 1.24, 1.6
 lpr        L of MPR                            0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4
 =========  ==================================  ========================================
 
-MNOUT (0.4), MNCK (0.5) and MPCK (0.3) were held fixed. MNR1 is always eight
-times MN. The first sizing had widths under 0.30 um that cannot be drawn, so
-the width variables of M1, MK2 and MPR became lengths at 0.30 um, and MK1,
-which was fixed at 0.15 um, got a length of its own. With W = 0.30 um, M1's
-W/L now spans 0.75 to 2.3 where its widths at 0.13 um gave 1.15 to 3.85.
+MNOUT (0.4), MNCK (0.5) and MPCK (0.3) are held fixed. MNR1 is always eight
+times MN wide.
 
-The OR8 search ran 159 trials and 87 passed. The failures were hold high (42
-at ss, 35 at tt), the all-high precharge (31 at ss, 28 at tt) and the
-reference (18 at ss, 5 at tt). In each of the 20 trials that failed the
-reference, VDD - VBIAS fell under 0.05 V, and 16 of them had M1 and MNR2 at
-L = 0.13 um. So the hold-high hazard is real for a small M or a small MP, but
-the chosen sizing holds Y at the rail at both corners, and MK3 was not needed.
-The OR4 keeps MN, M1 and MPR of the OR8, so that one reference serves both,
-and was refined from the OR8 sizing over the other variables in 39 trials
-(31 passed).
-
-The delay is set mainly by the PDN width, then by MP and M. MP is capped by
-the precharge check, because a wider MP drives more current into B while MDIS
-holds it. The fastest passing trials have MN and MPOUT at the top of their
-ranges, M1 at 0.15 um and MK2 at 0.4 um. MK1's length (0.18 to 0.25 um around
-the fastest trial) changed no figure in the trial table, because VBIAS is only
-60 to 70 mV below VDD and MK1 carries a leakage-sized current, so MK1 kept the
-0.2 um of the hand sizing. Five points outside the grid were tried from the
-fastest OR8 trial (``trials_edges.csv``):
+The OR8 search ran 72 trials and 60 passed. Every failure was the all-high
+precharge, 7 at tt and ss and 5 at ss alone. The fastest passing trial
+(229.7 ps) has MN 0.96 um and MPR 0.15 um long. Five points outside the grid
+were tried from it (``trials_edges.csv``):
 
 =======================  ==============  ===================================
 Change                   Cost, tt (ps)   Result
 =======================  ==============  ===================================
-none (fastest trial)     289.0           passes
-MN 1.44 (2 fingers)      261.8           slow precharge at ss (Y 0.087 V at 0.5 ns)
-MN 1.92 (2 fingers)      246.4           slow precharge at ss (Y 0.069 V at 0.5 ns)
-MP 1.6                   286.8           B reaches M2's threshold in precharge
-M = 24                   288.7           passes
-MPOUT 2.0                286.2           slow precharge at ss (Y 0.100 V at 0.5 ns)
+none (fastest trial)     229.7           passes
+MN 1.44 (2 fingers)      229.5           passes
+MN 1.92 (2 fingers)      243.2           passes
+MP 1.6                   187.4           B reaches M2's threshold in precharge
+M = 24                   234.9           passes
+MPOUT 2.0                228.4           passes
 =======================  ==============  ===================================
 
-We kept the single-finger PDN, because a wider one fails the precharge check
-at ss.
+A wider PDN or MPOUT gains under 1 % and widens the cell, so the grid was
+left as it is.
 
-The OR16 was refined in the same way: the chosen OR8 is its first trial, and
-each round tries one grid step up and down on MP, M, MDIS, MPRE, MK1, MK2 and
-MPOUT. It ran 51 trials in five rounds, and 37 passed. The OR8's own sizes
-pass as an OR16 at 346.6 ps. Every failure was in the all-high precharge:
-
-- MDIS 0.5 um (5 trials) leaves B at 0.54 V at tt, above M2's threshold;
-- MP 1.24 um (5 trials) holds B at 0.36 V at tt, within 0.1 V of M2's
-  threshold;
-- MPRE 0.30 um with M = 20 (4 trials) passes at tt, but at ss Y is still
-  at 0.098 V 0.5 ns after the CLK fall.
-
-Hold low at ss, where MK1 and MK2 face the leakage of sixteen PDN branches
-mirrored onto DYN, gave a highest Y of 2.2 to 3.7 mV in every trial.
-
-The first round found M = 20. In the other four the fastest trial moved only
-in MK1's length, from 0.2 um down to 0.13 um at the end of its grid, on delay
-differences under 1 fs. We left that in place, because a tolerance on ties
-would change how the OR8 and OR4 are chosen.
+The OR4 and OR16 are refined from the chosen OR8 over every variable except
+MN, the two lengths and MPR, which all three share. The OR4 ran 42 trials
+(34 passed) and the OR16 45 trials (29 passed). Every failure was again the
+all-high precharge check, with MP 0.8 um or MDIS 0.5 um in both gates, and in
+the OR16 also with MPRE 0.3 um or M = 20.
 
 Chosen sizes
 ------------
 
 The chosen OR8 is not the fastest trial. It is the narrowest within 5 % of
-it, 3.5 % slower, with M = 16 instead of 20 (1.04 um less M2) and MPRE
-0.4 um.
+it, 0.8 % slower, with MN 0.80 um instead of 0.96 um.
 
-sudyn_eccd_or8_1 (total width N 13.83 um, P 3.90 um):
+sudyn_eccd_or8_1 (total width N 13.20 um, P 3.50 um):
 
 ==========  ====  ========  ========  =======
 Device      Type  W (um)    L (um)    Fingers
 ==========  ====  ========  ========  =======
-MP          pmos  1.00      0.13      1
-MN0 .. MN7  nmos  0.96      0.13      1
-M1          nmos  0.30      0.15      1
+MP          pmos  0.60      0.13      1
+MN0 .. MN7  nmos  0.80      0.25      1
+M1          nmos  0.30      0.25      1
 MDIS        nmos  0.80      0.13      1
-M2          nmos  4.15      0.13      5
+M2          nmos  4.80      0.25      5
 MPRE        pmos  0.40      0.13      1
 MK1         pmos  0.30      0.20      1
 MK2         pmos  0.30      0.40      1
@@ -214,74 +200,50 @@ MNCK        nmos  0.50      0.13      1
 MPCK        pmos  0.30      0.13      1
 ==========  ====  ========  ========  =======
 
-M is 16 (15.96 after folding). sudyn_eccd_or4_1 (total width N 9.99 um,
-P 3.80 um) has the same devices and sizes, with four PDN devices MN0 .. MN3
-and MPRE 0.30 um.
+M is 16. sudyn_eccd_or4_1 (total width N 8.20 um, P 3.40 um) has the same
+devices and sizes with four PDN devices MN0 .. MN3, M = 10 (M2 3.00 um in
+four fingers), MPRE 0.30 um and MK1 0.18 um long.
 
-The fastest OR16 trial (333.4 ps) has M = 20, so M2 takes six fingers. The
-chosen OR16 is the narrowest within 5 % of it, 3.5 % slower, and comes back
-to M = 16 and MPRE 0.30 um, which are the sizes of the OR4 with sixteen PDN
-devices. Its N row holds 25 fingers (16 inputs, M1, MDIS, five of M2, MNOUT
-and MNCK).
+sudyn_eccd_or16_1 (total width N 18.40 um, P 3.50 um) has sixteen PDN
+devices MN0 .. MN15 and differs from the OR8 in M = 12 (M2 3.60 um in four
+fingers) and MK1 0.13 um long.
 
-sudyn_eccd_or16_1 (total width N 21.51 um, P 3.80 um):
-
-============  ====  ========  ========  =======
-Device        Type  W (um)    L (um)    Fingers
-============  ====  ========  ========  =======
-MP            pmos  1.00      0.13      1
-MN0 .. MN15   nmos  0.96      0.13      1
-M1            nmos  0.30      0.15      1
-MDIS          nmos  0.80      0.13      1
-M2            nmos  4.15      0.13      5
-MPRE          pmos  0.30      0.13      1
-MK1           pmos  0.30      0.20      1
-MK2           pmos  0.30      0.40      1
-MNOUT         nmos  0.40      0.13      1
-MPOUT         pmos  1.60      0.13      2
-MNCK          nmos  0.50      0.13      1
-MPCK          pmos  0.30      0.13      1
-============  ====  ========  ========  =======
-
-sudyn_eccd_ref (total width N 7.98 um, P 0.30 um):
+sudyn_eccd_ref (total width N 6.70 um, P 0.30 um):
 
 ======  ====  ========  ========  =======
 Device  Type  W (um)    L (um)    Fingers
 ======  ====  ========  ========  =======
 MPR     pmos  0.30      0.18      1
-MNR1    nmos  7.68      0.13      8
-MNR2    nmos  0.30      0.15      1
+MNR1    nmos  6.40      0.25      8
+MNR2    nmos  0.30      0.25      1
 ======  ====  ========  ========  =======
 
 Results
 -------
 
-Every figure below comes from ``python3 benches/eccd_sizing/search.py``,
-which writes them to ``benches/eccd_sizing/results.csv``. The OR8, OR4 and
-footless columns are from the run at commit 4955b58, and the OR16 column is
-from the run at commit 22736a6, which gave the other columns again digit for
-digit. The source column names the bench deck and its measurement. The footless OR8 is
-``cells/sudyn_sfld_or8_1.cdl`` as it stands, in the same delay bench. Its
-CLK-rise case is left out, because an input high through precharge breaks the
-footless rule.
+Every figure below comes from the search run above, which writes them to
+``benches/eccd_sizing/results.csv``. The source column names the bench deck
+and its measurement. The footless OR8 is ``cells/sudyn_sfld_or8_1.cdl`` as it
+stands, in the same delay bench. Its CLK-rise case is left out, because an
+input high through precharge breaks the footless rule.
 
 Typical (tt, 1.2 V, 25 C):
 
 =========================================  =========  =========  =========  ==========  ======================
 Figure                                     ECCD OR8   ECCD OR4   ECCD OR16  SFLD OR8    Source
 =========================================  =========  =========  =========  ==========  ======================
-CLK rise to Y rise, A0 high before (ps)    299.1      273.7      345.1                  ``delay.sp`` d_clk
-A0 rise to Y rise, CLK high (ps)           294.1      268.6      341.9      93.6        ``delay.sp`` d_in
-CLK fall to Y fall (ps)                    165.9      188.3      208.8      120.5       ``delay.sp`` d_pre
-Hold low, highest Y (V)                    0.0025     0.0019     0.0020                 ``hold.sp`` yl_max
-Hold high, lowest Y (V)                    1.196      1.200      1.200                  ``hold.sp`` yh_min
-All-high precharge, B at CLK fall (V)      0.474      0.442      0.516                  ``hold.sp`` bp_fall
-All-high precharge, highest B (V)          0.252      0.256      0.255                  ``hold.sp`` bp_max
-M2 threshold (V)                           0.382      0.382      0.382                  ``hold.sp`` sweep
-All-high precharge, highest Y (V)          0.002      0.008      0.009                  ``hold.sp`` yp_max
-Reference current (nA)                     0.022      0.022      0.022                  ``hold.sp`` iref
-VDD - VBIAS (V)                            0.071      0.071      0.071                  ``hold.sp`` drop
-Energy per cycle, Y switching (fJ)         51.6       45.9       60.4       25.6        ``delay.sp`` q_switch
+CLK rise to Y rise, A0 high before (ps)    231.5      210.1      275.6                  ``delay.sp`` d_clk
+A0 rise to Y rise, CLK high (ps)           200.3      184.3      231.2      93.6        ``delay.sp`` d_in
+CLK fall to Y fall (ps)                    174.1      168.3      166.4      120.5       ``delay.sp`` d_pre
+Hold low, highest Y (V)                    0.0025     0.0021     0.0028                 ``hold.sp`` yl_max
+Hold high, lowest Y (V)                    1.200      1.200      1.200                  ``hold.sp`` yh_min
+All-high precharge, B at CLK fall (V)      0.427      0.398      0.458                  ``hold.sp`` bp_fall
+All-high precharge, highest B (V)          0.130      0.130      0.128                  ``hold.sp`` bp_max
+M2 threshold (V)                           0.276      0.278      0.276                  ``hold.sp`` sweep
+All-high precharge, highest Y (V)          0.007      0.006      0.001                  ``hold.sp`` yp_max
+Reference current (nA)                     0.063      0.063      0.063                  ``hold.sp`` iref
+VDD - VBIAS (V)                            0.109      0.109      0.109                  ``hold.sp`` drop
+Energy per cycle, Y switching (fJ)         50.1       41.3       56.0       25.6        ``delay.sp`` q_switch
 Energy per cycle, inputs low (fJ)          3.4        3.4        3.4        0.0         ``delay.sp`` q_idle
 =========================================  =========  =========  =========  ==========  ======================
 
@@ -290,46 +252,57 @@ Slow (ss, 1.08 V, 125 C):
 =========================================  =========  =========  =========  ==========  ======================
 Figure                                     ECCD OR8   ECCD OR4   ECCD OR16  SFLD OR8    Source
 =========================================  =========  =========  =========  ==========  ======================
-CLK rise to Y rise, A0 high before (ps)    559.2      508.1      652.2                  ``delay.sp`` d_clk
-A0 rise to Y rise, CLK high (ps)           551.2      499.7      648.3      150.5       ``delay.sp`` d_in
-CLK fall to Y fall (ps)                    275.4      315.7      333.7      190.2       ``delay.sp`` d_pre
-Hold low, highest Y (V)                    0.0030     0.0023     0.0023                 ``hold.sp`` yl_max
-Hold high, lowest Y (V)                    1.072      1.080      1.074                  ``hold.sp`` yh_min
-All-high precharge, B at CLK fall (V)      0.495      0.456      0.557                  ``hold.sp`` bp_fall
-All-high precharge, highest B (V)          0.239      0.241      0.242                  ``hold.sp`` bp_max
-M2 threshold (V)                           0.369      0.369      0.369                  ``hold.sp`` sweep
-All-high precharge, highest Y (V)          0.003      0.016      0.047                  ``hold.sp`` yp_max
-Reference current (nA)                     0.139      0.139      0.139                  ``hold.sp`` iref
-VDD - VBIAS (V)                            0.060      0.060      0.060                  ``hold.sp`` drop
-Energy per cycle, Y switching (fJ)         40.8       37.4       45.4       21.0        ``delay.sp`` q_switch
-Energy per cycle, inputs low (fJ)          2.7        2.7        2.8        0.0         ``delay.sp`` q_idle
+CLK rise to Y rise, A0 high before (ps)    387.5      358.0      467.0                  ``delay.sp`` d_clk
+A0 rise to Y rise, CLK high (ps)           345.0      321.6      407.0      150.5       ``delay.sp`` d_in
+CLK fall to Y fall (ps)                    297.8      279.8      291.8      190.2       ``delay.sp`` d_pre
+Hold low, highest Y (V)                    0.0030     0.0026     0.0033                 ``hold.sp`` yl_max
+Hold high, lowest Y (V)                    1.080      1.080      1.080                  ``hold.sp`` yh_min
+All-high precharge, B at CLK fall (V)      0.441      0.409      0.481                  ``hold.sp`` bp_fall
+All-high precharge, highest B (V)          0.118      0.122      0.116                  ``hold.sp`` bp_max
+M2 threshold (V)                           0.242      0.245      0.243                  ``hold.sp`` sweep
+All-high precharge, highest Y (V)          0.015      0.010      0.008                  ``hold.sp`` yp_max
+Reference current (nA)                     0.748      0.748      0.748                  ``hold.sp`` iref
+VDD - VBIAS (V)                            0.131      0.131      0.131                  ``hold.sp`` drop
+Energy per cycle, Y switching (fJ)         41.3       33.6       45.9       21.0        ``delay.sp`` q_switch
+Energy per cycle, inputs low (fJ)          2.8        2.8        2.9        0.0         ``delay.sp`` q_idle
 =========================================  =========  =========  =========  ==========  ======================
 
-B at the CLK fall is the charge left from evaluation, which MDIS clears
-within the precharge. The highest B once Y has fallen stays about 0.13 V
-below M2's threshold at both corners. The OR4 precharges more slowly than the
-OR8 because its MPRE is 0.30 um. The OR16 has the same MPRE, and with sixteen
-inputs high it starts the precharge with more charge on B (0.56 V at ss), so
-its highest Y from 0.5 ns after the CLK fall on (0.047 V at ss) is the
-nearest any figure of the chosen gates comes to its pass rule.
+Cold (ss, 1.08 V, 25 C):
+
+=========================================  =========  =========  =========  ==========  ======================
+Figure                                     ECCD OR8   ECCD OR4   ECCD OR16  SFLD OR8    Source
+=========================================  =========  =========  =========  ==========  ======================
+CLK rise to Y rise, A0 high before (ps)    573.5      556.7      702.5                  ``delay.sp`` d_clk
+A0 rise to Y rise, CLK high (ps)           518.1      513.6      618.5      149.9       ``delay.sp`` d_in
+CLK fall to Y fall (ps)                    311.0      290.8      286.8      193.8       ``delay.sp`` d_pre
+Hold low, highest Y (V)                    0.0027     0.0023     0.0030                 ``hold.sp`` yl_max
+Hold high, lowest Y (V)                    1.080      1.071      1.080                  ``hold.sp`` yh_min
+All-high precharge, B at CLK fall (V)      0.483      0.459      0.521                  ``hold.sp`` bp_fall
+All-high precharge, highest B (V)          0.098      0.105      0.097                  ``hold.sp`` bp_max
+M2 threshold (V)                           0.340      0.343      0.341                  ``hold.sp`` sweep
+All-high precharge, highest Y (V)          0.018      0.015      0.003                  ``hold.sp`` yp_max
+Reference current (nA)                     0.005      0.005      0.005                  ``hold.sp`` iref
+VDD - VBIAS (V)                            0.103      0.103      0.103                  ``hold.sp`` drop
+Energy per cycle, Y switching (fJ)         42.8       35.2       44.8       21.0        ``delay.sp`` q_switch
+Energy per cycle, inputs low (fJ)          2.7        2.7        2.7        0.0         ``delay.sp`` q_idle
+=========================================  =========  =========  =========  ==========  ======================
+
+The ECCD gates are slowest at the cold corner, 1.5 times their delay at ss
+and 125 C, while the footless OR8 barely moves. B at the CLK fall is the
+charge left from evaluation, which MDIS clears within the precharge. The
+highest B once Y has fallen stays at least 0.12 V below M2's threshold at
+every corner.
 
 One reference for three gates
 -----------------------------
 
-The OR4, OR8 and OR16 share MN (0.96 um), M1 (L = 0.15 um) and MPR
-(L = 0.18 um), so one ``sudyn_eccd_ref`` biases all three, unchanged. Its
-MNR1 replicates the PDN of an OR8, and in the OR16 MK1 sources the same
+The OR4, OR8 and OR16 share MN (0.80 um by 0.25 um), M1 (0.25 um) and MPR
+(0.18 um), so one ``sudyn_eccd_ref`` biases all three. Its MNR1 replicates
+the PDN of an OR8 at the PDN's length, and in the OR16 MK1 sources the same
 current against twice that PDN width. The search checks this in hold low at
-ss, where the leakage is highest. The OR16 holds Y at 2.3 mV there (the
-OR8 3.0 mV), with the reference at 0.139 nA and VDD - VBIAS at 0.060 V for
-all three gates.
-
-MK2 does most of that work. We ran ``hold.sp`` once more at the chosen OR8
-and OR16 sizes with MK2 taken out of the netlist (commit 22736a6, not part of
-the search). MK1 alone holds both gates at tt (highest Y 2.0 mV for the OR8,
-1.6 mV for the OR16), and neither at ss, where Y reaches 1.08 V for both.
-So at ss the OR16 relies on MK2 exactly as the OR8 does, and asks nothing
-more of the reference.
+ss, where the leakage is highest. The OR16 holds Y at 3.3 mV there (the OR8
+3.0 mV), with the reference at 0.748 nA and VDD - VBIAS at 0.131 V for all
+three gates.
 
 Cross-check
 -----------
@@ -348,7 +321,7 @@ Figure                                   Tolerance         Difference found
 =======================================  ================  ====================
 d_clk, d_in, d_pre                       1 % + 1 ps        under 0.1 ps
 Hold low and precharge, highest Y        10 % + 0.2 mV     under 1 uV
-Hold high, lowest Y                      5 mV              2.5 mV
+Hold high, lowest Y                      5 mV              under 0.1 mV
 B at CLK fall, highest B                 2 % + 2 mV        under 0.1 mV
 Energy per cycle, both cases             2 %               under 0.1 %
 =======================================  ================  ====================
@@ -358,28 +331,27 @@ lowest point from 3 ns on is the residue of the step control at the 3 ns
 breakpoint, which depends on the step. The same tests check that a doubled or
 halved figure, two swapped figures, and each figure taken on the other edge or
 in the other sense (the sign of the supply charge, for example) fall outside
-the band. The hold-high level is left out of the last check, because its
-highest and lowest points both sit at the rail. The second simulation takes
-about 7 s (``PYTHONPATH=. python3 -m pytest -q tests/test_eccd_sizing.py``).
+the band. The hold-high level may land on either side of the band in the last
+check, because its highest and lowest points both sit at the rail, so that
+check does not ask it to. The second simulation takes about 5 s
+(``PYTHONPATH=. python3 -m pytest -q tests/test_eccd_sizing.py``).
 
 What was not met
 ----------------
 
-Every hold, precharge and reference limit is met at both corners with the
-margins above, without MK3. The speed is the weak point:
+Every hold, precharge and reference limit is met at the three corners with
+the margins above, without MK3. The speed is the weak point:
 
-- the ECCD OR8 is about 3.1 times slower than the footless OR8 at tt (294 ps
+- the ECCD OR8 is about 2.1 times slower than the footless OR8 at tt (200 ps
   against 94 ps for an input rise) and needs about twice its energy in a
   switching cycle;
-- precharge is also slower (166 ps against 121 ps), because B still holds
-  about 0.47 V at the CLK fall and M2 fights MPRE until MDIS clears it;
-- the delay is limited by the small PDN current, as each PDN device has B on
-  its source. A wider PDN is the only lever found that gains more than a few
-  percent, and at 1.44 um it fails the precharge check at ss;
-- VDD - VBIAS is 0.060 V at ss, only 10 mV above the search's margin (the
-  limit is 0.03 V), and it shrinks with a shorter MNR2;
-- the OR16 is 16 % slower than the OR8 (342 ps against 294 ps for an input
-  rise at tt) and needs 17 % more energy in a switching cycle.
+- precharge is also slower (174 ps against 121 ps), because B still holds
+  about 0.43 V at the CLK fall and M2 fights MPRE until MDIS clears it;
+- at the cold corner the ECCD gates are 3.5 to 4.1 times slower than the
+  footless OR8, and slower than at the slow corner, so the slow Liberty is
+  not their worst case (each ECCD datasheet gives its extracted figure);
+- the OR16 is 15 % slower than the OR8 (231 ps against 200 ps for an input
+  rise at tt) and needs 12 % more energy in a switching cycle.
 
 This is a schematic study. It has no wiring capacitance, no mismatch and no
 noise checks, and the inputs are ideal ramps.
@@ -388,19 +360,11 @@ Layout
 ------
 
 Every device of the four cells is at least 0.30 um wide per finger, so the
-generator can draw each one as sized, and the weak devices differ from the
-others only in L. Their netlists are ``cells/sudyn_eccd_or8_1.cdl``,
-``cells/sudyn_eccd_or4_1.cdl``, ``cells/sudyn_eccd_or16_1.cdl`` and
-``cells/sudyn_eccd_ref.cdl``, written by the search with the devices, nets
-and sizes of ``benches/eccd_sizing/sudyn_eccd.sp``. The generator builds the
-OR8, OR4 and reference (``make cells``): the OR8 at 6.72 by 7.56 um, the
-OR4 at 11.04 by 3.78 um (14.40 um before row tracks over the P row) and the
-reference at 3.36 by 7.56 um. The figures
-above are from the schematic and not from these layouts.
-
-The OR16 must fit in 10.56 um at double height. The generator of commit
-252b4a5 built it by hand at 9.12 by 7.56 um (the third of 11 placements,
-32 s on one core), and ``signoff run`` with ``--only drc,lvs,lef`` passed on
-that layout. It is not yet among the cells that ``make cells`` builds. The passing OR16 trial with M = 12 has four M2
-fingers (N 20.48 um) if a narrower N row is ever needed, at 370.7 ps, which
-is outside the 5 % window.
+generator can draw each one as sized. Their netlists are
+``cells/sudyn_eccd_or8_1.cdl``, ``cells/sudyn_eccd_or4_1.cdl``,
+``cells/sudyn_eccd_or16_1.cdl`` and ``cells/sudyn_eccd_ref.cdl``, written by
+the search with the devices, nets and sizes of
+``benches/eccd_sizing/sudyn_eccd.sp``. The generator builds the OR8 at 6.72
+by 7.56 um, the OR16 at 8.64 by 7.56 um, the OR4 at 12.48 by 3.78 um and the
+reference at 3.84 by 7.56 um (``make cells``). The figures above are from the
+schematic and not from these layouts.

@@ -6,7 +6,7 @@ MACRO sudyn_eccd_or16_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN sudyn_eccd_or16_1 0 0 ;
-  SIZE 9.12 BY 7.56 ;
+  SIZE 8.64 BY 7.56 ;
   SYMMETRY X ;
   SITE sudyn_dh ;
   PIN Y
@@ -14,9 +14,9 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.425 0.4 1.675 0.76 ;
-        RECT 1.425 3.02 1.675 3.38 ;
-        RECT 1.295 1.555 3.805 1.765 ;
+        RECT 7.605 4.18 7.855 4.54 ;
+        RECT 8.115 6.8 8.365 7.16 ;
+        RECT 5.245 4.985 8.385 5.195 ;
     END
   END Y
   PIN CLK
@@ -24,8 +24,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.655 2.01 1.185 2.22 ;
-        RECT 0.655 5.405 1.185 5.615 ;
+        RECT 7.055 1.875 7.845 2.085 ;
     END
   END CLK
   PIN A0
@@ -33,7 +32,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.215 1.945 4.4 2.155 ;
+        RECT 0.75 5.465 1.585 5.675 ;
     END
   END A0
   PIN A1
@@ -41,7 +40,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.48 2.855 5.425 3.065 ;
+        RECT 1.38 5.075 2.065 5.285 ;
     END
   END A1
   PIN A2
@@ -49,7 +48,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.65 5.405 5.08 5.615 ;
+        RECT 2.01 1.395 2.545 1.605 ;
     END
   END A2
   PIN A3
@@ -57,7 +56,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.135 5.795 5.59 6.005 ;
+        RECT 2.64 1.785 3.07 1.995 ;
     END
   END A3
   PIN A4
@@ -65,7 +64,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.615 5.405 6.1 5.615 ;
+        RECT 3.215 1.395 3.7 1.605 ;
     END
   END A4
   PIN A5
@@ -73,7 +72,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.095 5.795 6.61 6.005 ;
+        RECT 3.9 1.395 4.465 1.605 ;
     END
   END A5
   PIN A6
@@ -81,7 +80,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.575 5.405 7.12 5.615 ;
+        RECT 4.53 1.785 4.96 1.995 ;
     END
   END A6
   PIN A7
@@ -89,7 +88,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.99 2.01 5.905 2.22 ;
+        RECT 5.135 2.285 5.59 2.495 ;
     END
   END A7
   PIN A8
@@ -97,7 +96,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.055 5.795 7.63 6.005 ;
+        RECT 5.615 1.395 6.22 1.605 ;
     END
   END A8
   PIN A9
@@ -105,7 +104,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.71 5.405 8.785 5.615 ;
+        RECT 6.42 1.395 6.865 1.605 ;
     END
   END A9
   PIN A10
@@ -113,7 +112,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.59 5.405 2.065 5.615 ;
+        RECT 2.01 5.465 2.545 5.675 ;
     END
   END A10
   PIN A11
@@ -121,7 +120,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.1 5.795 2.545 6.005 ;
+        RECT 2.64 5.075 3.07 5.285 ;
     END
   END A11
   PIN A12
@@ -129,7 +128,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.61 5.405 3.04 5.615 ;
+        RECT 3.215 4.685 3.7 4.895 ;
     END
   END A12
   PIN A13
@@ -137,7 +136,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.12 5.795 3.55 6.005 ;
+        RECT 3.9 5.075 4.465 5.285 ;
     END
   END A13
   PIN A14
@@ -145,7 +144,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.63 5.405 4.06 5.615 ;
+        RECT 0.75 1.395 1.585 1.605 ;
     END
   END A14
   PIN A15
@@ -153,7 +152,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.14 5.795 4.57 6.005 ;
+        RECT 1.38 1.785 2.065 1.995 ;
     END
   END A15
   PIN VBIAS
@@ -161,7 +160,7 @@ MACRO sudyn_eccd_or16_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.135 0.595 2.565 0.805 ;
+        RECT 5.615 1.895 6.85 2.105 ;
     END
   END VBIAS
   PIN VDD
@@ -170,11 +169,12 @@ MACRO sudyn_eccd_or16_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 9.12 4 ;
-        RECT 0.96 3.02 1.12 3.78 ;
-        RECT 1.98 3.02 2.14 3.78 ;
-        RECT 3.34 3.02 3.5 3.78 ;
-        RECT 0.96 3.78 1.12 4.54 ;
+        RECT 0 3.56 8.64 4 ;
+        RECT 6.24 3.02 6.4 3.78 ;
+        RECT 7.38 3.02 7.54 3.78 ;
+        RECT 5.61 3.78 5.77 4.54 ;
+        RECT 7.02 3.78 7.18 4.54 ;
+        RECT 8.16 3.78 8.32 4.54 ;
     END
   END VDD
   PIN VSS
@@ -183,73 +183,71 @@ MACRO sudyn_eccd_or16_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.12 0.22 ;
-        RECT 0 7.34 9.12 7.78 ;
-        RECT 0.96 0 1.12 0.76 ;
-        RECT 5.91 0 6.07 0.76 ;
-        RECT 6.93 0 7.09 0.76 ;
-        RECT 7.95 0 8.11 0.76 ;
-        RECT 0.96 6.8 1.12 7.56 ;
+        RECT 0 -0.22 8.64 0.22 ;
+        RECT 0 7.34 8.64 7.78 ;
+        RECT 7.38 0 7.54 0.76 ;
+        RECT 4.98 6.8 5.14 7.56 ;
+        RECT 6.24 6.8 6.4 7.56 ;
+        RECT 7.65 6.8 7.81 7.56 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.405 3.02 0.655 3.38 ;
-      RECT 2.515 3.02 2.765 3.38 ;
-      RECT 3.805 0.4 4.055 0.76 ;
-      RECT 3.805 3.02 4.055 3.38 ;
-      RECT 4.315 0.4 4.565 0.76 ;
-      RECT 4.825 0.4 5.075 0.76 ;
-      RECT 5.335 0.4 5.585 0.76 ;
-      RECT 6.375 0.4 6.625 0.76 ;
-      RECT 7.395 0.4 7.645 0.76 ;
-      RECT 8.415 0.4 8.665 0.76 ;
-      RECT 3.785 2.4 8.325 2.61 ;
-      RECT 4.295 1.555 8.415 1.765 ;
-      RECT 0.385 1.05 6.645 1.26 ;
-      RECT 0.405 6.8 0.655 7.16 ;
-      RECT 0.405 4.18 0.655 4.54 ;
-      RECT 1.445 6.415 1.655 7.16 ;
-      RECT 1.935 6.8 2.185 7.16 ;
-      RECT 2.465 6.415 2.675 7.16 ;
-      RECT 2.955 6.8 3.205 7.16 ;
-      RECT 3.485 6.415 3.695 7.16 ;
-      RECT 3.975 6.8 4.225 7.16 ;
-      RECT 4.505 6.415 4.715 7.16 ;
-      RECT 4.995 6.8 5.245 7.16 ;
-      RECT 5.525 6.415 5.735 7.16 ;
-      RECT 6.015 6.8 6.265 7.16 ;
-      RECT 6.545 6.415 6.755 7.16 ;
-      RECT 7.035 6.8 7.285 7.16 ;
-      RECT 7.565 6.415 7.775 7.16 ;
-      RECT 8.055 6.8 8.305 7.16 ;
-      RECT 0.385 5.795 1.425 6.005 ;
+      RECT 0.525 0.4 0.775 0.76 ;
+      RECT 1.175 0.4 1.385 1.145 ;
+      RECT 1.785 0.4 2.035 0.76 ;
+      RECT 2.435 0.4 2.645 1.145 ;
+      RECT 3.045 0.4 3.295 0.76 ;
+      RECT 3.695 0.4 3.905 1.145 ;
+      RECT 4.305 0.4 4.555 0.76 ;
+      RECT 4.955 0.4 5.165 1.145 ;
+      RECT 5.565 0.4 5.815 0.76 ;
+      RECT 6.215 0.4 6.425 1.145 ;
+      RECT 6.825 0.4 7.075 0.76 ;
+      RECT 6.825 3.02 7.075 3.38 ;
+      RECT 7.845 0.4 8.095 0.76 ;
+      RECT 7.845 3.02 8.095 3.38 ;
+      RECT 7.075 1.395 8.115 1.605 ;
+      RECT 6.175 2.33 7.095 2.54 ;
+      RECT 0.525 6.8 0.775 7.16 ;
+      RECT 1.175 6.415 1.385 7.16 ;
+      RECT 1.785 6.8 2.035 7.16 ;
+      RECT 2.435 6.415 2.645 7.16 ;
+      RECT 3.045 6.8 3.295 7.16 ;
+      RECT 3.695 6.415 3.905 7.16 ;
+      RECT 4.305 6.8 4.555 7.16 ;
+      RECT 4.935 4.18 5.185 4.54 ;
+      RECT 5.565 6.8 5.815 7.16 ;
+      RECT 6.195 4.18 6.445 4.54 ;
+      RECT 6.975 6.8 7.225 7.16 ;
+      RECT 3.655 5.465 5.205 5.675 ;
+      RECT 0.505 5.855 7.545 6.065 ;
+      RECT 5.545 5.375 8.115 5.585 ;
     LAYER Metal2 ;
-      RECT 0.43 1.155 0.63 3.31 ;
-      RECT 0.385 1.055 0.675 1.255 ;
-      RECT 1.45 0.47 1.65 3.31 ;
-      RECT 2.54 1.155 2.74 3.31 ;
-      RECT 2.495 1.055 2.785 1.255 ;
-      RECT 3.83 0.47 4.03 3.31 ;
-      RECT 4.34 0.47 4.54 1.66 ;
-      RECT 4.295 1.56 4.585 1.76 ;
-      RECT 4.85 0.47 5.05 2.505 ;
-      RECT 4.805 2.405 5.095 2.605 ;
-      RECT 5.36 0.47 5.56 1.66 ;
-      RECT 5.315 1.56 5.605 1.76 ;
-      RECT 6.4 0.4 6.6 1.155 ;
-      RECT 6.355 1.055 6.645 1.255 ;
-      RECT 6.355 0.445 8.685 0.645 ;
-      RECT 0.43 4.25 0.63 7.09 ;
-      RECT 1.915 6.915 8.325 7.115 ;
-      RECT 1.405 6.46 7.815 6.66 ;
-      RECT 8.08 2.505 8.28 7.16 ;
-      RECT 8.035 2.405 8.325 2.605 ;
-      RECT 7.57 1.66 7.77 6.705 ;
-      RECT 7.525 1.56 7.815 1.76 ;
-      RECT 0.94 2.115 1.14 5.51 ;
-      RECT 0.895 2.015 1.185 2.215 ;
-      RECT 0.895 5.41 1.185 5.61 ;
+      RECT 6.85 2.435 7.05 3.31 ;
+      RECT 6.805 2.335 7.095 2.535 ;
+      RECT 7.87 0.47 8.07 3.31 ;
+      RECT 0.505 0.445 7.095 0.645 ;
+      RECT 1.135 0.9 6.465 1.1 ;
+      RECT 4.96 4.25 5.16 5.57 ;
+      RECT 4.915 5.47 5.205 5.67 ;
+      RECT 5.59 5.48 5.79 7.09 ;
+      RECT 5.545 5.38 5.835 5.58 ;
+      RECT 6.22 4.25 6.42 5.48 ;
+      RECT 6.175 5.38 6.465 5.58 ;
+      RECT 7 5.48 7.2 7.09 ;
+      RECT 6.955 5.38 7.245 5.58 ;
+      RECT 7.63 4.25 7.83 5.09 ;
+      RECT 7.585 4.99 7.875 5.19 ;
+      RECT 8.14 5.09 8.34 7.09 ;
+      RECT 8.095 4.99 8.385 5.19 ;
+      RECT 0.505 6.915 4.575 7.115 ;
+      RECT 1.135 6.46 3.945 6.66 ;
+      RECT 3.7 0.855 3.9 6.705 ;
+      RECT 0.55 0.4 0.75 7.16 ;
+      RECT 6.22 2.435 6.42 5.48 ;
+      RECT 6.175 2.335 6.465 2.535 ;
+      RECT 6.175 5.38 6.465 5.58 ;
   END
 END sudyn_eccd_or16_1
 

@@ -6,7 +6,7 @@ MACRO sudyn_eccd_or4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN sudyn_eccd_or4_1 0 0 ;
-  SIZE 11.04 BY 3.78 ;
+  SIZE 12.48 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
@@ -14,9 +14,11 @@ MACRO sudyn_eccd_or4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.115 2.635 5.325 3.38 ;
-        RECT 5.625 0.4 5.835 1.145 ;
-        RECT 5.075 2.185 10.535 2.395 ;
+        RECT 5.765 3.02 6.015 3.38 ;
+        RECT 6.295 0.4 6.505 1.145 ;
+        RECT 8.045 3.02 8.295 3.38 ;
+        RECT 9.305 3.02 9.555 3.38 ;
+        RECT 5.745 1.85 11.84 2.06 ;
     END
   END Y
   PIN CLK
@@ -24,7 +26,7 @@ MACRO sudyn_eccd_or4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.735 2.63 3.505 2.84 ;
+        RECT 4.995 2.63 6.785 2.84 ;
     END
   END CLK
   PIN A0
@@ -32,7 +34,7 @@ MACRO sudyn_eccd_or4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.57 1.705 7.475 1.915 ;
+        RECT 7.095 2.63 7.985 2.84 ;
     END
   END A0
   PIN A1
@@ -40,7 +42,7 @@ MACRO sudyn_eccd_or4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.725 2.975 8.495 3.185 ;
+        RECT 8.355 1.46 9.245 1.67 ;
     END
   END A1
   PIN A2
@@ -48,7 +50,7 @@ MACRO sudyn_eccd_or4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.745 1.795 9.515 2.005 ;
+        RECT 9.615 1.37 10.505 1.58 ;
     END
   END A2
   PIN A3
@@ -56,7 +58,7 @@ MACRO sudyn_eccd_or4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.765 1.705 10.705 1.915 ;
+        RECT 10.875 1.37 11.84 1.58 ;
     END
   END A3
   PIN VBIAS
@@ -64,7 +66,7 @@ MACRO sudyn_eccd_or4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.805 1.795 6.385 2.005 ;
+        RECT 3.865 2.63 4.465 2.84 ;
     END
   END VBIAS
   PIN VDD
@@ -73,14 +75,13 @@ MACRO sudyn_eccd_or4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 11.04 4 ;
-        RECT 1.04 3.02 1.2 3.78 ;
-        RECT 2.08 3.02 2.24 3.78 ;
-        RECT 4.63 3.02 4.79 3.78 ;
-        RECT 5.65 3.02 5.81 3.78 ;
-        RECT 7.01 3.02 7.17 3.78 ;
-        RECT 9.56 3.02 9.72 3.78 ;
-        RECT 10.58 3.02 10.74 3.78 ;
+        RECT 0 3.56 12.48 4 ;
+        RECT 4.28 3.02 4.44 3.78 ;
+        RECT 5.3 3.02 5.46 3.78 ;
+        RECT 6.32 3.02 6.48 3.78 ;
+        RECT 8.72 3.02 8.88 3.78 ;
+        RECT 9.98 3.02 10.14 3.78 ;
+        RECT 11.24 3.02 11.4 3.78 ;
     END
   END VDD
   PIN VSS
@@ -89,54 +90,66 @@ MACRO sudyn_eccd_or4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 11.04 0.22 ;
-        RECT 1.04 0 1.2 0.76 ;
-        RECT 2.08 0 2.24 0.76 ;
-        RECT 3.1 0 3.26 0.76 ;
-        RECT 4.12 0 4.28 0.76 ;
-        RECT 5.14 0 5.3 0.76 ;
+        RECT 0 -0.22 12.48 0.22 ;
+        RECT 1.2 0 1.36 0.76 ;
+        RECT 2.46 0 2.62 0.76 ;
+        RECT 3.72 0 3.88 0.76 ;
+        RECT 4.79 0 4.95 0.76 ;
+        RECT 5.81 0 5.97 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.485 0.4 0.735 0.76 ;
-      RECT 0.485 3.02 0.735 3.38 ;
-      RECT 1.505 0.4 1.755 0.76 ;
-      RECT 2.565 0.4 2.775 1.145 ;
-      RECT 2.545 3.02 2.795 3.38 ;
-      RECT 3.585 0.4 3.795 1.145 ;
-      RECT 4.605 0.4 4.815 1.145 ;
-      RECT 6.185 0.4 6.435 0.76 ;
-      RECT 6.185 3.02 6.435 3.38 ;
-      RECT 6.985 0.4 7.195 1.145 ;
-      RECT 7.475 0.4 7.725 0.76 ;
-      RECT 8.005 0.4 8.215 1.145 ;
-      RECT 8.495 0.4 8.745 0.76 ;
-      RECT 9.025 0.4 9.235 1.145 ;
-      RECT 9.515 0.4 9.765 0.76 ;
-      RECT 10.045 0.4 10.255 1.145 ;
-      RECT 10.025 3.02 10.275 3.38 ;
-      RECT 10.535 0.4 10.785 0.76 ;
-      RECT 1.485 2.15 4.585 2.36 ;
-      RECT 0.465 1.76 1.505 1.97 ;
-      RECT 2.525 1.76 5.605 1.97 ;
+      RECT 0.525 0.4 0.775 0.76 ;
+      RECT 1.805 0.4 2.015 1.145 ;
+      RECT 3.065 0.4 3.275 1.145 ;
+      RECT 3.675 3.02 3.925 3.38 ;
+      RECT 4.235 0.4 4.485 0.76 ;
+      RECT 4.745 3.02 4.995 3.38 ;
+      RECT 5.275 0.4 5.485 1.145 ;
+      RECT 6.805 0.4 7.015 1.145 ;
+      RECT 6.785 3.02 7.035 3.38 ;
+      RECT 7.415 0.4 7.665 0.76 ;
+      RECT 8.065 0.4 8.275 1.145 ;
+      RECT 8.675 0.4 8.925 0.76 ;
+      RECT 9.325 0.4 9.535 1.145 ;
+      RECT 9.935 0.4 10.185 0.76 ;
+      RECT 10.585 0.4 10.795 1.145 ;
+      RECT 10.565 3.02 10.815 3.38 ;
+      RECT 11.195 0.4 11.445 0.76 ;
+      RECT 11.995 0.4 12.205 1.145 ;
+      RECT 11.975 3.02 12.225 3.38 ;
+      RECT 0.505 2.63 3.615 2.84 ;
+      RECT 3.95 1.85 5.525 2.06 ;
+      RECT 1.765 2.24 12.245 2.45 ;
     LAYER Metal2 ;
-      RECT 0.51 0.47 0.71 3.31 ;
-      RECT 3.59 0.855 3.79 1.865 ;
-      RECT 3.545 1.765 3.835 1.965 ;
-      RECT 4.61 0.855 4.81 1.865 ;
-      RECT 4.565 1.765 4.855 1.965 ;
-      RECT 5.12 2.29 5.32 2.925 ;
-      RECT 5.075 2.19 5.365 2.39 ;
-      RECT 5.63 0.855 5.83 2.29 ;
-      RECT 5.585 2.19 5.875 2.39 ;
-      RECT 1.53 0.4 1.73 2.255 ;
-      RECT 1.485 2.155 1.775 2.355 ;
-      RECT 10.05 0.855 10.25 3.31 ;
-      RECT 2.57 0.855 2.77 3.38 ;
-      RECT 1.485 0.445 10.805 0.645 ;
-      RECT 6.945 0.9 10.295 1.1 ;
-      RECT 2.525 3.135 6.455 3.335 ;
+      RECT 1.81 0.855 2.01 2.345 ;
+      RECT 1.765 2.245 2.055 2.445 ;
+      RECT 3.07 0.855 3.27 2.345 ;
+      RECT 3.025 2.245 3.315 2.445 ;
+      RECT 3.7 2.345 3.9 3.31 ;
+      RECT 3.655 2.245 3.945 2.445 ;
+      RECT 4.77 1.955 4.97 3.31 ;
+      RECT 4.725 1.855 5.015 2.055 ;
+      RECT 5.28 0.855 5.48 1.955 ;
+      RECT 5.235 1.855 5.525 2.055 ;
+      RECT 5.79 1.955 5.99 3.31 ;
+      RECT 5.745 1.855 6.035 2.055 ;
+      RECT 6.3 0.855 6.5 1.955 ;
+      RECT 6.255 1.855 6.545 2.055 ;
+      RECT 6.81 2.345 7.01 3.31 ;
+      RECT 6.765 2.245 7.055 2.445 ;
+      RECT 8.07 1.955 8.27 3.31 ;
+      RECT 8.025 1.855 8.315 2.055 ;
+      RECT 9.33 1.955 9.53 3.31 ;
+      RECT 9.285 1.855 9.575 2.055 ;
+      RECT 12 2.345 12.2 3.31 ;
+      RECT 11.955 2.245 12.245 2.445 ;
+      RECT 0.55 0.4 0.75 2.735 ;
+      RECT 0.505 2.635 0.795 2.835 ;
+      RECT 10.59 0.855 10.79 3.31 ;
+      RECT 0.505 0.445 11.465 0.645 ;
+      RECT 6.765 0.9 12.245 1.1 ;
   END
 END sudyn_eccd_or4_1
 

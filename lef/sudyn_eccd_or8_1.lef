@@ -14,9 +14,9 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.225 0.4 1.475 0.76 ;
-        RECT 1.225 3.02 1.475 3.38 ;
-        RECT 1.205 1.72 3.605 1.93 ;
+        RECT 5.555 3.02 5.805 3.38 ;
+        RECT 6.065 0.4 6.315 0.76 ;
+        RECT 3.195 2.265 6.335 2.475 ;
     END
   END Y
   PIN CLK
@@ -24,8 +24,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.455 0.94 5.085 1.15 ;
-        RECT 4.795 5.015 5.835 5.225 ;
+        RECT 5.025 5.175 5.795 5.385 ;
     END
   END CLK
   PIN A0
@@ -33,7 +32,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 4.495 1.33 4.705 ;
+        RECT 0.59 1.85 1.105 2.06 ;
     END
   END A0
   PIN A1
@@ -41,7 +40,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 5.795 1.84 6.005 ;
+        RECT 0.59 5.955 1.105 6.165 ;
     END
   END A1
   PIN A2
@@ -49,7 +48,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 5.405 2.35 5.615 ;
+        RECT 1.22 5.565 1.65 5.775 ;
     END
   END A2
   PIN A3
@@ -57,7 +56,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.43 5.795 3.025 6.005 ;
+        RECT 1.775 5.955 2.28 6.165 ;
     END
   END A3
   PIN A4
@@ -65,7 +64,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.94 5.405 3.505 5.615 ;
+        RECT 2.48 5.955 3.025 6.165 ;
     END
   END A4
   PIN A5
@@ -73,7 +72,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.45 5.795 3.985 6.005 ;
+        RECT 3.11 5.565 3.54 5.775 ;
     END
   END A5
   PIN A6
@@ -81,7 +80,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.96 5.405 4.465 5.615 ;
+        RECT 3.74 5.565 4.945 5.775 ;
     END
   END A6
   PIN A7
@@ -89,7 +88,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.47 5.795 4.945 6.005 ;
+        RECT 3.695 5.955 4.8 6.165 ;
     END
   END A7
   PIN VBIAS
@@ -97,7 +96,7 @@ MACRO sudyn_eccd_or8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 1.33 2.365 1.54 ;
+        RECT 4.175 5.175 4.8 5.385 ;
     END
   END VBIAS
   PIN VDD
@@ -107,10 +106,11 @@ MACRO sudyn_eccd_or8_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 6.72 4 ;
-        RECT 0.76 3.02 0.92 3.78 ;
-        RECT 1.78 3.02 1.94 3.78 ;
-        RECT 3.14 3.02 3.3 3.78 ;
-        RECT 5.88 3.78 6.04 4.54 ;
+        RECT 3.56 3.02 3.72 3.78 ;
+        RECT 4.97 3.02 5.13 3.78 ;
+        RECT 6.11 3.02 6.27 3.78 ;
+        RECT 4.19 3.78 4.35 4.54 ;
+        RECT 5.33 3.78 5.49 4.54 ;
     END
   END VDD
   PIN VSS
@@ -121,69 +121,63 @@ MACRO sudyn_eccd_or8_1
       LAYER Metal1 ;
         RECT 0 -0.22 6.72 0.22 ;
         RECT 0 7.34 6.72 7.78 ;
-        RECT 1.78 0 1.94 0.76 ;
-        RECT 4.16 0 4.32 0.76 ;
-        RECT 5.18 0 5.34 0.76 ;
-        RECT 6.2 0 6.36 0.76 ;
-        RECT 0.25 6.8 0.41 7.56 ;
-        RECT 5.37 6.8 5.53 7.56 ;
+        RECT 1.67 0 1.83 0.76 ;
+        RECT 2.93 0 3.09 0.76 ;
+        RECT 4.19 0 4.35 0.76 ;
+        RECT 5.6 0 5.76 0.76 ;
+        RECT 5.33 6.8 5.49 7.56 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.205 3.02 0.455 3.38 ;
-      RECT 2.315 3.02 2.565 3.38 ;
-      RECT 3.605 0.4 3.855 0.76 ;
-      RECT 3.605 3.02 3.855 3.38 ;
-      RECT 4.625 0.4 4.875 0.76 ;
-      RECT 5.645 0.4 5.895 0.76 ;
-      RECT 1.735 2.59 3.875 2.8 ;
-      RECT 3.855 1.425 6.155 1.635 ;
-      RECT 0.185 2.175 3.875 2.385 ;
-      RECT 0.735 6.8 0.985 7.16 ;
-      RECT 1.265 6.415 1.475 7.16 ;
-      RECT 1.755 6.8 2.005 7.16 ;
-      RECT 2.285 6.415 2.495 7.16 ;
-      RECT 2.775 6.8 3.025 7.16 ;
-      RECT 3.305 6.415 3.515 7.16 ;
-      RECT 3.795 6.8 4.045 7.16 ;
-      RECT 4.325 6.415 4.535 7.16 ;
-      RECT 4.815 6.8 5.065 7.16 ;
-      RECT 5.325 4.18 5.575 4.54 ;
-      RECT 5.835 6.8 6.085 7.16 ;
-      RECT 1.735 4.56 2.535 4.77 ;
-      RECT 0.465 4.95 4.575 5.16 ;
-      RECT 5.065 5.405 6.105 5.615 ;
+      RECT 0.365 0.4 0.615 0.76 ;
+      RECT 0.995 0.4 1.245 0.76 ;
+      RECT 2.255 0.4 2.505 0.76 ;
+      RECT 2.885 3.02 3.135 3.38 ;
+      RECT 3.515 0.4 3.765 0.76 ;
+      RECT 4.145 3.02 4.395 3.38 ;
+      RECT 4.925 0.4 5.175 0.76 ;
+      RECT 0.345 0.94 3.155 1.15 ;
+      RECT 0.975 1.395 5.495 1.605 ;
+      RECT 4.125 1.875 6.065 2.085 ;
+      RECT 0.365 6.8 0.615 7.16 ;
+      RECT 1.015 6.415 1.225 7.16 ;
+      RECT 1.625 6.8 1.875 7.16 ;
+      RECT 2.275 6.415 2.485 7.16 ;
+      RECT 2.885 6.8 3.135 7.16 ;
+      RECT 3.535 6.415 3.745 7.16 ;
+      RECT 4.145 6.8 4.395 7.16 ;
+      RECT 4.795 6.415 5.005 7.16 ;
+      RECT 4.775 4.18 5.025 4.54 ;
+      RECT 5.795 6.8 6.045 7.16 ;
+      RECT 5.795 4.18 6.045 4.54 ;
+      RECT 5.025 5.955 6.065 6.165 ;
+      RECT 4.125 4.72 5.045 4.93 ;
     LAYER Metal2 ;
-      RECT 0.23 2.28 0.43 3.31 ;
-      RECT 0.185 2.18 0.475 2.38 ;
-      RECT 1.25 0.47 1.45 3.31 ;
-      RECT 2.34 2.28 2.54 3.31 ;
-      RECT 2.295 2.18 2.585 2.38 ;
-      RECT 3.63 2.695 3.83 3.33 ;
-      RECT 3.585 2.595 3.875 2.795 ;
-      RECT 3.63 0.4 3.83 2.28 ;
-      RECT 3.585 2.18 3.875 2.38 ;
-      RECT 3.585 0.445 5.915 0.645 ;
-      RECT 5.35 4.25 5.55 5.51 ;
-      RECT 5.305 5.41 5.595 5.61 ;
-      RECT 5.86 5.51 6.06 7.09 ;
-      RECT 5.815 5.41 6.105 5.61 ;
-      RECT 0.76 5.055 0.96 7.16 ;
-      RECT 0.715 4.955 1.005 5.155 ;
-      RECT 2.29 4.665 2.49 6.705 ;
-      RECT 2.245 4.565 2.535 4.765 ;
-      RECT 0.715 6.915 5.085 7.115 ;
-      RECT 1.225 6.46 4.575 6.66 ;
-      RECT 1.78 2.695 1.98 4.665 ;
-      RECT 1.735 2.595 2.025 2.795 ;
-      RECT 1.735 4.565 2.025 4.765 ;
-      RECT 4.33 1.53 4.53 5.055 ;
-      RECT 4.285 1.43 4.575 1.63 ;
-      RECT 4.285 4.955 4.575 5.155 ;
-      RECT 4.84 1.045 5.04 5.12 ;
-      RECT 4.795 0.945 5.085 1.145 ;
-      RECT 4.795 5.02 5.085 5.22 ;
+      RECT 1.02 0.47 1.22 1.5 ;
+      RECT 0.975 1.4 1.265 1.6 ;
+      RECT 2.91 1.045 3.11 3.31 ;
+      RECT 2.865 0.945 3.155 1.145 ;
+      RECT 4.17 1.98 4.37 3.31 ;
+      RECT 4.125 1.88 4.415 2.08 ;
+      RECT 5.58 2.37 5.78 3.31 ;
+      RECT 5.535 2.27 5.825 2.47 ;
+      RECT 6.09 0.47 6.29 2.37 ;
+      RECT 6.045 2.27 6.335 2.47 ;
+      RECT 4.95 0.4 5.15 1.98 ;
+      RECT 4.905 1.88 5.195 2.08 ;
+      RECT 2.235 0.445 5.195 0.645 ;
+      RECT 4.8 4.19 5 4.825 ;
+      RECT 4.755 4.725 5.045 4.925 ;
+      RECT 5.82 4.25 6.02 7.09 ;
+      RECT 0.345 6.915 4.415 7.115 ;
+      RECT 0.975 6.46 5.045 6.66 ;
+      RECT 0.39 0.47 0.59 7.16 ;
+      RECT 2.28 1.5 2.48 6.705 ;
+      RECT 2.235 1.4 2.525 1.6 ;
+      RECT 4.17 1.98 4.37 4.825 ;
+      RECT 4.125 1.88 4.415 2.08 ;
+      RECT 4.125 4.725 4.415 4.925 ;
   END
 END sudyn_eccd_or8_1
 

@@ -20,7 +20,7 @@ spec.loader.exec_module(bench)
 
 
 def passing():
-    figures = {"y3_max_tt": 0.0599, "y2_pre_tt": 0.0999}
+    figures = {"y3_max_tt": 0.0599, "y2_pre_tt": 0.0999, "d_in_cold": 0.699e-9, "d_clk_cold": 0.9e-9}
     for corner in bench.CORNERS:
         figures.update({f"yl_max_{corner}": 0.0599, f"yh_min_{corner}": 1.0001, f"vth_m2_{corner}": 0.38,
                         f"bp_max_{corner}": 0.2799, f"yp_max_{corner}": 0.0599, f"iref_{corner}": 49.9e-9,
@@ -36,7 +36,7 @@ def test_figures_just_inside_every_limit_pass(drop):
     assert bench.failures(figures) == []
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", list(bench.CORNERS))
 @pytest.mark.parametrize("key, value, limit", [
     ("yl_max", 0.0601, "hold low"),
     ("yh_min", 0.9999, "hold high"),
@@ -49,6 +49,11 @@ def test_figures_just_inside_every_limit_pass(drop):
 def test_figure_just_past_a_limit_fails_by_name(corner, key, value, limit):
     figures = {**passing(), f"{key}_{corner}": value}
     assert bench.failures(figures) == [f"{limit} {corner}"]
+
+
+@pytest.mark.parametrize("changed", [{"d_in_cold": 0.701e-9}, {"d_clk_cold": math.nan}, {"d_clk_cold": math.inf}])
+def test_slow_or_missing_cold_evaluation_fails(changed):
+    assert bench.failures({**passing(), **changed}) == ["evaluation cold"]
 
 
 def test_missing_or_nan_figure_fails():
@@ -152,8 +157,8 @@ def test_m2_keeps_the_ratio_in_equal_fingers():
         for ratio in bench.GRID["ratio"] + [24]:
             width = bench.m2_width({"l1": length, "ratio": ratio})
             count = bench.fingers(width, "n")
-            assert count == math.ceil(ratio * bench.WEAK * bench.LENGTH / length / 0.96 - 1e-9)
-            assert (width / bench.LENGTH) / (bench.WEAK / length) == pytest.approx(ratio, rel=0.01)
+            assert count == math.ceil(ratio * bench.WEAK / 0.96 - 1e-9)
+            assert (width / length) / (bench.WEAK / length) == pytest.approx(ratio, rel=0.01)
 
 
 def test_every_device_is_at_least_one_contact_wide():
@@ -493,7 +498,8 @@ def test_second_simulation_agrees_with_the_results_table(second):
 
 
 def test_other_edge_or_sense_is_told_apart(second):
-    assert sorted(disagreements(reported(), measure(*second, swapped=True))) == sorted(set(TOLERANCE) - {"yh_min"})
+    # Both extremes of the hold-high level sit at the rail, so its other sense may land either side of the band
+    assert set(TOLERANCE) - {"yh_min"} <= set(disagreements(reported(), measure(*second, swapped=True)))
 
 
 @pytest.mark.parametrize("key", list(TOLERANCE))

@@ -455,7 +455,7 @@ def write_sheet(tmp_path, name, libraries, picture=True):
     if picture:
         views.picture(gds, name, tmp_path / f"{name}.png")
     text = views.datasheet(name, libraries, CASES / f"{name}.v", gds, f"{name}.png", config_of(),
-                           CASES / "benches.rst")
+                           CASES / "benches.rst", CASES / "eccd_eval.csv")
     sheet = tmp_path / f"{name}.rst"
     sheet.write_text(text)
     return sheet, text
@@ -725,6 +725,53 @@ def test_datasheet_with_a_corner_lacking_the_cell_fails(tmp_path, typical):
                         tmp_path / "sudyn_dom_case1.gds", "x.png")
 
 
+# EVALUATION AT 25 C
+
+def test_gate_slower_at_25_c_than_its_slow_liberty_says_so(tmp_path, typical, slow):
+    _, text = write_sheet(tmp_path, "sudyn_eccd_case2", [typical, slow], picture=False)
+    assert "takes 842 ps to Y on the extracted netlist" in text and "than the 842 ps of the slow column" in text
+
+
+def test_gate_faster_at_25_c_than_its_slow_liberty_says_nothing(tmp_path, typical, slow):
+    _, text = write_sheet(tmp_path, "sudyn_dom_case1", [typical, slow], picture=False)
+    assert "extracted netlist" not in text
+
+
+@pytest.mark.parametrize("value, says", [("842.01", True), ("841.99", False)])
+def test_cold_sentence_at_the_slow_figure(tmp_path, typical, slow, value, says):
+    table = tmp_path / "eval.csv"
+    table.write_text(f"{','.join(views.EVALUATION_HEADER)}\neval_eccd_case2,slow_case temp=25.0 vdd=1.08,{value},ps,layout\n")
+    corners = [(lib.label, lib.cells["sudyn_eccd_case2"]) for lib in (typical, slow)]
+    assert bool(views.cold_section([typical, slow], corners, "sudyn_eccd_case2", table)) == says
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "header"),
+    ("row,where,value,unit\n", "header"),
+    ("row,where,value,unit,netlist\n", "0 values"),
+    ("row,where,value,unit,netlist\neval_eccd_case2,slow_case temp=125.0 vdd=1.08,830,ps,layout\n", "0 values"),
+    ("row,where,value,unit,netlist\neval_eccd_case2,slow_case temp=25.0 vdd=1.08,800,ps\n", "fields"),
+    ("row,where,value,unit,netlist\neval_eccd_case2,slow_case temp=25.0 vdd=1.08,800,ns,layout\n", "not ps"),
+    ("row,where,value,unit,netlist\neval_eccd_case2,slow_case temp=25.0 vdd=1.08,800,ps,schematic\n", "not ps"),
+    ("row,where,value,unit,netlist\neval_eccd_case2,slow_case 25 1.08,800,ps,layout\n", "is not"),
+    ("row,where,value,unit,netlist\neval_eccd_case2,slow_case temp=25.0 vdd=1.08,fast,ps,layout\n", "fast"),
+    ("row,where,value,unit,netlist\n" + "eval_eccd_case2,slow_case temp=25.0 vdd=1.08,800,ps,layout\n" * 2, "2 values"),
+])
+def test_garbled_or_missing_evaluation_fails(tmp_path, text, match):
+    table = tmp_path / "eval.csv"
+    table.write_text(text)
+    with pytest.raises(ViewError, match=match):
+        views.cold_evaluation(table, "sudyn_eccd_case2", "slow_case", 1.08)
+
+
+def test_evaluation_file_missing_fails(tmp_path, typical, slow):
+    with pytest.raises(ViewError, match="No such file"):
+        views.cold_evaluation(tmp_path / "absent.csv", "sudyn_eccd_case2", "slow_case", 1.08)
+    with pytest.raises(ViewError, match="no evaluation values"):
+        views.datasheet("sudyn_eccd_case2", [typical, slow], CASES / "sudyn_eccd_case2.v", tmp_path / "x.gds",
+                        "x.png", config_of(), CASES / "benches.rst")
+
+
 def test_rows_of_the_central_reference():
     config = load_toml(ROOT / "signoff" / "central.toml", ROOT)
     assert views.bench_rows(config, "sudyn_eccd_ref") == ("benches/ref_dc.sp", ["ref_current", "ref_bias_drop"])
@@ -748,7 +795,8 @@ def command(tmp_path, typical_lib, *extra):
                                                                        f'"{CASES}/{{cell}}.cdl"'))
     return views.main(["--config", str(config), "--lib", str(folder), "--models", str(CASES),
                        "--gds", str(gds), "--benches", str(CASES / "benches.rst"),
-                       "--verilog", str(tmp_path / "verilog"), "--datasheets", str(tmp_path / "sheets"), *extra])
+                       "--verilog", str(tmp_path / "verilog"), "--datasheets", str(tmp_path / "sheets"),
+                       "--evaluation", str(CASES / "eccd_eval.csv"), *extra])
 
 
 def test_command_writes_every_view_and_sheet(tmp_path):

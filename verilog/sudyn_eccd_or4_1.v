@@ -20,11 +20,11 @@ module sudyn_eccd_or4_1 (Y, CLK, A0, A1, A2, A3, VBIAS
   assign Y = CLK & (A0 | A1 | A2 | A3);
 
   specify
-    (CLK +=> Y) = 0.251;
-    (A0 +=> Y) = 0.399;
-    (A1 +=> Y) = 0.399;
-    (A2 +=> Y) = 0.399;
-    (A3 +=> Y) = 0.399;
+    (CLK +=> Y) = 0.301;
+    (A0 +=> Y) = 0.313;
+    (A1 +=> Y) = 0.310;
+    (A2 +=> Y) = 0.310;
+    (A3 +=> Y) = 0.310;
   endspecify
 endmodule
 `endcelldefine

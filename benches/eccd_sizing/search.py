@@ -19,6 +19,7 @@ CAP = {"n": 0.96, "p": 1.24}
 CORNERS = {
     "tt": {"lib": "mos_tt", "temp": 25, "vdd": 1.2},
     "ss": {"lib": "mos_ss", "temp": 125, "vdd": 1.08},
+    "cold": {"lib": "mos_ss", "temp": 25, "vdd": 1.08},
 }
 
 # PASS LIMITS WITH MARGIN
@@ -28,11 +29,13 @@ PRECHARGE_Y_MAX = 0.06
 THRESHOLD_MARGIN = 0.1  # B stays this far below the threshold of M2
 REF_CURRENT_MAX = 50e-9  # limit 100 nA
 REF_DROP = (0.05, 0.45)  # limit 0.03 V to 0.5 V
+COLD_DELAY_MAX = 0.7e-9  # A0 rise to Y rise; the extracted limit is 1 ns at every supply and temperature
 
 # SEARCH SPACE
 GRID = {
     "mn": [0.4, 0.5, 0.6, 0.8, 0.96],
     "mp": [0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.24],
+    "ln": [0.13, 0.15, 0.18, 0.2, 0.25, 0.3],
     "l1": [0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4],
     "ratio": [6, 8, 10, 12, 16, 20],
     "mdis": [0.5, 0.8, 0.96, 1.5, 1.92],
@@ -53,8 +56,10 @@ FIXED = {
 # SPOT CHECKS BEYOND THE GRID, FROM THE FASTEST OR8 TRIAL
 EDGES = [{"mn": 1.44}, {"mn": 1.92}, {"mp": 1.6}, {"ratio": 24}, {"mpout": 2.0}]
 
-START = {"mn": 0.8, "mp": 0.6, "l1": 0.2, "ratio": 12, "mdis": 0.96, "mpre": 0.4, "lk1": 0.2, "lk2": 0.2,
-         "mpout": 1.0, "lpr": 0.2}
+# The minimum-length nmos has the highest threshold of the kit's lv devices, so the hand start takes
+# the PDN and the mirror longer, where B reaches M2's threshold at ss and 25 C
+START = {"mn": 0.96, "mp": 0.5, "ln": 0.2, "l1": 0.3, "ratio": 16, "mdis": 0.8, "mpre": 0.4, "lk1": 0.2,
+         "lk2": 0.4, "mpout": 1.6, "lpr": 0.18}
 
 
 def snap(width):
@@ -76,8 +81,8 @@ def fingers(width, kind):
 
 
 def m2_width(sizes):
-    """M2 at the shortest L, W = M * WEAK * LENGTH / L1 folded into equal fingers on the grid."""
-    width = sizes["ratio"] * WEAK * LENGTH / sizes["l1"]
+    """M2 at the length of M1, W = M * WEAK folded into equal fingers on the grid."""
+    width = sizes["ratio"] * WEAK
     count = math.ceil(round(width * 1000) / (CAP["n"] * 1000))
     return round(count * snap(width / count), 3)
 
@@ -92,11 +97,11 @@ def device(name, kind, drain, gate, source, width, length=LENGTH, prefix="X"):
 def gate_devices(sizes, fanin):
     size = {**FIXED, **sizes}
     rows = [("MP", "p", "A", "Y", "VDD", size["mp"], LENGTH)]
-    rows += [(f"MN{index}", "n", "A", f"A{index}", "B", size["mn"], LENGTH) for index in range(fanin)]
+    rows += [(f"MN{index}", "n", "A", f"A{index}", "B", size["mn"], size["ln"]) for index in range(fanin)]
     rows += [
         ("M1", "n", "B", "B", "VSS", WEAK, size["l1"]),
         ("MDIS", "n", "B", "CLKB", "VSS", size["mdis"], LENGTH),
-        ("M2", "n", "DYN", "B", "VSS", m2_width(size), LENGTH),
+        ("M2", "n", "DYN", "B", "VSS", m2_width(size), size["l1"]),
         ("MPRE", "p", "DYN", "CLK", "VDD", size["mpre"], LENGTH),
         ("MK1", "p", "DYN", "VBIAS", "VDD", WEAK, size["lk1"]),
         ("MK2", "p", "DYN", "Y", "VDD", WEAK, size["lk2"]),
@@ -115,7 +120,7 @@ def gate_devices(sizes, fanin):
 def ref_devices(sizes, widest=8):
     return [
         ("MPR", "p", "VBIAS", "VBIAS", "VDD", WEAK, sizes["lpr"]),
-        ("MNR1", "n", "VBIAS", "VSS", "X", sizes["mn"] * widest, LENGTH),
+        ("MNR1", "n", "VBIAS", "VSS", "X", sizes["mn"] * widest, sizes["ln"]),
         ("MNR2", "n", "X", "X", "VSS", WEAK, sizes["l1"]),
     ]
 
@@ -145,7 +150,7 @@ def cells_text(sizes, fanin):
         f"X1 Y CLK A0 {others} VBIAS VDD VSS {name}",
         ".ends",
         ".subckt m2probe d g s",
-        f"X1 d g s s sg13_lv_nmos w={m2:g}u l={LENGTH:g}u ng={fingers(m2, 'n')}",
+        f"X1 d g s s sg13_lv_nmos w={m2:g}u l={sizes['l1']:g}u ng={fingers(m2, 'n')}",
         ".ends",
         "",
     ])
@@ -241,10 +246,11 @@ def threshold(path, corner):
 
 # EVALUATION
 
-POOL = ThreadPoolExecutor(max_workers=3)  # ngspice processes at once, one thread each
+POOL = ThreadPoolExecutor(max_workers=int(os.environ.get("SIZING_JOBS", "3")))  # ngspice processes, one thread each
 
 
-def evaluate(trials, fanin, work, benches=(("delay", "tt"), ("hold", "tt"), ("hold", "ss"))):
+def evaluate(trials, fanin, work, benches=(("delay", "tt"), ("delay", "cold"), ("hold", "tt"), ("hold", "ss"),
+                                         ("hold", "cold"))):
     jobs = {}
     for label, sizes in trials:
         cells = cells_text(sizes, fanin)
@@ -274,6 +280,8 @@ def failures(figures):
             problems.append(f"precharge {corner}")
         if not get("iref") < REF_CURRENT_MAX or not REF_DROP[0] < get("drop") < REF_DROP[1]:
             problems.append(f"reference {corner}")
+    if not figures.get("d_in_cold", math.inf) <= COLD_DELAY_MAX or not figures.get("d_clk_cold", math.inf) < math.inf:
+        problems.append("evaluation cold")
     if not figures.get("y3_max_tt", math.inf) < HOLD_LOW_MAX:
         problems.append("noise tt")
     if not figures.get("y2_pre_tt", math.inf) < 0.1:
@@ -348,8 +356,8 @@ def search(fanin, work, samples, rounds, seed, keys, start):
     return table, best()
 
 
-COLUMNS = ["d_clk_tt", "d_in_tt", "yl_max_tt", "yl_max_ss", "yh_min_tt", "yh_min_ss", "bp_max_tt",
-           "bp_max_ss", "vth_m2_tt", "vth_m2_ss", "iref_tt", "iref_ss", "drop_tt", "drop_ss"]
+COLUMNS = ["d_clk_tt", "d_in_tt", "d_clk_cold", "d_in_cold"] + [
+    f"{key}_{corner}" for key in ("yl_max", "yh_min", "bp_max", "vth_m2", "iref", "drop") for corner in CORNERS]
 
 
 def read_table(path):
@@ -484,7 +492,7 @@ def main():
     print("OR8 chosen:", or8["sizes"], f"{or8['cost'] * 1e12:.1f} ps")
 
     # OR4 AND OR16 REFINEMENT, SHARING THE PDN, MIRROR INPUT AND REFERENCE
-    shared = ("mn", "l1", "lpr")
+    shared = ("mn", "ln", "l1", "lpr")
     free = [key for key in GRID if key not in shared]
     chosen = {8: or8}
     for fanin in (4, 16):

@@ -36,6 +36,9 @@ CONSTRAINTS = {"rise_constraint": "rise", "fall_constraint": "fall"}
 INPUTS_HIGH_HEADER = ["cell", "inputs_high", "current_ua"]
 INPUTS_HIGH = ("one", "every")
 LATE_INPUT_HEADER = ["cell", "pin", "y_highest_v", "delay_ns"]
+EVALUATION_HEADER = ["row", "where", "value", "unit", "netlist"]  # spec/values.csv of signoff sim
+EVALUATION_BENCH = "benches/eccd_eval.sp"
+COLD = 25.0  # C, the low end of the library's temperature range
 LATE_WORDS = "2 ns after CLK, at an input transition of 0.06 ns and a load of 5 fF,"
 LEAKAGE_KINDS = ("precharge", "low", "high")  # CLK low; CLK high with Y low; CLK high with Y high
 DELAYS = ("cell_rise", "cell_fall")
@@ -878,6 +881,56 @@ def inputs_high(library, name):
     return {count: currents[(name, count)] for count in INPUTS_HIGH}
 
 
+def cold_evaluation(path, name, corner, vdd):
+    """ps from the slowest input's rise to Y of an ECCD gate at one corner's process and supply and at 25 C."""
+    row_name = "eval_" + name.removeprefix("sudyn_").removesuffix("_1")
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ViewError(f"{path}: {error.strerror}") from None
+    rows = [[item.strip() for item in row] for row in csv.reader(lines)]
+    if not rows or rows[0] != EVALUATION_HEADER:
+        raise ViewError(f"{path}: the header is not {','.join(EVALUATION_HEADER)}")
+    found = []
+    for row in rows[1:]:
+        if len(row) != len(EVALUATION_HEADER):
+            raise ViewError(f"{path}: row '{','.join(row)}' has {len(row)} fields, {len(EVALUATION_HEADER)} expected")
+        row_of, where, value, unit, netlist = row
+        if row_of != row_name:
+            continue
+        words = where.split()
+        settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if not words or set(settings) != {"temp", "vdd"} or len(settings) != len(words) - 1:
+            raise ViewError(f"{path}: {row_name} at '{where}' is not 'CORNER temp=T vdd=V'")
+        if unit != "ps" or netlist != "layout":
+            raise ViewError(f"{path}: {row_name} at '{where}' is in {unit} on the {netlist} netlist, not ps on the layout")
+        point = numbers(settings["temp"], f"{path} {row_name}") + numbers(settings["vdd"], f"{path} {row_name}")
+        if (words[0] == corner and math.isclose(point[0], COLD, abs_tol=1e-6)
+                and math.isclose(point[1], vdd, abs_tol=1e-6)):
+            found += numbers(value, f"{path} {row_name} at {where}")
+    if len(found) != 1:
+        raise ViewError(f"{path}: {len(found)} values of {row_name} at {corner}, {COLD:g} C and {vdd:g} V, one expected")
+    return found[0]
+
+
+def cold_section(libraries, corners, name, evaluation):
+    """One sentence where the gate is slower at 25 C than its slow corner's Liberty, else nothing."""
+    slow = [(lib, cell) for lib, (label, cell) in zip(libraries, corners) if lib.temperature > COLD]
+    lines = []
+    for library, cell in slow:
+        cold = cold_evaluation(evaluation, name, library.corner, library.voltage)
+        delays = [arc.tables["cell_rise"].reference() * 1000 for pin in cell.outputs for related, arc in pin.arcs.items()
+                  if related != domino(cell)[0] and "cell_rise" in arc.tables]
+        if not delays:
+            raise ViewError(f"{name}: no input-rise arc in {library.path}")
+        if cold > max(delays):
+            lines += [f"At the process and supply of ``{library.corner}`` but {COLD:g} C, the slowest input takes "
+                      f"{cold:.0f} ps to Y on the extracted netlist (``{EVALUATION_BENCH}``, ``{shown(evaluation)}``), "
+                      f"more than the {max(delays):.0f} ps of the {library.label} column, so that Liberty is "
+                      "optimistic for this gate below its temperature.", ""]
+    return lines
+
+
 def sources(libraries, gds, tables, currents=(), late=()):
     point = (f", read at an input transition of {REFERENCE_SLEW:g} ns and a load of "
              f"{figure(REFERENCE_LOAD * 1000)} fF" if tables else "")
@@ -1160,7 +1213,7 @@ def bench_rows(config, name):
     return decks[bench], rows
 
 
-def datasheet(name, libraries, model, gds, picture_name, config=None, benches=None):
+def datasheet(name, libraries, model, gds, picture_name, config=None, benches=None, evaluation=None):
     """reStructuredText datasheet of one cell; the first Liberty is the typical corner."""
     cells = [cell_of(lib, name) for lib in libraries]
     for other in cells[1:]:
@@ -1221,6 +1274,10 @@ def datasheet(name, libraries, model, gds, picture_name, config=None, benches=No
 
     # FIGURES
     lines += title("Figures", "-") + sources(libraries, gds, bool(logic), tables, late_tables)
+    if footed:
+        if evaluation is None:
+            raise ViewError(f"{name}: no evaluation values over the supply and temperature range are given")
+        lines += cold_section(libraries, corners, name, evaluation)
     if logic:
         lines += timing_section(libraries, corners)
         lines += constraints_section(corners, logic, footless, keepers)
@@ -1260,6 +1317,8 @@ def main(argv=None):
     parser.add_argument("--models", default="cells")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--benches", default="doc/benches.rst")
+    parser.add_argument("--evaluation", default="lib/sudyn_eccd_eval.csv",
+                        help="values of the ECCD evaluation rows, as signoff sim writes them")
     parser.add_argument("--layers", default=str(KIT_LAYERS), help="KLayout layer properties of the pictures")
     parser.add_argument("--verilog", default="verilog")
     parser.add_argument("--datasheets", default="doc/datasheets")
@@ -1275,7 +1334,7 @@ def main(argv=None):
             if module != name:
                 raise ViewError(f"{model}: module {module}, not {name}")
             sheets[name] = datasheet(name, libraries, model, Path(args.gds) / f"{name}.gds", f"{name}.png",
-                                     config, args.benches)
+                                     config, args.benches, args.evaluation)
         for name in names:
             picture(Path(args.gds) / f"{name}.gds", name, Path(args.datasheets) / f"{name}.png", args.layers)
         Path(args.verilog).mkdir(parents=True, exist_ok=True)
