@@ -53,13 +53,13 @@ fixture's, to ``lib/sudyn_CORNER.inputs_high.csv`` beside each Liberty:
 ==================  =====================  ================  ==================
 Cell                Inputs high            typ_1p20V_25C     slow_1p08V_125C
 ==================  =====================  ================  ==================
-sudyn_eccd_or8_1    the slowest input      169 uA            93 uA
-sudyn_eccd_or8_1    every input            198 uA            113 uA
-sudyn_eccd_or4_1    the slowest input      162 uA            87 uA
-sudyn_eccd_or4_1    every input            195 uA            110 uA
+sudyn_eccd_or8_1    the slowest input      118 uA            67 uA
+sudyn_eccd_or8_1    every input            124 uA            71 uA
+sudyn_eccd_or4_1    the slowest input      119 uA            65 uA
+sudyn_eccd_or4_1    every input            124 uA            69 uA
 ==================  =====================  ================  ==================
 
-The figures are those of the Liberty of commit 403a5b1.
+The figures are those of the Liberty of commit aeb186d.
 
 Tables and thresholds
 ---------------------
@@ -172,9 +172,11 @@ Cell                Check              typ_1p20V_25C     slow_1p08V_125C
 sudyn_sfld_or8_1    ``setup_rising``   0.611 ns          1.015 ns
 sudyn_sfld_or8_1    ``setup_falling``  -1.389 ns         -0.986 ns
 sudyn_sfld_or8_1    ``hold_rising``    -0.121 ns         -0.234 ns
-sudyn_eccd_or8_1    ``setup_rising``   -0.214 ns         -0.407 ns
-sudyn_eccd_or4_1    ``setup_rising``   -0.286 ns         -0.640 ns
+sudyn_eccd_or8_1    ``setup_rising``   -0.125 ns         -0.194 ns
+sudyn_eccd_or4_1    ``setup_rising``   -0.158 ns         -0.269 ns
 ==================  =================  ================  ================
+
+The ECCD rows are from the Liberty of commit aeb186d.
 
 signoff does not simulate constraints of a cell configured with
 ``vectors``, so each kind was cross-checked once by a second simulation (see
@@ -216,9 +218,15 @@ source in place of the fixture.
 
 The leakage states are the legal DC states: precharge with every input low,
 CLK high with every input low (Y low, so the operating point starts from Y
-low), and CLK high with the slowest input high. The fixture's own supply
-current is taken away, and ``cell_leakage_power`` is the mean of the three,
-as in the kit's libraries.
+low), and CLK high with the slowest input high. Each state counts every
+source of its run: VDD, the inputs held at VDD, whose gates draw tunnelling
+current, and the fixture. signoff's arcs compare the states with all the
+sources of the same circuit, and the reference of an ECCD gate draws 0.75 nA
+at the slow corner, half of the gate's own leakage. A block that shares one
+reference among its ECCD gates therefore counts that current once per gate in
+a power report. ``cell_leakage_power`` is the mean of the three states, as in
+the kit's libraries. The supply currents with inputs held high through
+precharge (the CSV above) leave the fixture out.
 
 The static runs, which give the pin energies, the pin capacitances and the
 leakage states, tighten ngspice's tolerances to ``reltol=1e-5``,

@@ -161,7 +161,8 @@ def states_deck(bench):
     lines += [".control"]
     for name, (high, _) in STATES.items():
         lines += [f"alter v{pin} {vdd if pin in high else 0:g}" for pin in cell.inputs]
-        lines += ["op", f"let cell_{name} = -i(vvdd)", f"let bias_{name} = -i(vvref)", f"let y_{name} = v(Y)",
+        inputs = "".join(f" - i(v{pin})" for pin in high)
+        lines += ["op", f"let cell_{name} = -i(vvdd){inputs}", f"let bias_{name} = -i(vvref)", f"let y_{name} = v(Y)",
                   f"echo value cell_{name} $&cell_{name}", f"echo value bias_{name} $&bias_{name}",
                   f"echo value y_{name} $&y_{name}", "destroy all"]
     lines += [".endc", ".end"]
@@ -261,10 +262,11 @@ def test_state_power(characterised, own, bench, name):
 
 
 @pytest.mark.parametrize("name", LEGAL)
-def test_leakage_leaves_out_the_reference(characterised, own, bench, name):
-    """The Liberty's leakage is the static run's less the fixture's own current, as characterize() takes it."""
+def test_leakage_keeps_the_reference(characterised, own, bench, name):
+    """The static run's state holds the fixture's current, and taking that away leaves the cell's own."""
     cell_only = characterised["states"][name] - characterised["fixture"]
     assert cell_only == pytest.approx(own_power(own, bench, name, with_bias=False) * 1e12, rel=LEAKAGE_SHARE)
+    assert characterised["states"][name] == pytest.approx(own_power(own, bench, name) * 1e12, rel=LEAKAGE_SHARE)
 
 
 # CLOCK CAPACITANCE

@@ -214,12 +214,13 @@ def characterize(cells, corners, netlists, work, jobs, references=(), library="s
                 point = result.arcs[pin]["rise"][REFERENCE[0] * len(LOADS) + REFERENCE[1]]
                 result.capacitance[pin] = (point.pin_charge / corner.vdd, result.capacitance[pin][1])
 
-            # the fixture's own supply current is not the cell's
+            # The leakage states keep the fixture's current, as signoff's arcs measure every source of the
+            # run; the supply currents with inputs high through precharge are the cell's alone
             own = fixture_power.get((cell.name, corner.name), 0.0)
             legal = {"idle": static.condition(False, ()), "low": static.condition(True, ()),
                      f"high_{result.side}": static.condition(True, (result.side,))}
-            result.leakage = {when: states[name] - own for name, when in legal.items()}
-            if min(result.leakage.values()) <= 0:
+            result.leakage = {when: states[name] for name, when in legal.items()}
+            if min(result.leakage.values()) <= own:
                 raise CharacterizeError(f"{cell.name} at {corner.name}: leakage not above its fixture's {own:.4g} pW")
             if not cell.footless:
                 result.inputs_high = {count: (states[f"precharge_{count}"] - own) / corner.vdd * 1e-6

@@ -335,10 +335,13 @@ class Static:
                       f"echo with_clock {pin} $&q_fall", "destroy all"]
         if not self.bias:
             for name, clock, high, _ in self.states():
+                raised_pins = [pin for pin in cell.inputs if (pin == cell.clock and clock) or pin in high]
                 for pin in cell.inputs:
-                    level = vdd if (pin == cell.clock and clock) or pin in high else 0
+                    level = vdd if pin in raised_pins else 0
                     lines.append(f"alter @v{pin}[pwl] = [ 0 {level:g} 1 {level:g} ]")
-                lines += ["op", "let i_leak = i(vvdd)", f"let y_end = v({cell.output})",
+                # an input held at VDD feeds its gates' tunnelling current, which the state draws as well
+                drawn = " + ".join(["i(vvdd)"] + [f"i(v{pin})" for pin in raised_pins])
+                lines += ["op", f"let i_leak = {drawn}", f"let y_end = v({cell.output})",
                           f"echo leak {name} $&i_leak $&y_end", "destroy all"]
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
