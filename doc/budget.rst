@@ -143,11 +143,10 @@ Build times
 -----------
 
 ``make bench`` builds every cell and case one after the other, pinned to one
-core. The figures are from one run at commit 1592921, pinned to core 7 while
-a 2-core CI run used two other cores. Times on this machine vary a good deal
-between runs: single builds of the ECCD OR16 on core 7 at the same commit took
-12.8 s (with that CI run beside it) and 19.1 s and 19.6 s (machine otherwise
-idle), against 25.4 s in the table, and the ECCD OR8 6.0 s against 13.1 s.
+core. The figures are from one run at commit aeb186d, with the ECCD stacks
+lengthened, on a machine otherwise idle. Times on this machine vary a good
+deal between runs: at commit 1592921 single builds of the ECCD OR16 took 12.8 s
+to 19.6 s against 25.4 s in that run's table.
 Tried counts the placements routed in full, and First gives the number of the
 try that routed first. The plan's aim is under 30 s for a library cell and under 5 s for a
 cell of up to 40 devices.
@@ -155,39 +154,40 @@ cell of up to 40 devices.
 =================  ======  =======  ========  =========  =====  =====
 Cell               Height  Devices  Time (s)  Size (um)  Tried  First
 =================  ======  =======  ========  =========  =====  =====
-sudyn_sfld_or8_1   double  12       1.55      3.36       1      1
-sudyn_eccd_or8_1   double  19       13.08     6.72       9      1
-sudyn_eccd_or4_1   single  15       12.04     11.04      10     2
-sudyn_eccd_ref     double  3        0.78      3.36       1      1
-sudyn_sfld_or16_1  double  20       2.84      5.28       1      1
-sudyn_eccd_or16_1  double  27       25.37     9.12       11     3
-sudyn_ckd_or8_1    double  21       4.43      6.24       1      1
-case_inv           single  2        0.74      1.44       1      1
-case_nand2         single  4        0.70      1.92       1      1
-case_nor2          single  4        0.65      1.92       1      1
-case_nand3         single  6        0.79      2.40       1      1
-case_nor3          single  6        0.86      2.40       1      1
-case_aoi21         single  6        0.81      2.40       1      1
-case_oai21         single  6        1.02      2.40       1      1
-case_xor2          single  10       1.28      3.84       1      1
-case_mux2          single  12       2.53      7.20       9      1
-case_buf2          single  4        0.93      2.40       1      1
-keeper_vdd         single  6        2.88      2.88       9      1
-long_keeper        single  6        0.96      2.88       1      1
-fold_wide          single  2        0.83      2.88       1      1
-fold_grid          single  2        0.81      2.40       1      1
-mixed_l            single  2        0.64      1.44       1      1
-mixed_l_buf        single  4        0.72      1.92       1      1
-prowtrack          single  10       0.79      5.28       1      1
-inv_dh             double  2        0.83      1.44       1      1
-sfld_wide_pout     double  12       3.28      3.36       1      1
-mixed_l_dh         double  2        0.64      1.44       1      1
-prowtrack_dh       double  20       1.97      5.28       1      1
+sudyn_sfld_or8_1   double  12       1.42      3.36       1      1
+sudyn_eccd_or8_1   double  19       10.22     6.72       13     5
+sudyn_eccd_or4_1   single  15       19.17     12.48      34     26
+sudyn_eccd_ref     double  3        0.57      3.84       1      1
+sudyn_sfld_or16_1  double  20       2.46      5.28       1      1
+sudyn_eccd_or16_1  double  27       9.69      8.64       3      3
+sudyn_ckd_or8_1    double  21       4.06      6.24       1      1
+case_inv           single  2        0.45      1.44       1      1
+case_nand2         single  4        0.49      1.92       1      1
+case_nor2          single  4        0.45      1.92       1      1
+case_nand3         single  6        0.58      2.40       1      1
+case_nor3          single  6        0.61      2.40       1      1
+case_aoi21         single  6        0.56      2.40       1      1
+case_oai21         single  6        0.54      2.40       1      1
+case_xor2          single  10       0.85      3.84       1      1
+case_mux2          single  12       1.73      7.20       9      1
+case_buf2          single  4        0.51      2.40       1      1
+keeper_vdd         single  6        1.71      2.88       9      1
+long_keeper        single  6        0.49      2.88       1      1
+fold_wide          single  2        0.46      2.88       1      1
+fold_grid          single  2        0.66      2.40       1      1
+mixed_l            single  2        0.57      1.44       1      1
+mixed_l_buf        single  4        0.67      1.92       1      1
+prowtrack          single  10       0.82      5.28       1      1
+inv_dh             double  2        0.57      1.44       1      1
+sfld_wide_pout     double  12       2.54      3.36       1      1
+mixed_l_dh         double  2        0.49      1.44       1      1
+prowtrack_dh       double  20       2.15      5.28       1      1
 =================  ======  =======  ========  =========  =====  =====
 
 Each cell is built from the narrowest placement that the build's estimate
-expects to route (Cell template, section Halves and search). All but the OR4
-and the ECCD OR16 route at that first try. Where narrower placements exist,
+expects to route (Cell template, section Halves and search). All but the ECCD
+OR8 (fifth try), the OR4 (26th) and the ECCD OR16 (third) route at that first
+try. Where narrower placements exist,
 eight of them are routed after it, and none of them routes. At b6cb08e, when
 placements were routed in width order, the ECCD OR8 took 125.61 s and the
 single-height OR4, then 14.40 um wide, 382.90 s. The ECCD OR8 took 15.06 s

@@ -85,14 +85,14 @@ The block places the central row cells beside sg13g2 flops, latches and a Yosys-
 |---|---|---|---|
 | sudyn_sfld_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless | 25.40 |
 | sudyn_eccd_or8_1 | double | Y = CLK & (A0 \| ... \| A7), current comparison, MK1 biased by VBIAS | 50.80 |
-| sudyn_eccd_or4_1 | single | Y = CLK & (A0 \| ... \| A3), current comparison, MK1 biased by VBIAS | 41.73 |
-| sudyn_eccd_ref | double | VBIAS for every MK1 of a block, no logic | 25.40 |
+| sudyn_eccd_or4_1 | single | Y = CLK & (A0 \| ... \| A3), current comparison, MK1 biased by VBIAS | 47.17 |
+| sudyn_eccd_ref | double | VBIAS for every MK1 of a block, no logic | 29.03 |
 | sudyn_sfld_or16_1 | double | Y = CLK & (A0 \| ... \| A15), footless | 39.92 |
-| sudyn_eccd_or16_1 | double | Y = CLK & (A0 \| ... \| A15), current comparison, MK1 biased by VBIAS | 68.95 |
+| sudyn_eccd_or16_1 | double | Y = CLK & (A0 \| ... \| A15), current comparison, MK1 biased by VBIAS | 65.32 |
 | sudyn_ckd_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless, conditional keeper; each input rises within its window after CLK | 47.17 |
 
-The areas are the figures `NAME.area_um2` of `signoff run signoff/central.toml` at commit b6cb08e, and that of sudyn_eccd_or4_1 of the same run at commit b788140, after the OR4 was re-laid. That of sudyn_sfld_or16_1 is from `signoff run signoff/sudyn.toml` in `make stage2` at commit 96e2d2b, and that of sudyn_eccd_or16_1 from the same command at commit deff2d2. That of sudyn_ckd_or8_1 is from `signoff run signoff/sudyn.toml --only drc,lvs,lef,original,abutment` on the working tree over commit 22d1330, when the cell was added. The kit's static OR16 (four sg13g2_nor4_1 into an sg13g2_nand4_1) takes 54.43 um2; `doc/benches.rst` compares its delay with the OR16 pair. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew sudyn_sfld_or8_1 in the same 3.36 by 7.56 um.
+The areas of sudyn_sfld_or8_1 are the figure `NAME.area_um2` of `signoff run signoff/central.toml` at commit b6cb08e, and that of sudyn_sfld_or16_1 is from `signoff run signoff/sudyn.toml` in `make stage2` at commit 96e2d2b. Those of the three ECCD gates and the reference are from `signoff run signoff/sudyn.toml --only drc,lvs,abutment,lef,original,logic,liberty,arcs` at commit aeb186d, where their PDN and mirror were lengthened. That of sudyn_ckd_or8_1 is from `signoff run signoff/sudyn.toml --only drc,lvs,lef,original,abutment` on the working tree over commit 22d1330, when the cell was added. The kit's static OR16 (four sg13g2_nor4_1 into an sg13g2_nand4_1) takes 54.43 um2; `doc/benches.rst` compares its delay with the OR16 pair. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew sudyn_sfld_or8_1 in the same 3.36 by 7.56 um.
 
 The generator's own test cells (static CMOS at the kit's widths, in `tests/cases/generator/`) are judged by `signoff run signoff/cases.toml --only drc,lvs,lef,original`.
 
-Every domino cell expects its inputs low whenever CLK is low, rising at most once during evaluation and falling at the latest with CLK. An ECCD gate still evaluates correctly with an input held high through precharge, but then draws about 0.2 mA (the CSV above), so a block should gate its inputs with CLK as `block/` does. The ECCD cells take VBIAS from one `sudyn_eccd_ref`; their sizes come from the search in `doc/eccd_sizing.rst`. The conditional-keeper OR8 also asks each input to rise within its window after CLK, before its large keeper turns on: the Liberty gives it as the `rise_constraint` of each input's `setup_rising` group, a negative setup (`doc/ckd.rst`).
+Every domino cell expects its inputs low whenever CLK is low, rising at most once during evaluation and falling at the latest with CLK. An ECCD gate still evaluates correctly with an input held high through precharge, but then draws about 0.12 mA (the CSV above), so a block should gate its inputs with CLK as `block/` does. The ECCD cells take VBIAS from one `sudyn_eccd_ref`; their sizes come from the search in `doc/eccd_sizing.rst`. The conditional-keeper OR8 also asks each input to rise within its window after CLK, before its large keeper turns on: the Liberty gives it as the `rise_constraint` of each input's `setup_rising` group, a negative setup (`doc/ckd.rst`).
