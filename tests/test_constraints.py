@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from sudyn.characterize import constraints
-from sudyn.characterize.constraints import (EDGE, FALL, KINDS, PRECHARGE, Constraint, NoFlip, Trial, bisect,
+from sudyn.characterize.constraints import (EDGE, FALL, KINDS, PRECHARGE, STALE_PRECHARGE, STALE_RISE, Constraint, NoFlip, Trial, bisect,
                                             kinds_of, read_trials, search, worst)
 from sudyn.characterize.run import CharacterizeError, greatest
 from sudyn.characterize.setup import Cell, Corner
@@ -208,8 +208,8 @@ def middle(points):
 @pytest.mark.parametrize("kind, value, clock, data", [
     ("late_rise", -0.3, EDGE, EDGE + 0.3),
     ("late_rise", 0.0, EDGE, EDGE),
-    ("setup_rising", 0.3, EDGE, EDGE - 0.3),
-    ("setup_rising", -0.3, EDGE, EDGE + 0.3),
+    ("setup_rising", 0.3, STALE_RISE, STALE_RISE - 0.3),
+    ("setup_rising", -0.3, STALE_RISE, STALE_RISE + 0.3),
     ("setup_falling", -0.5, FALL + PRECHARGE, FALL + 0.5),
     ("hold_rising", -0.2, EDGE, EDGE - 0.2),
 ])
@@ -224,6 +224,14 @@ def test_edges_of_a_trial(kind, value, clock, data):
     assert waves["CLK"][-1][0] - waves["CLK"][-2][0] == pytest.approx(0.4 / 0.6)
     assert waves["A1"][-1][0] - waves["A1"][-2][0] == pytest.approx(0.06 / 0.6)
     assert begin < end <= stop
+
+
+def test_setup_rising_starts_after_an_evaluation_with_the_input_high(tmp_path):
+    constraint = Constraint(CELL, CORNER, KINDS["setup_rising"])
+    waves, start, (begin, _), _ = constraint.plan(Trial("A1", 0.06, 0.4, 0.3))
+    assert start == 1 and waves["CLK"][0][1] == 1 and waves["A1"][0][1] == 1
+    assert middle(waves["CLK"][:2]) == pytest.approx(STALE_RISE - STALE_PRECHARGE) and begin == STALE_RISE
+    assert f".nodeset v(Y)={CORNER.vdd:g}" in constraint.deck(tmp_path, [Trial("A1", 0.06, 0.4, 0.3)])
 
 
 def test_inputs_rising_together_share_the_trial_edge():
@@ -304,7 +312,7 @@ def test_every_trial_of_the_range_fits_its_run(kind, tmp_path):
 def test_trial_outside_its_run_fails(tmp_path):
     constraint = Constraint(CELL, CORNER, KINDS["setup_rising"])
     with pytest.raises(CharacterizeError, match="outside its run"):
-        constraint.deck(tmp_path, [Trial("A0", 1.0, 0.02, 3.0)])
+        constraint.deck(tmp_path, [Trial("A0", 1.0, 0.02, 4.5)])
 
 
 def test_trial_passes_only_at_every_load():

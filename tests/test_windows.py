@@ -189,6 +189,15 @@ def test_falling_setup_has_the_next_rise():
     assert run.stop >= rise + crosscheck.EVALUATION_WINDOW
 
 
+def test_rising_setup_follows_an_evaluation_with_the_input_high():
+    run = crosscheck.constraint_run(CELL, VDD, "setup_rising", -0.3e-9, "A0", "inside", 1e-9, 1e-9)
+    assert [level for _, level in run.sources["CLK"]] == [VDD, VDD, 0, 0, VDD]
+    assert run.sources["A0"][0][1] == VDD and run.sources["A0"][-1][1] == 0
+    fall = (run.sources["CLK"][1][0] + run.sources["CLK"][2][0]) / 2
+    rise = (run.sources["CLK"][3][0] + run.sources["CLK"][4][0]) / 2
+    assert rise - fall == pytest.approx(crosscheck.STALE_PRECHARGE)
+
+
 def test_unknown_kind_or_case_fails():
     with pytest.raises(ValueError):
         crosscheck.constraint_run(CELL, VDD, "hold_falling", 0, "A0", "inside", 1e-9, 1e-9)

@@ -28,14 +28,14 @@ module sudyn_ckd_or8_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7
     (A5 +=> Y) = 0.129;
     (A6 +=> Y) = 0.129;
     (A7 +=> Y) = 0.129;
-    $setup(negedge A0, posedge CLK, 0.684814);
-    $setup(negedge A1, posedge CLK, 0.684814);
-    $setup(negedge A2, posedge CLK, 0.684814);
-    $setup(negedge A3, posedge CLK, 0.684814);
-    $setup(negedge A4, posedge CLK, 0.684814);
-    $setup(negedge A5, posedge CLK, 0.684814);
-    $setup(negedge A6, posedge CLK, 0.684814);
-    $setup(negedge A7, posedge CLK, 0.684814);
+    $setup(negedge A0, posedge CLK, 0.685547);
+    $setup(negedge A1, posedge CLK, 0.685547);
+    $setup(negedge A2, posedge CLK, 0.685547);
+    $setup(negedge A3, posedge CLK, 0.685547);
+    $setup(negedge A4, posedge CLK, 0.685547);
+    $setup(negedge A5, posedge CLK, 0.685547);
+    $setup(negedge A6, posedge CLK, 0.685547);
+    $setup(negedge A7, posedge CLK, 0.685547);
   endspecify
 endmodule
 `endcelldefine

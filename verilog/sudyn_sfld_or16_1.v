@@ -35,22 +35,22 @@ module sudyn_sfld_or16_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A
     (A13 +=> Y) = 0.162;
     (A14 +=> Y) = 0.162;
     (A15 +=> Y) = 0.162;
-    $setup(negedge A0, posedge CLK, 0.361816);
-    $setup(negedge A1, posedge CLK, 0.361816);
-    $setup(negedge A2, posedge CLK, 0.361816);
-    $setup(negedge A3, posedge CLK, 0.361816);
-    $setup(negedge A4, posedge CLK, 0.361816);
-    $setup(negedge A5, posedge CLK, 0.361816);
-    $setup(negedge A6, posedge CLK, 0.361816);
-    $setup(negedge A7, posedge CLK, 0.361816);
-    $setup(negedge A8, posedge CLK, 0.361816);
-    $setup(negedge A9, posedge CLK, 0.361816);
-    $setup(negedge A10, posedge CLK, 0.361816);
-    $setup(negedge A11, posedge CLK, 0.361816);
-    $setup(negedge A12, posedge CLK, 0.361816);
-    $setup(negedge A13, posedge CLK, 0.361816);
-    $setup(negedge A14, posedge CLK, 0.361816);
-    $setup(negedge A15, posedge CLK, 0.361816);
+    $setup(negedge A0, posedge CLK, 0.634766);
+    $setup(negedge A1, posedge CLK, 0.634766);
+    $setup(negedge A2, posedge CLK, 0.634766);
+    $setup(negedge A3, posedge CLK, 0.634766);
+    $setup(negedge A4, posedge CLK, 0.634766);
+    $setup(negedge A5, posedge CLK, 0.634766);
+    $setup(negedge A6, posedge CLK, 0.634766);
+    $setup(negedge A7, posedge CLK, 0.634766);
+    $setup(negedge A8, posedge CLK, 0.634766);
+    $setup(negedge A9, posedge CLK, 0.634766);
+    $setup(negedge A10, posedge CLK, 0.634766);
+    $setup(negedge A11, posedge CLK, 0.634766);
+    $setup(negedge A12, posedge CLK, 0.634766);
+    $setup(negedge A13, posedge CLK, 0.634766);
+    $setup(negedge A14, posedge CLK, 0.634766);
+    $setup(negedge A15, posedge CLK, 0.634766);
   endspecify
 endmodule
 `endcelldefine

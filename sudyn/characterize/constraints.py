@@ -15,6 +15,8 @@ FALL = 1.0  # CLK falls here in setup_falling runs
 PRECHARGE = 2.0  # CLK low before the next rise in setup_falling runs, between 50 % points
 WATCH = 3.0  # evaluation watched after CLK rises
 LATE = 2.0  # latest rise of an input after CLK rises that a late_rise run tries
+STALE_RISE = 4.0  # CLK rises here in setup_rising runs
+STALE_PRECHARGE = 3.0  # CLK low before that rise, between 50 % points, long enough at a 1 ns clock transition
 
 PROBE_RESOLUTION = 0.008  # ns, choosing the worst pin
 RESOLUTION = 0.002  # ns, the tables
@@ -42,7 +44,7 @@ class Kind:
 # hold_rising: the input's rise less CLK rise; late_rise, a setup_rising of the rise: CLK rise less the
 # input's rise, so a negative limit lets the input rise that long after CLK
 KINDS = {
-    "setup_rising": Kind("setup_rising", "fall", -2.0, 1.5, "input falls before CLK rises"),
+    "setup_rising": Kind("setup_rising", "fall", -2.0, 2.0, "input falls before CLK rises"),
     "setup_falling": Kind("setup_falling", "fall", -PRECHARGE - 1.5, 0.0, "input falls after CLK falls"),
     "hold_rising": Kind("hold_rising", "rise", -2.0, 0.0, "input rises before CLK rises"),
     "late_rise": Kind("late_rise", "rise", -LATE, 0.0, "input rises after CLK rises", "setup_rising"),
@@ -104,9 +106,12 @@ class Constraint:
         cell, kind = self.cell, self.kind.name
         waves = {pin: [(1.0, 0.0)] for pin in cell.inputs}
         if kind == "setup_rising":
-            waves[cell.clock] = edge(EDGE, trial.clock_slew, 0, 1)
-            waves[trial.pin] = edge(EDGE - trial.value, trial.data_slew, 1, 0)
-            return waves, 0, (EDGE, EDGE + WATCH), EDGE + WATCH
+            # An input is high while CLK is low only after an evaluation with it high, so the run starts
+            # there, with Y high, and precharges for STALE_PRECHARGE before the rise
+            rise = STALE_RISE
+            waves[cell.clock] = edge(rise - STALE_PRECHARGE, trial.clock_slew, 1, 0) + edge(rise, trial.clock_slew, 0, 1)
+            waves[trial.pin] = edge(rise - trial.value, trial.data_slew, 1, 0)
+            return waves, 1, (rise, rise + WATCH), rise + WATCH
         if kind == "setup_falling":
             rise = FALL + PRECHARGE
             waves[cell.clock] = edge(FALL, trial.clock_slew, 1, 0) + edge(rise, trial.clock_slew, 0, 1)

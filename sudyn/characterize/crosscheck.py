@@ -28,6 +28,7 @@ CYCLE_END = 10e-9
 LEAD = 1e-9  # from the run's start to the first edge
 EVALUATION_WINDOW = 3e-9
 NEXT_RISE = 2e-9  # CLK fall to the next CLK rise, 50 % to 50 %
+STALE_PRECHARGE = 3e-9  # the same before a setup_rising run's CLK rise
 STEP_OUT = 20e-12
 
 
@@ -226,9 +227,14 @@ def constraint_run(cell, vdd, kind, value, pin, case, data_slew, clock_slew):
         clock = [(-clock_edge / 2, vdd), (clock_edge / 2, 0), (NEXT_RISE - clock_edge / 2, 0),
                  (NEXT_RISE + clock_edge / 2, vdd)]
         window_end = NEXT_RISE + EVALUATION_WINDOW
+    elif kind == "setup_rising":
+        # an evaluation with the input high, then a precharge with it still high, as the input rule reaches it
+        clock = [(-STALE_PRECHARGE - clock_edge / 2, vdd), (-STALE_PRECHARGE + clock_edge / 2, 0),
+                 (-clock_edge / 2, 0), (clock_edge / 2, vdd)]
+        window_end = EVALUATION_WINDOW
     else:
         clock = [(-clock_edge / 2, 0), (clock_edge / 2, vdd)]
-        window_end = 0.0 if kind == "hold_rising" else EVALUATION_WINDOW
+        window_end = 0.0
     before, after = (0, vdd) if kind == "hold_rising" else (vdd, 0)
     data = [(offset - data_edge / 2, before), (offset + data_edge / 2, after)]
     shift = LEAD - min(clock[0][0], data[0][0])

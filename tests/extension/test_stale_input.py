@@ -18,7 +18,9 @@ LIBRARIES = Path(os.environ.get("EXTENSION_LIBERTY_DIR", ROOT / "build" / "lib")
 DATA_SLEWS = (0.02, 1.0)  # ns, the ends of the tables
 CLOCK_SLEWS = (0.02, 1.0)
 LOADS = (1e-15, 70e-15)
-PRECHARGE = 1.0  # ns between CLK's fall and its next rise, 50 % to 50 %
+# ns between CLK's fall and its next rise, 50 % to 50 %: the half period of the block's 5 ns clock, and
+# the 1 ns of a fast clock
+PRECHARGES = (2.5, 1.0)
 FIRST_FALL = 2.0  # ns, CLK's first fall, after an evaluation with the input high
 WATCH = 3.0  # ns after CLK's next rise
 SHARE = 0.1  # of VDD, the characteriser's criterion
@@ -33,7 +35,7 @@ def ramp(slew):
     return slew / 0.6
 
 
-def deck(corner, points):
+def deck(corner, points, precharge):
     """One run per (data slew, clock slew, setup, load): an evaluation with the pin high, a precharge with it
     still high, and its fall `setup` ns before CLK rises again."""
     vdd = corner.vdd
@@ -43,7 +45,7 @@ def deck(corner, points):
     lines += [f"v{pin} {pin} 0 0" for pin in ports.split()[2:-2] if pin != PIN]
     lines += [f"xdut {ports} {NAME}", "cload Y 0 1f", ".control", "set noaskquit"]
     for number, (data_slew, clock_slew, setup, load) in enumerate(points):
-        rise = FIRST_FALL + PRECHARGE
+        rise = FIRST_FALL + precharge
         clock, data = ramp(clock_slew) / 2, ramp(data_slew) / 2
         fall = rise - setup
         lines += [f"alter @vCLK[pwl] = [ 0 {vdd:g} {FIRST_FALL - clock:g}n {vdd:g} {FIRST_FALL + clock:g}n 0 "
@@ -58,13 +60,14 @@ def deck(corner, points):
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+@pytest.fixture(scope="module", params=PRECHARGES, ids=lambda precharge: f"{precharge:g}ns")
+def runs(request, tmp_path_factory):
     """{(corner, data slew, clock slew, load): (setup ns, Y after the first evaluation, highest Y after CLK's rise)}."""
     for path in [NETLISTS / f"{NAME}.spice"]:
         if not path.is_file():
             pytest.fail(f"{path} is missing; these checks run after make characterize-extension")
     folder = tmp_path_factory.mktemp("stale")
+    precharge = request.param
     config = load_toml(CONFIG, ROOT)
     jobs, plans = [], []
     for corner in corners_of(config):
@@ -77,7 +80,7 @@ def runs(tmp_path_factory):
             points += [(data_slew, clock_slew, safe_side(limits[clock_slew]), load)
                        for clock_slew in CLOCK_SLEWS for load in LOADS]
         plans.append((corner, points))
-        jobs.append((folder / corner.name, deck(corner, points)))
+        jobs.append((folder / corner.name, deck(corner, points, precharge)))
     found = {}
     for (corner, points), output in zip(plans, crosscheck.simulate_all(jobs)):
         values = {int(words[1]): (float(words[2]), float(words[3])) for words in
