@@ -107,8 +107,9 @@ fails), and then halves the interval to 2 ps, keeping the passing side.
 =================  ==========  ==================================  ================================================
 Liberty check      Cells       Meaning                             Run
 =================  ==========  ==================================  ================================================
-``setup_rising``   every cell  An falls at least this long         CLK low with An high, CLK rises, An falls; Y
-                               before CLK rises (negative: after)  stays low for 3 ns after CLK's 50 % rise
+``setup_rising``   every cell  An falls at least this long         evaluation with An high, CLK falls and rises
+                               before CLK rises (negative: after)  again 3 ns later, An falls; Y stays low for 3 ns
+                                                                   after that rise
 ``setup_falling``  footless    An falls at the latest this long    evaluation with An high, CLK falls and rises
                                before CLK falls (negative: after)  again 2 ns later, An falls; Y stays low for 3 ns
                                                                    after that rise
@@ -135,10 +136,16 @@ after CLK, once MK2 is on, still switches Y, in 240 ps and 425 ps.
 
 An input that was high in one cycle and falls late in the next is evaluated
 as a stale 1, and the keeper then holds Y high for the rest of the cycle, so
-``setup_rising`` bounds how late it may fall. The ``setup_falling`` limit
-holds for a precharge of at least 2 ns between the clock's 50 % points, and
-a shorter precharge is bounded by ``setup_rising``. In the block a gated input
-falls one and2 delay after CLK.
+``setup_rising`` bounds how late it may fall. The input rule lets an input be
+high while CLK is low only after an evaluation with it high, so the run starts
+there, with Y high, and precharges for 3 ns with the input still high before
+CLK rises. This matters for a gate with two DC states while CLK is low and one
+input high: the footless OR16 has one with Y high (DYN at 0.45 V at typical)
+and one with Y low (DYN at 0.74 V), and only the first follows an evaluation.
+``tests/extension/test_stale_input.py`` runs the OR16 at its limits from the
+state an evaluation leaves. The ``setup_falling`` limit holds for a precharge of at
+least 2 ns between the clock's 50 % points, and ``setup_rising`` for one of at
+least 3 ns. In the block a gated input falls one and2 delay after CLK.
 
 To keep the count of runs down, each check is first searched at the
 reference transition to 8 ps for the most demanding data input, and its table
@@ -164,19 +171,19 @@ Every trial runs at the lightest and the heaviest load of the tables (1 and
 70 fF) and passes only where Y stays low at both, because a heavy load slows
 the footless gate's fall from Y high, and a light one speeds a stale
 evaluation. At the fast corner of the tables (0.02 ns on both) the limits of
-the Liberty of commit 403a5b1 are:
+the Liberty of commit 00b9914 are:
 
 ==================  =================  ================  ================
 Cell                Check              typ_1p20V_25C     slow_1p08V_125C
 ==================  =================  ================  ================
-sudyn_sfld_or8_1    ``setup_rising``   0.611 ns          1.015 ns
-sudyn_sfld_or8_1    ``setup_falling``  -1.389 ns         -0.986 ns
-sudyn_sfld_or8_1    ``hold_rising``    -0.121 ns         -0.234 ns
-sudyn_eccd_or8_1    ``setup_rising``   -0.125 ns         -0.194 ns
-sudyn_eccd_or4_1    ``setup_rising``   -0.158 ns         -0.269 ns
+sudyn_sfld_or8_1    ``setup_rising``   0.606 ns          1.006 ns
+sudyn_sfld_or8_1    ``setup_falling``  -1.396 ns         -0.996 ns
+sudyn_sfld_or8_1    ``hold_rising``    -0.115 ns         -0.223 ns
+sudyn_sfld_or16_1   ``setup_rising``   0.580 ns          0.957 ns
+sudyn_eccd_or8_1    ``setup_rising``   -0.125 ns         -0.193 ns
+sudyn_eccd_or4_1    ``setup_rising``   -0.158 ns         -0.268 ns
+sudyn_ckd_or8_1     ``setup_rising``   0.631 ns          1.047 ns
 ==================  =================  ================  ================
-
-The ECCD rows are from the Liberty of commit aeb186d.
 
 signoff does not simulate constraints of a cell configured with
 ``vectors``, so each kind was cross-checked once by a second simulation (see

@@ -275,3 +275,7 @@ Measurements on the signed-off central cells showed an illegal leakage state, a 
      - high
      - PDN, M1, M2 and the reference's nmos at 0.25 um; the sizing adds a cold corner.
      - ``eval_eccd_*``, ``block_latch_wrong``, ``tests/extension/test_fast_transistors.py``.
+   * - setup_rising started from Y low, a state the input rule never reaches with the input high, so the footless OR16's limit passed a stale 1.
+     - high
+     - Every setup_rising run follows an evaluation with the input high and a 3 ns precharge.
+     - ``tests/extension/test_stale_input.py``; ``plan:liberty:clk_low_width``.
