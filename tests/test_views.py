@@ -732,6 +732,12 @@ def test_gate_slower_at_25_c_than_its_slow_liberty_says_so(tmp_path, typical, sl
     assert "takes 842 ps to Y on the extracted netlist" in text and "than the 842 ps of the slow column" in text
 
 
+@pytest.mark.parametrize("name", ["sudyn_eccd_case2", "sudyn_eccd_caseref"])
+def test_sheet_states_the_supply_and_temperature_range(tmp_path, typical, slow, name):
+    _, text = write_sheet(tmp_path, name, [typical, slow], picture=False)
+    assert "designed for VDD from 1.08 to 1.2 V and from 25 to 125 C, the span of the two corners." in text
+
+
 def test_gate_faster_at_25_c_than_its_slow_liberty_says_nothing(tmp_path, typical, slow):
     _, text = write_sheet(tmp_path, "sudyn_dom_case1", [typical, slow], picture=False)
     assert "extracted netlist" not in text

@@ -39,6 +39,7 @@ LATE_INPUT_HEADER = ["cell", "pin", "y_highest_v", "delay_ns"]
 EVALUATION_HEADER = ["row", "where", "value", "unit", "netlist"]  # spec/values.csv of signoff sim
 EVALUATION_BENCH = "benches/eccd_eval.sp"
 COLD = 25.0  # C, the low end of the library's temperature range
+COUNTS = {1: "one", 2: "two", 3: "three", 4: "four"}
 LATE_WORDS = "2 ns after CLK, at an input transition of 0.06 ns and a load of 5 fF,"
 LEAKAGE_KINDS = ("precharge", "low", "high")  # CLK low; CLK high with Y low; CLK high with Y high
 DELAYS = ("cell_rise", "cell_fall")
@@ -944,7 +945,11 @@ def sources(libraries, gds, tables, currents=(), late=()):
              f"The picture is drawn from ``{shown(gds)}``.", ""]
     rows = [[lib.label, f"``{lib.corner}``", f"{lib.voltage:g}", f"{lib.temperature:g}", f"``{lib.name}``"]
             for lib in libraries]
-    return lines + list_table(["Column", "Corner", "VDD (V)", "Temperature (C)", "Library"], rows)
+    lines += list_table(["Column", "Corner", "VDD (V)", "Temperature (C)", "Library"], rows)
+    volts = sorted(lib.voltage for lib in libraries)
+    degrees = sorted(lib.temperature for lib in libraries)
+    return lines + [f"Every cell is designed for VDD from {volts[0]:g} to {volts[-1]:g} V and from {degrees[0]:g} to "
+                    f"{degrees[-1]:g} C, the span of the {COUNTS.get(len(libraries), len(libraries))} corners.", ""]
 
 
 def pins_section(corners, model_ports, logic):

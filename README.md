@@ -91,6 +91,8 @@ The block places the central row cells beside sg13g2 flops, latches and a Yosys-
 | sudyn_eccd_or16_1 | double | Y = CLK & (A0 \| ... \| A15), current comparison, MK1 biased by VBIAS | 65.32 |
 | sudyn_ckd_or8_1 | double | Y = CLK & (A0 \| ... \| A7), footless, conditional keeper; each input rises within its window after CLK | 47.17 |
 
+Every cell is designed for VDD from 1.08 to 1.2 V and from 25 to 125 C, the span of the two corners. Below 25 C at 1.08 V the ECCD gates still evaluate, but more slowly: with slow transistors at -40 C the slowest input takes 2.16 ns to Y in the OR4, 1.10 ns in the OR8 and 1.33 ns in the OR16 (`signoff sim signoff/sudyn.toml eccd_eval --corner slow_1p08V_125C --at temp=-40,0 --at vdd=1.08` at commit aeb186d), beyond the 1 ns they are held to from 25 C up.
+
 The areas of sudyn_sfld_or8_1 are the figure `NAME.area_um2` of `signoff run signoff/central.toml` at commit b6cb08e, and that of sudyn_sfld_or16_1 is from `signoff run signoff/sudyn.toml` in `make stage2` at commit 96e2d2b. Those of the three ECCD gates and the reference are from `signoff run signoff/sudyn.toml --only drc,lvs,abutment,lef,original,logic,liberty,arcs` at commit aeb186d, where their PDN and mirror were lengthened. That of sudyn_ckd_or8_1 is from `signoff run signoff/sudyn.toml --only drc,lvs,lef,original,abutment` on the working tree over commit 22d1330, when the cell was added. The kit's static OR16 (four sg13g2_nor4_1 into an sg13g2_nand4_1) takes 54.43 um2; `doc/benches.rst` compares its delay with the OR16 pair. The kit's static OR8 (two sg13g2_nor4_1 into an sg13g2_nand2_1) takes 29.03 um2. The first generator drew sudyn_sfld_or8_1 in the same 3.36 by 7.56 um.
 
 The generator's own test cells (static CMOS at the kit's widths, in `tests/cases/generator/`) are judged by `signoff run signoff/cases.toml --only drc,lvs,lef,original`.
