@@ -797,6 +797,21 @@ def keepers_of(config, name, logic):
         raise ViewError(f"{schematic}: {error}") from None
 
 
+def table_rows(path, header):
+    """Rows of a small CSV after its header, every row as long as the header; '#' lines are comments."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise ViewError(f"{path}: {error.strerror}") from None
+    rows = [[item.strip() for item in row] for row in csv.reader(lines)]
+    if not rows or rows[0] != header:
+        raise ViewError(f"{path}: the header is not {','.join(header)}")
+    for row in rows[1:]:
+        if len(row) != len(header):
+            raise ViewError(f"{path}: row '{','.join(row)}' has {len(row)} fields, {len(header)} expected")
+    return rows[1:]
+
+
 def late_input_path(library):
     return library.path.with_name(f"{library.path.stem}.late_input.csv")
 
@@ -804,17 +819,8 @@ def late_input_path(library):
 def late_input(library, name):
     """(pin, Y's highest in V, delay in ns or None) of one input rising once a gate's keepers are on."""
     path = late_input_path(library)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise ViewError(f"{path}: {error.strerror}") from None
-    rows = [[item.strip() for item in row] for row in csv.reader(lines)]
-    if not rows or rows[0] != LATE_INPUT_HEADER:
-        raise ViewError(f"{path}: the header is not {','.join(LATE_INPUT_HEADER)}")
     found = {}
-    for row in rows[1:]:
-        if len(row) != len(LATE_INPUT_HEADER):
-            raise ViewError(f"{path}: row '{','.join(row)}' has {len(row)} fields, {len(LATE_INPUT_HEADER)} expected")
+    for row in table_rows(path, LATE_INPUT_HEADER):
         cell, pin, highest, delay = row
         if cell in found:
             raise ViewError(f"{path}: two rows of {cell}")
@@ -856,17 +862,8 @@ def inputs_high_path(library):
 def inputs_high(library, name):
     """VDD current (uA) of a gate with one or every input high through precharge."""
     path = inputs_high_path(library)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise ViewError(f"{path}: {error.strerror}") from None
-    rows = [[item.strip() for item in row] for row in csv.reader(lines)]
-    if not rows or rows[0] != INPUTS_HIGH_HEADER:
-        raise ViewError(f"{path}: the header is not {','.join(INPUTS_HIGH_HEADER)}")
     currents = {}
-    for row in rows[1:]:
-        if len(row) != len(INPUTS_HIGH_HEADER):
-            raise ViewError(f"{path}: row '{','.join(row)}' has {len(row)} fields, {len(INPUTS_HIGH_HEADER)} expected")
+    for row in table_rows(path, INPUTS_HIGH_HEADER):
         cell, count, value = row
         if count not in INPUTS_HIGH:
             raise ViewError(f"{path}: inputs_high '{count}' of {cell}, not {' or '.join(INPUTS_HIGH)}")
@@ -885,17 +882,8 @@ def inputs_high(library, name):
 def cold_evaluation(path, name, corner, vdd):
     """ps from the slowest input's rise to Y of an ECCD gate at one corner's process and supply and at 25 C."""
     row_name = "eval_" + name.removeprefix("sudyn_").removesuffix("_1")
-    try:
-        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ViewError(f"{path}: {error.strerror}") from None
-    rows = [[item.strip() for item in row] for row in csv.reader(lines)]
-    if not rows or rows[0] != EVALUATION_HEADER:
-        raise ViewError(f"{path}: the header is not {','.join(EVALUATION_HEADER)}")
     found = []
-    for row in rows[1:]:
-        if len(row) != len(EVALUATION_HEADER):
-            raise ViewError(f"{path}: row '{','.join(row)}' has {len(row)} fields, {len(EVALUATION_HEADER)} expected")
+    for row in table_rows(path, EVALUATION_HEADER):
         row_of, where, value, unit, netlist = row
         if row_of != row_name:
             continue
