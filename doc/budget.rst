@@ -139,6 +139,17 @@ transients (2,624 at 94aa0d1, when every input was bisected), on top of the
 cells at typical: two whole cycles each, and each constraint kind 20 ps
 inside and outside its limit at the slowest data transition and three loads.
 
+A 2-core run at b9be20b stopped in stage 1's cross-checks, where the planted
+energy bug no longer applied (mended at 9cc260e). Up to there it took 7 s to
+install, 217 s for the unit tests and 800 s for stage 1's characterisation,
+against 455 s at 20712e7. Every ``setup_rising`` run now begins with an
+evaluation and a 3 ns precharge, lasts 7 ns in place of 6 ns, and searches a
+4 ns range in place of 3.5 ns. Stage 2 now also runs ``block_latch`` and
+``eccd_eval`` at eight points of supply and temperature each in
+``signoff run``, and ``tests/extension/test_fast_transistors.py`` (153 s on
+two workers of an 8-core machine). Neither stage was measured whole on 2
+cores after these changes (``plan:budget:stage1``, ``plan:budget:stage2``).
+
 Build times
 -----------
 
