@@ -126,7 +126,7 @@ liberty-extension: characterize-extension
 # datasheets quote where it is slower than the slow corner
 evaluation: $(STAMP)
 	signoff sim signoff/sudyn.toml eccd_eval --at temp=25,125 --at vdd=1.08,1.2
-	cp build/signoff/sudyn.sim.eccd_eval/spec/values.csv lib/sudyn_eccd_eval.csv
+	cp build/signoff/sudyn.sim.eccd_eval/spec/values.csv benches/eccd_eval.csv
 
 library: $(STAMP)
 	$(MAKE) --no-print-directory cells

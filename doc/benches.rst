@@ -100,7 +100,7 @@ ECCD stack is slowest with slow transistors at 1.08 V and 25 C, a point
 neither corner holds. A gate that has not evaluated 20 ns after its input
 leaves the measure empty, and its row fails. ``make evaluation`` runs the
 bench with ``signoff sim`` and keeps its values in
-``lib/sudyn_eccd_eval.csv``, which the ECCD datasheets quote.
+``benches/eccd_eval.csv``, which the ECCD datasheets quote.
 
 The domino stage of the block
 -----------------------------

@@ -1310,7 +1310,7 @@ def main(argv=None):
     parser.add_argument("--models", default="cells")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--benches", default="doc/benches.rst")
-    parser.add_argument("--evaluation", default="lib/sudyn_eccd_eval.csv",
+    parser.add_argument("--evaluation", default="benches/eccd_eval.csv",
                         help="values of the ECCD evaluation rows, as signoff sim writes them")
     parser.add_argument("--layers", default=str(KIT_LAYERS), help="KLayout layer properties of the pictures")
     parser.add_argument("--verilog", default="verilog")
